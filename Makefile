@@ -1,0 +1,47 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/coptra.toml
+CORNER ?= tt
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all deps cosim lock test pytest signoff pending tables plots osc divider bbpd buffer loop clean
+
+all: lock
+
+deps: build/.deps
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+cosim: build/cosim/coptra_cosim.so
+build/cosim/coptra_cosim.so: $(wildcard rtl/*.sv rtl/cosim/*.sv) scripts/build_cosim.sh
+	bash scripts/build_cosim.sh
+
+# the transistor loop at one corner, with its figures
+lock: deps cosim
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# unit tests, then the whole sign-off run, then the open items
+test: deps cosim
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+osc divider bbpd buffer loop: deps cosim
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+tables: deps
+	$(PYTHON) scripts/sizing_tables.py
+
+plots: deps
+	$(PYTHON) scripts/plot_tuning.py
+	$(PYTHON) scripts/plot_lock.py
+
+clean:
+	rm -rf build

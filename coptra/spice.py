@@ -1,0 +1,164 @@
+"""Running ngspice on ASAP7 for the benches.
+
+Under signoff the corner header and the cell netlist come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it (make targets, design work)
+the same header is written here from the locked corner table, and the cells
+are read straight from spice/.
+"""
+import glob
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = os.path.join(PDK_ROOT, "asap7", "models", "osdi", "bsimcmg.osdi")
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+KIT_CACHE = os.environ.get("COPTRA_KIT_CACHE", os.path.join(tempfile.gettempdir(), "coptra-kit"))
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(os.path.join(ROOT, "signoff", "coptra.limits.toml"), "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner():
+    """The active corner: process, vdd, temp and params."""
+    table = corners()[corner_name()]
+    params = dict(table.get("params", {}))
+    for key in list(params):
+        value = os.environ.get("SIGNOFF_" + key.upper())
+        if value:
+            params[key] = float(value)
+    vdd = float(os.environ.get("SIGNOFF_VDD", table["vdd"]))
+    temp = float(os.environ.get("SIGNOFF_TEMP", table["temp"]))
+    return {"name": corner_name(), "process": table["process"], "vdd": vdd, "temp": temp, **params}
+
+
+def header():
+    """Model include, temperature and the corner's .params."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        with open(path) as handle:
+            return handle.read()
+    c = corner()
+    models = os.path.join(PDK_ROOT, "asap7", "models", "ngspice", MODELS[c["process"]])
+    lines = [f"* {c['name']}", f".include {models}", ".option seed=1", f".temp {c['temp']:g}",
+             f".param vdd={c['vdd']:g}", f".param cscale={c['cscale']:g}",
+             f".param rscale={c['rscale']:g}", f".param cwire={c['cwire']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def cells():
+    """The project's leaf subcircuits."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        with open(path) as handle:
+            return handle.read()
+    parts = []
+    for name in sorted(glob.glob(os.path.join(ROOT, "spice", "*.sp"))):
+        if os.path.basename(name) in ("dco.sp", "coptra_analog.sp"):
+            continue
+        with open(name) as handle:
+            parts.append(handle.read())
+    return "\n".join(parts)
+
+
+def level(name):
+    """A level above the leaf cells (dco.sp, coptra_analog.sp), read from spice/."""
+    with open(os.path.join(ROOT, "spice", name)) as handle:
+        return handle.read()
+
+
+def kit_cells():
+    """Path of the ngspice copy of the kit's standard cells, made on first use."""
+    path = os.path.join(KIT_CACHE, "asap7_cells.sp")
+    if not os.path.isfile(path):
+        os.makedirs(KIT_CACHE, exist_ok=True)
+        partial = f"{path}.{os.getpid()}"
+        subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "kitcells.py"), partial], check=True)
+        os.replace(partial, path)
+    return path
+
+
+def run_folder(name):
+    base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "runs", corner_name())
+    folder = os.path.join(base, name)
+    os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+def run(deck, folder, name="deck", timeout=3600):
+    """Run one ngspice deck in batch mode; return the log text.
+
+    The deck's .control block must end with 'quit'. A run counts as failed on a
+    non-zero exit, an error line, or a log without 'ngspice done' (ngspice can
+    abort an analysis and still exit 0).
+    """
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice timed out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|simulation interrupted|timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or bad or not re.search(r"ngspice(-\d+)? done", log):
+        raise SimulationError(f"{path}: ngspice failed (exit {result.returncode}): {bad[:3]}")
+    return log
+
+
+def measures(log):
+    """name = value lines of meas and print output."""
+    found = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def require(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"measure found nothing: {missing}")
+    return [values[name] for name in names]
+
+
+def read_table(path):
+    """Columns of a wrdata file; ngspice repeats the time column before each vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path}: empty wrdata file")
+    return data[:, 0], data[:, 1::2]
+
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times at which wave crosses level in the chosen direction."""
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
