@@ -122,8 +122,10 @@ def run(deck, folder, name="deck", timeout=3600):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
+    # gmin stepping prints "singular matrix" on its way and recovers, so only
+    # error lines and aborted analyses count
     bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|simulation interrupted|timestep too small|singular matrix", line, re.I)]
+           if re.search(r"^\s*error\b|simulation interrupted|timestep too small|aborted", line, re.I)]
     if result.returncode != 0 or bad or not re.search(r"ngspice(-\d+)? done", log):
         raise SimulationError(f"{path}: ngspice failed (exit {result.returncode}): {bad[:3]}")
     return log
