@@ -1,0 +1,62 @@
+.subckt bbpd vdd vss ref fb fbb early late
+
+* input buffers
+* each side is driven from the opposite input so the polarity stays; the buffer
+* delay cancels the sense amplifier's aperture delay after the ref edge
+Nbep high_e fbb vdd vdd pmos_rvt nfin=2          $ delay matched to the aperture
+Nben high_e fbb vss vss nmos_rvt nfin=2
+Nblp high_l fb vdd vdd pmos_rvt nfin=2
+Nbln high_l fb vss vss nmos_rvt nfin=2
+
+* sense amplifier
+Ntail tail ref vss vss nmos_slvt nfin=12         $ low threshold turns on early in the ref edge
+Nine fall_e high_e tail vss nmos_lvt nfin=8      $ pair offset near 15 mV, a small part of a ps here
+Ninl fall_l high_l tail vss nmos_lvt nfin=8
+Nne set_e set_l fall_e vss nmos_lvt nfin=4
+Nnl set_l set_e fall_l vss nmos_lvt nfin=4
+Npe set_e set_l vdd vdd pmos_lvt nfin=4
+Npl set_l set_e vdd vdd pmos_lvt nfin=4
+
+* precharge
+Nre set_e ref vdd vdd pmos_lvt nfin=2
+Nrl set_l ref vdd vdd pmos_lvt nfin=2
+Nrfe fall_e ref vdd vdd pmos_lvt nfin=1         $ clears the stack nodes to cut memory
+Nrfl fall_l ref vdd vdd pmos_lvt nfin=1
+
+* output buffers
+* the latch loads the sense nodes according to its state, which showed as 0.5 to
+* 0.8 ps of hysteresis, so each sense node sees one small inverter instead
+Nile1p dec_e1 set_e vdd vdd pmos_rvt nfin=1      $ light, equal load on the sense node
+Nile1n dec_e1 set_e vss vss nmos_rvt nfin=1
+Nile2p dec_e dec_e1 vdd vdd pmos_rvt nfin=2      $ drives the latch gate
+Nile2n dec_e dec_e1 vss vss nmos_rvt nfin=2
+Nill1p dec_l1 set_l vdd vdd pmos_rvt nfin=1
+Nill1n dec_l1 set_l vss vss nmos_rvt nfin=1
+Nill2p dec_l dec_l1 vdd vdd pmos_rvt nfin=2
+Nill2n dec_l dec_l1 vss vss nmos_rvt nfin=2
+
+* set-reset latch
+Npee early dec_e vdd vdd pmos_rvt nfin=2
+Npel early late vdd vdd pmos_rvt nfin=2
+Nnee early late stack_e vss nmos_rvt nfin=2
+Nnel stack_e dec_e vss vss nmos_rvt nfin=2       $ set input next to the rail
+Npll late dec_l vdd vdd pmos_rvt nfin=2
+Nple late early vdd vdd pmos_rvt nfin=2
+Nnll late early stack_l vss nmos_rvt nfin=2
+Nnle stack_l dec_l vss vss nmos_rvt nfin=2
+
+* wire load
+Che high_e vss {cwire}
+Chl high_l vss {cwire}
+Ctail tail vss {cwire}
+Cfe fall_e vss {cwire}
+Cfl fall_l vss {cwire}
+Cse set_e vss {cwire}
+Csl set_l vss {cwire}
+Cke stack_e vss {cwire}
+Ckl stack_l vss {cwire}
+Cde1 dec_e1 vss {cwire}
+Cdl1 dec_l1 vss {cwire}
+Cde dec_e vss {cwire}
+Cdl dec_l vss {cwire}
+.ends bbpd
