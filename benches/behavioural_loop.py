@@ -115,7 +115,7 @@ def oscillator():
             f"integ0={INTEG} prop0={PROP_MID} kb=0.025 ki=50u kp=5u phase0={initial_phase(frequency):.9g}\n")
 
 
-def logic(vector_file):
+def logic(vector_file, delay="20p"):
     port = vectors("wd", 16) + vectors("ad", 4) + ["we", "rstn"]
     din = vectors("wd", 16) + vectors("ad", 4) + ["we", "dfb", "dlate", "dearly", "rstn", "dclk"]
     codes = ["gear", "lost", "lock", "drst", "hold"] + vectors("n", 5) + vectors("q", 7) + vectors("i", 10) + vectors("b", 6)
@@ -125,7 +125,7 @@ def logic(vector_file):
             "Asample [ref early late fb] [dclk dearly dlate dfb] sample\n"
             ".model sample adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)\n"
             f"Actrl [{' '.join(din)}] [{' '.join(digital)}] ctrl\n"
-            f".model ctrl d_cosim(simulation=\"{LIBRARY}\" delay=20p)\n"
+            f".model ctrl d_cosim(simulation=\"{LIBRARY}\" delay={delay})\n"
             f"Adrive [{' '.join(digital)}] [{' '.join(codes)}] drive\n"
             ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)\n")
 

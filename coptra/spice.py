@@ -6,6 +6,7 @@ the same header is written here from the locked corner table, and the cells
 are read straight from spice/.
 """
 import glob
+import hashlib
 import os
 import re
 import subprocess
@@ -20,6 +21,13 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = os.path.join(PDK_ROOT, "asap7", "models", "osdi", "bsimcmg.osdi")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 KIT_CACHE = os.environ.get("COPTRA_KIT_CACHE", os.path.join(tempfile.gettempdir(), "coptra-kit"))
+
+
+# Trap stalled ("timestep too small") in the divider and in the loop as the
+# kit cells' fast schematic edges and the detector's regeneration met, at a
+# different edge for each small change of the deck. Gear ran through at about
+# the same cost.
+OPTIONS = ".option method=gear reltol=1e-4 klu\n"
 
 
 class SimulationError(RuntimeError):
@@ -86,11 +94,14 @@ def level(name):
 
 def kit_cells():
     """Path of the ngspice copy of the kit's standard cells, made on first use."""
-    path = os.path.join(KIT_CACHE, "asap7_cells.sp")
+    script = os.path.join(ROOT, "scripts", "kitcells.py")
+    with open(script, "rb") as handle:
+        digest = hashlib.sha256(handle.read()).hexdigest()[:12]
+    path = os.path.join(KIT_CACHE, f"asap7_cells_{digest}.sp")
     if not os.path.isfile(path):
         os.makedirs(KIT_CACHE, exist_ok=True)
         partial = f"{path}.{os.getpid()}"
-        subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "kitcells.py"), partial], check=True)
+        subprocess.run([sys.executable, script, partial], check=True)
         os.replace(partial, path)
     return path
 
@@ -164,3 +175,29 @@ def crossings(time, wave, level, rising=True):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = wave[index], wave[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file (one real transient plot), as {name: array}."""
+    with open(path, "rb") as handle:
+        blob = handle.read()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary raw file")
+    text = blob[:marker].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(text):
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            names = [entry.split()[1].lower() for entry in text[index + 1:] if entry.strip()]
+            break
+    count = int(fields.get("no. points", 0))
+    if "complex" in fields.get("flags", "") or not names or count == 0:
+        raise SimulationError(f"{path}: unexpected raw file header {fields}")
+    data = np.frombuffer(blob[marker + 8:], dtype="<f8")
+    if data.size < count * len(names):
+        raise SimulationError(f"{path}: raw file cut short")
+    data = data[:count * len(names)].reshape(count, len(names))
+    return {name: data[:, column] for column, name in enumerate(names)}

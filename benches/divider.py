@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from coptra import spice  # noqa: E402
+
+RATIOS = range(12, 19)
+FREQUENCIES = [0.9, 3.0, 4.5, 5.0]
+RAMP = 50e-12
+RELEASE = 0.5e-9
+START = 1.2e-9
+PERIODS = 2
+DUTY_LIMITS = (40.0, 60.0)
+
+
+def bits(ratio):
+    return [(ratio >> k) & 1 for k in range(5)]
+
+
+def instance(index, ratio):
+    """One divider with its own clock inverter, reset buffer and detector loads."""
+    levels = " ".join("high" if level else "low" for level in bits(ratio))
+    lines = [
+        f"xclk{index} 0 vdd pulse clk{index} INVx2_ASAP7_75t_R",
+        f"cc{index} clk{index} 0 {{cwire}}",
+        f"xrst{index} 0 vdd rst_in rst{index} BUFx2_ASAP7_75t_R",
+        f"cr{index} rst{index} 0 {{cwire}}",
+        f"xdiv{index} vdd 0 clk{index} rst{index} {levels} fb{index} fbb{index} divider",
+        f"xlp{index} 0 vdd fb{index} lp{index} INVx2_ASAP7_75t_R",
+        f"xln{index} 0 vdd fbb{index} ln{index} INVx2_ASAP7_75t_R",
+        f"cfp{index} fb{index} 0 {{cwire}}",
+        f"cfn{index} fbb{index} 0 {{cwire}}",
+    ]
+    return lines
+
+
+def clock_source(frequency, hold_high, stop):
+    """Clock before the kit inverter, so the divider sees a rising edge at START.
+
+    Every source ramps up with the supply, because uic starts every node at
+    0 V and a step into the kit cells' parasitic networks stalls trap.
+    """
+    period = 1e-9 / frequency
+    edge = 0.1 * period
+    level = "0" if hold_high else "{vdd}"
+    points = [("0", "0"), (f"{RAMP:g}", level)]
+    t = START - period / 2 if hold_high else START
+    high = not hold_high
+    while t < stop:
+        points += [(f"{t:g}", "{vdd}" if high else "0"), (f"{t + edge:g}", "0" if high else "{vdd}")]
+        high = not high
+        t += period / 2
+    text = " ".join(f"{time} {value}" for time, value in points)
+    return f"vclk pulse 0 pwl({text})", period
+
+
+# Gear stalled here ("timestep too small") at a fast kit-cell output. With chgtol
+# lowered, the wire loads bring the step control that the transistor models
+# lack, and trap resolves every edge.
+OPTIONS = ".option method=trap chgtol=1e-18 klu"
+
+
+def deck(frequency, ratios, hold_high, stop):
+    source, period = clock_source(frequency, hold_high, stop)
+    body = [f"* divider at {frequency:g} GHz", spice.header(), f".include {spice.kit_cells()}", spice.cells(),
+            f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+            f"vrst rst_in 0 pwl(0 0 {RAMP:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 20e-12:g} 0)",
+            "xhigh 0 vdd vdd high BUFx2_ASAP7_75t_R",
+            "xlow 0 vdd 0 low BUFx2_ASAP7_75t_R"]
+    body += [f"c{net} {net} 0 {{cwire}}" for net in ("high", "low")]
+    body.append(source)
+    for index, ratio in enumerate(ratios):
+        body += instance(index, ratio)
+    probes = " ".join(f"v(clk{i}) v(fb{i})" for i in range(len(ratios)))
+    # cap the step at 5 ps: at 0.9 GHz a step of 10 ps or more stalls trap in the
+    # kit cells' parasitic networks at the reset and clock edges
+    step = min(period / 50, 5e-12)
+    body += [OPTIONS, ".control", f"tran {step:g} {stop:g} 0 {step:g} uic",
+             f"wrdata waves.txt {probes}", "quit", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def analyse(time, clock, feedback, ratio, period, vdd):
+    half = vdd / 2
+    clock_rise = spice.crossings(time, clock, half)
+    clock_rise = clock_rise[clock_rise > RELEASE]
+    rise = spice.crossings(time, feedback, half)
+    fall = spice.crossings(time, feedback, half, rising=False)
+    rise = rise[rise > RELEASE]
+    if len(clock_rise) < 2 or len(rise) < PERIODS + 1:
+        raise spice.SimulationError(f"ratio {ratio}: too few edges ({len(clock_rise)} clock, {len(rise)} fb)")
+    first = int(np.floor((rise[0] - clock_rise[0]) / period))
+    wrong = False
+    duties = []
+    for start, stop in zip(rise[:PERIODS], rise[1:PERIODS + 1]):
+        count = np.count_nonzero((clock_rise >= start) & (clock_rise < stop))
+        if count != ratio or abs((stop - start) / period - ratio) > 0.1:
+            wrong = True
+        falls = fall[(fall > start) & (fall < stop)]
+        if len(falls) != 1:
+            wrong = True
+            continue
+        duties.append(100 * (falls[0] - start) / (stop - start))
+    if not duties:
+        raise spice.SimulationError(f"ratio {ratio}: no complete fb period")
+    if min(duties) < DUTY_LIMITS[0] or max(duties) > DUTY_LIMITS[1]:
+        wrong = True
+    return wrong, min(duties), max(duties), first, rise[0] - clock_rise[0] - first * period
+
+
+def ratio_run(frequency, hold_high):
+    period = 1e-9 / frequency
+    stop = START + (PERIODS * max(RATIOS) + 3) * period
+    folder = spice.run_folder(f"divider_{frequency:g}ghz")
+    log = spice.run(deck(frequency, list(RATIOS), hold_high, stop), folder, "divider")
+    time, columns = spice.read_table(os.path.join(folder, "waves.txt"))
+    vdd = spice.corner()["vdd"]
+    results = []
+    for index, ratio in enumerate(RATIOS):
+        results.append(analyse(time, columns[:, 2 * index], columns[:, 2 * index + 1], ratio, period, vdd))
+    return log, results
+
+
+def power_run():
+    frequency, ratio = 4.0, 16
+    period = 1e-9 / frequency
+    settle = START + 2 * ratio * period
+    window = 4 * ratio * period
+    stop = settle + window
+    text = deck(frequency, [ratio], False, stop)
+    text = text.replace("xdiv0 vdd ", "xdiv0 vdiv ")
+    text = text.replace("vdd vdd 0 pwl(", f"vdiv vdiv 0 pwl(0 0 {RAMP:g} {{vdd}})\nvdd vdd 0 pwl(")
+    text = text.replace("wrdata waves.txt", f"meas tran idiv avg i(vdiv) from={settle:g} to={stop:g}\n"
+                        "wrdata waves.txt")
+    folder = spice.run_folder("divider_power")
+    log = spice.run(text, folder, "divider")
+    (current,) = spice.require(spice.measures(log), "idiv")
+    return -current * spice.corner()["vdd"] * 1e6
+
+
+def main():
+    # clock held high during reset at 3.0 and 5.0 GHz, low at the others
+    jobs = [(frequency, frequency in (3.0, 5.0)) for frequency in FREQUENCIES]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        power = pool.submit(power_run)
+        runs = list(pool.map(lambda job: ratio_run(*job), jobs))
+        power_uw = power.result()
+
+    wrong, duty_min, duty_max, first, latency = 0, 100.0, 0.0, [], []
+    for (frequency, _), (_, results) in zip(jobs, runs):
+        for ratio, (bad, low, high, cycles, delay) in zip(RATIOS, results):
+            if bad:
+                print(f"# wrong: ratio {ratio} at {frequency:g} GHz, duty {low:.1f} to {high:.1f}%", file=sys.stderr)
+            wrong += bad
+            duty_min, duty_max = min(duty_min, low), max(duty_max, high)
+            first.append(cycles)
+            latency.append(delay)
+
+    print(f"wrong_ratios = {wrong}")
+    print(f"duty_min_pct = {duty_min:.2f}")
+    print(f"duty_max_pct = {duty_max:.2f}")
+    print(f"reset_first_edge_cycles = {max(first)}")
+    print(f"reset_spread_cycles = {max(first) - min(first)}")
+    print(f"fb_latency_ps = {1e12 * max(latency):.1f}")
+    print(f"power_uw = {power_uw:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        sys.exit(f"divider: {error}")
