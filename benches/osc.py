@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""Oscillator bench: tuning range, band overlap, steps of the fine arrays and power at 4.0 GHz."""
+import argparse
+import csv
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from coptra import dco, spice  # noqa: E402
+from coptra.dco import INTEG_TOP, Point  # noqa: E402
+
+LOW, HIGH = 3.0e9, 4.5e9
+RIPPLE = (10e-3, 50e6)  # peak amplitude (V), frequency (Hz)
+TARGET = 4.0e9
+BANDS = 2**dco.BAND_BITS
+CARRIES = range(5, dco.INTEG_BITS)
+
+
+def reaches(high, low):
+    return low <= HIGH and high >= LOW
+
+
+def sweep(bands, name, window=2.5e-9):
+    """Both integral ends of each band: {band: (f at code 0, f at full scale)}."""
+    points = [Point(band, code) for band in bands for code in (0, INTEG_TOP)]
+    results = dco.measure(points, name, settle=1e-9, window=window)
+    table = {}
+    for band in bands:
+        high, low = (r.frequency for r in results if r.point.band == band)
+        table[band] = (high, low)
+    return table, results
+
+
+def predicted(fmax, fmin):
+    """Bands whose predicted range meets 3.0 to 4.5 GHz, with one band of margin each side.
+
+    The period is taken as linear in band, and the integral's full scale as two coarse steps.
+    """
+    step = (1 / fmin - 1 / fmax) / (BANDS + 1)
+    chosen = []
+    for band in range(BANDS):
+        high = 1 / (1 / fmax + step * band)
+        low = 1 / (1 / fmax + step * (band + 2))
+        if reaches(high, low):
+            chosen.append(band)
+    if not chosen:
+        raise spice.SimulationError("no band is predicted to reach 3.0 to 4.5 GHz")
+    return list(range(max(chosen[0] - 1, 0), min(chosen[-1] + 2, BANDS)))
+
+
+def uncovered(table):
+    spans = sorted((max(low, LOW), min(high, HIGH)) for high, low in table.values() if reaches(high, low))
+    gap, edge = 0.0, LOW
+    for start, stop in spans:
+        if start > edge:
+            gap += start - edge
+        edge = max(edge, stop)
+    return gap + max(HIGH - edge, 0.0)
+
+
+def least_overlap(table):
+    """Smallest overlap of adjacent bands that both reach the window, as a share of the narrower."""
+    shares = []
+    for band in sorted(table):
+        if band + 1 not in table:
+            continue
+        (high_a, low_a), (high_b, low_b) = table[band], table[band + 1]
+        if reaches(high_a, low_a) and reaches(high_b, low_b):
+            narrower = min(high_a - low_a, high_b - low_b)
+            shares.append(100 * (high_b - low_a) / narrower)
+    if not shares:
+        raise spice.SimulationError("no adjacent bands both reach 3.0 to 4.5 GHz")
+    return min(shares)
+
+
+def write_table(table, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "f_integ0_hz", "f_integ_full_hz"])
+        for band in sorted(table):
+            writer.writerow([band, f"{table[band][0]:.6e}", f"{table[band][1]:.6e}"])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--all-bands", action="store_true", help="sweep all 64 bands for the tuning plot")
+    args = parser.parse_args()
+    folder = spice.run_folder("osc")
+
+    # extreme bands
+    slowest, fastest = dco.measure([Point(BANDS - 1, INTEG_TOP, 2**dco.PROP_BITS - 1), Point(0, 0, 0)],
+                                   "osc/extremes", settle=1e-9, window=5e-9)
+    fmin, fmax = slowest.frequency, fastest.frequency
+    print(f"f_min_ghz = {fmin / 1e9:.4f}")
+    print(f"f_max_ghz = {fmax / 1e9:.4f}")
+
+    # every band that reaches the output range, both integral ends
+    if args.all_bands:
+        # two ngspice runs side by side, one for each half of the bands
+        halves = [list(range(BANDS // 2)), list(range(BANDS // 2, BANDS))]
+        with ThreadPoolExecutor(2) as pool:
+            parts = list(pool.map(lambda half: sweep(half, f"osc/bands_{half[0]}", 3.5e-9), halves))
+        table = {**parts[0][0], **parts[1][0]}
+        results = parts[0][1] + parts[1][1]
+    else:
+        table, results = sweep(predicted(fmax, fmin), "osc/bands")
+    while True:
+        extra = []
+        first, last = min(table), max(table)
+        if first > 0 and reaches(*table[first]):
+            extra.append(first - 1)
+        if last < BANDS - 1 and reaches(*table[last]):
+            extra.append(last + 1)
+        if not extra:
+            break
+        more, found = sweep(extra, "osc/bands_extra")
+        table.update(more)
+        results += found
+    write_table(table, os.path.join(folder, "tuning.csv"))
+    print(f"uncovered_mhz = {uncovered(table) / 1e6:.2f}")
+    print(f"band_overlap_pct = {least_overlap(table):.2f}")
+    if args.all_bands:
+        return
+
+    # band for 4.0 GHz with the integral nearest mid-range
+    codes = {band: dco.integ_code(TARGET, *table[band]) for band in table}
+    band = min(codes, key=lambda b: abs(codes[b] - INTEG_TOP / 2))
+    code = int(round(codes[band]))
+    if not 0 <= code <= INTEG_TOP:
+        raise spice.SimulationError(f"4.0 GHz falls outside every measured band (band {band}, code {code})")
+
+    # steps at that band: proportional ends, one integral LSB at mid code, major carries
+    integ_codes = sorted({512, 513} | {c for k in CARRIES for c in (2**k - 1, 2**k)})
+    points = [Point(band, code), Point(band, code, 0), Point(band, code, 2**dco.PROP_BITS - 1)]
+    points += [Point(band, c) for c in integ_codes]
+    steps = dco.measure(points, "osc/steps", settle=1e-9, window=4e-9)
+    centre, prop_low, prop_high = steps[:3]
+    period = {r.point.integ: 1 / r.frequency for r in steps[3:]}
+
+    prop_ppm = (prop_low.frequency - prop_high.frequency) / centre.frequency / (2**dco.PROP_BITS - 1) * 1e6
+    integ_ppm = (period[513] - period[512]) * centre.frequency * 1e6
+
+    # carries in period, which is linear in capacitance, so exactly binary weights give 1
+    high, low = table[band]
+    mean_lsb = (1 / low - 1 / high) / INTEG_TOP
+    ratios = [(period[2**k] - period[2**k - 1]) / mean_lsb for k in CARRIES]
+
+    # supply ripple, two of its periods, error of the edges against their own mean period
+    rippled = dco.measure([Point(band, code)], "osc/ripple", settle=1e-9, window=2 / RIPPLE[1],
+                          ripple=RIPPLE)[0]
+    index = np.arange(len(rippled.edges))
+    error = rippled.edges - np.polyval(np.polyfit(index, rippled.edges, 1), index)
+
+    delays = [r.release_delay for r in results + steps + [slowest, fastest, rippled]]
+    print(f"band_4ghz = {band}")
+    print(f"integ_4ghz = {code}")
+    print(f"f_4ghz_ghz = {centre.frequency / 1e9:.5f}")
+    print(f"prop_step_ppm = {prop_ppm:.3f}")
+    print(f"integ_step_ppm = {integ_ppm:.3f}")
+    print(f"integ_carry_min_ratio = {min(ratios):.4f}")
+    print(f"integ_carry_max_ratio = {max(ratios):.4f}")
+    print(f"sij_pp_ps = {np.ptp(error) * 1e12:.2f}")
+    print(f"power_mw = {centre.power * 1e3:.3f}")
+    print(f"release_delay_max_ps = {max(delays) * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)
