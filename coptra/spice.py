@@ -113,7 +113,7 @@ def run_folder(name):
     return folder
 
 
-def run(deck, folder, name="deck", timeout=3600):
+def run(deck, folder, name="deck"):
     """Run one ngspice deck in batch mode; return the log text.
 
     The deck's .control block must end with 'quit'. A run counts as failed on a
@@ -125,11 +125,7 @@ def run(deck, folder, name="deck", timeout=3600):
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {OSDI}\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path}: ngspice timed out after {timeout} s") from error
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)

@@ -38,9 +38,9 @@ First review
      - Static reset that holds a defined count with the clock stopped,
        released one reference cycle before the ring.
      - ``divider`` bench: first feedback edge after release, in clock cycles,
-       at every ratio (``reset_first_edge_cycles``, ``reset_spread_cycles``).
-       The restart run at every corner belongs to the model bench (not built
-       yet).
+       at every ratio, held by the project's row ``divider_restart`` at every
+       corner. The restart run of ring and divider belongs to the model bench
+       (not built yet).
    * - R3
      - One LSB's frequency step spreads 4.7 times over ratios and corners, so
        fixed gains that keep 20 MHz at ss_hot slew only 0.067 ps a cycle at
@@ -159,8 +159,9 @@ Second review
        capacitor and the unit inner net's wire load), so the step scales
        exactly with 2^k at every corner.
      - ``osc`` bench: every major carry of the integral array (codes 2^k−1 to
-       2^k, k = 5 to 9) against the mean LSB, at each corner. The doubled
-       wire-load rerun is not built yet.
+       2^k, k = 5 to 9) against the mean LSB, held between 0.5 and 1.5 LSB at
+       every corner by the project's rows ``integral_carry_low`` and
+       ``integral_carry_high``. The doubled wire-load rerun is not built yet.
    * - C3
      - The lock detector sees only the divided clock, so a window of 256
        reference cycles holds 256 feedback edges. A loop slipping 14 ps a cycle

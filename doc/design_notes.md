@@ -16,6 +16,12 @@ d_cosim drives every output low until its first input event, whatever the reset 
 ### vlnggen
 The stock Verilator shim tests output bits with `1 << i` on an int, which is undefined at bit 32, so the 33rd output bit (the gear) read back band[0]. `scripts/build_cosim.sh` builds with a copy of the shim that shifts 64-bit values. vlnggen also names the library only after a `.v` argument and exits 0 after a failed compile, so the wrapper is linked in as `coptra_cosim.v` and a missing library is the failure test.
 
+### Kit buffers as gate drivers
+The schematic copies of BUFx2 and BUFx3 failed the operating point, or crawled, with their input low, while every inverter converged. Each gate line of the oscillator is driven by an INVx1 followed by an INVx2 or INVx4 instead.
+
+### Oscillator runs that end early
+ngspice prints its closing line even after an aborted transient, so runs looked good that were not. The runner fails a run on the abort line, and the oscillator runs repeat a collapsed run once at 0.8 times the step.
+
 ## Loop bench
 
 ### Register writes lost in reset
@@ -25,6 +31,15 @@ The first preset write was placed on the reference edge at which the two-flop re
 The reference edge that meets the first feedback edge is moved to give the starting phase error. With the filter started by a separate write on that edge, a large negative move put the write row ahead of the row before it, and d_source then ignored the whole vector file: the 600 ns run went by with the ring held. The filter now starts with the same write that releases the ring, and the bench refuses a vector file whose times do not increase.
 
 ## Blocks
+
+### Ring drive
+The first ring, with 48/56-fin main inverters, ran at 1.15 GHz with 250 fF of bank on each node, about 3.4 ps a femtofarad. Tripling the main devices to 144/168 fins puts 4.0 GHz at about 185 fF of bank.
+
+### Hold strength
+With 240-fin PMOS hold devices, p4 sat at 0.48 V in hold, because the PMOS loses to the main NMOS and the header drops under the fight current. 480 fins hold it at 0.57 V.
+
+### Range margin at ff_cold
+With a 7.0 fF coarse unit the lowest band reached 1.65 GHz at tt but 2.9997 GHz at ff_cold, 0.3 MHz inside the range. A 7.8 fF unit gives 2.75 GHz at ff_cold, at the cost of band overlap at tt (50% to 44.5%). The corner spread of the ring is 0.59 and 1.73 times typical at ss_hot and ff_cold, wider than the 0.69 and 1.43 that the plan assumed.
 
 ### Detector sampling delay and hysteresis
 A plain StrongARM sampled the feedback about 9.6 ps after the reference crossed half supply, so late errors of 2 to 9 ps read as early. A 2-fin inverter in each input matches that delay, and an slvt tail brings the flip point to about zero. With the NAND latch loading the sense nodes, the flip point moved 0.8 ps with the previous decision; an inverter between each sense node and the latch cut that to 0.006 ps.
