@@ -22,7 +22,11 @@ def bits(ratio):
 
 
 def instance(index, ratio):
-    """One divider with its own clock inverter, reset buffer and detector loads."""
+    """One divider with its own clock inverter and reset buffer, loaded by a detector.
+
+    The detector's reference is held low, so it stays in precharge; its input
+    inverters are the whole load that fb and fbb see either way.
+    """
     levels = " ".join("high" if level else "low" for level in bits(ratio))
     lines = [
         f"xclk{index} 0 vdd pulse clk{index} INVx2_ASAP7_75t_R",
@@ -30,8 +34,7 @@ def instance(index, ratio):
         f"xrst{index} 0 vdd rst_in rst{index} BUFx2_ASAP7_75t_R",
         f"cr{index} rst{index} 0 {{cwire}}",
         f"xdiv{index} vdd 0 clk{index} rst{index} {levels} fb{index} fbb{index} divider",
-        f"xlp{index} 0 vdd fb{index} lp{index} INVx2_ASAP7_75t_R",
-        f"xln{index} 0 vdd fbb{index} ln{index} INVx2_ASAP7_75t_R",
+        f"xpd{index} vdd 0 0 fb{index} fbb{index} early{index} late{index} bbpd",
         f"cfp{index} fb{index} 0 {{cwire}}",
         f"cfn{index} fbb{index} 0 {{cwire}}",
     ]

@@ -116,8 +116,10 @@ First review
      - Loop run of about 400 devices and at most 600 ns, corrector started
        near its predicted code, oscillator sweep limited to the bands in use,
        faults on short benches.
-     - The loop bench's CPU time is recorded in the README for every CI run
-       that lands; each bench's CPU time is in the same table.
+     - Each bench's CPU time is recorded in the README. The transistor loop
+       at tt takes over an hour of CPU (about 520 devices, a step held near
+       1.4 ps by the detector's edges), so it misses the 30-minute target;
+       that stands as an open item.
    * - R12
      - Ratio 18 to 12 at ff_cold with fixed gains and a 100 ps restart error
        relocks in 1.7 to 2.05 µs, and a lost ring period makes it about 8 µs.

@@ -16,7 +16,24 @@ The duty-cycle corrector, the sequencer with its band search and code table, and
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of this revision (`make test`, which runs `signoff run signoff/coptra.toml`), on the schematic netlists; no figure comes from the model yet, because the model is not built. Limits are the specification's.
+
+| row | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| lowest frequency, lowest band | ≤ 3.0 GHz | 1.503 | 0.850 | 2.748 | `osc`, schematic |
+| highest frequency, highest band | ≥ 4.5 GHz | 8.309 | 5.514 | 12.51 | `osc`, schematic |
+| 3.0 to 4.5 GHz not covered | 0 MHz | 0 | 0 | 0 | `osc`, schematic |
+| least band overlap in 3.0 to 4.5 GHz | ≥ 25% | 44.5 | 52.8 | 33.6 | `osc`, schematic |
+| supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 168 | 174 | 148 | `osc`, schematic, free-running oscillator |
+| wrong divide ratios, 0.9 to 5.0 GHz | 0 | 0 | 0 | 0 | `divider`, schematic |
+| wrong detector decisions, ≥ 2 ps | 0 | 0 | 0 | 0 | `bbpd`, schematic |
+| buffer 20 to 80% edge at 20 fF, 4.5 GHz | ≤ 25 ps | 10.2 | 15.8 | 7.0 | `buffer`, schematic |
+LOOP_ROWS
+| duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
+| random jitter, relock, bandwidths | spec | open | open | open | model not built |
+
+Other figures of the same run, at tt: proportional step 5.0 ppm and integral step 58.3 ppm of frequency at the 4.0 GHz band, integral major carries 0.994 to 1.007 LSB (0.988 to 1.010 over the three corners), oscillator power 3.72 mW at 4.0 GHz, detector offset 0.11 ps and clock-to-output 52 ps at 2 ps of phase error, divider power 8.7 µW (its clock input excluded), buffer power 60 µW at 4.0 GHz.
+
 
 ## Set-up
 
@@ -54,4 +71,17 @@ The kit is read from `$PDK_ROOT/asap7`. `scripts/kitcells.py` writes an ngspice 
 
 ## Bench CPU time
 
-BENCH_TABLE
+User CPU time of one run of each bench, ngspice included, measured with `/usr/bin/time` on this project's machine (8 cores) while other runs shared it. The divider bench runs two ngspice processes at a time.
+
+| bench | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| `osc` | 546 s | 407 s | 748 s | tt by `signoff sim`, the others by `python3 benches/osc.py` |
+| `divider` | 1180 s | 986 s | 1275 s | `signoff sim`, each divider loaded by a detector |
+| `bbpd` | 144 s | 160 s | 163 s | tt by `signoff sim`, the others by `python3 benches/bbpd.py` |
+| `buffer` | 11 s | | | `signoff sim` |
+| `loop` | LOOP_CPU | | | the sign-off run above (`cpu_s`, ngspice alone) |
+| behavioural loop | 65 s | | | `python3 benches/behavioural_loop.py` |
+| sizing tables | 64 s | | | `python3 scripts/sizing_tables.py` |
+
+The loop run misses the plan's 30 CPU minutes for one corner, so the whole sign-off run takes longer than CI's 30-minute aim; `signoff/pending` keeps that open.
+
