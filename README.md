@@ -12,7 +12,7 @@ Coptra is the clock source of a DDR PHY: a 4.0 GHz bang-bang digital PLL on ASAP
                               clkbuf ──► 20 fF CK/DQS tree
 ```
 
-The duty-cycle corrector, the sequencer with its band search and code table, and the loop model are not built yet. `signoff/pending` lists every part and row that is still open.
+The whole transistor loop runs in ngspice with the filter in Verilator, but no run of it has completed yet: its closed-loop part takes more than 80 CPU minutes at one corner, so lock at typical is still an open row. The duty-cycle corrector, the sequencer with its band search and code table, and the loop model are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Results
 
@@ -28,7 +28,10 @@ Figures from the sign-off run of this revision (`make test`, which runs `signoff
 | wrong divide ratios, 0.9 to 5.0 GHz | 0 | 0 | 0 | 0 | `divider`, schematic |
 | wrong detector decisions, ≥ 2 ps | 0 | 0 | 0 | 0 | `bbpd`, schematic |
 | buffer 20 to 80% edge at 20 fF, 4.5 GHz | ≤ 25 ps | 10.2 | 15.8 | 7.0 | `buffer`, schematic |
-LOOP_ROWS
+| lock at tt, transistor loop with the filter in Verilator | locked | open | | | `loop`, schematic: runs, not yet completed |
+| reference spur, tracking gear | ≤ −35 dBc | open | open | open | `loop`, not yet measured |
+| limit-cycle jitter, tracking gear | ≤ 6 ps | open | open | open | `loop`, not yet measured |
+| power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the oscillator alone is 3.72 mW (`osc`) |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 | random jitter, relock, bandwidths | spec | open | open | open | model not built |
 
@@ -79,7 +82,7 @@ User CPU time of one run of each bench, ngspice included, measured with `/usr/bi
 | `divider` | 1180 s | 986 s | 1275 s | `signoff sim`, each divider loaded by a detector |
 | `bbpd` | 144 s | 160 s | 163 s | tt by `signoff sim`, the others by `python3 benches/bbpd.py` |
 | `buffer` | 11 s | | | `signoff sim` |
-| `loop` | LOOP_CPU | | | the sign-off run above (`cpu_s`, ngspice alone) |
+| `loop` | over 80 min | | | closed-loop part alone, in a sign-off run of this revision that had not ended at 80 CPU minutes |
 | behavioural loop | 65 s | | | `python3 benches/behavioural_loop.py` |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py` |
 
