@@ -7,8 +7,8 @@ Xdco vdd vss hold p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 i4 i5 i6
 + q0 q1 q2 q3 q4 q5 q6 dco
 
 * divider, its ratio and reset from the logic through kit buffers
-Xdrst vss vdd drst rst_g BUFx2_ASAP7_75t_R
-Xdn0 vss vdd n0 n0_g BUFx2_ASAP7_75t_R
+Xdrst vss vdd drst rst_g BUFx2_ASAP7_75t_R $ smallest buffer, one reset gate and its wire
+Xdn0 vss vdd n0 n0_g BUFx2_ASAP7_75t_R $ static ratio lines, a few 1-fin gates each
 Xdn1 vss vdd n1 n1_g BUFx2_ASAP7_75t_R
 Xdn2 vss vdd n2 n2_g BUFx2_ASAP7_75t_R
 Xdn3 vss vdd n3 n3_g BUFx2_ASAP7_75t_R
@@ -24,7 +24,7 @@ Cwfb fb vss {cwire}
 Cwfbb fbb vss {cwire}
 
 * reference input buffer, shared by nothing else inside the block
-Xrefbuf vss vdd ref ref_g BUFx4_ASAP7_75t_R
+Xrefbuf vss vdd ref ref_g BUFx4_ASAP7_75t_R $ drives the 12-fin tail and precharge gates with a sharp edge
 Cwref ref_g vss {cwire}
 Xbbpd vdd vss ref_g fb fbb early late bbpd
 Cwearly early vss {cwire}
