@@ -17,9 +17,9 @@ cosim: build/cosim/coptra_cosim.so
 build/cosim/coptra_cosim.so: $(wildcard rtl/*.sv rtl/cosim/*.sv) scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 
-# the transistor loop at one corner, with its figures
+# the whole transistor loop at one corner, with its figures (over an hour of CPU)
 lock: deps cosim
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --form whole
 
 # unit tests, then the whole sign-off run, then the open items
 test: deps cosim

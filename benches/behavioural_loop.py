@@ -4,21 +4,18 @@
 Each analog block is one function returning a deck fragment on the analog
 top's node names, so any of them can be replaced by its transistor netlist.
 """
-import glob
 import os
-import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from coptra import spice  # noqa: E402
+from coptra.cosim import ensure_library, logic, read_events, rise_time, vectors  # noqa: E402
 
 ROOT = spice.ROOT
 MODELS = os.path.join(ROOT, "benches", "models")
-LIBRARY = os.path.join(ROOT, "build", "cosim", "coptra_cosim.so")
 
 T_REF = 4e-9
 FIRST_EDGE = 2e-9
@@ -45,11 +42,6 @@ START_DELAY = 37.5e-12
 # register writes, one a reference cycle, from this cycle on
 FIRST_WRITE = 4
 CTRL_RUN, CTRL_HOLD = 1, 2
-
-
-def vectors(node, width, msb_first=True):
-    bits = range(width - 1, -1, -1) if msb_first else range(width)
-    return [f"{node}{bit}" for bit in bits]
 
 
 def register_writes():
@@ -115,21 +107,6 @@ def oscillator():
             f"integ0={INTEG} prop0={PROP_MID} kb=0.025 ki=50u kp=5u phase0={initial_phase(frequency):.9g}\n")
 
 
-def logic(vector_file, delay="20p"):
-    port = vectors("wd", 16) + vectors("ad", 4) + ["we", "rstn"]
-    din = vectors("wd", 16) + vectors("ad", 4) + ["we", "dfb", "dlate", "dearly", "rstn", "dclk"]
-    codes = ["gear", "lost", "lock", "drst", "hold"] + vectors("n", 5) + vectors("q", 7) + vectors("i", 10) + vectors("b", 6)
-    digital = ["d_" + name for name in codes]
-    return (f"Aport [{' '.join(port)}] port\n"
-            f".model port d_source(input_file=\"{vector_file}\")\n"
-            "Asample [ref early late fb] [dclk dearly dlate dfb] sample\n"
-            ".model sample adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)\n"
-            f"Actrl [{' '.join(din)}] [{' '.join(digital)}] ctrl\n"
-            f".model ctrl d_cosim(simulation=\"{LIBRARY}\" delay={delay})\n"
-            f"Adrive [{' '.join(digital)}] [{' '.join(codes)}] drive\n"
-            ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)\n")
-
-
 def deck(vector_file, events_file, wave_file):
     models = "".join(f".include {os.path.join(MODELS, name)}\n"
                      for name in ("dco_behavioural.sp", "divider_behavioural.sp", "bbpd_behavioural.sp"))
@@ -147,45 +124,6 @@ def deck(vector_file, events_file, wave_file):
             + f"meas tran band_end find v(xdco.band) at={STOP:g}\n"
             + f"meas tran integ_end avg v(xdco.integ) from={STOP - 32 * T_REF:g} to={STOP:g}\n"
             + "quit\n.endc\n.end\n")
-
-
-def read_events(path):
-    """Level changes of the nodes in an eprint table, as {node: [(time, level)]}."""
-    with open(path) as handle:
-        lines = [line.strip() for line in handle]
-    if "Time or Step" not in lines:
-        raise spice.SimulationError(f"{path}: no event table")
-    start = lines.index("Time or Step") + 1
-    names = []
-    while start < len(lines) and lines[start]:
-        names.append(lines[start].lower())
-        start += 1
-    changes = {name: [] for name in names}
-    for line in lines[start:]:
-        fields = line.split()
-        if len(fields) != len(names) + 1 or not re.match(r"^[-+0-9.eE]+$", fields[0]):
-            continue
-        for name, value in zip(names, fields[1:]):
-            level = value[0]
-            if not changes[name] or changes[name][-1][1] != level:
-                changes[name].append((float(fields[0]), level))
-    if not names or not any(changes.values()):
-        raise spice.SimulationError(f"{path}: empty event table")
-    return changes
-
-
-def rise_time(changes, name):
-    for time, level in changes.get(name, []):
-        if level == "1":
-            return time
-    return None
-
-
-def ensure_library():
-    sources = glob.glob(os.path.join(ROOT, "rtl", "*.sv")) + glob.glob(os.path.join(ROOT, "rtl", "cosim", "*.sv"))
-    if os.path.isfile(LIBRARY) and all(os.path.getmtime(LIBRARY) > os.path.getmtime(name) for name in sources):
-        return
-    subprocess.run([os.path.join(ROOT, "scripts", "build_cosim.sh")], check=True, stdout=sys.stderr)
 
 
 def phase_errors(time, ref, fb, vdd):

@@ -1,12 +1,21 @@
 #!/usr/bin/env python3
-"""The whole transistor loop at one corner, with the loop logic in d_cosim.
+"""The loop at one corner, with the loop logic in d_cosim.
 
-The oscillator is measured near 4.0 GHz to choose the preset codes, a short
-open-loop run gives the first feedback edge after the ring is released, and
-the reference is then placed so that this edge meets it with a 15 ps phase
-error. The loop acquires, drops to the tracking gear and is judged over its
-last reference cycles.
+The oscillator bench deck gives the band, the integral code and the steps per
+LSB near 4.0 GHz, and the loop gains follow from those steps. An open-loop run
+of the loop deck itself trims the integral code and gives the first feedback
+edge after release, from which the reference is placed for the start phase
+error.
+
+Two forms are run. The whole form runs the transistor loop from a
+15 ps phase error until 32 reference cycles after the lock flag rises. The
+two-run form, used where the whole form does not fit the time of one corner,
+runs that settling with the behavioural oscillator and divider fitted here,
+and then the transistor loop started in lock: a 4 ps reference phase step in
+the acquisition gear, then forced tracking for the spur, limit-cycle and power
+figures. Every figure names its run in a prefix or in the table of the README.
 """
+import argparse
 import json
 import os
 import resource
@@ -14,10 +23,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from coptra import dco, measure, spice  # noqa: E402
-import behavioural_loop as cosim  # noqa: E402
+from coptra import cosim, dco, measure, spice  # noqa: E402
 
 T_REF = 4e-9
 RATIO = 16
@@ -25,56 +32,123 @@ F_TARGET = RATIO / T_REF
 # d_cosim drives every output low until its first input event, so the ring
 # runs free until the first reference edge sets the reset state
 FIRST_EDGE = 0.5e-9
-STOP = 600e-9
-STEP = 5e-12
-PHASE_ERROR = -15e-12
 EDGE = 20e-12
 TREE_LOAD = 20e-15
 JUDGED_CYCLES = 32
+MODELS = os.path.join(spice.ROOT, "benches", "models")
 
-# gains as (beta, alpha), alpha in 1/256 of an integral step
-ACQUIRE = (40, 48)
-TRACK = (5, 2)
+# start of the settling runs and size of the step of the run started in lock
+PHASE_ERROR = -15e-12
+STEP_ERROR = -4e-12
+
+# The whole transistor form locks after 32 quiet decisions rather than the
+# reset value of 64, to fit its run; the behavioural settling run keeps 64.
+QUIET_WHOLE = 32
+QUIET_RESET = 64
+
+# most reference cycles of running loop in a settling run
+RUNNING_CYCLES = {"whole": 110, "settling": 160}
+
+# reference cycles of the run started in lock: acquisition after the step,
+# then forced tracking, as many as one corner's time allows
+STEP_CYCLES = 10
+TRACK_CYCLES = 10
+
+# the start frequency must be within about two integral LSBs for the loop to
+# acquire 15 ps in about 20 cycles; the loop deck runs about 0.65% faster
+# than the oscillator deck at the same codes (tt and ss_hot)
+TRIM_PPM = 120
+LOOP_DECK_OFFSET = 0.0065
+PLACEMENT_PS = 3
+
+# gains as frequency steps: proportional ppm, integral ppm a cycle
+ACQUIRE_PPM = (200, 11)
+TRACK_PPM = (25, 0.45)
 
 # Outputs of the logic change 1 ps after its inputs. With 20 ps, ngspice cut its
 # step to nothing at the first reference edge once the transistor detector was in.
 LOGIC_DELAY = "1p"
 
 # register writes from this reference edge on, one a cycle, after the
-# two-flop reset release
-FIRST_WRITE = 4
-CTRL_RUN, CTRL_HOLD = 1, 2
+# two-flop reset release on the second edge
+FIRST_WRITE = 3
+ADDRESS = {"ctrl": 0, "band": 1, "integ": 2, "gain_acquire": 4, "gain_track": 5, "quiet": 7}
+CTRL_RUN, CTRL_HOLD, CTRL_FORCE_TRACK = 1, 2, 8
+
+# transistor decks: step and options; the behavioural deck resolves its
+# tanh edges at the same step with trap
+TRANSISTOR_STEP = 5e-12
+BEHAVIOURAL_STEP = 5e-12
+BEHAVIOURAL_OPTIONS = ".option method=trap\n"
 
 
-def reference_edges(shift_from, shift, count):
-    """Rising reference edges, with the cycles from shift_from on moved by shift."""
+class Plan:
+    """What one run of the loop deck does: analog view, loop state, lock quiet count and extra writes.
+
+    extra holds (reference cycles after release, register, data).
+    """
+
+    def __init__(self, analog, closed, quiet=None, extra=()):
+        self.analog = analog
+        self.closed = closed
+        self.quiet = quiet
+        self.extra = list(extra)
+
+
+def gains(prop_step, integ_step):
+    """(beta, alpha) of both gears from the measured relative steps per LSB; alpha in 1/256 LSB.
+
+    beta stops at 63 so that mid code 64 plus or minus beta stays inside the
+    array. At ff_cold, where the proportional LSB is about 2 ppm, that gives
+    about 140 ppm instead of 200 ppm in acquisition.
+    """
+    def pair(target):
+        beta = min(max(int(round(target[0] * 1e-6 / prop_step)), 1), dco.PROP_MID - 1)
+        alpha = min(max(int(round(target[1] * 1e-6 / integ_step * 256)), 1), 255)
+        return beta, alpha
+    return pair(ACQUIRE_PPM), pair(TRACK_PPM)
+
+
+def reference_edges(count, release, shift):
+    """Rising reference edges. The low phase before the edge after release is lengthened by shift."""
+    if not 0 <= shift < T_REF:
+        raise ValueError(f"reference shift of {shift * 1e12:.1f} ps is not within one period")
     times = FIRST_EDGE + T_REF * np.arange(count)
-    times[shift_from:] += shift
+    times[release + 1:] += shift
     return times
 
 
 def reference_source(edges, stop):
     points = [(0.0, 0.0)]
     for time in edges:
-        if time + T_REF / 2 + EDGE > stop:
+        if time - EDGE / 2 > stop:
             break
         points += [(time - EDGE / 2, 0.0), (time + EDGE / 2, 1.0),
                    (time + T_REF / 2 - EDGE / 2, 1.0), (time + T_REF / 2 + EDGE / 2, 0.0)]
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("reference source points out of order")
     pwl = " ".join(f"{time:.6e} {{{level:g}*vdd}}" for time, level in points)
     return f"Vrefsource refsource 0 PWL({pwl})\nRref refsource ref 100\n"
 
 
-def schedule(band, integ, closed):
+def schedule(codes, settings, plan):
     """Register writes as (reference edge index, address, data), and the edge that releases the ring.
 
-    The divider is released one cycle before the ring; in the closed run the
+    The divider is released one cycle before the ring; in a closed run the
     filter starts with the ring.
     """
-    writes = [(1, band), (2, integ), (4, ACQUIRE[1] << 8 | ACQUIRE[0]), (5, TRACK[1] << 8 | TRACK[0])]
-    rows = [(FIRST_WRITE + index, address, data) for index, (address, data) in enumerate(writes)]
+    (band, integ), (acquire, track) = codes, settings
+    writes = [("band", band), ("integ", integ)]
+    if plan.closed:
+        writes += [("gain_acquire", acquire[1] << 8 | acquire[0]), ("gain_track", track[1] << 8 | track[0])]
+    if plan.quiet is not None:
+        writes.append(("quiet", plan.quiet))
+    rows = [(FIRST_WRITE + index, ADDRESS[name], data) for index, (name, data) in enumerate(writes)]
     release = FIRST_WRITE + len(writes) + 1
-    rows.append((release - 1, 0, CTRL_HOLD))
-    rows.append((release, 0, CTRL_RUN if closed else 0))
+    rows.append((release - 1, ADDRESS["ctrl"], CTRL_HOLD))
+    rows.append((release, ADDRESS["ctrl"], CTRL_RUN if plan.closed else 0))
+    rows += [(release + after, ADDRESS[name], data) for after, name, data in plan.extra]
     return rows, release
 
 
@@ -85,7 +159,7 @@ def port_vectors(path, edges, rows):
         return f"{time:.6e} " + " ".join(f"{(word >> bit) & 1}s" for bit in range(21, -1, -1))
 
     lines = [row(0.0, 0, 0, 0, 0), row(edges[0] + T_REF / 2, 0, 0, 0, 1)]
-    for index, address, data in rows:
+    for index, address, data in sorted(rows):
         lines.append(row(edges[index] - T_REF / 2, data, address, 1, 1))
         lines.append(row(edges[index] + T_REF / 4, 0, 0, 0, 1))
     times = [float(line.split()[0]) for line in lines]
@@ -95,43 +169,97 @@ def port_vectors(path, edges, rows):
         handle.write("\n".join(lines) + "\n")
 
 
-def deck(vector_file, events_file, raw_file, edges, stop):
+def transistor_analog():
     codes = " ".join(cosim.vectors("b", 6, False) + cosim.vectors("i", 10, False) + cosim.vectors("q", 7, False))
     ratio = " ".join(cosim.vectors("n", 5, False))
-    return (f"* coptra transistor loop with the loop logic in d_cosim\n"
-            + spice.header()
-            + f".include {spice.kit_cells()}\n"
+    return (f".include {spice.kit_cells()}\n"
             + spice.cells() + "\n" + spice.level("dco.sp") + "\n" + spice.level("coptra_analog.sp") + "\n"
-            + "Vdd vdd 0 {vdd}\n"
-            + reference_source(edges, stop)
             + f"Xana vdd 0 ref hold drst {ratio} {codes} early late fb fbb out coptra_analog\n"
             + f"Ctree out 0 {TREE_LOAD:g}\n"
             + "* logic input pins\n"
             + "Xearly 0 vdd early early_in INVx1_ASAP7_75t_R\n"
-            + "Xlate 0 vdd late late_in INVx1_ASAP7_75t_R\n"
+            + "Xlate 0 vdd late late_in INVx1_ASAP7_75t_R\n")
+
+
+def behavioural_analog(fit):
+    """Oscillator, divider and detector models, the oscillator at the gains measured at this corner.
+
+    One coarse step is taken as 512 integral steps, as the arrays are drawn.
+    The held phase of 0.75 cycle keeps p0 low in hold, as the ring's hold does.
+    """
+    codes = " ".join(cosim.vectors("b", 6, False) + cosim.vectors("i", 10, False) + cosim.vectors("q", 7, False))
+    ratio = " ".join(cosim.vectors("n", 5, False))
+    models = "".join(f".include {os.path.join(MODELS, name)}\n"
+                     for name in ("dco_behavioural.sp", "divider_behavioural.sp", "bbpd_behavioural.sp"))
+    return (models
+            + f"Xdco vdd 0 hold p0 {codes} dco_behavioural f0={fit['f0']:.9g} band0={fit['band']} "
+            + f"integ0={fit['integ']} prop0={dco.PROP_MID} kb={512 * fit['ki']:.6g} ki={fit['ki']:.6g} "
+            + f"kp={fit['kp']:.6g} phase0=0.75\n"
+            + f"Xdivider vdd 0 p0 drst {ratio} fb fbb divider_behavioural\n"
+            + "Xbbpd vdd 0 ref fb fbb early late bbpd_behavioural\n")
+
+
+PROBES = {"transistor": {"ref": "v(xana.ref_g)", "osc": "v(xana.p0)"},
+          "behavioural": {"ref": "v(ref)", "osc": "v(p0)"}}
+
+
+def deck(plan, vector_file, events_file, raw_file, edges, stop, vdd, fit):
+    if plan.analog == "transistor":
+        analog, options, step = transistor_analog(), spice.OPTIONS, TRANSISTOR_STEP
+    else:
+        analog, options, step = behavioural_analog(fit), BEHAVIOURAL_OPTIONS, BEHAVIOURAL_STEP
+    probes = PROBES[plan.analog]
+    saved = ["v(ref)", probes["ref"], probes["osc"], "v(fb)", "v(lock)"]
+    if plan.analog == "transistor":
+        saved += ["v(fbb)", "v(out)", "i(vdd)"]
+    if plan.closed and plan.quiet is not None:
+        # halt when lock rises, then run on for the judged cycles
+        judged = (JUDGED_CYCLES + 1.5) * T_REF
+        analysis = (f"stop when v(lock) > {vdd / 2:g}\n"
+                    f"tran 1p {stop:g} 0 {step:g} uic\n"
+                    "let halted = time[length(time) - 1]\n"
+                    "delete all\n"
+                    f"if halted < {stop - 1e-12:g}\n"
+                    f"  let judged_end = halted + {judged:g}\n"
+                    "  stop when time > $&judged_end\n"
+                    "  resume\n"
+                    "end\n")
+    else:
+        analysis = f"tran 1p {stop:g} 0 {step:g} uic\n"
+    events = "d_lock d_lost d_gear d_hold d_drst"
+    return (f"* coptra loop, {plan.analog} analog blocks, loop logic in d_cosim\n"
+            + spice.header()
+            + analog
+            + "Vdd vdd 0 {vdd}\n"
+            + reference_source(edges, stop)
             + cosim.logic(vector_file, delay=LOGIC_DELAY)
-            + spice.OPTIONS
+            + options
             + ".control\n"
-            + "save v(ref) v(xana.ref_g) v(fb) v(out) v(xana.p0) i(vdd)\n"
-            + f"tran 1p {stop:g} 0 {STEP:g} uic\n"
+            + f"save {' '.join(dict.fromkeys(saved))}\n"
+            + analysis
+            + "let run_end = time[length(time) - 1]\n"
+            + "print run_end\n"
             + f"write {raw_file}\n"
-            + f"eprint d_lock d_lost d_gear d_hold d_drst > {events_file}\n"
+            + f"eprint {events} > {events_file}\n"
             + "quit\n.endc\n.end\n")
 
 
-def simulate(folder, name, band, integ, closed, shift, stop):
+def simulate(folder, name, plan, codes, settings, shift, stop, vdd, fit=None):
+    """One run of the loop deck: (waves, events, reference edges, release edge index, end time)."""
     vector_file = os.path.join(folder, f"{name}_port.txt")
     events_file = os.path.join(folder, f"{name}_events.txt")
     raw_file = os.path.join(folder, f"{name}.raw")
     for path in (events_file, raw_file):
         if os.path.exists(path):
             os.remove(path)
-    rows, release = schedule(band, integ, closed)
-    count = int(stop / T_REF) + 2
-    edges = reference_edges(release + 1, shift, count)
+    rows, release = schedule(codes, settings, plan)
+    count = int((stop - FIRST_EDGE) / T_REF) + 2
+    edges = reference_edges(count, release, shift)
     port_vectors(vector_file, edges, rows)
-    spice.run(deck(vector_file, events_file, raw_file, edges, stop), folder, name)
-    return spice.read_raw(raw_file), cosim.read_events(events_file), edges, release
+    text = deck(plan, vector_file, events_file, raw_file, edges, stop, vdd, fit)
+    log = spice.run(text, folder, name, stops=plan.closed)
+    (run_end,) = spice.require(spice.measures(log), "run_end")
+    return spice.read_raw(raw_file), cosim.read_events(events_file), edges, release, run_end
 
 
 def level_wave(changes, name, stop, vdd):
@@ -145,86 +273,242 @@ def level_wave(changes, name, stop, vdd):
     return np.array(times), np.array(levels)
 
 
+def frequency_between(edges, start, stop):
+    inside = edges[(edges > start) & (edges < stop)]
+    if len(inside) < 24:
+        raise spice.SimulationError(f"{len(inside)} oscillator edges to measure a frequency on")
+    return 1 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
+
+
+def open_loop(folder, name, analog, codes, settings, vdd, fit=None, second=None):
+    """The released oscillator with the loop open: frequency and first divided edge at codes.
+
+    With second, the integral code is written to that value three cycles after
+    release and the frequency at it is measured too, which gives the loop
+    deck's own integral step.
+    """
+    extra = [(3, "integ", second)] if second is not None else []
+    plan = Plan(analog, closed=False, extra=extra)
+    _, release = schedule(codes, settings, plan)
+    stop = FIRST_EDGE + (release + (6 if extra else 4)) * T_REF
+    waves, _, edges, release, _ = simulate(folder, name, plan, codes, settings, 0.0, stop, vdd, fit)
+    time, probes = waves["time"], PROBES[analog]
+    released = edges[release]
+    osc = measure.edges(time, waves[probes["osc"]], vdd / 2)
+    # the code follows the write at the next falling reference edge
+    change = released + 3.5 * T_REF if extra else stop
+    result = {"frequency": frequency_between(osc, released + 2e-9, change), "release": release}
+    if extra:
+        result["second_frequency"] = frequency_between(osc, change + 1e-9, stop)
+    # the transistor divider's output rises on the first ring edge out of
+    # reset, so the first divided edge is the one after half a reference period
+    fb_edges = measure.edges(time, waves["v(fb)"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > released + T_REF / 2]
+    if not len(fb_edges):
+        raise spice.SimulationError(f"{name}: no divided edge after release")
+    result["fb"] = fb_edges[0] - released
+    if "v(fbb)" in waves:
+        fbb_edges = measure.edges(time, waves["v(fbb)"], vdd / 2, rising=False)
+        result["fbb_lead"] = fb_edges[0] - fbb_edges[np.argmin(np.abs(fbb_edges - fb_edges[0]))]
+    ref_clock = measure.edges(time, waves[probes["ref"]], vdd / 2)
+    result["ref_delay"] = np.median(ref_clock[ref_clock > edges[0] - T_REF / 4][:4] - edges[:4])
+    return result
+
+
+def placement(start, phase_error, release):
+    """Reference shift and the index of the first edge that meets a divided edge at phase_error.
+
+    start holds the open run's first divided edge after release; release is
+    the index of the releasing edge in the run being placed. The low phase
+    before the edge after release is lengthened. Where the first divided edge
+    comes too early for that edge, the next one is met.
+    """
+    release_edge = FIRST_EDGE + release * T_REF
+    late = release_edge + start["fb"] - phase_error - start["ref_delay"] - (release_edge + T_REF)
+    shift = late % T_REF
+    run_edge = release + 1 + max(0, int(np.floor(late / T_REF)))
+    return shift, run_edge
+
+
+def judged_edges(waves, analog, edges, run_edge, run_end, vdd):
+    time = waves["time"]
+    ref_edges = measure.edges(time, waves[PROBES[analog]["ref"]], vdd / 2)
+    fb_edges = measure.edges(time, waves["v(fb)"], vdd / 2)
+    start = edges[run_edge] - T_REF / 2
+    ref_edges = ref_edges[(ref_edges > start) & (ref_edges + T_REF / 2 <= run_end)]
+    fb_edges = fb_edges[fb_edges > start - T_REF / 2]
+    return ref_edges, fb_edges
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Nearest feedback edge minus each reference edge, and the count of feedback edges a cycle."""
+    bounds = np.concatenate(([ref_edges[0] - T_REF / 2], (ref_edges[:-1] + ref_edges[1:]) / 2,
+                             [ref_edges[-1] + T_REF / 2]))
+    counts = np.diff(np.searchsorted(fb_edges, bounds))
+    nearest = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge for edge in ref_edges])
+    return nearest, counts
+
+
+def check_reference(waves, vdd, figures, prefix):
+    ratio = measure.shortest_pulse(waves["time"], waves["v(ref)"], vdd / 2) / T_REF
+    figures[f"{prefix}shortest_ref_pulse_ratio"] = ratio
+    if ratio < 0.4:
+        raise spice.SimulationError(f"{prefix}reference pulse of {ratio:.2f} of its period")
+
+
+def settle(folder, name, analog, codes, settings, start, vdd, figures, prefix, fit=None):
+    """A run from the start phase error until the judged cycles after lock: locked and lock time."""
+    quiet = QUIET_WHOLE if analog == "transistor" else QUIET_RESET
+    kind = "whole" if analog == "transistor" else "settling"
+    plan = Plan(analog, closed=True, quiet=quiet)
+    shift, run_edge = placement(start, PHASE_ERROR, schedule(codes, settings, plan)[1])
+    stop = FIRST_EDGE + (run_edge + RUNNING_CYCLES[kind]) * T_REF
+    waves, changes, edges, _, run_end = simulate(folder, name, plan, codes, settings, shift, stop, vdd, fit)
+    check_reference(waves, vdd, figures, prefix)
+    ref_edges, fb_edges = judged_edges(waves, analog, edges, run_edge, run_end, vdd)
+    errors, _ = phase_errors(ref_edges, fb_edges)
+    figures[f"{prefix}initial_phase_error_ps"] = errors[0] * 1e12
+    figures[f"{prefix}running_cycles"] = (run_end - edges[run_edge]) / T_REF
+    lock_time, lock_value = level_wave(changes, "d_lock", run_end, vdd)
+    locked, details = measure.lock_decision(ref_edges, fb_edges, lock_time, lock_value,
+                                            cycles=JUDGED_CYCLES, window_ps=10, full_scale=vdd)
+    figures[f"{prefix}locked"] = locked
+    figures[f"{prefix}worst_phase_error_ps"] = details["worst_phase_error_ps"]
+    rise = cosim.rise_time(changes, "d_lock")
+    if rise is not None:
+        figures[f"{prefix}lock_time_ns"] = (rise - edges[run_edge]) * 1e9
+    if abs(errors[0] - PHASE_ERROR) * 1e12 > PLACEMENT_PS:
+        raise spice.SimulationError(f"{prefix}start phase error {errors[0] * 1e12:.1f} ps, placed for "
+                                    f"{PHASE_ERROR * 1e12:.0f} ps")
+    return waves, changes, ref_edges, fb_edges, run_end
+
+
+def tracking_figures(waves, changes, ref_edges, vdd, figures, prefix, after):
+    """Spur, limit cycle and power over the whole reference cycles of the tracking gear."""
+    gear = [t for t, level in changes.get("d_gear", []) if level == "1"]
+    if not gear:
+        raise spice.SimulationError(f"{prefix}the tracking gear was never entered")
+    window = ref_edges[ref_edges > max(gear[-1], after) + T_REF]
+    if len(window) < 9:
+        raise spice.SimulationError(f"{prefix}{len(window)} reference edges in the tracking gear")
+    time = waves["time"]
+    out_edges = measure.edges(time, waves["v(out)"], vdd / 2)
+    span = out_edges[(out_edges >= window[0]) & (out_edges < window[-1])]
+    figures[f"{prefix}tracking_cycles"] = len(window) - 1
+    figures["ref_spur_dbc"] = measure.ref_spur_dbc(span, 1 / T_REF)
+    figures["lc_jitter_pp_ps"] = measure.lc_jitter_pp_ps(span, window)
+    inside = (time >= window[0]) & (time <= window[-1])
+    current = -np.trapezoid(waves["i(vdd)"][inside], time[inside]) / (window[-1] - window[0])
+    figures["power_core_mw"] = current * vdd * 1e3
+    return window
+
+
+def step_run(folder, codes, settings, start, vdd, figures):
+    """The transistor loop started in lock, a 4 ps phase step, then forced tracking."""
+    release = schedule(codes, settings, Plan("transistor", closed=True))[1]
+    shift, run_edge = placement(start, STEP_ERROR, release)
+    plan = Plan("transistor", closed=True,
+                extra=[(run_edge - release + STEP_CYCLES, "ctrl", CTRL_RUN | CTRL_FORCE_TRACK)])
+    stop = FIRST_EDGE + (run_edge + STEP_CYCLES + TRACK_CYCLES + 1.5) * T_REF
+    waves, changes, edges, _, run_end = simulate(folder, "step", plan, codes, settings, shift, stop, vdd)
+    check_reference(waves, vdd, figures, "step_")
+    ref_edges, fb_edges = judged_edges(waves, "transistor", edges, run_edge, run_end, vdd)
+    errors, counts = phase_errors(ref_edges, fb_edges)
+
+    # the step in the acquisition gear: one divided edge a cycle, moved toward zero
+    acquire = errors[:STEP_CYCLES]
+    figures["step_start_ps"] = acquire[0] * 1e12
+    figures["step_count_errors"] = int(np.count_nonzero(counts != 1))
+    figures["step_correction_ps"] = (acquire[-1] - acquire[0]) * 1e12 * -np.sign(acquire[0])
+    crossed = np.nonzero(np.sign(acquire) != np.sign(acquire[0]))[0]
+    figures["step_zero_cycle"] = int(crossed[0]) if len(crossed) else STEP_CYCLES
+    figures["step_error_end_ps"] = acquire[-1] * 1e12
+    if abs(acquire[0] - STEP_ERROR) * 1e12 > PLACEMENT_PS:
+        raise spice.SimulationError(f"step start {acquire[0] * 1e12:.1f} ps, placed for "
+                                    f"{STEP_ERROR * 1e12:.0f} ps")
+    force = edges[run_edge + STEP_CYCLES]
+    window = tracking_figures(waves, changes, ref_edges, vdd, figures, "step_", force)
+    figures["step_tracking_pp_ps"] = np.ptp(errors[ref_edges >= window[0]]) * 1e12
+    return errors
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--form", choices=("whole", "two-run"), required=True,
+                        help="the whole transistor loop from the 15 ps start, or the two-run form")
+    args = parser.parse_args()
+    args.whole = args.form == "whole"
+
     cosim.ensure_library()
     folder = spice.run_folder("loop")
     vdd = dco.supply()
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures = {}
 
-    # preset codes from the oscillator at this corner
-    band, integ, confirm = dco.find_band(F_TARGET, name="loop_presets")
-    low, high = dco.measure([(band, integ - 64), (band, integ + 64)], name="loop_step")
-    integ_step = (low.frequency - high.frequency) / 128 / F_TARGET
-    figures["preset_band"] = band
-    figures["preset_integ_dco"] = integ
-    figures["integ_step_ppm"] = integ_step * 1e6
+    try:
+        # codes and steps per LSB from the oscillator bench deck at this corner
+        band, integ, _ = dco.find_band(F_TARGET, name="loop_presets")
+        points = [dco.Point(band, integ - 64), dco.Point(band, integ + 64),
+                  dco.Point(band, integ, 0), dco.Point(band, integ, 2**dco.PROP_BITS - 1)]
+        results = dco.measure(points, name="loop_steps")
+        integ_step = (results[0].frequency - results[1].frequency) / 128 / F_TARGET
+        prop_step = (results[2].frequency - results[3].frequency) / (2**dco.PROP_BITS - 1) / F_TARGET
+        settings = gains(prop_step, integ_step)
+        figures.update(preset_band=band, preset_integ_osc=integ, integ_step_ppm=integ_step * 1e6,
+                       prop_step_ppm=prop_step * 1e6, beta_acquire=settings[0][0],
+                       alpha_acquire=settings[0][1], beta_track=settings[1][0], alpha_track=settings[1][1],
+                       prop_acquire_ppm=settings[0][0] * prop_step * 1e6)
 
-    # open loop: the first feedback edge and the frequency in place
-    _, release = schedule(band, integ, False)
-    open_stop = FIRST_EDGE + (release + 4) * T_REF
-    waves, _, edges, release = simulate(folder, "open", band, integ, False, 0.0, open_stop)
-    time = waves["time"]
-    p0 = spice.crossings(time, waves["v(xana.p0)"], vdd / 2)
-    p0 = p0[p0 > edges[release] + 1e-9]
-    if len(p0) < 16:
-        raise spice.SimulationError("the ring did not start after release")
-    f_open = 1 / np.polyfit(np.arange(len(p0)), p0, 1)[0]
-    integ = int(round(integ + (f_open - F_TARGET) / F_TARGET / integ_step))
-    fb_edges = spice.crossings(time, waves["v(fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > edges[release]]
-    if not len(fb_edges):
-        raise spice.SimulationError("no feedback edge after release")
-    ref_delay = spice.crossings(time, waves["v(xana.ref_g)"], vdd / 2)
-    buffer_delay = np.median(ref_delay[ref_delay > edges[0]][:4] - edges[:4])
+        # integral trim in the loop deck, which measures at the oscillator deck's
+        # code and at the code that the usual offset between the decks predicts
+        second = int(round(integ + LOOP_DECK_OFFSET / integ_step))
+        start = open_loop(folder, "open", "transistor", (band, integ), settings, vdd, second=second)
+        first_error = (start["frequency"] - F_TARGET) / F_TARGET
+        error = (start["second_frequency"] - F_TARGET) / F_TARGET
+        loop_step = (start["frequency"] - start["second_frequency"]) / (second - integ) / F_TARGET
+        integ, measured = second, 1
+        if abs(error) * 1e6 > TRIM_PPM:
+            integ = int(round(second + error / loop_step))
+            error -= (integ - second) * loop_step
+            measured = 0
+        if not 0 <= integ <= dco.INTEG_TOP:
+            raise spice.SimulationError(f"integral trim left the array: code {integ}")
+        # the first divided edge, measured at the first code, moves with sixteen ring periods
+        start["fb"] += RATIO * (1 / (F_TARGET * (1 + error)) - 1 / start["frequency"])
+        figures.update(open_loop_ghz=start["frequency"] / 1e9, open_loop_error_ppm=first_error * 1e6,
+                       loop_integ_step_ppm=loop_step * 1e6, preset_integ=integ,
+                       start_frequency_error_ppm=error * 1e6, start_error_measured=measured,
+                       restart_to_fb_ns=start["fb"] * 1e9, fbb_lead_ps=start["fbb_lead"] * 1e12)
+        if abs(error) * 1e6 > TRIM_PPM:
+            raise spice.SimulationError(f"start frequency {error * 1e6:.0f} ppm off after the trim")
 
-    # the reference edge that meets the first feedback edge, moved to give the phase error
-    run_edge = release + max(1, int(round((fb_edges[0] - edges[release]) / T_REF)))
-    shift = fb_edges[0] - PHASE_ERROR - buffer_delay - edges[run_edge]
-    figures["restart_to_fb_ns"] = (fb_edges[0] - edges[release]) * 1e9
-    figures["open_loop_ghz"] = f_open / 1e9
-    figures["preset_integ"] = integ
+        if args.whole:
+            waves, changes, ref_edges, fb_edges, _ = settle(folder, "whole", "transistor", (band, integ),
+                                                             settings, start, vdd, figures, "")
+            window = tracking_figures(waves, changes, ref_edges, vdd, figures, "", 0.0)
+            edges_record = {"ref": ref_edges.tolist(), "fb": fb_edges.tolist()}
+        else:
+            # the transistor loop started in lock
+            step_run(folder, (band, integ), settings, start, vdd, figures)
 
-    # closed loop
-    waves, changes, edges, release = simulate(folder, "closed", band, integ, True, shift, STOP)
-    time = waves["time"]
-    ref_edges = spice.crossings(time, waves["v(xana.ref_g)"], vdd / 2)
-    fb_edges = spice.crossings(time, waves["v(fb)"], vdd / 2)
-    out_edges = spice.crossings(time, waves["v(out)"], vdd / 2)
-    start = edges[run_edge] - T_REF / 2
-    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < STOP - T_REF / 2)]
-    fb_edges = fb_edges[fb_edges > start - T_REF / 2]
-    first_error = fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))] - ref_edges[0]
-    figures["initial_phase_error_ps"] = first_error * 1e12
+            # settling run on the behavioural oscillator and divider, fitted to the
+            # oscillator deck's steps and to the loop deck's trimmed frequency
+            f0 = F_TARGET * (1 + error)
+            fit = {"f0": f0, "band": band, "integ": integ, "ki": integ_step, "kp": prop_step}
+            model_start = open_loop(folder, "settling_open", "behavioural", (band, integ), settings, vdd, fit)
+            _, changes, ref_edges, fb_edges, _ = settle(folder, "settling", "behavioural", (band, integ),
+                                                        settings, model_start, vdd, figures, "settling_", fit)
+            figures["locked"] = figures["settling_locked"]
+            edges_record = {"ref": ref_edges.tolist(), "fb": fb_edges.tolist()}
+    finally:
+        figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
 
-    lock_time, lock_value = level_wave(changes, "d_lock", STOP, vdd)
-    locked, details = measure.lock_decision(ref_edges, fb_edges, lock_time, lock_value,
-                                            cycles=JUDGED_CYCLES, window_ps=10, full_scale=vdd)
-    figures["locked"] = locked
-    figures["worst_phase_error_ps"] = details["worst_phase_error_ps"]
-    rise = [t for t, level in changes.get("d_lock", []) if level == "1"]
-    if rise:
-        figures["lock_time_ns"] = (rise[0] - start) * 1e9
-
-    # tracking gear: spur, limit cycle and power over whole reference cycles
-    gear = [t for t, level in changes.get("d_gear", []) if level == "1"]
-    if gear:
-        window = ref_edges[ref_edges > gear[-1] + T_REF]
-        if len(window) >= 17:
-            span = out_edges[(out_edges >= window[0]) & (out_edges < window[-1])]
-            figures["tracking_cycles"] = len(window) - 1
-            figures["ref_spur_dbc"] = measure.ref_spur_dbc(span, 1 / T_REF)
-            figures["lc_jitter_pp_ps"] = measure.lc_jitter_pp_ps(span, window)
-            inside = (time >= window[0]) & (time <= window[-1])
-            current = -np.trapezoid(waves["i(vdd)"][inside], time[inside]) / (window[-1] - window[0])
-            figures["power_core_mw"] = current * vdd * 1e3
-
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
     with open(os.path.join(folder, "loop.json"), "w") as handle:
-        json.dump({"edges": {"ref": ref_edges.tolist(), "fb": fb_edges.tolist()},
-                   "lock": changes, "figures": figures}, handle)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        json.dump({"form": args.form, "edges": edges_record,
+                   "lock": {name: changes[name] for name in ("d_lock", "d_gear", "d_lost")},
+                   "figures": figures}, handle)
 
 
 if __name__ == "__main__":

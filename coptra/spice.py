@@ -113,12 +113,14 @@ def run_folder(name):
     return folder
 
 
-def run(deck, folder, name="deck"):
+def run(deck, folder, name="deck", stops=False):
     """Run one ngspice deck in batch mode; return the log text.
 
     The deck's .control block must end with 'quit'. A run counts as failed on a
     non-zero exit, an error line, or a log without 'ngspice done' (ngspice can
-    abort an analysis and still exit 0).
+    abort an analysis and still exit 0). With stops, a deck that halts its
+    analysis with 'stop when' may print the two 'simulation interrupted' lines
+    that follow each 'condition met' line.
     """
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -131,8 +133,14 @@ def run(deck, folder, name="deck"):
         handle.write(log)
     # gmin stepping prints "singular matrix" on its way and recovers, so only
     # error lines and aborted analyses count
-    bad = [line for line in log.splitlines()
+    lines = log.splitlines()
+    bad = [line for line in lines
            if re.search(r"^\s*error\b|simulation interrupted|timestep too small|aborted", line, re.I)]
+    if stops:
+        met = sum(1 for line in lines if re.search(r"condition met: stop", line))
+        halted = [line for line in bad if re.match(r"^\s*(tran )?simulation interrupted\s*$", line)]
+        if len(halted) <= 2 * met:
+            bad = [line for line in bad if line not in halted]
     if result.returncode != 0 or bad or not re.search(r"ngspice(-\d+)? done", log):
         raise SimulationError(f"{path}: ngspice failed (exit {result.returncode}): {bad[:3]}")
     return log

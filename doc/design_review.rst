@@ -202,3 +202,115 @@ Second review
        low, is closed before ``ring_hold`` is asserted and opened after release.
      - Shortest output pulse over a ratio change (clock gate and sequencer, not
        built yet; listed as pending).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a netlist and run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The running transistor loop costs several seconds of CPU for each
+       simulated nanosecond, so a 600 ns run takes over an hour a corner and
+       ends without a figure inside the time that CI gives it.
+     - high
+     - The whole run ends 32 reference cycles after the lock flag rises, with
+       the lock quiet count written to 32. It still takes over an hour here,
+       so every corner in CI runs the two-run form and the whole run is
+       ``make lock``.
+     - ``loop`` bench CPU time at every corner in the README; ``make lock``
+       record.
+   * - L2
+     - The transistor loop bench imported another bench for its d_cosim
+       library, vector files and event reader.
+     - low
+     - They are in ``coptra/cosim.py``.
+     - Read in this revision.
+   * - L3
+     - No bench applies mismatch, so the detector's offset over devices is
+       unknown to the model and to ``detector_sign``.
+     - medium
+     - A fixed-seed ``delvtrand`` run in the detector bench (not built yet).
+     - ``bbpd`` row detector_sign over the seeds (listed as pending).
+   * - L4
+     - The behavioural oscillator and divider used nominal gains, so a
+       settling run with them would not stand for the corner.
+     - medium
+     - The loop bench fits the behavioural oscillator at each corner: its
+       integral and proportional steps from the oscillator deck, and its
+       start frequency from the error that the transistor run started in lock
+       removed. The divider's delay is absorbed in the phase placement, which
+       each view takes from its own open-loop run.
+     - ``loop`` bench settling run at every corner.
+   * - L5
+     - The loop deck's ring ran 0.66% faster than the oscillator bench's at
+       the same codes, while acquisition from 15 ps needs the start within
+       about 120 ppm.
+     - high
+     - Presets are trimmed in an open-loop run of the loop deck itself. Half
+       of the difference is the simulator setting (``reltol`` 1e-4 in the loop
+       against the default in the oscillator deck); the rest is not yet
+       assigned.
+     - ``loop`` bench: open-loop error and the start frequency error that the
+       loop removed, at every corner; the whole run fails above 120 ppm.
+   * - L6
+     - Fixed bench gains at ff_cold, where the proportional LSB is about half
+       of its tt value, slow lock to about 100 cycles.
+     - high
+     - The bench computes both gears' gains from the steps it measures at the
+       corner.
+     - ``loop`` bench gains and lock time at every corner.
+   * - L7
+     - At a two-run corner the model would be compared with a behavioural run
+       fitted from the same measurements, so an error in a gain would cancel.
+     - high
+     - The model is compared with the transistor cycles of the run started
+       in lock, on the 4 ps step (model not built yet).
+     - ``model_agreement`` (listed as pending).
+   * - L8
+     - Nine closed walks of the corrector's counter need over an hour a
+       corner.
+     - high
+     - Brackets of two short runs, one closed walk a corner (corrector not
+       built yet).
+     - ``dcc`` bench CPU time (listed as pending).
+   * - L9
+     - A redefinition of ``cwire`` reaches only some decks, so a half-applied
+       doubling of the wire load looks like margin.
+     - medium
+     - One wire factor set by a variant's include (not built yet).
+     - ``make wire2`` and ``make crossings`` (listed as pending).
+   * - L10
+     - The lock flag rose at 497 ns, so the 32 judged cycles of a fixed-length
+       run straddled it. The start error was 38.7 ps, not 15, because the
+       phase was placed before the integral trim and against the divider's
+       first output edge, which rises on the first ring edge out of reset.
+     - high
+     - Every settling run ends 32 cycles after the lock flag rises. The phase
+       is placed from the first divided edge, moved by the trim's change of
+       sixteen ring periods, and the bench fails when the start error is more
+       than 3 ps from its placement.
+     - ``loop`` bench: start error and lock time at every corner.
+   * - L11
+     - The reference source had PWL points out of order where the phase was
+       shifted, which put a 170 ps runt pulse on the reference.
+     - medium
+     - The shift lengthens one low phase, and the bench fails on any
+       reference pulse shorter than 40% of the period.
+     - ``loop`` bench: shortest reference pulse of every run.
+   * - L12
+     - Near its flip point the detector resolves early decisions slowly, and
+       within about 20 fs neither output is decided at the capture edge, so a
+       metastable capture can leave the filter's registers half updated.
+     - high
+     - A detector that regenerates on both sides, and a flop on the decision
+       before the filter (not built yet).
+     - ``bbpd`` resolution time against offset (listed as pending).

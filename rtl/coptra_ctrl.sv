@@ -47,6 +47,7 @@ module coptra_ctrl (
     logic [7:0] alpha_acq;
     logic [7:0] beta_track;
     logic [7:0] alpha_track;
+    logic [6:0] quiet_count;
 
     regs registers (
         .clk_ref      (clk_ref),
@@ -73,7 +74,8 @@ module coptra_ctrl (
         .alpha_acq    (alpha_acq),
         .beta_track   (beta_track),
         .alpha_track  (alpha_track),
-        .ratio        (ratio)
+        .ratio        (ratio),
+        .quiet_count  (quiet_count)
     );
 
     // gear selection
@@ -114,6 +116,7 @@ module coptra_ctrl (
         .decision_early (decision_early),
         .decision_late  (decision_late),
         .fb_clk         (fb_clk),
+        .quiet_count    (quiet_count),
         .lock           (lock),
         .lock_lost      (lock_lost)
     );

@@ -7,11 +7,11 @@ module lock_detect (
     input  logic decision_early,
     input  logic decision_late,
     input  logic fb_clk,
+    input  logic [6:0] quiet_count,
     output logic lock,
     output logic lock_lost
 );
 
-    localparam int QUIET_CYCLES = 64;
     localparam int RUN_LIMIT = 8;
 
     // feedback edge count, gray coded for the crossing
@@ -93,13 +93,13 @@ module lock_detect (
                     last_decision <= decision;
                     if (run_next == 4'(RUN_LIMIT))
                         quiet <= '0;
-                    else if (quiet != 7'(QUIET_CYCLES))
+                    else if (quiet != quiet_count)
                         quiet <= quiet + 7'd1;
                 end
 
                 if (!lock) begin
                     slip <= '0;
-                    if (quiet == 7'(QUIET_CYCLES)) begin
+                    if (quiet == quiet_count) begin
                         lock      <= 1'b1;
                         lock_lost <= 1'b0;
                     end

@@ -25,7 +25,8 @@ module regs (
     output logic [7:0]  alpha_acq,
     output logic [7:0]  beta_track,
     output logic [7:0]  alpha_track,
-    output logic [4:0]  ratio
+    output logic [4:0]  ratio,
+    output logic [6:0]  quiet_count
 );
 
     localparam logic [3:0] CTRL        = 4'd0;
@@ -35,6 +36,7 @@ module regs (
     localparam logic [3:0] GAIN_ACQ    = 4'd4;
     localparam logic [3:0] GAIN_TRACK  = 4'd5;
     localparam logic [3:0] RATIO       = 4'd6;
+    localparam logic [3:0] LOCK_QUIET  = 4'd7;
     localparam logic [3:0] STATUS      = 4'd8;
     localparam logic [3:0] INTEG_READ  = 4'd9;
     localparam logic [3:0] BAND_READ   = 4'd10;
@@ -55,6 +57,7 @@ module regs (
             beta_track   <= 8'd5;
             alpha_track  <= 8'd2;
             ratio        <= 5'd16;
+            quiet_count  <= 7'd64;
         end else begin
             band_load  <= 1'b0;
             integ_load <= 1'b0;
@@ -78,6 +81,7 @@ module regs (
                     GAIN_ACQ:   {alpha_acq, beta_acq} <= reg_wdata;
                     GAIN_TRACK: {alpha_track, beta_track} <= reg_wdata;
                     RATIO:      ratio <= reg_wdata[4:0];
+                    LOCK_QUIET: quiet_count <= reg_wdata[6:0];
                     default: ;
                 endcase
             end
@@ -93,6 +97,7 @@ module regs (
             GAIN_ACQ:   reg_rdata = {alpha_acq, beta_acq};
             GAIN_TRACK: reg_rdata = {alpha_track, beta_track};
             RATIO:      reg_rdata = {11'd0, ratio};
+            LOCK_QUIET: reg_rdata = {9'd0, quiet_count};
             STATUS:     reg_rdata = {13'd0, gear, lock_lost, lock};
             INTEG_READ: reg_rdata = {6'd0, integ};
             BAND_READ:  reg_rdata = {10'd0, band};

@@ -388,3 +388,51 @@ def test_lc_jitter_garbled_input_raises():
         measure.lc_jitter_pp_ps(edges, ref[[0, 2, 1, 3]])
     with pytest.raises(ValueError):
         measure.lc_jitter_pp_ps(edges, ref[3:4])
+
+
+# shortest pulse
+
+def clock_wave(highs, lows, edge=20e-12, vdd=0.7):
+    """Piecewise-linear clock starting low, with the given high and low pulse widths in turn."""
+    time, value, now = [0.0], [0.0], 1e-9
+    for high, low in zip(highs, lows):
+        time += [now, now + edge, now + edge + high, now + 2 * edge + high]
+        value += [0.0, vdd, vdd, 0.0]
+        now += 2 * edge + high + low
+    time.append(now)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
+def test_shortest_pulse_square_wave():
+    time, wave = clock_wave([2e-9] * 5, [2e-9] * 5)
+    assert measure.shortest_pulse(time, wave, 0.35) == pytest.approx(2.02e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("highs, lows, expected", [
+    ([2e-9, 0.15e-9, 2e-9], [2e-9, 2e-9, 2e-9], 0.17e-9),
+    ([2e-9, 2e-9, 2e-9], [2e-9, 0.15e-9, 2e-9], 0.17e-9),
+    ([2e-9, 2e-9, 2e-9], [2e-9, 3e-9, 2e-9], 2.02e-9),
+])
+def test_shortest_pulse_finds_runt_either_level(highs, lows, expected):
+    time, wave = clock_wave(highs, lows)
+    assert measure.shortest_pulse(time, wave, 0.35) == pytest.approx(expected, abs=1e-15)
+
+
+def test_shortest_pulse_ignores_partial_ends():
+    time, wave = clock_wave([2e-9, 2e-9], [2e-9, 2e-9])
+    keep = time < 1.5e-9
+    cut_time = np.concatenate((time[keep], time[time > 5.1e-9]))
+    cut_wave = np.concatenate((wave[keep], wave[time > 5.1e-9]))
+    assert measure.shortest_pulse(cut_time, cut_wave, 0.35) > 1.9e-9
+
+
+@pytest.mark.parametrize("time, wave", [
+    ([0, 1e-9, 2e-9], [0, 0.7, 0.7]),
+    ([0, 2e-9, 1e-9, 3e-9], [0, 0.7, 0, 0.7]),
+    ([0, 1e-9, 2e-9], [0, np.nan, 0]),
+    ([0, 1e-9], [0, 0.7, 0]),
+])
+def test_shortest_pulse_garbled_input_raises(time, wave):
+    with pytest.raises(ValueError):
+        measure.shortest_pulse(time, wave, 0.35)

@@ -12,7 +12,7 @@ Coptra is the clock source of a DDR PHY: a 4.0 GHz bang-bang digital PLL on ASAP
                               clkbuf ──► 20 fF CK/DQS tree
 ```
 
-The whole transistor loop runs in ngspice with the filter in Verilator, but no run of it has completed yet: its closed-loop part takes more than 80 CPU minutes at one corner, so lock at typical is still an open row. The duty-cycle corrector, the sequencer with its band search and code table, and the loop model are not built yet. `signoff/pending` lists every part and row that is still open.
+The loop locks with the filter in Verilator. Sign-off shows it at every corner in the specification's two-run form, because the whole transistor loop takes over an hour of CPU a corner on this project's machine. The settling run from preset codes and a 15 ps phase error uses the behavioural oscillator and divider fitted at that corner, and the whole transistor loop, started in lock, then takes a 4 ps phase step in the acquisition gear and runs in forced tracking for the spur, limit-cycle and power figures. The whole transistor loop from the 15 ps start is `make lock`, and its runs are recorded below. The duty-cycle corrector, the sequencer with its band search and code table, and the loop model are not built yet. `signoff/pending` lists every part and row that is still open.
 
 ## Results
 
@@ -43,11 +43,11 @@ Other figures of the same run, at tt: proportional step 5.0 ppm and integral ste
 On a fresh machine of this project's kind, from the repository root:
 
 ```
-make lock    # the transistor loop at typical, with its figures
+make lock    # the whole transistor loop at typical from the 15 ps start (over an hour of CPU)
 make test    # unit tests, then the whole sign-off run, then the open items
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`.
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`. `make lock CORNER=ss_hot` runs another corner.
 
 ## Tools
 
@@ -67,7 +67,7 @@ The kit is read from `$PDK_ROOT/asap7`. `scripts/kitcells.py` writes an ngspice 
 | `spice/` | one hand-written subcircuit per block: `ring`, `cap_bank`, `divider`, `bbpd`, `clkbuf`; `dco.sp` and `coptra_analog.sp` are the levels above |
 | `rtl/` | loop logic; `rtl/cosim/` holds the d_cosim wrapper |
 | `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`), the behavioural loop and its bench models |
-| `coptra/` | ngspice runner, oscillator runs and the loop measurements |
+| `coptra/` | ngspice runner, oscillator runs, the d_cosim library and its deck fragment, and the loop measurements |
 | `tables/` | sizing tables from `scripts/sizing_tables.py` (generated, see `doc/sizing_tables.md`) |
 | `doc/` | design review, design notes, logic reference, plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |

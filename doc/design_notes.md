@@ -30,6 +30,30 @@ The first preset write was placed on the reference edge at which the two-flop re
 ### Reference phase step before the run write
 The reference edge that meets the first feedback edge is moved to give the starting phase error. With the filter started by a separate write on that edge, a large negative move put the write row ahead of the row before it, and d_source then ignored the whole vector file: the 600 ns run went by with the ring held. The filter now starts with the same write that releases the ring, and the bench refuses a vector file whose times do not increase.
 
+### Phase placed against the divider's first output edge
+The divider's output rises on the first ring edge after release, about 180 ps after the reference edge that releases the ring, and the first divided edge follows sixteen ring periods later. The first loop bench placed the reference against that early edge. The shift then came out near -3.8 ns, which put PWL points out of order and a runt pulse on the reference, and the edge that the loop met first was the divided one, 25 to 40 ps from its placement. The phase is now placed against the first divided edge, the shift only lengthens the low phase before the first edge after release, and the bench fails on a start error more than 3 ps from its placement or on a reference pulse shorter than 40% of the period.
+
+### Trim moves the first divided edge
+The integral trim changes all sixteen ring periods before the first divided edge, so a phase placed from the untrimmed run is off by sixteen times the change of period. In the open-loop runs at tt the trim from 6668 ppm fast to 97 ppm slow moved that edge by 27.0 ps, against 26.9 ps predicted. The two-run form takes one open-loop run and moves the edge by the prediction; the whole form measures again after each trim.
+
+### Oscillator deck against the loop deck
+At band 15 and integral code 431, tt, the oscillator bench's deck ran at 4.00005 GHz and the same deck with the loop's `reltol=1e-4` at 4.01332 GHz, 0.33% faster. The loop deck ran at 4.02667 GHz at the same codes, so the setting accounts for half of the 0.67% between the decks. The rest (loads of the ring's taps, or the release sequence) is not yet assigned, so the presets are trimmed in the loop deck.
+
+### Ring frequency drift after release
+In the oscillator deck at band 15 and integral code 545, tt, the ring slowed by 113 ppm over the first 100 ns after release, 90 ppm of it in the first 20 ns. The floating node between an open coarse switch and its capacitor moved from 0.224 V to 0.233 V over the same time. A trim measured in the first nanoseconds after release therefore leaves the loop about 100 ppm slow a few tens of cycles later, which the first runs started in lock showed (110 to 220 ppm slow through their cycles, tt and ss_hot). The open-loop run now measures the frequency at its second code 15 to 24 ns after release, and the rest of the drift is left to the integral path.
+
+### Integral step of the loop deck
+A trim by the oscillator deck's integral step left 97 ppm at tt, and the same trim at ss_hot left about 170 ppm, because the loop deck's step differs from the oscillator deck's by a few percent. The open-loop run writes a second integral code three cycles after release, at the code that the usual 0.65% offset between the decks predicts, and measures the loop deck's own step from the two frequencies. The second code is kept when it is within 120 ppm (tt: 57 ppm), and otherwise the code is moved by the loop deck's step (ss_hot: -721 ppm, ff_cold: 598 ppm at the second code).
+
+### Feedback and its complement
+The divider's `fbb` drives the `fb` inverter, so `fbb` falls 5.1 ps before `fb` rises at tt (7.1 ps at ss_hot, 3.8 ps at ff_cold, loop deck). The detector's early side is driven from `fbb` and its late side from `fb`, so it flips with `fb` a few ps late. In the runs started in lock at tt the phase error, measured on `fb`, turned back about 3 ps past zero. The detector bench drives both inputs from matched sources and does not see this.
+
+### Stop and resume in ngspice
+A run that ends 32 cycles after the lock flag rises halts on `stop when v(lock) > vdd/2`, sets a second stop at the end time and resumes. The first condition stays armed and halts the resumed run at once unless it is removed with `delete all` first. The runner accepts the two "simulation interrupted" lines that follow each "condition met" line and still fails on any other.
+
+### Cost of the loop deck on this machine
+On this project's 8-core machine (2.0 GHz Xeon) the loop deck costs about three times the figures first measured for it. With the ring held, a 20 ns run at tt took 75 s at the 5 ps maximum step (3.75 s a nanosecond), all of it at the maximum step with 2.6 Newton iterations a point. The running loop took about 15 s of CPU a nanosecond at tt and about 17 s at ff_cold in runs that shared the machine with six others. The whole loop from the 15 ps start is therefore well over an hour a corner, and CI runs the two-run form. On the loop's analog blocks alone with static codes, `xtrtol=7` at a 2.5 ps maximum step ran the 12 ns after release in 97 s against 175 s, but in the closed deck the smaller maximum step doubles the cost of the held ring, and that comparison was not run to its end.
+
 ## Blocks
 
 ### Ring drive

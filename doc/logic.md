@@ -51,6 +51,7 @@ Writes take effect at the rising edge of `clk_ref` with `reg_we` asserted. Bits 
 | 4 | acquisition gains | [7:0] β, [15:8] α | β 18, α 16 | gains of gear 0 |
 | 5 | tracking gains | [7:0] β, [15:8] α | β 5, α 2 | gains of gear 1 |
 | 6 | ratio | [4:0] | 16 | drives `ratio` |
+| 7 | lock quiet count | [6:0] | 64 | decisions without a run of 8 that declare lock |
 | 8 | status | [0] lock, [1] lock_lost, [2] gear | 0 | read only |
 | 9 | integ readback | [9:0] | | read only, the dithered `integ` output |
 | 10 | band readback | [5:0] | | read only, the `band` output |
@@ -77,7 +78,7 @@ With loop_run clear the codes are held at the band preset, the integral preset a
 
 The filter uses the acquisition pair in gear 0 and the tracking pair in gear 1. `gear` is `lock` or force_track.
 
-A decision with exactly one of early and late counts toward lock. `lock` is asserted after 64 such decisions with no run of 8 equal decisions among them. A run of 8 restarts the count. Once lock is asserted, runs are ignored.
+A decision with exactly one of early and late counts toward lock. `lock` is asserted after the lock quiet count of such decisions (64 at reset) with no run of 8 equal decisions among them. A run of 8 restarts the count. Once lock is asserted, runs are ignored.
 
 Loss of lock is judged in frequency only. From the cycle lock is asserted, each reference cycle adds the number of feedback edges seen in it, less one, to a running difference. The difference is taken from the synchronised Gray count, whose fixed latency cancels. When it reaches +2 or −2, `lock` is cleared, `lock_lost` is asserted and the filter drops back to acquisition. `lock_lost` stays asserted until lock is declared again or loop_run is cleared.
 
