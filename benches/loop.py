@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""The loop at one corner, with the loop logic in d_cosim.
-
-The oscillator bench deck gives the band, the integral code and the steps per
-LSB near 4.0 GHz, and the loop gains follow from those steps. An open-loop run
-of the loop deck itself trims the integral code and gives the first feedback
-edge after release, from which the reference is placed for the start phase
-error.
-
-Two forms are run. The whole form runs the transistor loop from a
-15 ps phase error until 32 reference cycles after the lock flag rises. The
-two-run form, used where the whole form does not fit the time of one corner,
-runs that settling with the behavioural oscillator and divider fitted here,
-and then the transistor loop started in lock: a 4 ps reference phase step in
-the acquisition gear, then forced tracking for the spur, limit-cycle and power
-figures. Every figure names its run in a prefix or in the table of the README.
-"""
+"""The loop at one corner with the loop logic in d_cosim, in the whole form or the two-run form."""
 import argparse
 import json
 import os

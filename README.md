@@ -16,7 +16,7 @@ The loop locks with the filter in Verilator. Sign-off shows it at every corner i
 
 ## Results
 
-Figures from the sign-off run of this revision (`make test`, which runs `signoff run signoff/coptra.toml`), on the schematic netlists; no figure comes from the model yet, because the model is not built. Limits are the specification's.
+Figures from the sign-off run of this revision (`make test`, which runs `signoff run signoff/coptra.toml`, in a clean clone through `.ci/run`), on the schematic netlists; no figure comes from the model yet, because the model is not built. That run ended SIGNOFF OPEN, with every failed row listed in `signoff/pending`, in 2421 s of wall time on 8 cores. Limits are the specification's.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -28,15 +28,38 @@ Figures from the sign-off run of this revision (`make test`, which runs `signoff
 | wrong divide ratios, 0.9 to 5.0 GHz | 0 | 0 | 0 | 0 | `divider`, schematic |
 | wrong detector decisions, ≥ 2 ps | 0 | 0 | 0 | 0 | `bbpd`, schematic |
 | buffer 20 to 80% edge at 20 fF, 4.5 GHz | ≤ 25 ps | 10.2 | 15.8 | 7.0 | `buffer`, schematic |
-| lock at tt, transistor loop with the filter in Verilator | locked | open | | | `loop`, schematic: runs, not yet completed |
-| reference spur, tracking gear | ≤ −35 dBc | open | open | open | `loop`, not yet measured |
-| limit-cycle jitter, tracking gear | ≤ 6 ps | open | open | open | `loop`, not yet measured |
-| power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the oscillator alone is 3.72 mW (`osc`) |
+| lock from 15 ps, settling run | locked | 1 | 1 | 1 | `loop`, two-run form: behavioural oscillator and divider fitted at the corner, logic in Verilator |
+| feedback edges a cycle, run started in lock, 4 ps step and tracking | 1 each | 0 wrong | 0 wrong | 0 wrong | `loop`, two-run form, schematic |
+| phase moved toward zero in 10 acquisition cycles after the step (project row) | ≥ 2 ps | 5.75 | 8.19 | 6.10 | `loop`, two-run form, schematic |
+| reference spur, forced tracking | ≤ −35 dBc | −86.5 | −81.6 | −83.5 | `loop`, two-run form, schematic, 9 tracking cycles |
+| limit-cycle jitter, forced tracking | ≤ 6 ps | 0.20 | 0.37 | 0.13 | `loop`, two-run form, schematic, 9 tracking cycles |
+| power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core (oscillator, divider, detector, buffer, kit drivers) is 3.81 mW at tt (`loop`, forced tracking) |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 | random jitter, relock, bandwidths | spec | open | open | open | model not built |
 
 Other figures of the same run, at tt: proportional step 5.0 ppm and integral step 58.3 ppm of frequency at the 4.0 GHz band, integral major carries 0.994 to 1.007 LSB (0.988 to 1.010 over the three corners), oscillator power 3.72 mW at 4.0 GHz, detector offset 0.11 ps and clock-to-output 52 ps at 2 ps of phase error, divider power 8.7 µW (its clock input excluded), buffer power 60 µW at 4.0 GHz.
 
+The loop bench prints its own trim and gains. At the same codes the loop deck ran 6682 ppm faster than the oscillator deck at tt (5999 at ss_hot, 7191 at ff_cold). Its own integral step was 59.2 ppm at tt (122.2 at ss_hot, 26.4 at ff_cold), and the start frequency after the trim was 56.6 ppm fast at tt (measured) and 12.1 ppm fast at ss_hot and 8.4 ppm slow at ff_cold (predicted from the loop deck's step). The acquisition gear is β 40, α 48 at tt, β 19, α 24 at ss_hot and β 63, α 108 at ff_cold, where the proportional array's range stops β at 63, or 136 ppm instead of 200. In the settling run the lock flag rose 324 ns after the start at tt, 316 ns at ss_hot and 388 ns at ff_cold, with the reset quiet count of 64.
+
+
+### Whole transistor loop
+
+`make lock` runs the whole transistor loop with the logic in Verilator from the trimmed preset codes and a 15 ps phase error, with the lock quiet count written to 32, and ends 32 reference cycles after the lock flag rises. These runs were made outside CI on this revision's development, before the open-loop trim took its present form (they trimmed with two open-loop runs instead of one run at two codes), on the schematic netlists.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| locked (flag set and every judged edge within ±10 ps, 32 cycles) | 1 | 1 |
+| start phase error | −15.9 ps | −16.1 ps |
+| lock flag after the start | 252 ns | 272 ns |
+| worst judged phase error | 1.76 ps | 3.36 ps |
+| reference spur, tracking gear (31 cycles) | −93.3 dBc | −91.8 dBc |
+| limit-cycle jitter, tracking gear | 0.61 ps | 0.78 ps |
+| core power, tracking gear | 3.81 mW | 2.35 mW |
+| CPU time | 5991 s | 5181 s |
+
+ff_cold was not run in this form. Over the judged cycles the phase sits 1.55 ps late on `fb` at tt and 3.1 ps late at ss_hot, where the detector flips because `fbb` leads `fb` by 5.1 and 7.1 ps (see the design notes). The lock transient at tt is in `doc/img/lock_tt.png` (`scripts/plot_lock.py`, from the run's `loop.json`).
+
+![Lock transient at tt](doc/img/lock_tt.png)
 
 ## Set-up
 
@@ -82,9 +105,9 @@ User CPU time of one run of each bench, ngspice included, measured with `/usr/bi
 | `divider` | 1180 s | 986 s | 1275 s | `signoff sim`, each divider loaded by a detector |
 | `bbpd` | 144 s | 160 s | 163 s | tt by `signoff sim`, the others by `python3 benches/bbpd.py` |
 | `buffer` | 11 s | | | `signoff sim` |
-| `loop` | over 80 min | | | closed-loop part alone, in a sign-off run of this revision that had not ended at 80 CPU minutes |
-| behavioural loop | 65 s | | | `python3 benches/behavioural_loop.py` |
+| `loop`, two-run form | 1464 s | 1219 s | 1797 s | the sign-off run of this revision, the bench's own CPU figure (ngspice); 1715, 1486 and 1874 s in runs of the same command that shared the machine with six others |
+| whole transistor loop, `make lock` | 5991 s | 5181 s | not run | `benches/loop.py --form whole`, its own CPU figure (ngspice) |
+| behavioural loop | 68 s | | | `python3 benches/behavioural_loop.py` |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py` |
 
-The loop run misses the plan's 30 CPU minutes for one corner, so the whole sign-off run takes longer than CI's 30-minute aim; `signoff/pending` keeps that open.
-
+The two-run form keeps each corner of the loop bench near the plan's 30 CPU minutes (ff_cold is 31 minutes); the whole transistor loop, at well over an hour a corner, is a make target. `signoff/pending` keeps that open. The machine is an 8-core 2.0 GHz Xeon, on which the loop deck runs about three times slower than the figures first measured for it.

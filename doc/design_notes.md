@@ -46,7 +46,7 @@ In the oscillator deck at band 15 and integral code 545, tt, the ring slowed by 
 A trim by the oscillator deck's integral step left 97 ppm at tt, and the same trim at ss_hot left about 170 ppm, because the loop deck's step differs from the oscillator deck's by a few percent. The open-loop run writes a second integral code three cycles after release, at the code that the usual 0.65% offset between the decks predicts, and measures the loop deck's own step from the two frequencies. The second code is kept when it is within 120 ppm (tt: 57 ppm), and otherwise the code is moved by the loop deck's step (ss_hot: -721 ppm, ff_cold: 598 ppm at the second code).
 
 ### Feedback and its complement
-The divider's `fbb` drives the `fb` inverter, so `fbb` falls 5.1 ps before `fb` rises at tt (7.1 ps at ss_hot, 3.8 ps at ff_cold, loop deck). The detector's early side is driven from `fbb` and its late side from `fb`, so it flips with `fb` a few ps late. In the runs started in lock at tt the phase error, measured on `fb`, turned back about 3 ps past zero. The detector bench drives both inputs from matched sources and does not see this.
+The divider's `fbb` drives the `fb` inverter, so `fbb` falls 5.1 ps before `fb` rises at tt (7.1 ps at ss_hot, 3.8 ps at ff_cold, loop deck). The detector's early side is driven from `fbb` and its late side from `fb`, so it flips with `fb` a few ps late. The whole transistor loop settled 1.55 ps late on `fb` at tt and 3.1 ps late at ss_hot, about half the lead each time. The detector bench drives both inputs from matched sources and does not see this. The offset is a constant phase of the lock point, inside the ±10 ps that lock is judged to, but it belongs in the model's detector offset.
 
 ### Stop and resume in ngspice
 A run that ends 32 cycles after the lock flag rises halts on `stop when v(lock) > vdd/2`, sets a second stop at the end time and resumes. The first condition stays armed and halts the resumed run at once unless it is removed with `delete all` first. The runner accepts the two "simulation interrupted" lines that follow each "condition met" line and still fails on any other.
