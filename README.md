@@ -97,17 +97,17 @@ The kit is read from `$PDK_ROOT/asap7`. `scripts/kitcells.py` writes an ngspice 
 
 ## Bench CPU time
 
-User CPU time of one run of each bench, ngspice included, measured with `/usr/bin/time` on this project's machine (8 cores) while other runs shared it. The divider bench runs two ngspice processes at a time.
+User CPU time of one run of each bench, ngspice included, on this project's machine (8 cores, 2.0 GHz Xeon). The block benches were timed with `/usr/bin/time python3 benches/NAME.py` at each corner, all twelve at once after the sign-off run, and printed the same figures as that run. The divider bench runs two ngspice processes at a time.
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `osc` | 546 s | 407 s | 748 s | tt by `signoff sim`, the others by `python3 benches/osc.py` |
-| `divider` | 1180 s | 986 s | 1275 s | `signoff sim`, each divider loaded by a detector |
-| `bbpd` | 144 s | 160 s | 163 s | tt by `signoff sim`, the others by `python3 benches/bbpd.py` |
-| `buffer` | 11 s | | | `signoff sim` |
+| `osc` | 590 s | 485 s | 1028 s | `/usr/bin/time`, this revision |
+| `divider` | 1245 s | 1005 s | 1449 s | `/usr/bin/time`, this revision, each divider loaded by a detector |
+| `bbpd` | 131 s | 134 s | 133 s | `/usr/bin/time`, this revision |
+| `buffer` | 9 s | 9 s | 10 s | `/usr/bin/time`, this revision |
 | `loop`, two-run form | 1464 s | 1219 s | 1797 s | the sign-off run of this revision, the bench's own CPU figure (ngspice); 1715, 1486 and 1874 s in runs of the same command that shared the machine with six others |
-| whole transistor loop, `make lock` | 5991 s | 5181 s | not run | `benches/loop.py --form whole`, its own CPU figure (ngspice) |
-| behavioural loop | 68 s | | | `python3 benches/behavioural_loop.py` |
-| sizing tables | 64 s | | | `python3 scripts/sizing_tables.py` |
+| whole transistor loop, `make lock` | 5991 s | 5181 s | not run | `benches/loop.py --form whole` with the earlier trim (see above), its own CPU figure (ngspice) |
+| behavioural loop | 68 s | | | `python3 benches/behavioural_loop.py`, its own CPU figure |
+| sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The two-run form keeps each corner of the loop bench near the plan's 30 CPU minutes (ff_cold is 31 minutes); the whole transistor loop, at well over an hour a corner, is a make target. `signoff/pending` keeps that open. The machine is an 8-core 2.0 GHz Xeon, on which the loop deck runs about three times slower than the figures first measured for it.
+The two-run form keeps each corner of the loop bench near the plan's 30 CPU minutes (1797 s at ff_cold in the sign-off run); the whole transistor loop, at well over an hour a corner, is a make target. `signoff/pending` keeps that open. The loop deck runs about three times slower on this machine than the figures first measured for it. The whole `.ci/run` of this revision took 2421 s of wall time, of which the sign-off run took 2403 s.
