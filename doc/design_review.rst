@@ -246,21 +246,23 @@ The first transistor loop was read as a netlist and run at tt.
      - medium
      - The loop bench fits the behavioural oscillator at each corner: its
        integral and proportional steps from the oscillator deck, and its
-       start frequency from the error that the transistor run started in lock
-       removed. The divider's delay is absorbed in the phase placement, which
-       each view takes from its own open-loop run.
+       start frequency from the loop deck's trimmed open-loop run. The
+       divider's delay is taken up by the phase placement, which each view
+       takes from its own open-loop run. The behavioural detector is not
+       fitted yet (listed as pending).
      - ``loop`` bench settling run at every corner.
    * - L5
      - The loop deck's ring ran 0.66% faster than the oscillator bench's at
        the same codes, while acquisition from 15 ps needs the start within
        about 120 ppm.
      - high
-     - Presets are trimmed in an open-loop run of the loop deck itself. Half
-       of the difference is the simulator setting (``reltol`` 1e-4 in the loop
+     - Presets are trimmed in an open-loop run of the loop deck itself, at
+       two integral codes, which gives the loop deck's own step. Half of the
+       difference is the simulator setting (``reltol`` 1e-4 in the loop
        against the default in the oscillator deck); the rest is not yet
        assigned.
-     - ``loop`` bench: open-loop error and the start frequency error that the
-       loop removed, at every corner; the whole run fails above 120 ppm.
+     - ``loop`` bench: open-loop error and start frequency error at every
+       corner; the bench fails above 120 ppm.
    * - L6
      - Fixed bench gains at ff_cold, where the proportional LSB is about half
        of its tt value, slow lock to about 100 cycles.

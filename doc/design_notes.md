@@ -34,7 +34,7 @@ The reference edge that meets the first feedback edge is moved to give the start
 The divider's output rises on the first ring edge after release, about 180 ps after the reference edge that releases the ring, and the first divided edge follows sixteen ring periods later. The first loop bench placed the reference against that early edge. The shift then came out near -3.8 ns, which put PWL points out of order and a runt pulse on the reference, and the edge that the loop met first was the divided one, 25 to 40 ps from its placement. The phase is now placed against the first divided edge, the shift only lengthens the low phase before the first edge after release, and the bench fails on a start error more than 3 ps from its placement or on a reference pulse shorter than 40% of the period.
 
 ### Trim moves the first divided edge
-The integral trim changes all sixteen ring periods before the first divided edge, so a phase placed from the untrimmed run is off by sixteen times the change of period. In the open-loop runs at tt the trim from 6668 ppm fast to 97 ppm slow moved that edge by 27.0 ps, against 26.9 ps predicted. The two-run form takes one open-loop run and moves the edge by the prediction; the whole form measures again after each trim.
+The integral trim changes all sixteen ring periods before the first divided edge, so a phase placed from the untrimmed run is off by sixteen times the change of period. In the open-loop runs at tt the trim from 6668 ppm fast to 97 ppm slow moved that edge by 27.0 ps, against 26.9 ps predicted. The open-loop run measures the edge at its first code, and the bench moves it by the prediction for the trimmed code.
 
 ### Oscillator deck against the loop deck
 At band 15 and integral code 431, tt, the oscillator bench's deck ran at 4.00005 GHz and the same deck with the loop's `reltol=1e-4` at 4.01332 GHz, 0.33% faster. The loop deck ran at 4.02667 GHz at the same codes, so the setting accounts for half of the 0.67% between the decks. The rest (loads of the ring's taps, or the release sequence) is not yet assigned, so the presets are trimmed in the loop deck.
