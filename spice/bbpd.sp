@@ -3,13 +3,13 @@
 * input buffers
 * each side is driven from the opposite input so the polarity stays; the buffer
 * delay cancels the sense amplifier's aperture delay after the ref edge
-Nbep high_e fbb vdd vdd pmos_rvt nfin=2          $ delay matched to the aperture
-Nben high_e fbb vss vss nmos_rvt nfin=2
-Nblp high_l fb vdd vdd pmos_rvt nfin=2
-Nbln high_l fb vss vss nmos_rvt nfin=2
+Nbep high_e fbb vdd vdd pmos_lvt nfin=4          $ lvt and four fins set the delay that centres the flip
+Nben high_e fbb vss vss nmos_lvt nfin=4
+Nblp high_l fb vdd vdd pmos_lvt nfin=4
+Nbln high_l fb vss vss nmos_lvt nfin=4
 
 * sense amplifier
-Ntail tail ref vss vss nmos_slvt nfin=12         $ low threshold turns on early in the ref edge
+Ntail tail ref vss vss nmos_slvt nfin=14         $ low threshold and 14 fins set the turn-on that centres the flip
 Nine fall_e high_e tail vss nmos_lvt nfin=8      $ pair offset near 15 mV, a small part of a ps here
 Ninl fall_l high_l tail vss nmos_lvt nfin=8
 Nne set_e set_l fall_e vss nmos_lvt nfin=4
@@ -17,11 +17,19 @@ Nnl set_l set_e fall_l vss nmos_lvt nfin=4
 Npe set_e set_l vdd vdd pmos_lvt nfin=4
 Npl set_l set_e vdd vdd pmos_lvt nfin=4
 
+* the input device that turns off after the ref edge would leave its side of
+* the latch with no path to the tail and unable to regenerate, so this device
+* keeps both sides conducting whatever the inputs do after the edge
+Nshort fall_e vdd fall_l vss nmos_lvt nfin=1     $ one fin, small against the pair so the aperture stays
+
 * precharge
 Nre set_e ref vdd vdd pmos_lvt nfin=2
 Nrl set_l ref vdd vdd pmos_lvt nfin=2
 Nrfe fall_e ref vdd vdd pmos_lvt nfin=1         $ clears the stack nodes to cut memory
 Nrfl fall_l ref vdd vdd pmos_lvt nfin=1
+* the tail is precharged too, because left floating it kept a level from
+* earlier cycles that moved the flip point by 50 to 200 fs at ff_cold
+Nrt tail ref vdd vdd pmos_lvt nfin=1
 
 * output buffers
 * the latch loads the sense nodes according to its state, which showed as 0.5 to

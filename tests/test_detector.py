@@ -1,0 +1,237 @@
+import numpy as np
+import pytest
+
+from coptra import detector
+
+NETLIST = """.subckt other a b
+Nx a b vss vss nmos_rvt nfin=2
+.ends other
+.subckt bbpd vdd vss ref fb fbb early late
+* sense amplifier
+Nine fall_e high_e tail vss nmos_lvt nfin=8      $ input pair
+Npe set_e set_l vdd vdd pmos_lvt nfin=4
+Nshort fall_e vdd fall_l vss nmos_lvt nfin=1
+Cse set_e vss {cwire}
+.ends bbpd
+"""
+
+
+# resolution-time extraction
+
+def regenerating(distance_fs, tau=4.0, t0=60.0, start=100.0, vdd=0.7):
+    """An output that leaves 0 V at start and crosses mid-supply t0 - tau ln(d) later."""
+    delay = t0 - tau * np.log(distance_fs)
+    time = np.linspace(0.0, 400.0, 4001)
+    wave = vdd / (1 + np.exp(-(time - start - delay) / 2.0))
+    return time, wave, delay
+
+
+def test_first_crossing_finds_the_known_delay():
+    time, wave, delay = regenerating(50.0)
+    crossing = detector.first_crossing(time, wave, 0.35, 100.0, 400.0)
+    assert crossing - 100.0 == pytest.approx(delay, abs=0.01)
+
+
+def test_first_crossing_keeps_direction_and_interval():
+    time, wave, _ = regenerating(50.0)
+    assert detector.first_crossing(time, wave, 0.35, 100.0, 400.0, rising=False) is None
+    assert detector.first_crossing(time, wave, 0.35, 300.0, 400.0) is None
+
+
+@pytest.mark.parametrize("garbled", ["nan", "short", "backwards", "empty_interval"])
+def test_first_crossing_rejects_garbled_input(garbled):
+    time, wave, _ = regenerating(50.0)
+    start, stop = 100.0, 400.0
+    if garbled == "nan":
+        wave[10] = np.nan
+    elif garbled == "short":
+        wave = wave[:-5]
+    elif garbled == "backwards":
+        time = time[::-1]
+    else:
+        stop = start
+    with pytest.raises(ValueError):
+        detector.first_crossing(time, wave, 0.35, start, stop)
+
+
+def test_resolution_times_count_only_switching_samples():
+    flips = {True: 1.000, False: 0.998}
+    results = [
+        {"programmed": 0.948, "preset": False, "decision": "early", "rise": {"early": 41.0, "late": None}},
+        {"programmed": 1.050, "preset": True, "decision": "late", "rise": {"early": None, "late": 43.0}},
+        {"programmed": 1.001, "preset": True, "decision": "early", "rise": {"early": None, "late": None}},
+        {"programmed": 1.020, "preset": True, "decision": "none", "rise": {"early": None, "late": None}},
+        {"programmed": 1.200, "preset": False, "decision": "late", "rise": {"early": None, "late": None}},
+        {"programmed": 0.500, "preset": True, "decision": "early", "rise": {"early": None, "late": None}},
+        {"programmed": 0.900, "preset": False, "decision": "none", "rise": {"early": None, "late": None}},
+    ]
+    sides = detector.resolution_times(results, flips)
+    assert sides["early"][0] == [pytest.approx(50.0), pytest.approx(98.0)]
+    assert sides["early"][1] == [41.0, None]
+    assert sides["late"][0] == [pytest.approx(50.0), pytest.approx(20.0)]
+    assert sides["late"][1] == [43.0, None]
+
+
+def test_resolution_samples_approach_each_flip_from_its_own_side():
+    samples = detector.resolution_samples({True: 0.30, False: 0.28}, distances=(500.0, 1.0))
+    assert samples == [(pytest.approx(-0.22), False), (pytest.approx(0.80), True),
+                       (pytest.approx(0.279), False), (pytest.approx(0.301), True)]
+
+
+def test_resolution_sequence_alternates_sides():
+    cycles, samples = detector.resolution_sequence(0.5, distances=(200.0, 20.0), period=1000.0)
+    assert cycles[0] == (-250.0, False)
+    assert [offset for offset, _ in cycles[1:]] == pytest.approx([0.7, 0.3, 0.52, 0.48])
+    assert all(sample for _, sample in cycles[1:])
+    assert [preset for _, preset in samples] == [True, False, True, False]
+
+
+def test_wrong_count_judges_the_measured_sign():
+    results = [{"offset": -2.1, "decision": "early"}, {"offset": 2.0, "decision": "early"},
+               {"offset": -3.0, "decision": "none"}, {"offset": 1900.0, "decision": "late"}]
+    assert detector.wrong_count(results) == 2
+    assert detector.wrong_count(results[::-1]) == 2
+
+
+# worst resolution time
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_resolution_in_both_orders(order):
+    distances = [2000.0, 200.0, 50.0, 20.0][::order]
+    times = [30.0, 45.0, 60.0, 900.0][::order]
+    assert detector.worst_resolution(distances, times) == 60.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unresolved_decision_is_the_worst(order):
+    distances = [500.0, 60.0][::order]
+    times = [40.0, None][::order]
+    assert detector.worst_resolution(distances, times) == np.inf
+
+
+def test_worst_resolution_rejects_missing_input():
+    with pytest.raises(ValueError):
+        detector.worst_resolution([], [])
+    with pytest.raises(ValueError):
+        detector.worst_resolution([20.0, 5.0], [40.0, 50.0])
+    with pytest.raises(ValueError):
+        detector.worst_resolution([200.0, -50.0], [40.0, 50.0])
+    with pytest.raises(ValueError):
+        detector.worst_resolution([200.0], [40.0, 50.0])
+
+
+# regeneration fit and metastable window
+
+def test_fit_recovers_tau_and_intercept():
+    distances = [500.0, 200.0, 50.0, 20.0, 5000.0, 1.0]
+    times = [60.0 - 4.0 * np.log(d) for d in distances[:4]] + [10.0, 300.0]
+    tau, t0 = detector.fit_regeneration(distances, times)
+    assert tau == pytest.approx(4.0, rel=1e-6)
+    assert t0 == pytest.approx(60.0, rel=1e-6)
+
+
+def test_metastable_window_from_the_fit():
+    # 60 - 4 ln(w) = 2000 puts w at exp(-485), below the smallest float
+    assert detector.metastable_window(4.0, 60.0, 2000.0) == pytest.approx(-485.0 / np.log(10), rel=1e-9)
+    assert detector.metastable_window(4.0, 60.0, 40.0) == pytest.approx(5.0 / np.log(10), rel=1e-9)
+
+
+def test_regeneration_takes_the_worse_side():
+    slow = ([500.0, 200.0, 50.0, 20.0], [70.0 - 6.0 * np.log(d) for d in (500.0, 200.0, 50.0, 20.0)])
+    fast = ([500.0, 200.0, 50.0, 20.0], [50.0 - 3.0 * np.log(d) for d in (500.0, 200.0, 50.0, 20.0)])
+    for sides in ({"early": slow, "late": fast}, {"early": fast, "late": slow}):
+        tau, window = detector.regeneration(sides, capture=100.0)
+        assert tau == pytest.approx(6.0)
+        assert window == pytest.approx(-5.0 / np.log(10))
+
+
+def test_fit_rejects_no_regeneration_and_garbled_input():
+    distances = [500.0, 200.0, 50.0, 20.0]
+    with pytest.raises(ValueError):
+        detector.fit_regeneration(distances, [40.0 + 2.0 * np.log(d) for d in distances])
+    with pytest.raises(ValueError):
+        detector.fit_regeneration(distances, [40.0, None, None, 50.0])
+    with pytest.raises(ValueError):
+        detector.fit_regeneration(distances, [40.0, 45.0])
+    with pytest.raises(ValueError):
+        detector.metastable_window(-1.0, 60.0, 2000.0)
+    with pytest.raises(ValueError):
+        detector.regeneration({"early": (distances, [40.0] * 4)})
+    with pytest.raises(ValueError):
+        detector.regeneration({"early": ([500.0, 200.0], [40.0, 42.0]), "late": ([500.0], [40.0])})
+
+
+def test_regeneration_takes_a_starved_side_from_the_fallback():
+    distances = [500.0, 200.0, 50.0, 20.0]
+    full = [60.0 - 4.0 * np.log(d) for d in distances]
+    starved = {"early": (distances, full), "late": ([500.0], [full[0]])}
+    fallback = {"early": (distances, [70.0 - 8.0 * np.log(d) for d in distances]), "late": (distances, full)}
+    tau, window = detector.regeneration(starved, fallback, capture=100.0)
+    assert tau == pytest.approx(4.0)
+    assert window == pytest.approx(-10.0 / np.log(10))
+
+
+# offset and spread over seeds
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seed_statistics(order):
+    flips = [0.1, 0.5, -0.3, 0.9, 0.3][::order]
+    mean, sigma = detector.seed_statistics(flips)
+    assert mean == pytest.approx(0.3)
+    assert sigma == pytest.approx(np.sqrt(0.8 / 4), rel=1e-9)
+
+
+def test_seed_statistics_rejects_bad_input():
+    with pytest.raises(ValueError):
+        detector.seed_statistics([0.2])
+    with pytest.raises(ValueError):
+        detector.seed_statistics([0.2, np.nan, 0.1])
+
+
+# threshold mismatch
+
+def test_sigma_scales_with_inverse_root_of_nfin():
+    count = 40000
+    one = detector.threshold_shifts([1] * count, seed=3)
+    four = detector.threshold_shifts([4] * count, seed=3)
+    assert np.std(one) == pytest.approx(30e-3, rel=0.02)
+    assert np.std(four) == pytest.approx(15e-3, rel=0.02)
+    assert abs(np.mean(one)) < 1e-3
+
+
+def test_shifts_are_fixed_by_the_seed():
+    first = detector.threshold_shifts([1, 2, 8], seed=5)
+    assert np.array_equal(first, detector.threshold_shifts([1, 2, 8], seed=5))
+    assert not np.array_equal(first, detector.threshold_shifts([1, 2, 8], seed=6))
+
+
+def test_mismatch_reaches_every_detector_device_only():
+    text = detector.with_mismatch(NETLIST, seed=2)
+    lines = text.splitlines()
+    marked = [line for line in lines if "delvtrand=" in line]
+    assert len(marked) == 3
+    assert all(line.split()[0] in ("Nine", "Npe", "Nshort") for line in marked)
+    assert "Nx a b vss vss nmos_rvt nfin=2" in lines
+    assert any(line.startswith("Nine") and line.endswith("$ input pair") for line in lines)
+    shifts = detector.threshold_shifts([8, 4, 1], seed=2)
+    values = [float(line.split("delvtrand=")[1].split()[0]) for line in marked]
+    assert values == pytest.approx(list(shifts), rel=1e-5)
+
+
+@pytest.mark.parametrize("netlist", [
+    "",
+    NETLIST.replace(".ends bbpd", ""),
+    NETLIST.replace("nfin=4", ""),
+    NETLIST.replace("nfin=1", "nfin=1 delvtrand=0.01"),
+    NETLIST + NETLIST.split(".ends other\n")[1],
+])
+def test_mismatch_rejects_garbled_netlist(netlist):
+    with pytest.raises(ValueError):
+        detector.with_mismatch(netlist, seed=1)
+
+
+def test_shifts_reject_bad_fin_counts():
+    with pytest.raises(ValueError):
+        detector.threshold_shifts([], seed=1)
+    with pytest.raises(ValueError):
+        detector.threshold_shifts([0, 2], seed=1)
