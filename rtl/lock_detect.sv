@@ -8,6 +8,7 @@ module lock_detect (
     input  logic decision_late,
     input  logic fb_clk,
     input  logic [6:0] quiet_count,
+    output logic [2:0] fb_edges,
     output logic lock,
     output logic lock_lost
 );
@@ -28,10 +29,13 @@ module lock_detect (
         end
     end
 
+    // the count is sampled on the falling edge, because a locked loop puts
+    // the feedback edge on the rising edge and every count taken there would
+    // swing between 0 and 2 with the sign of the phase error
     (* async_reg = "true" *) logic [7:0] gray_meta;
     (* async_reg = "true" *) logic [7:0] gray_sync;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
@@ -62,7 +66,6 @@ module lock_detect (
 
     // frequency check: feedback edges minus reference edges since lock
     logic [7:0]        fb_previous;
-    logic [2:0]        fb_edges;
     logic signed [3:0] slip;
     logic signed [4:0] slip_next;
 
@@ -96,6 +99,11 @@ module lock_detect (
                     else if (quiet != quiet_count)
                         quiet <= quiet + 7'd1;
                 end
+
+                // a ring far off frequency samples an alternating level and
+                // makes no run of 8, so every quiet cycle must also see one edge
+                if (!lock && fb_edges != 3'd1)
+                    quiet <= '0;
 
                 if (!lock) begin
                     slip <= '0;

@@ -16,41 +16,42 @@ module loop_filter (
     input  logic [7:0] alpha_acq,
     input  logic [7:0] beta_track,
     input  logic [7:0] alpha_track,
+    input  logic [9:0] coarse,
     output logic [5:0] band,
     output logic [9:0] integ,
     output logic [6:0] prop,
+    output logic [9:0] accumulator_whole,
     output logic       decision_early,
     output logic       decision_late
 );
 
     localparam int FRACTION = 8;
     localparam int ACC_WIDTH = 10 + FRACTION;
-    localparam logic [ACC_WIDTH-1:0] COARSE_STEP = ACC_WIDTH'(512) << FRACTION;
 
-    // The detector's latch settles 25 to 45 ps after the rising edge, inside the
-    // capture window of flops on that edge. Every register here runs on the
-    // falling edge, so the decision is captured half a cycle after it is made.
+    // the detector can take most of the half cycle to resolve near its flip
+    // point, so early and late go through the decision flops first and the
+    // multi-bit state steps one falling edge later from those flops
 
     logic [7:0] beta;
     logic [7:0] alpha;
     assign beta  = gear ? beta_track : beta_acq;
     assign alpha = gear ? alpha_track : alpha_acq;
 
-    // captured decision
+    // registered decision
     logic step_up;
     logic step_down;
-    assign step_up   = early & ~late;
-    assign step_down = late & ~early;
+    assign step_up   = decision_early & ~decision_late;
+    assign step_down = decision_late & ~decision_early;
 
     // proportional path
-    logic [7:0] prop_sum;
+    logic [8:0] prop_sum;
     logic [6:0] prop_difference;
     logic [6:0] prop_high;
     logic [6:0] prop_low;
     logic [6:0] prop_next;
-    assign prop_sum        = {1'b0, prop_mid} + beta;
+    assign prop_sum        = {2'b0, prop_mid} + {1'b0, beta};
     assign prop_difference = prop_mid - beta[6:0];
-    assign prop_high       = prop_sum[7] ? 7'd127 : prop_sum[6:0];
+    assign prop_high       = prop_sum[8:7] != 2'b00 ? 7'd127 : prop_sum[6:0];
     assign prop_low        = (beta > {1'b0, prop_mid}) ? 7'd0 : prop_difference;
 
     always_comb begin
@@ -62,6 +63,7 @@ module loop_filter (
     end
 
     // integral path with band step at either end
+    logic [ACC_WIDTH-1:0] coarse_step;
     logic [ACC_WIDTH-1:0] accumulator;
     logic [ACC_WIDTH:0]   raised;
     logic [ACC_WIDTH:0]   lowered;
@@ -72,6 +74,7 @@ module loop_filter (
     logic [ACC_WIDTH-1:0] accumulator_next;
     logic [5:0]           band_next;
 
+    assign coarse_step = {coarse, {FRACTION{1'b0}}};
     assign raised  = {1'b0, accumulator} + (ACC_WIDTH + 1)'(alpha);
     assign lowered = {1'b0, accumulator} - (ACC_WIDTH + 1)'(alpha);
     assign over    = raised[ACC_WIDTH];
@@ -86,7 +89,7 @@ module loop_filter (
             if (!over)
                 accumulator_next = raised_value;
             else if (band != 6'd63) begin
-                accumulator_next = raised_value - COARSE_STEP;
+                accumulator_next = raised_value - coarse_step;
                 band_next = band + 6'd1;
             end else
                 accumulator_next = '1;
@@ -94,7 +97,7 @@ module loop_filter (
             if (!under)
                 accumulator_next = lowered_value;
             else if (band != 6'd0) begin
-                accumulator_next = lowered_value + COARSE_STEP;
+                accumulator_next = lowered_value + coarse_step;
                 band_next = band - 6'd1;
             end else
                 accumulator_next = '0;
@@ -110,6 +113,8 @@ module loop_filter (
     assign dither_sum = {1'b0, residue} + {1'b0, accumulator_next[FRACTION-1:0]};
     assign whole      = accumulator_next[ACC_WIDTH-1:FRACTION];
     assign integ_next = (dither_sum[FRACTION] && whole != 10'd1023) ? whole + 10'd1 : whole;
+
+    assign accumulator_whole = accumulator[ACC_WIDTH-1:FRACTION];
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin

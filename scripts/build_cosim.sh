@@ -5,7 +5,7 @@ set -euo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 out="$root/build/cosim"
 scripts="${NGSPICE_SCRIPTS:-/usr/local/share/ngspice/scripts}"
-rtl=(rtl/loop_filter.sv rtl/lock_detect.sv rtl/regs.sv rtl/coptra_ctrl.sv)
+rtl=(rtl/loop_filter.sv rtl/lock_detect.sv rtl/band_search.sv rtl/gain_calc.sv rtl/code_table.sv rtl/sequencer.sv rtl/regs.sv rtl/coptra_ctrl.sv)
 
 for tool in ngspice verilator g++; do
     command -v "$tool" >/dev/null || { echo "build_cosim: $tool not found" >&2; exit 1; }

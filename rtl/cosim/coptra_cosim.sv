@@ -16,9 +16,6 @@ module coptra_cosim (
         .reg_we    (din[5]),
         .reg_addr  (din[9:6]),
         .reg_wdata (din[25:10]),
-        /* verilator lint_off PINCONNECTEMPTY */
-        .reg_rdata (),
-        /* verilator lint_on PINCONNECTEMPTY */
         .band      (dout[5:0]),
         .integ     (dout[15:6]),
         .prop      (dout[22:16]),
@@ -27,7 +24,12 @@ module coptra_cosim (
         .div_rst   (dout[29]),
         .lock      (dout[30]),
         .lock_lost (dout[31]),
-        .gear      (dout[32])
+        .gear      (dout[32]),
+        /* verilator lint_off PINCONNECTEMPTY */
+        .reg_rdata (),
+        .cal_done  (),
+        .cal_fail  ()
+        /* verilator lint_on PINCONNECTEMPTY */
     );
 
 endmodule

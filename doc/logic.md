@@ -1,14 +1,16 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog in `rtl/`, clocked by the 250 MHz reference `clk_ref`. It contains the two-gear proportional-integral filter (`loop_filter`), lock and loss-of-lock detection (`lock_detect`) and the register block (`regs`), joined in the top `coptra_ctrl`. The sequencer, band search, code table and duty-cycle corrector counter will be added to the same top and will take over the register fields that a testbench drives today.
+The loop logic is synthesisable SystemVerilog in `rtl/`, clocked by the 250 MHz reference `clk_ref`. The top `coptra_ctrl` contains the two-gear proportional-integral filter (`loop_filter`), lock and loss-of-lock detection (`lock_detect`), the band search (`band_search`), the code table (`code_table`), the sequencer (`sequencer`, with its gain divider `gain_calc`) and the register block (`regs`). The duty-cycle corrector counter will be added to the same top.
 
 Every code output is a capacitance code. A set bit connects a capacitor, so a higher code gives a lower frequency.
 
+The loop runs in one of two modes. After reset it is in manual mode, in which the registers at addresses 0 to 10 drive the filter, the ring and the divider directly, as the transistor loop benches require. Writing the start bit at address 11 hands the loop to the sequencer, which calibrates all seven ratios, then runs the loop at the requested ratio and restarts it on every ratio change.
+
 ## Clocking and reset
 
-The detector decides early or late at the rising edge of `clk_ref` and holds the decision for the whole cycle. Its latch settles 25 to 45 ps after that edge, which is inside the capture window of flops on the same edge. The filter therefore captures `early` and `late` on the falling edge and updates its registers on that edge, so a new code reaches the oscillator half a reference cycle after the decision. The registers and the lock detector run on the rising edge.
+The detector decides early or late at the rising edge of `clk_ref` and holds the decision for the whole cycle. Near its flip point it can take most of the half cycle to resolve. The filter therefore captures `early` and `late` in two decision flops on the falling edge, and its accumulator, band, integral and proportional registers update on the next falling edge from those flops. A capture near metastability thus resolves in a single flop before any multi-bit state uses it. A new code reaches the oscillator 1.5 reference cycles after the decision it follows. Apart from the synchroniser below, everything else runs on the rising edge.
 
-The feedback-edge counter is the only logic on `fb_clk`. Its count crosses into `clk_ref` in Gray code through a two-flop synchroniser.
+The feedback-edge counter is the only logic on `fb_clk`. Its count crosses into `clk_ref` in Gray code through a two-flop synchroniser clocked on the falling edge. A locked loop places the feedback edge on the rising edge, so a count sampled there would swing between 0 and 2 edges a cycle with the sign of the phase error. Sampled on the falling edge, a loop near lock shows exactly one edge in every cycle. The lock detector and the band search use the number of edges counted in each cycle (`fb_edges`). At rising edge k, `fb_edges` is the number of feedback edges between falling edges k − 3 and k − 2, where falling edge j lies half a cycle after rising edge j. The count must not advance by more than 7 in one reference cycle (a feedback clock below 1.75 GHz).
 
 `rst_n` is asserted asynchronously and released through a two-flop synchroniser on `clk_ref`. Every output is defined from the first reference edge of reset on.
 
@@ -32,8 +34,12 @@ The feedback-edge counter is the only logic on `fb_clk`. Its count crosses into 
 | `div_rst` | out | 1 | static divider reset |
 | `ring_hold` | out | 1 | ring held in its start state |
 | `lock` | out | 1 | lock declared |
-| `lock_lost` | out | 1 | lock lost in frequency since the loop was started |
+| `lock_lost` | out | 1 | lock lost in frequency |
 | `gear` | out | 1 | 0 in acquisition, 1 in tracking |
+| `cal_done` | out | 1 | calibration of all seven ratios complete |
+| `cal_fail` | out | 1 | calibration or a later band search failed, loop open |
+
+`cal_done` and `cal_fail` are registered and are cleared by reset and by the start bit.
 
 ## Registers
 
@@ -50,17 +56,44 @@ Writes take effect at the rising edge of `clk_ref` with `reg_we` asserted. Bits 
 | 3 | prop mid | [6:0] | 64 | proportional code with no decision |
 | 4 | acquisition gains | [7:0] β, [15:8] α | β 18, α 16 | gains of gear 0 |
 | 5 | tracking gains | [7:0] β, [15:8] α | β 5, α 2 | gains of gear 1 |
-| 6 | ratio | [4:0] | 16 | drives `ratio` |
+| 6 | ratio | [4:0] | 16 | drives `ratio` in manual mode, requested ratio in sequencer mode |
 | 7 | lock quiet count | [6:0] | 64 | decisions without a run of 8 that declare lock |
-| 8 | status | [0] lock, [1] lock_lost, [2] gear | 0 | read only |
+| 8 | status | [0] lock, [1] lock_lost, [2] gear, [3] cal_done, [4] cal_fail, [5] sequencer | 0 | read only |
 | 9 | integ readback | [9:0] | | read only, the dithered `integ` output |
 | 10 | band readback | [5:0] | | read only, the `band` output |
+| 11 | calibration | [0] start, [1] stop | 0 | write 1 to [0] to start calibration in sequencer mode, 1 to [1] to return to manual mode; [0] reads 1 in sequencer mode |
+| 12 | window | [15:0] | 1024 | reference cycles of one band count, also the target count |
+| 13 | prop ratio | [11:0] | 22 | proportional LSB over integral LSB, in 1/256 |
+| 14 | index | [7:0] | 0 | selects the word at address 15 |
+| 15 | data | [15:0] | | the word selected by index, see below |
 
-The reset gains are placeholders until the model sets them per ratio. The behavioural loop writes β = 40, α = 48 for acquisition and β = 5, α = 2 for tracking (see below).
+The words behind address 15 are listed below. Entry e holds ratio 12 + e (e = 0 to 6). Index values not listed read as 0, and writes to read-only words are ignored. Counts read back saturated at 65535.
+
+| index | word | reset | access |
+|---|---|---|---|
+| 0 | acquisition proportional target, ppm of frequency | 20 | read and write |
+| 1 | acquisition integral target, 1/64 ppm of frequency a cycle | 300 | read and write |
+| 2 | tracking proportional target, ppm | 6 | read and write |
+| 3 | tracking integral target, 1/64 ppm a cycle | 29 | read and write |
+| 4 | count at the chosen band of the last search | 0 | read only |
+| 5 | band step in counts of the last search | 0 | read only |
+| 6 | coarse window, reference cycles of each band-step count | 8192 | read and write |
+| 7 | manual band step, [9:0] integral LSB per band | 512 | read and write |
+| 8 | acquisition limit, 1024 reference cycles, 0 for none | 391 | read and write |
+| 9 | band-step count c0 of the last search | 0 | read only |
+| 10 | band-step count c1 of the last search | 0 | read only |
+| 11 | band-step count c2 of the last search | 0 | read only |
+| 16 + 4e | entry e: [15:10] band, [9:0] integ | 0 | read only |
+| 17 + 4e | entry e: [7:0] β, [15:8] α, acquisition | 0 | read only |
+| 18 + 4e | entry e: [7:0] β, [15:8] α, tracking | 0 | read only |
+| 19 + 4e | entry e: [9:0] band step (coarse) | 512 | read only |
+| 48 + e | entry e base: [15:10] band, [9:0] integ | 0 | read only |
+
+In sequencer mode the sequencer drives `loop_run`, `ring_hold`, `div_rst`, `ratio`, the presets and the four gains, and force_track is ignored. Writes to addresses 0, 1, 2, 4 and 5 are stored and read back but have no effect until the stop bit returns the loop to manual mode. The prop mid, quiet count, window, prop ratio and target registers are used in both modes. The manual band step is used only in manual mode. With calibration never started, addresses 0 to 10 behave as in the manual-only logic, and bits [5:3] of the status register read 0.
 
 ## Filter
 
-At each falling edge with loop_run set, the captured decision steps both paths.
+At each falling edge with loop_run set, the decision captured at the previous falling edge steps both paths.
 
 | decision | `prop` | accumulator |
 |---|---|---|
@@ -68,23 +101,136 @@ At each falling edge with loop_run set, the captured decision steps both paths.
 | late only | mid − β | − α |
 | neither or both | mid | held |
 
-`prop` is clamped to 0 and 127. The accumulator has 10 integer bits and 8 fraction bits, so α is given in 1/256 of an integral LSB. A first-order delta-sigma modulator adds the fraction to a residue each cycle and carries into `integ`, which therefore dithers between k and k + 1 with a mean equal to the accumulator.
+`prop` saturates at 0 and 127 for every β up to 255. The accumulator has 10 integer bits and 8 fraction bits, so α is given in 1/256 of an integral LSB. A first-order delta-sigma modulator adds the fraction to a residue each cycle and carries into `integ`, which therefore dithers between k and k + 1 with a mean equal to the accumulator. `integ` never exceeds 1023.
 
-When a step would take the accumulator past 1023 + 255/256, the band is raised by one (one coarse step more capacitance) and 512 LSB are taken from the accumulator. Past 0 the band is lowered by one and 512 LSB are added. One coarse step equals 512 integral LSB, so the frequency is continuous across the step. At band 63 or band 0 the accumulator is clamped instead.
+One band is worth a band step of `coarse` integral LSB, which depends on the corner (near 575 LSB at tt, 483 at ss_hot and 679 at ff_cold). In sequencer mode `coarse` is the running entry's measured step, and in manual mode it is the manual band step word (512 at reset). When a step would take the accumulator past 1023 + 255/256, the band is raised by one and `coarse` LSB (`coarse` · 256 in accumulator units) are taken from the accumulator. Past 0 the band is lowered by one and `coarse` LSB are added. At band 63 or band 0 the accumulator is clamped instead. The frequency stays continuous across the step when `coarse` equals the oscillator's band step.
 
-With loop_run clear the codes are held at the band preset, the integral preset and the mid code, and the residue is cleared.
+With loop_run clear the codes are held at the band preset, the integral preset and the mid code, the residue is cleared and both decision flops are cleared. The first update after loop_run is set therefore leaves the codes at their presets. A write to address 1 or 2 while the loop runs loads the band, or the accumulator with its fraction and residue cleared, at the next falling edge (manual mode only).
 
 ## Gears and lock
 
-The filter uses the acquisition pair in gear 0 and the tracking pair in gear 1. `gear` is `lock` or force_track.
+The filter uses the acquisition pair in gear 0 and the tracking pair in gear 1. `gear` is `lock`, or force_track in manual mode.
 
-A decision with exactly one of early and late counts toward lock. `lock` is asserted after the lock quiet count of such decisions (64 at reset) with no run of 8 equal decisions among them. A run of 8 restarts the count. Once lock is asserted, runs are ignored.
+A decision with exactly one of early and late counts toward lock. At each rising edge with loop_run set and `lock` clear, the quiet count is updated as follows:
 
-Loss of lock is judged in frequency only. From the cycle lock is asserted, each reference cycle adds the number of feedback edges seen in it, less one, to a running difference. The difference is taken from the synchronised Gray count, whose fixed latency cancels. When it reaches +2 or −2, `lock` is cleared, `lock_lost` is asserted and the filter drops back to acquisition. `lock_lost` stays asserted until lock is declared again or loop_run is cleared.
+1. A counting decision that completes a run of 8 equal decisions clears it, and any other counting decision raises it by one, up to the lock quiet count register.
+2. When `fb_edges` is not exactly 1 at that edge, the quiet count is cleared, whatever the decision.
+
+`lock` is asserted at a rising edge at which the quiet count, as it stood before the edge, equals the lock quiet count (64 at reset). A ring far off frequency samples a level that alternates and makes no run of 8, so the second rule is what keeps it from declaring lock. Once lock is asserted, runs and edge counts are ignored until lock is lost.
+
+Loss of lock is judged in frequency only. From the cycle lock is asserted, each reference cycle adds `fb_edges` less one to a running difference, and the fixed latency of the count cancels. When it reaches +2 or −2, `lock` is cleared and `lock_lost` is asserted. In manual mode the filter drops back to acquisition and `lock_lost` stays asserted until lock is declared again or loop_run is cleared. In sequencer mode `lock_lost` stays asserted until lock is declared again or calibration is restarted.
+
+## Restart
+
+Every ratio change, every band search and every acquisition after a search starts from a held ring. The cycles are counted in rising edges of `clk_ref` from the edge at which the sequencer begins the restart.
+
+| edge | action |
+|---|---|
+| 0 | `ring_hold` and `div_rst` asserted, loop_run cleared, ratio, presets, band step and gains set |
+| 4 | `div_rst` released |
+| 5 | `ring_hold` released, band search started when a search follows |
+| 7 | loop_run set when an acquisition follows |
+
+`ring_hold` is retimed by a kit flip-flop clocked by the reference inside the analog top, so the ring starts at edge 6. Its first feedback edge falls near edge 7, which is the first decision the filter uses.
+
+## Calibration
+
+Calibration starts when 1 is written to bit 0 of address 11. The code table is cleared, `cal_done` and `cal_fail` are cleared, and the ratios 12 to 18 are calibrated in turn. Each ratio is restarted at band 63 with integ 512, searched, its band step measured, its gains computed, acquired until lock and stored. After ratio 18 `cal_done` is asserted and the loop is restarted from the stored entry of the ratio register's ratio (or of ratio 18 when the register holds a value outside 12 to 18).
+
+### Band search
+
+The search starts at band 63 (every coarse capacitor on, the lowest frequency) with integ 512 and prop at mid, and steps the band down by one. At each band the filter is held, 8 reference cycles are allowed to settle, and the feedback edges are then counted over window reference cycles. A band takes window + 9 cycles in all. The target count equals the window.
+
+The search stops at the first band whose count reaches the target (count ≥ window). Of that band and the one before it, the band whose count lies nearer the target is kept. A tie keeps the band that reached the target. The band step in counts S is the count of the band that reached the target less the count of the band before it, and the count C at the chosen band is kept for the integral start.
+
+Band 63 has no band before it. When band 63 already reaches the target, band 62 is counted as well, only for the step, which is then the count of band 62 less that of band 63.
+
+The search fails, and `cal_fail` is asserted, in two cases:
+
+| case | condition | meaning |
+|---|---|---|
+| band 63 reaches the target | 2 (count₆₃ − window) > S, or S ≤ 0 | reference below the lowest band |
+| band 0 counts short of the target | 2 (window − count₀) > S, or S ≤ 0 | reference above the highest band |
+
+After a failure the loop stays open with the ring held, `div_rst` asserted and loop_run clear, until the start bit or the stop bit is written.
+
+### Band step
+
+After the search has chosen band b, the filter stays held and three counts are taken over the coarse window CW, each after 8 settling cycles and followed by one cycle for the result:
+
+| count | band | integ |
+|---|---|---|
+| c0 | b | 0 |
+| c1 | b | 1023 |
+| c2 | b + 1, or b − 1 when b is 63 | 0 |
+
+The period, not the frequency, is close to linear in the switched capacitance, so the band step is compared with the integral span in reciprocal counts. A ratio of the counts themselves would read about 2.5% high.
+
+coarse = round(1023 · (c0 − c2) · c1 / ((c0 − c1) · c2)),
+
+with c2 − c0 in place of c0 − c2 when c2 was counted at band b − 1, clamped to 256 to 1023. When c0 − c1 or the band step is not positive, or c1 or c2 is 0, `cal_fail` is asserted and the loop is left open as after a failed search.
+
+### Gains and integral start
+
+The integral LSB of the ratio is 2 (c0 − c1) / (1023 (c0 + c1)) in fractional frequency. With targets in ppm (proportional) and 1/64 ppm a cycle (integral) and PROP_RATIO in 1/256, the results are:
+
+| result | value | clamped to |
+|---|---|---|
+| β, each gear | round(β_target · 1023 (c0 + c1) · 2⁷ / (10⁶ · (c0 − c1) · PROP_RATIO)) | 63 |
+| α, each gear | round(α_target · 1023 (c0 + c1) · 2 / (10⁶ · (c0 − c1))) | 255 |
+| integral start | 512 + round(coarse · (C − W) / S), rounded on the magnitude of C − W | 1 to 1023 |
+
+W is the window, and coarse is the band step measured in the same search. Each quotient n / d is rounded as floor((2n + d) / 2d) exactly in integers, which gives the same result for any common factor of n and d. A restoring divider computes the four gains while c2 is counted, and the band step and the integral start after it. For example, c0 = 8305, c1 = 7832, c2 = 8031, C = 1008 and S = 34 with the reset targets give a band step of 578, β 18 and α 22 in acquisition, β 5 and α 2 in tracking, and an integral start of 240.
+
+The reset targets are 20 ppm and 4.7 ppm a cycle (300/64) in acquisition and 6 ppm and 0.45 ppm a cycle (29/64) in tracking. The model chose them so that both gears stay inside the specification's bandwidths, 20 MHz and 4 MHz, at every corner with the measured detector and ring noise (see the model's reference). Both gains are at least one code, so a target that rounds below one LSB still leaves its path working. The targets are read while c2 is counted, so they must be written before calibration is started or before a band search after loss of lock.
+
+The integral start places the ring within about one count in W of the target (0.1% with the reset window). Note that a bang-bang loop started half a band step (1.25%) off frequency does not pull in, because the phase slips through half a reference period in about 40 cycles while the integral moves only about 0.02% in that time, and the decisions then average to zero. A short window raises the start error in proportion and can leave the loop outside its pull-in range.
+
+### Cycle costs
+
+The cycles of a search are counted in rising edges of `clk_ref` from the edge at which the restart that begins it asserts `ring_hold`. The sequencer waits a fixed time after the last count, so that the cost does not depend on the divider.
+
+| step | reference cycles |
+|---|---|
+| restart to the start of the search | 5 |
+| each band counted, band 62 included when it is counted | W + 9 |
+| band step, three counts | 3 (CW + 9) |
+| gains, from the end of the last count to the restart for the acquisition | 60 |
+| restart to the release of the ring through the retiming flop | 6 |
+
+### Acquisition and storing
+
+After the gains the ring is restarted at the chosen band with the integral start code, the computed gains and the measured band step, and the loop runs in the acquisition gear until `lock`. The band, the whole part of the accumulator, the band step and the four gains are then written to the ratio's entry, the band and integ also as the entry's base, and the next ratio is started.
+
+The sequencer waits for lock for at most the acquisition limit, counted from the cycle at which loop_run is set (391 · 1024 = 400 384 cycles at reset, or no limit when the word is 0). An acquisition that follows a band search, in calibration or after loss of lock, that reaches the limit asserts `cal_fail` and leaves the loop open. An acquisition from a stored entry (after a ratio change, or at the end of calibration) that reaches the limit starts a band search at the running ratio, as a loss of lock does.
+
+## Running
+
+After calibration the loop runs at the requested ratio. It acquires in gear 0 and tracks in gear 1 once `lock` is asserted.
+
+### Ratio change
+
+A write of a ratio from 12 to 18 that differs from the running ratio starts a ratio change at once while the loop is searching, acquiring or locked. During a restart or a table refresh the change waits until they end, and after a failed search it is ignored. Values outside 12 to 18 are ignored. The stored band, integ, band step and four gains of the new ratio become the presets, the filter's band step and the gains, the restart sequence is run, and the loop acquires from those codes. The requested ratio is only read after calibration, so a write during calibration takes effect when calibration ends.
+
+### Table refresh
+
+Every entry keeps its base, the band and integ stored at the end of its calibration. While locked, the table is refreshed every 256 reference cycles, counted from the assertion of `lock`. The running entry takes the live band and accumulator whole part, and its change since calibration is
+
+delta = coarse_run · (band − base band_run) + (accumulator >> 8) − base integ_run.
+
+Every other entry e, of ratio N_e, is then set from its own base, shifted by the same capacitance change scaled by N_run / N_e:
+
+integ = base integ_e + sign(delta) · ((|delta| · N_run · RECIP[N_e] + 32768) >> 16),
+
+with RECIP = 5461, 5041, 4681, 4369, 4096, 3855 and 3641 for N = 12 to 18 (round(65536 / N)). When integ lies above 1023, the band rises from the entry's base band by ceil((integ − 1023) / coarse_e), and when it lies below 0 the band falls by ceil(−integ / coarse_e), where coarse_e is the entry's own band step. The band is clamped to 0 and 63, and integ less coarse_e for each band moved is clamped to 0 and 1023. For example, base band 20, integ 1000 and coarse 575 shifted by +100 give band 21 and integ 525. The bases never change after calibration, so a slow drift does not collect the rounding of each refresh. Each other entry takes 9 cycles, and a refresh about 55 cycles.
+
+### Loss of lock
+
+When lock is lost, the running ratio is searched again from band 63 as in calibration, its band step measured and new gains and a new integral start computed, and it is acquired with the entry's calibrated band step in the filter. At lock only the new gains are written to the running entry, followed by a refresh by the rule above. The entry's band step and base stay as calibrated, so that delta remains in one unit. A failed search or band step asserts `cal_fail` and leaves the loop open.
 
 ## Co-simulation
 
-`rtl/cosim/coptra_cosim.sv` wraps `coptra_ctrl` for ngspice's d_cosim model. vlnggen lists the ports of the library by their C++ type, so the wrapper has one input vector and one output vector. `reg_rdata` is not brought out.
+`rtl/cosim/coptra_cosim.sv` wraps `coptra_ctrl` for ngspice's d_cosim model. vlnggen lists the ports of the library by their C++ type, so the wrapper has one input vector and one output vector. `reg_rdata`, `cal_done` and `cal_fail` are not brought out, because the transistor loop runs in manual mode.
 
 | vector | bits | signal |
 |---|---|---|
@@ -123,14 +269,16 @@ The d_cosim instance lists its vectors most significant bit first, for example `
 
 The bench writes the presets through the register port, releases the divider one reference cycle before the ring and sets loop_run one cycle after the ring. The ring starts 200 ppm fast with its first feedback edge 15 ps ahead of the reference. It runs 600 ns at a 5 ps maximum step.
 
+The figures below are from a run of this logic, with the decision flops ahead of the filter, in manual mode.
+
 | figure (tt, behavioural loop run) | value |
 |---|---|
 | locked_flag | 1 |
 | initial_phase_error_ps | −14.97 |
-| lock_time_ns, from loop start | 380 |
-| final_phase_error_ps, mean of the last 32 cycles | 0.40 |
-| final_phase_pp_ps, last 32 cycles | 0.23 |
-| final integ, mean | 516.0 |
-| ngspice CPU time | 64 s |
+| lock_time_ns, from loop start | 384 |
+| final_phase_error_ps, mean of the last 32 cycles | 0.61 |
+| final_phase_pp_ps, last 32 cycles | 0.86 |
+| final integ, mean | 516.2 |
+| ngspice CPU time | 101 s |
 
-The residual of 0.4 ps is the lag of the behavioural sampler. With the reset gains (β = 18, α = 16) the same start did not lock within the 600 ns run, because a 90 ppm proportional step cannot hold a 200 ppm error while the integral ramps, so the bench writes its own acquisition gains. Those gains give a proportional step of 200 ppm, above the roughly 90 ppm planned for acquisition, and the model must check them against the acquisition bandwidth limit before they enter the code table.
+The residual includes the lag of the behavioural sampler. The extra reference cycle of filter latency raised the limit cycle in the last 32 cycles from 0.23 ps to 0.86 ps peak to peak in this run. With the reset gains (β = 18, α = 16) the same start did not lock within the 600 ns run, because a 90 ppm proportional step cannot hold a 200 ppm error while the integral ramps, so the bench writes its own acquisition gains. Those gains give a proportional step of 200 ppm, above the roughly 90 ppm planned for acquisition, and the model must check them against the acquisition bandwidth limit before they enter the code table.
