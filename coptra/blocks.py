@@ -1,0 +1,426 @@
+"""Block figures for the loop model, measured on the analog top with the loop deck's loads and settings."""
+import os
+import re
+import sys
+
+import numpy as np
+
+from coptra import dco, spice
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+FIRST_EDGE = 0.5e-9
+EDGE = 20e-12
+SOURCE_OHMS = 100
+TREE_LOAD = 20e-15
+STEP = 5e-12
+RATIOS = range(12, 19)
+PROP_TOP = 2**dco.PROP_BITS - 1
+
+# Settling after a change of the proportional code, and after a change of band or of the
+# integral code's upper bits, whose larger switches leave the period off by about 0.5% for
+# 0.4 ns. A change of band also leaves about 0.02% for a few nanoseconds more, so the first
+# step point after it waits longer.
+SETTLE = 0.1e-9
+BAND_SETTLE = 0.45e-9
+FIRST_SETTLE = 0.8e-9
+
+# Windows hold three ring edges at the proportional points and two at the band ends and the
+# integral point, whose step of 128 codes is large enough to time from one period.
+STEP_PERIODS = 3.1
+SHORT_PERIODS = 2.4
+
+# room after N ring periods for the first divided edge of a restart
+RESTART_SPAN = 0.7e-9
+
+# Logic outputs change this long after the reference edge, as d_cosim drives them in the loop deck.
+LOGIC_DELAY = 2e-12
+
+# ngspice drops trtol to 1 in any deck with XSPICE devices, so the loop deck runs at 1.
+# The same option here keeps the ring's simulated period equal to the loop deck's.
+OPTIONS = spice.OPTIONS + ".option trtol=1\n"
+
+PROBES = {"p0": "v(xana.p0)", "ref": "v(xana.ref_g)", "pin": "v(ref)", "fb": "v(fb)", "fbb": "v(fbb)",
+          "hold": "v(xana.hold_r)"}
+
+
+def bits(letter, value, width):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < 2**width:
+        raise ValueError(f"code {letter}={value!r} out of range")
+    return {f"{letter}{k}": (int(value) >> k) & 1 for k in range(width)}
+
+
+def code_levels(band, integ, prop, ratio):
+    return {**bits("b", band, dco.BAND_BITS), **bits("i", integ, dco.INTEG_BITS),
+            **bits("q", prop, dco.PROP_BITS), **bits("n", ratio, 5)}
+
+
+def line_source(name, changes):
+    """A logic line as a source with 20 ps edges from (time, level) changes in time order."""
+    level = changes[0][1]
+    points = [f"0 {{{level}*vdd}}"]
+    last = 0.0
+    for time, new in changes[1:]:
+        if new == level:
+            continue
+        if time <= last:
+            raise ValueError(f"line {name}: change at {time:.4e} s out of order")
+        points += [f"{time:.6e} {{{level}*vdd}}", f"{time + EDGE:.6e} {{{new}*vdd}}"]
+        level, last = new, time + EDGE
+    if len(points) == 1:
+        return f"V{name} {name} 0 {{{level}*vdd}}"
+    return f"V{name} {name} 0 PWL({' '.join(points)})"
+
+
+def reference_source(edges):
+    """Rising edges at the given times, high for half a period, through the source resistance."""
+    points = ["0 0"]
+    for time in edges:
+        points += [f"{time - EDGE / 2:.6e} 0", f"{time + EDGE / 2:.6e} {{vdd}}",
+                   f"{time + T_REF / 2 - EDGE / 2:.6e} {{vdd}}", f"{time + T_REF / 2 + EDGE / 2:.6e} 0"]
+    return f"Vrefsource refsource 0 PWL({' '.join(points)})\nRref refsource ref {SOURCE_OHMS}\n"
+
+
+def schedule(sequence):
+    """Line changes from (time, {line: level}) settings; the first setting holds from time 0."""
+    lines = {}
+    for time, levels in sequence:
+        for name, level in levels.items():
+            lines.setdefault(name, [(0.0, level)])
+            if lines[name][-1][1] != level:
+                lines[name].append((time, level))
+    return lines
+
+
+def corner_header(temperature_offset=0.0):
+    header = spice.header()
+    if temperature_offset:
+        match = re.search(r"^\.temp\s+([-+0-9.eE]+)\s*$", header, re.M)
+        if not match:
+            raise spice.SimulationError("corner header has no .temp line")
+        header = header.replace(match.group(0), f".temp {float(match.group(1)) + temperature_offset:g}")
+    return header
+
+
+def top_deck(title, lines, edges, stop, raw, step=STEP, supply_offset=0.0, temperature_offset=0.0):
+    """The analog top as the loop deck builds it, every logic line from a source."""
+    codes = " ".join(f"{letter}{k}" for letter, width in (("b", 6), ("i", 10), ("q", 7)) for k in range(width))
+    ratio = " ".join(f"n{k}" for k in range(5))
+    sources = "\n".join(line_source(name, changes) for name, changes in lines.items())
+    return (f"* {title}\n"
+            + corner_header(temperature_offset)
+            + f".include {spice.kit_cells()}\n"
+            + spice.cells() + "\n" + spice.level("dco.sp") + "\n" + spice.level("coptra_analog.sp") + "\n"
+            + f"Xana vdd 0 ref hold drst {ratio} {codes} early late fb fbb out coptra_analog\n"
+            + f"Ctree out 0 {TREE_LOAD:g}\n"
+            + "* logic input pins\n"
+            + "Xearly 0 vdd early early_in INVx1_ASAP7_75t_R\n"
+            + "Xlate 0 vdd late late_in INVx1_ASAP7_75t_R\n"
+            + f"Vdd vdd 0 {{vdd + {supply_offset:g}}}\n"
+            + reference_source(edges)
+            + sources + "\n"
+            + OPTIONS
+            + ".control\n"
+            + f"save {' '.join(PROBES.values())}\n"
+            + f"tran 1p {stop:g} 0 {step:g} uic\n"
+            + f"write {raw}\n"
+            + "quit\n.endc\n.end\n")
+
+
+def simulate(name, lines, edges, stop, **options):
+    folder = spice.run_folder(name)
+    raw = os.path.join(folder, "top.raw")
+    # a run that stalls at a kit cell's edge is repeated at a slightly smaller maximum step,
+    # which moves the time points, as the oscillator runs do
+    for attempt in range(3):
+        if os.path.exists(raw):
+            os.remove(raw)
+        step = STEP * 0.8**attempt
+        try:
+            spice.run(top_deck(name, lines, edges, stop, raw, step=step, **options), folder, "top")
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == 2:
+                raise
+            print(f"{name}: timestep collapsed, repeated at a {STEP * 0.8**(attempt + 1):g} s step",
+                  file=sys.stderr)
+    waves = spice.read_raw(raw)
+    return waves["time"], {key: waves[probe] for key, probe in PROBES.items()}
+
+
+def crossings(time, wave, vdd, rising=True):
+    found = spice.crossings(time, wave, vdd / 2, rising)
+    if not len(found):
+        raise spice.SimulationError("a probed node never crossed half supply")
+    return found
+
+
+def frequency(edges, start, stop, least=4):
+    """Least-squares frequency of the rising edges inside [start, stop]."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < least:
+        raise spice.SimulationError(f"{len(inside)} ring edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return 1 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
+
+
+def released_at(time, waves, vdd, after, name):
+    """Fall of the retimed hold after the given time; exactly one is expected in the first quarter cycle."""
+    falls = crossings(time, waves["hold"], vdd, rising=False)
+    falls = falls[falls > after - T_REF / 4]
+    if len(falls) != 1 or not after < falls[0] < after + T_REF / 4:
+        raise spice.SimulationError(f"{name}: ring released at {np.round(falls * 1e9, 3)} ns, "
+                                    f"expected once after {after * 1e9:.1f} ns")
+    return falls[0]
+
+
+def tuning_run(points, name, windows, settles=None, lead=0.3e-9, supply_offset=0.0, temperature_offset=0.0):
+    """Ring frequency at each (band, integ, prop), visited in turn after one release.
+
+    The divider stays in reset, where its clock input loads p0 as it does when
+    running, and the reference stops after the edge that releases the ring.
+    """
+    settles = np.full(len(points), SETTLE) if settles is None else np.asarray(settles, dtype=float)
+    if not len(windows) == len(settles) == len(points):
+        raise ValueError("one window and one settling time a point")
+    levels = [code_levels(band, integ, prop, 16) for band, integ, prop in points]
+    dwell = settles + np.asarray(windows, dtype=float)
+    starts = FIRST_EDGE + lead + np.concatenate(([0.0], np.cumsum(dwell)[:-1]))
+    sequence = [(0.0, {**levels[0], "hold": 0, "drst": 1})]
+    sequence += [(start, level) for start, level in zip(starts[1:], levels[1:])]
+    stop = starts[-1] + dwell[-1]
+    time, waves = simulate(name, schedule(sequence), [FIRST_EDGE], stop,
+                           supply_offset=supply_offset, temperature_offset=temperature_offset)
+    vdd = dco.supply()
+    released_at(time, waves, vdd, FIRST_EDGE, name)
+    edges = crossings(time, waves["p0"], vdd)
+    return [frequency(edges, start + settle, start + length, least=2)
+            for start, settle, length in zip(starts, settles, dwell)]
+
+
+def window(frequency_hz, periods=STEP_PERIODS):
+    return periods / frequency_hz
+
+
+def predict(survey, ratio, per_band=512):
+    """Band and integral code for N x f_ref from two survey points at integ 512.
+
+    survey holds (band, frequency) pairs; the period is taken as linear in the
+    band between and beyond them, with per_band integral codes to a band.
+    """
+    (band_a, f_a), (band_b, f_b) = survey
+    if band_a == band_b or not (f_a > 0 and f_b > 0):
+        raise ValueError(f"survey points {survey} do not give a slope")
+    slope = (1 / f_b - 1 / f_a) / (band_b - band_a)
+    if slope <= 0:
+        raise ValueError(f"survey points {survey}: the period does not rise with the band")
+    position = band_a + (1 / (ratio * F_REF) - 1 / f_a) / slope
+    band = int(min(max(round(position), 0), 2**dco.BAND_BITS - 1))
+    integ = int(min(max(round(512 + (position - band) * per_band), 64), dco.INTEG_TOP - 64))
+    return band, integ
+
+
+def step_points(band, integ, span=128):
+    """The integral code span above the base, then the base with the proportional array low, high and low.
+
+    The ring is still settling from the change of band during the first
+    point, which the integral span is large enough to ignore, and the
+    proportional step is taken against the mean of the points either side of
+    it, which removes a steady drift.
+    """
+    base = min(max(integ - span // 2, 0), dco.INTEG_TOP - span)
+    return [(band, base + span, 0), (band, base, 0), (band, base, PROP_TOP), (band, base, 0)]
+
+
+def steps_at(target, points, frequencies):
+    """Lock code, fractional integral and proportional steps from the four step points.
+
+    Periods are interpolated linearly in each code, as the arrays add capacitance.
+    """
+    (band, upper, _), (_, base, _), (_, _, prop_top), _ = points
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(frequencies) != 4 or not np.all(frequencies > 0) or upper <= base:
+        raise ValueError("step points need four positive frequencies and a rising integral code")
+    integ_high, low, prop_high, low_again = 1 / frequencies
+    low = (low + low_again) / 2
+    integ_period = (integ_high - low) / (upper - base)
+    prop_period = (prop_high - low) / prop_top
+    if integ_period <= 0 or prop_period <= 0:
+        raise ValueError(f"band {band}: frequency does not fall as the codes rise "
+                         f"({np.round(frequencies / 1e9, 6)} GHz)")
+    centre = low + dco.PROP_MID * prop_period
+    lock = base + (1 / target - centre) / integ_period
+    return {"band": band, "lock": lock, "integ_lsb": integ_period * target, "prop_lsb": prop_period * target,
+            "integ_period": integ_period}
+
+
+def first_divided(fb_edges, release, ratio, period):
+    """First feedback edge of the count after release, skipping any edge in the first half count."""
+    later = fb_edges[fb_edges > release + ratio * period / 2]
+    if not len(later):
+        raise spice.SimulationError("no divided feedback edge after release")
+    return later[0]
+
+
+def restart_figures(release, p0_edges, fb_edges, fbb_falls, ratio, settle=0.3e-9):
+    """Restart delay, divider delay and the lead of fbb at the first divided edge after release.
+
+    release is the reference edge, at its pin, that clocks the release through
+    the retiming flop. The ring period is fitted to the p0 edges between
+    settle after release and the first divided edge.
+    """
+    running = p0_edges[p0_edges > release]
+    if len(running) < ratio:
+        raise spice.SimulationError(f"{len(running)} ring edges after release, {ratio} needed")
+    rough = np.median(np.diff(running[:ratio]))
+    edge = first_divided(fb_edges, release, ratio, rough)
+    fitted = running[(running > release + settle) & (running < edge)]
+    if len(fitted) < ratio // 2:
+        raise spice.SimulationError(f"{len(fitted)} ring edges to fit the period after release")
+    period = np.polyfit(np.arange(len(fitted)), fitted, 1)[0]
+    before = running[running < edge]
+    if not len(before) or fbb_falls is None or not len(fbb_falls):
+        raise spice.SimulationError("no ring edge or fbb edge to time the divided edge from")
+    lead = edge - fbb_falls[np.argmin(np.abs(fbb_falls - edge))]
+    if abs(lead) > period / 2:
+        raise spice.SimulationError(f"fbb edge {lead * 1e12:.1f} ps from the fb edge")
+    return {"restart_delay": edge - (release + ratio * period), "divider_delay": edge - before[-1],
+            "fb_skew": lead, "period": period, "edge": edge}
+
+
+def worst_restart(results):
+    """The ratio change with the latest restart, as (pair, delay)."""
+    if not results:
+        raise ValueError("no restart measured")
+    pair = max(results, key=lambda key: results[key]["restart_delay"])
+    return pair, results[pair]["restart_delay"]
+
+
+def restart_run(name, start, target, codes):
+    """One ratio change on the analog top, from the start ratio's codes to the target's.
+
+    codes maps ratio to (band, integ). The ring starts held, as after the
+    change, and the logic lines move just after the reference edges: the new
+    codes and ratio with div_rst released on one edge, ring_hold released on
+    the next, and the retiming flop releases the ring on the edge after.
+    """
+    edges = FIRST_EDGE + T_REF * np.arange(4)
+    first = code_levels(*codes[start], dco.PROP_MID, start)
+    second = code_levels(*codes[target], dco.PROP_MID, target)
+    sequence = [(0.0, {**first, "hold": 1, "drst": 1}),
+                (edges[0] + LOGIC_DELAY, {**second, "drst": 0}),
+                (edges[1] + LOGIC_DELAY, {"hold": 0})]
+    release = edges[2]
+    stop = release + T_REF + RESTART_SPAN
+    time, waves = simulate(name, schedule(sequence), edges[edges < stop], stop)
+    vdd = dco.supply()
+    released_at(time, waves, vdd, release, name)
+    pins = crossings(time, waves["pin"], vdd)
+    pin = pins[np.argmin(np.abs(pins - release))]
+    if abs(pin - release) > T_REF / 8:
+        raise spice.SimulationError(f"{name}: no reference edge at the pin near {release * 1e9:.1f} ns")
+    p0 = crossings(time, waves["p0"], vdd)
+    fb = crossings(time, waves["fb"], vdd)
+    fbb = crossings(time, waves["fbb"], vdd, rising=False)
+    return restart_figures(pin, p0, fb, fbb, target)
+
+
+def survey(name, bands=(0, 20)):
+    """Two bands at integ 512 on the oscillator deck, for the band prediction only."""
+    results = dco.measure([dco.Point(band, 512) for band in bands], name, settle=0.4e-9, window=2.0e-9)
+    return [(band, result.frequency) for band, result in zip(bands, results)]
+
+
+def split(jobs):
+    """Jobs of (points, windows, settling times) shared over two decks of about equal simulated time.
+
+    Returns each deck's jobs in the order they are run.
+    """
+    decks = [[], []]
+    for job in sorted(jobs, key=lambda job: -sum(job[1]) - sum(job[2])):
+        min(decks, key=lambda deck: sum(sum(j[1]) + sum(j[2]) for j in deck)).append(job)
+    return [deck for deck in decks if deck]
+
+
+def run_jobs(pool, name, jobs):
+    """Frequencies of every job's points, each job's list in its own order."""
+    decks = split(jobs)
+
+    def run(item):
+        index, deck = item
+        points = [point for job in deck for point in job[0]]
+        windows = [value for job in deck for value in job[1]]
+        settles = [value for job in deck for value in job[2]]
+        return tuning_run(points, f"{name}_{index}", windows, settles)
+
+    found = {}
+    for deck, values in zip(decks, pool.map(run, enumerate(decks))):
+        start = 0
+        for job in deck:
+            found[id(job)] = values[start:start + len(job[0])]
+            start += len(job[0])
+    return [found[id(job)] for job in jobs]
+
+
+def tuning(pool, name, ratios=RATIOS, passes=2):
+    """Tuning points and the steps at each ratio, on the analog top.
+
+    The first pass measures at the predicted band; a ratio whose lock code
+    falls outside the integral range is measured again one pass later at the
+    band that the measured steps point to.
+    """
+    found = survey(f"{name}/survey")
+    (band_a, f_a), (band_b, f_b) = found
+    band_period = (1 / f_b - 1 / f_a) / (band_b - band_a)
+    codes = {ratio: predict(found, ratio) for ratio in ratios}
+    anchors = [([(0, 512, dco.PROP_MID)], [window(f_a, SHORT_PERIODS)], [BAND_SETTLE]),
+               ([(63, 512, dco.PROP_MID)], [window(1 / (1 / f_a + 63 * band_period), SHORT_PERIODS)],
+                [BAND_SETTLE])]
+
+    points, steps = [], {}
+    for attempt in range(passes):
+        chosen = {ratio: step_points(*codes[ratio]) for ratio in codes}
+        jobs = [(chosen[ratio], [window(ratio * F_REF, SHORT_PERIODS)] + [window(ratio * F_REF)] * 3,
+                 [FIRST_SETTLE, BAND_SETTLE, SETTLE, SETTLE]) for ratio in chosen]
+        values = run_jobs(pool, f"{name}/tuning{attempt}", jobs + anchors)
+        for job, found_values in zip(jobs + anchors, values):
+            points += [[*point, value] for point, value in zip(job[0], found_values)]
+        anchors = []
+
+        again = {}
+        for ratio, found_values in zip(chosen, values):
+            found_steps = steps_at(ratio * F_REF, chosen[ratio], found_values)
+            lock = found_steps["lock"]
+            if 0 <= lock <= dco.INTEG_TOP:
+                steps[ratio] = {"band": found_steps["band"], "integ": int(round(lock)),
+                                "integ_lsb": found_steps["integ_lsb"], "prop_lsb": found_steps["prop_lsb"]}
+                continue
+            per_band = band_period / found_steps["integ_period"]
+            shift = round((lock - 512) / per_band)
+            band = int(min(max(found_steps["band"] + shift, 0), 2**dco.BAND_BITS - 1))
+            again[ratio] = (band, int(min(max(round(lock - (band - found_steps["band"]) * per_band), 64),
+                                          dco.INTEG_TOP - 64)))
+        if not again:
+            break
+        codes = again
+    missing = sorted(set(ratios) - set(steps))
+    if missing:
+        raise spice.SimulationError(f"no lock code inside the integral range at ratios {missing}")
+    return sorted(points), steps
+
+
+def sensitivities(pool, name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0):
+    """Fractional frequency change per volt of supply and per kelvin, from three runs alike but for the change."""
+    cases = [{}, {"supply_offset": supply_step}, {"temperature_offset": temperature_step}]
+    length = [window(frequency_hz)]
+    runs = list(pool.map(lambda item: tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{item[0]}",
+                                                 length, **item[1])[0], enumerate(cases)))
+    nominal, supply, temperature = runs
+    return {"supply_sensitivity": sensitivity(nominal, supply, supply_step),
+            "temperature_sensitivity": sensitivity(nominal, temperature, temperature_step),
+            "frequencies": runs}
+
+
+def sensitivity(nominal, changed, step):
+    if not (nominal > 0 and changed > 0) or step == 0:
+        raise ValueError(f"frequencies {nominal} and {changed} Hz over a step of {step}")
+    return (changed - nominal) / nominal / step
