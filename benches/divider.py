@@ -117,7 +117,9 @@ def analyse(time, clock, feedback, ratio, period, vdd):
 
 def ratio_run(frequency, hold_high):
     period = 1e-9 / frequency
-    stop = START + (PERIODS * max(RATIOS) + 3) * period
+    # the first divided edge comes about N cycles after the first clock edge, and
+    # the judged periods follow it
+    stop = START + ((PERIODS + 1) * max(RATIOS) + 2) * period
     folder = spice.run_folder(f"divider_{frequency:g}ghz")
     log = spice.run(deck(frequency, list(RATIOS), hold_high, stop), folder, "divider")
     time, columns = spice.read_table(os.path.join(folder, "waves.txt"))
@@ -153,7 +155,7 @@ def main():
         runs = list(pool.map(lambda job: ratio_run(*job), jobs))
         power_uw = power.result()
 
-    wrong, duty_min, duty_max, first, latency = 0, 100.0, 0.0, [], []
+    wrong, duty_min, duty_max, first, offset, latency = 0, 100.0, 0.0, [], [], []
     for (frequency, _), (_, results) in zip(jobs, runs):
         for ratio, (bad, low, high, cycles, delay) in zip(RATIOS, results):
             if bad:
@@ -161,13 +163,15 @@ def main():
             wrong += bad
             duty_min, duty_max = min(duty_min, low), max(duty_max, high)
             first.append(cycles)
+            offset.append(cycles - ratio)
             latency.append(delay)
 
     print(f"wrong_ratios = {wrong}")
     print(f"duty_min_pct = {duty_min:.2f}")
     print(f"duty_max_pct = {duty_max:.2f}")
     print(f"reset_first_edge_cycles = {max(first)}")
-    print(f"reset_spread_cycles = {max(first) - min(first)}")
+    print(f"reset_spread_cycles = {max(offset) - min(offset)}")
+    print(f"restart_cycles_offset = {max(offset)}")
     print(f"fb_latency_ps = {1e12 * max(latency):.1f}")
     print(f"power_uw = {power_uw:.1f}")
 

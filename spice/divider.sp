@@ -16,6 +16,9 @@ Nckp2 ck enb ck1 vdd pmos_rvt nfin=4
 Nckn1 ck clkb vss vss nmos_rvt nfin=2 $ half the series pmos, matches the fall to the rise
 Nckn2 ck enb vss vss nmos_rvt nfin=1 $ only holds ck low in reset
 
+* The reset state is one input cycle past the rise of fb (a, q0, q1 and q3 high, q2 low).
+* fb is therefore high through reset, and its first rise comes N - 1 clock edges after the first.
+
 * prescaler flop a, a+ = nor(a, b)
 Nap1 a1 a vdd vdd pmos_rvt nfin=2 $ three in series must charge xa within half a 5 ghz cycle
 Nap2 a2 b a1 vdd pmos_rvt nfin=2
@@ -28,7 +31,7 @@ Nan4 a3 ck vss vss nmos_rvt nfin=2
 Nap5 a ya vdd vdd pmos_rvt nfin=2
 Nan5 a ya a4 vss nmos_rvt nfin=2
 Nan6 a4 ck vss vss nmos_rvt nfin=2
-Narst a rst vss vss nmos_rvt nfin=1 $ no fight, ck is held low in reset
+Narst a rstb vdd vdd pmos_rvt nfin=1 $ no fight, ck is held low in reset
 
 * prescaler flop b, b+ = a and mc, so mc makes the prescaler divide by 3
 Nbp1 b1 ab vdd vdd pmos_rvt nfin=2
@@ -67,7 +70,7 @@ Nj0n6 j05 cks vss vss nmos_rvt nfin=1
 Nj0p7 q0 y0 vdd vdd pmos_rvt nfin=2 $ drives the output pair and the swallow gate
 Nj0n7 q0 y0 j06 vss nmos_rvt nfin=2
 Nj0n8 j06 cks vss vss nmos_rvt nfin=2
-Nj0rst q0 rst vss vss nmos_rvt nfin=1
+Nj0rst y0 rst vss vss nmos_rvt nfin=1 $ cks is high in reset, so the counter is reset through y
 
 * johnson stage 1
 Nj1p1 j11 q0 vdd vdd pmos_rvt nfin=1 $ half rate, minimum size
@@ -79,7 +82,7 @@ Nj1n3 j12 cks vss vss nmos_rvt nfin=1
 Nj1p4 q1 y1 vdd vdd pmos_rvt nfin=1
 Nj1n4 q1 y1 j13 vss nmos_rvt nfin=1
 Nj1n5 j13 cks vss vss nmos_rvt nfin=1
-Nj1rst q1 rstb vdd vdd pmos_rvt nfin=1
+Nj1rst y1 rst vss vss nmos_rvt nfin=1 $ no fight, the precharge is off while cks is high
 
 * johnson stage 2
 Nj2p1 j21 q1 vdd vdd pmos_rvt nfin=1 $ half rate, minimum size
@@ -91,7 +94,7 @@ Nj2n3 j22 cks vss vss nmos_rvt nfin=1
 Nj2p4 q2 y2 vdd vdd pmos_rvt nfin=1
 Nj2n4 q2 y2 j23 vss nmos_rvt nfin=1
 Nj2n5 j23 cks vss vss nmos_rvt nfin=1
-Nj2rst q2 rst vss vss nmos_rvt nfin=1
+Nj2rst y2 rstb vdd vdd pmos_rvt nfin=1 $ no fight, q1 holds x2 low in reset
 
 * johnson stage 3
 Nj3p1 j31 q2 vdd vdd pmos_rvt nfin=1 $ minimum size, as stages 1 and 2
@@ -103,7 +106,7 @@ Nj3n3 j32 cks vss vss nmos_rvt nfin=1
 Nj3p4 q3 y3 vdd vdd pmos_rvt nfin=1
 Nj3n4 q3 y3 j33 vss nmos_rvt nfin=1
 Nj3n5 j33 cks vss vss nmos_rvt nfin=1
-Nj3rst q3 rstb vdd vdd pmos_rvt nfin=1
+Nj3rst y3 rst vss vss nmos_rvt nfin=1 $ as y1
 Nq3p q3b q3 vdd vdd pmos_rvt nfin=1 $ static within a half-rate cycle
 Nq3n q3b q3 vss vss nmos_rvt nfin=1
 
