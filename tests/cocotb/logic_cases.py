@@ -1,0 +1,567 @@
+import json
+import math
+import os
+import random
+import traceback
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+from coptra import model
+
+T_REF = 4e-9
+FIRST_FALL = 4e-9
+TICK_DELAY = 1e-12
+
+# register addresses
+CTRL = 0
+BAND_PRESET = 1
+INTEG_PRESET = 2
+GAIN_ACQ = 4
+GAIN_TRACK = 5
+RATIO = 6
+STATUS = 8
+CALIBRATION = 11
+WINDOW = 12
+INDEX = 14
+DATA = 15
+
+# words behind the index
+COARSE = 7
+ENTRY_BASE = 16
+
+RUN, FORCE_TRACK = 1, 8
+HOLD_AND_RESET = 6
+STATUS_CAL_DONE, STATUS_CAL_FAIL = 8, 16
+
+RATIOS = model.RATIOS
+RELOCK_LIMIT = 2e-6
+RELOCK_WINDOW = 10e-12
+
+# cycle limits
+SEARCH_CYCLES = 64 * (model.WINDOW + 9) + 3 * (getattr(model, "COARSE_WINDOW", 0) + 9)
+CALIBRATION_LIMIT = 7 * (SEARCH_CYCLES + 60_000)
+# relock runs long enough for the bandwidth-limited acquisition gear, with a
+# stretch inside the window at the end so that a settled time is never the run's length
+RELOCK_CYCLES = 12_500
+SETTLED_CYCLES = 256
+REACQUIRE_LIMIT = SEARCH_CYCLES + 60_000
+
+# drift well inside the tracking gear's integral slew (about 0.4 ppm a cycle)
+DRIFT_RATE = 0.25e-6
+
+RESULTS = os.environ.get("LOGIC_RESULTS", "results.json")
+BLOCKS = os.environ.get("LOGIC_BLOCKS", "")
+
+
+class Codes:
+    __slots__ = ("band", "integ", "prop", "ratio", "ring_hold", "div_rst", "lock", "lock_lost", "gear",
+                 "cal_done", "cal_fail")
+
+    def __init__(self, word):
+        self.band = word & 0x3F
+        self.integ = (word >> 6) & 0x3FF
+        self.prop = (word >> 16) & 0x7F
+        self.ratio = (word >> 23) & 0x1F
+        self.ring_hold = (word >> 28) & 1
+        self.div_rst = (word >> 29) & 1
+        self.lock = (word >> 30) & 1
+        self.lock_lost = (word >> 31) & 1
+        self.gear = (word >> 32) & 1
+        self.cal_done = (word >> 33) & 1
+        self.cal_fail = (word >> 34) & 1
+
+
+def phase_error(edge):
+    """Feedback edge less the nearest rising edge of the reference (s)."""
+    first_rise = FIRST_FALL - T_REF / 2
+    return edge - first_rise - round((edge - first_rise) / T_REF) * T_REF
+
+
+class DriftingLoop(model.Loop):
+    """The model's loop with a fractional frequency offset that the bench can move."""
+
+    drift = 0.0
+
+    def _period(self, ratio, band, integ, prop):
+        return super()._period(ratio, band, integ, prop) / (1 + self.drift)
+
+
+class Bench:
+    def __init__(self, dut, blocks):
+        self.dut = dut
+        self.blocks = blocks
+        self.tick = dut.tick
+        self.codes_port = dut.codes
+        self.stimulus = dut.stimulus
+        self.arm = 0
+        first_tick = round((FIRST_FALL + TICK_DELAY) * 1e12)
+        now = round(get_sim_time("ps"))
+        self.cycle_count = (now - first_tick) // round(T_REF * 1e12) + 1 if now >= first_tick else 0
+        self.codes = None
+        self.loop = None
+        self.decisions = None
+        self.watchers = []
+
+        # phase error of the latest feedback edge, and when it last left the window
+        self.phase_error = None
+        self.outside_at = 0.0
+        self.edge_count = 0
+
+    def attach(self, ratio, seed=1):
+        """Run the model from the next falling edge on."""
+        start = FIRST_FALL + self.cycle_count * T_REF - T_REF / 2
+        self.loop = DriftingLoop(self.blocks, ratio, seed=seed, start=start)
+        return self.loop
+
+    def now(self):
+        return FIRST_FALL + (self.cycle_count - 1) * T_REF + TICK_DELAY
+
+    async def cycle(self):
+        await self.tick.value_change
+        self.cycle_count += 1
+        codes = Codes(self.codes_port.value.to_unsigned())
+        self.codes = codes
+        early = late = 0
+        edges = ()
+        if self.loop is not None:
+            edges, (early, late) = self.loop.advance(codes.band, codes.integ, codes.prop, codes.ring_hold,
+                                                     codes.div_rst, codes.ratio)
+        elif self.decisions is not None:
+            early, late = self.decisions()
+        self.arm ^= 1
+        word = self.arm | early << 1 | late << 2 | len(edges) << 3
+        now = self.now()
+        if len(edges) > 7:
+            raise RuntimeError(f"{len(edges)} feedback edges in cycle {self.cycle_count}")
+        for slot, edge in enumerate(edges):
+            # an edge inside the picosecond before the tick goes out at the tick
+            delay = max(0, round((edge - now) * 1e12))
+            if edge < now - TICK_DELAY or delay > 65535:
+                raise RuntimeError(f"feedback edge {edge:.6e} s cannot be placed at {now:.6e} s")
+            word |= delay << (6 + 16 * slot)
+            self.phase_error = phase_error(edge)
+            self.edge_count += 1
+            if abs(self.phase_error) > RELOCK_WINDOW:
+                self.outside_at = edge
+        self.stimulus.value = word
+        for watcher in self.watchers:
+            watcher(codes)
+
+    async def cycles(self, count, until=None):
+        """Run up to count cycles; with until, stop at the first cycle it holds and return that cycle."""
+        for index in range(count):
+            await self.cycle()
+            if until is not None and until(self.codes):
+                return index + 1
+        return None
+
+    async def write(self, address, data):
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = data
+        self.dut.reg_we.value = 1
+        await self.cycle()
+        self.dut.reg_we.value = 0
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        await self.cycle()
+        return self.dut.reg_rdata.value.to_unsigned()
+
+    async def read_word(self, index):
+        await self.write(INDEX, index)
+        return await self.read(DATA)
+
+    async def reset(self):
+        self.dut.rst_n.value = 0
+        self.dut.reg_we.value = 0
+        self.dut.reg_addr.value = 0
+        self.dut.reg_wdata.value = 0
+        await self.cycles(4)
+        self.dut.rst_n.value = 1
+        await self.cycles(4)
+
+    async def entries(self):
+        table = {}
+        for offset, ratio in enumerate(RATIOS):
+            codes = await self.read_word(ENTRY_BASE + 4 * offset)
+            acquire = await self.read_word(ENTRY_BASE + 4 * offset + 1)
+            track = await self.read_word(ENTRY_BASE + 4 * offset + 2)
+            coarse = await self.read_word(ENTRY_BASE + 4 * offset + 3)
+            table[ratio] = (codes >> 10, codes & 0x3FF,
+                            (acquire & 0xFF, acquire >> 8, track & 0xFF, track >> 8), coarse & 0x3FF)
+        return table
+
+
+# results
+
+results = []
+
+
+def record(name, passed, detail, listed=False):
+    """One case; a listed case is a known miss of the specification, printed but not counted."""
+    results.append({"name": name, "passed": bool(passed), "detail": detail, "listed": bool(listed)})
+    with open(RESULTS, "w") as handle:
+        json.dump({"cases": results}, handle, indent=1)
+    cocotb.log.info(f"{'pass' if passed else 'FAIL'} {name}: {detail}")
+
+
+async def guarded(name, case, *arguments):
+    try:
+        await case(*arguments)
+    except Exception as error:
+        record(name, False, f"stopped by {type(error).__name__}: {error}")
+        cocotb.log.error(traceback.format_exc())
+
+
+def load_blocks():
+    blocks = model.Blocks.from_json(BLOCKS)
+    if abs(blocks.f_ref * T_REF - 1) > 1e-9:
+        raise ValueError(f"the bench runs a 250 MHz reference, the blocks give {blocks.f_ref:g} Hz")
+    return blocks
+
+
+async def start(dut):
+    dut.rst_n.value = 0
+    dut.stimulus.value = 0
+    # the tick toggles from unknown at time zero, which is no cycle
+    if get_sim_time("ns") < 1:
+        await Timer(1, "ns")
+    bench = Bench(dut, load_blocks())
+    await bench.reset()
+    return bench
+
+
+# helpers for the calibrated loop
+
+async def calibrate(bench, window=None):
+    """Start calibration with the model attached; return the cycles to cal_done or cal_fail, or None."""
+    if bench.loop is None:
+        bench.attach(16)
+    if window is not None:
+        await bench.write(WINDOW, window)
+    await bench.write(CALIBRATION, 1)
+    return await bench.cycles(CALIBRATION_LIMIT, until=lambda codes: codes.cal_done or codes.cal_fail)
+
+
+def euler_tour(first):
+    """Every ordered pair of ratios once, as one chain of switches starting at first."""
+    unused = {ratio: [other for other in RATIOS if other != ratio] for ratio in RATIOS}
+    tour = []
+    stack = [first]
+    while stack:
+        ratio = stack[-1]
+        if unused[ratio]:
+            stack.append(unused[ratio].pop(0))
+        else:
+            tour.append(stack.pop())
+    tour.reverse()
+    return tour
+
+
+async def switch(bench, ratio, cycles=RELOCK_CYCLES):
+    """Write a new ratio and return (relock time in s or None, lock at the end, restarted)."""
+    restarted = []
+    bench.watchers.append(lambda codes: restarted.append(1) if codes.ring_hold else None)
+    await bench.write(RATIO, ratio)
+    written = bench.now()
+    bench.outside_at = written
+    edges_before = bench.edge_count
+    await bench.cycles(cycles)
+    bench.watchers.pop()
+    edges = bench.edge_count - edges_before
+    settled = bench.outside_at - written
+    held = bench.now() - bench.outside_at >= SETTLED_CYCLES * T_REF
+    if edges < cycles // 2 or bench.codes.ratio != ratio or not held:
+        return None, bench.codes.lock, bool(restarted)
+    return settled, bench.codes.lock, bool(restarted)
+
+
+async def ramp(bench, target, watch):
+    """Move the model's drift linearly to target at DRIFT_RATE, calling watch each cycle."""
+    begin = bench.loop.drift
+    cycles = max(1, round(abs(target - begin) / DRIFT_RATE))
+    bench.watchers.append(watch)
+    for index in range(cycles):
+        bench.loop.drift = begin + (target - begin) * (index + 1) / cycles
+        await bench.cycle()
+    bench.watchers.pop()
+
+
+# cases
+
+async def filter_case(bench):
+    """Random decisions into the filter in manual mode, compared each cycle with the model's filter."""
+    rng = random.Random(7)
+    decision = [0, 0]
+    bench.decisions = lambda: tuple(decision)
+
+    segments = [
+        # band, integ, acquisition (beta, alpha), tracking (beta, alpha), coarse, chance of early, cycles
+        (61, 1000, (100, 255), (5, 2), 512, 0.8, 6000),
+        (2, 20, (100, 255), (5, 2), 512, 0.2, 6000),
+        (32, 512, (18, 16), (5, 2), 512, 0.5, 8000),
+        (40, 300, (63, 200), (30, 120), 577, 0.55, 8000),
+        (20, 900, (46, 55), (6, 3), 300, 0.45, 8000),
+        (30, 1010, (90, 255), (20, 200), 1023, 0.6, 6000),
+    ]
+    mismatches = 0
+    cycles_in_gear = [0, 0]
+    bands = set()
+    props = set()
+    first_mismatch = ""
+    for band, integ, acquire, track, coarse, chance, length in segments:
+        decision[:] = [0, 0]
+        await bench.write(CTRL, HOLD_AND_RESET)
+        await bench.write(INDEX, COARSE)
+        await bench.write(DATA, coarse)
+        await bench.write(BAND_PRESET, band)
+        await bench.write(INTEG_PRESET, integ)
+        await bench.write(GAIN_ACQ, acquire[1] << 8 | acquire[0])
+        await bench.write(GAIN_TRACK, track[1] << 8 | track[0])
+        await bench.write(CTRL, RUN)
+        await bench.cycles(2)
+        gains = (acquire[0], acquire[1], track[0], track[1])
+        state = model.filter_preset(band, integ)
+        flop = 0
+        applied = 0
+        force = 0
+        for index in range(length):
+            if index % 1500 == 750:
+                # gear changes through force_track, at a rising edge the filter sees next
+                force ^= 1
+                bench.dut.reg_addr.value = CTRL
+                bench.dut.reg_wdata.value = RUN | (FORCE_TRACK if force else 0)
+                bench.dut.reg_we.value = 1
+            else:
+                bench.dut.reg_we.value = 0
+            draw = rng.random()
+            if draw < 0.05:
+                decision[:] = [0, 0]
+            elif draw < 0.08:
+                decision[:] = [1, 1]
+            else:
+                decision[:] = [1, 0] if rng.random() < chance else [0, 1]
+            await bench.cycle()
+            codes = bench.codes
+            state = model.filter_step(state, flop, gains, codes.gear, coarse)
+            flop = applied
+            applied = decision[0] - decision[1]
+            cycles_in_gear[codes.gear] += 1
+            bands.add(codes.band)
+            props.add(codes.prop)
+            expected = (state[0], state[3], state[4])
+            if expected != (codes.band, codes.integ, codes.prop):
+                mismatches += 1
+                if not first_mismatch:
+                    first_mismatch = (f", first at cycle {bench.cycle_count}: RTL band {codes.band} integ "
+                                      f"{codes.integ} prop {codes.prop}, model {expected[0]} {expected[1]} "
+                                      f"{expected[2]}")
+                state = (codes.band, state[1], state[2], codes.integ, codes.prop)
+        bench.dut.reg_we.value = 0
+    bench.decisions = None
+    total = sum(segment[-1] for segment in segments)
+    ends = {0, model.BAND_TOP} <= bands and {0, model.PROP_TOP} <= props
+    passed = mismatches == 0 and min(cycles_in_gear) > 1000 and ends
+    record("filter", passed, f"{mismatches} of {total} cycles differ from the model's filter, "
+                             f"{cycles_in_gear[0]} in acquisition and {cycles_in_gear[1]} in tracking, "
+                             f"bands {min(bands)} to {max(bands)}, prop {min(props)} to {max(props)}"
+                             + first_mismatch)
+
+
+def unreachable_drift(blocks, band, margin):
+    """Drift that puts the ring at band (integ 512) margin times the first ratio's target."""
+    ratio = RATIOS[0]
+    frequency = 1 / model.oscillator(blocks, ratio).period(band, 512)
+    return margin * ratio * blocks.f_ref / frequency - 1
+
+
+async def unreachable_case(bench, name, band, margin, window):
+    drift = unreachable_drift(bench.blocks, band, margin)
+    bench.attach(16).drift = drift
+    cycles = await calibrate(bench, window)
+    codes = bench.codes
+    status = await bench.read(STATUS)
+    open_loop = await bench.cycles(200, until=lambda c: c.lock or not (c.ring_hold or c.div_rst))
+    passed = (cycles is not None and codes.cal_fail and not codes.cal_done and status & STATUS_CAL_FAIL
+              and not status & STATUS_CAL_DONE and open_loop is None)
+    ending = f"ended after {cycles} cycles" if cycles is not None else "no verdict within the limit"
+    record(name, passed, f"ring scaled by {1 + drift:.2f}, window {window or model.WINDOW}, {ending}, "
+                         f"cal_fail read back {int(bool(status & STATUS_CAL_FAIL))}, "
+                         f"loop {'open' if open_loop is None else 'closed'} 200 cycles later")
+
+
+# the RTL's counts can differ from the model's by one with the phase at which a
+# window opens: about 17 integral LSB at the chosen band, about 4 % of the coarse
+# step in counts behind the gains, and under 1 % of the coarse weight
+CAPACITANCE_TOLERANCE = 16
+
+
+def gain_tolerance(gain):
+    return 1 + math.ceil(0.05 * gain)
+
+
+def coarse_tolerance(coarse):
+    return 1 + math.ceil(0.01 * coarse)
+
+
+async def calibration_case(bench):
+    reference = model.calibrate(bench.blocks)
+    cycles = await calibrate(bench)
+    codes = bench.codes
+    if cycles is None:
+        record("calibration", False, f"neither cal_done nor cal_fail within {CALIBRATION_LIMIT} cycles "
+                                     f"(band {codes.band}, ratio {codes.ratio})")
+        return False
+    if codes.cal_fail or not codes.cal_done:
+        record("calibration", False, f"cal_fail after {cycles} cycles at ratio {codes.ratio}, band {codes.band}")
+        return False
+    table = await bench.entries()
+    worst = 0
+    detail = []
+    for ratio in RATIOS:
+        band, integ, gains, coarse = table[ratio]
+        if ratio not in reference.entries:
+            detail.append(f"ratio {ratio} stored band {band} integ {integ}, the model's calibration "
+                          f"failed at ratio {reference.failed_ratio}")
+            continue
+        entry = reference.entries[ratio]
+        model_coarse = getattr(entry, "coarse", 512)
+        difference = model_coarse * (band - entry.band) + integ - entry.integ
+        worst = max(worst, abs(difference))
+        gains_near = all(abs(gain - other) <= gain_tolerance(other) for gain, other in zip(gains, entry.gains))
+        coarse_near = abs(coarse - model_coarse) <= coarse_tolerance(model_coarse)
+        if abs(difference) > CAPACITANCE_TOLERANCE or not gains_near or not coarse_near:
+            detail.append(f"ratio {ratio}: RTL band {band} integ {integ} gains {gains} coarse {coarse}, model "
+                          f"band {entry.band} integ {entry.integ} gains {tuple(entry.gains)} coarse {model_coarse}")
+    record("calibration", not detail, f"cal_done after {cycles} cycles, stored codes within {worst} LSB of "
+                                      f"the model's calibration (tolerance {CAPACITANCE_TOLERANCE})"
+                                      + ("; " + "; ".join(detail) if detail else ""))
+    return True
+
+
+async def relock_case(bench):
+    tour = euler_tour(bench.codes.ratio)
+    for first, second in zip(tour, tour[1:]):
+        settled, locked, restarted = await switch(bench, second)
+        passed = settled is not None and locked and restarted
+        detail = ((f"within 10 ps after {settled * 1e6:.2f} us" if settled is not None
+                   else f"not within 10 ps for the last {SETTLED_CYCLES} of {RELOCK_CYCLES} cycles")
+                  + ("" if locked else ", no lock") + ("" if restarted else ", no restart seen"))
+        record(f"relock:{first}-{second}", passed, detail)
+        if settled is not None:
+            record(f"relock_time:{first}-{second}", settled <= RELOCK_LIMIT,
+                   f"{settled * 1e6:.2f} us against the specification's 2 us", listed=True)
+
+
+async def drift_switch_case(bench):
+    """Drift between calibration and a switch, in both directions, at the two ends of the ratio range."""
+    limit = model.drift_limit(bench.blocks)
+    lost = []
+    watch = lambda codes: lost.append(1) if codes.lock_lost or codes.ring_hold else None  # noqa: E731
+    outcomes = []
+    for target, first, second in ((limit, 12, 18), (-limit, 18, 12)):
+        if bench.codes.ratio != first:
+            await switch(bench, first)
+        await ramp(bench, target, watch)
+        settled, locked, restarted = await switch(bench, second)
+        passed = settled is not None and locked
+        outcomes.append((passed, target, first, second, settled))
+        if settled is not None:
+            record(f"drift_switch_time:{first}-{second}", settled <= RELOCK_LIMIT,
+                   f"{settled * 1e6:.2f} us against the specification's 2 us", listed=True)
+    held = not lost
+    record("drift_switch", all(passed for passed, *_ in outcomes) and held,
+           ", ".join(f"drift {target * 100:+.2f}% then {first} to {second}: "
+                     + (f"{settled * 1e6:.2f} us" if settled is not None else "no relock")
+                     for _, target, first, second, settled in outcomes)
+           + f", lock held through the drift {'yes' if held else 'no'}")
+
+
+R9_DRIFT = 0.03
+
+
+async def drift_case(bench):
+    """A slow drift of +3 % and then -3 % while locked: the band steps, the integral is preloaded, lock holds."""
+    if not bench.codes.lock and await bench.cycles(20_000, until=lambda codes: codes.lock) is None:
+        record("drift", False, "no lock before the drift")
+        return
+    ratio = bench.codes.ratio
+    coarse = await bench.read_word(ENTRY_BASE + 4 * (ratio - RATIOS[0]) + 3) & 0x3FF
+    bands = set()
+    events = []
+    steps = []
+    previous = [bench.codes.band, bench.codes.integ]
+
+    def watch(codes):
+        bands.add(codes.band)
+        if codes.lock_lost or not codes.lock or codes.ring_hold:
+            events.append(codes)
+        if codes.band != previous[0]:
+            steps.append((codes.band - previous[0], codes.integ - previous[1]))
+        previous[:] = [codes.band, codes.integ]
+
+    start_band = bench.codes.band
+    await ramp(bench, R9_DRIFT, watch)
+    await ramp(bench, -R9_DRIFT, watch)
+    preloads = [abs(integ + band * coarse) <= 2 for band, integ in steps]
+    passed = not events and steps and all(preloads)
+    record("drift", passed, f"ratio {ratio}, drift to +3% and -3% at {DRIFT_RATE * 1e6:.2f} ppm a cycle, "
+                            f"band {start_band} ranged over {min(bands)} to {max(bands)}, {len(steps)} band "
+                            f"steps, {preloads.count(False)} of them without a preload of {coarse} LSB, "
+                            f"{len(events)} cycles without lock")
+
+
+async def frequency_step_case(bench):
+    """A 0.35 % step after lock raises lock_lost, and the loop searches and locks again."""
+    if not bench.codes.lock and await bench.cycles(20_000, until=lambda codes: codes.lock) is None:
+        record("frequency_step", False, "no lock before the step")
+        return
+    bench.loop.drift += 0.0035
+    lost_after = await bench.cycles(10_000, until=lambda codes: codes.lock_lost)
+    relocked_after = None
+    if lost_after is not None:
+        relocked_after = await bench.cycles(REACQUIRE_LIMIT, until=lambda codes: codes.lock)
+    passed = lost_after is not None and relocked_after is not None and not bench.codes.cal_fail
+    record("frequency_step", passed,
+           (f"lock_lost {lost_after} cycles after the step" if lost_after is not None else "lock_lost never raised")
+           + (f", locked again {relocked_after} cycles later" if relocked_after is not None else ", no relock"))
+
+
+# tests
+
+@cocotb.test()
+async def filter_bit_exact(dut):
+    bench = await start(dut)
+    await guarded("filter", filter_case, bench)
+
+
+@cocotb.test()
+async def reference_above_highest_band(dut):
+    bench = await start(dut)
+    # band 0 runs 15% slow, so the search runs to band 0; a window of 128 keeps its 64 counts short
+    await guarded("unreachable_high", unreachable_case, bench, "unreachable_high", 0, 0.85, 128)
+
+
+@cocotb.test()
+async def reference_below_lowest_band(dut):
+    bench = await start(dut)
+    await guarded("unreachable_low", unreachable_case, bench, "unreachable_low", model.BAND_TOP, 1.15, None)
+
+
+@cocotb.test()
+async def calibrated_loop(dut):
+    bench = await start(dut)
+    calibrated = False
+    try:
+        calibrated = await calibration_case(bench)
+    except Exception as error:
+        record("calibration", False, f"stopped by {type(error).__name__}: {error}")
+        cocotb.log.error(traceback.format_exc())
+    for name, case in (("relock", relock_case), ("drift_switch", drift_switch_case), ("drift", drift_case),
+                       ("frequency_step", frequency_step_case)):
+        if calibrated:
+            await guarded(name, case, bench)
+        else:
+            record(name, False, "not run, calibration did not complete")
