@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from coptra import cosim, dco, measure, spice  # noqa: E402
+from coptra import cosim, dco, measure, model, spice  # noqa: E402
 
 T_REF = 4e-9
 RATIO = 16
@@ -46,13 +46,20 @@ TRIM_PPM = 120
 LOOP_DECK_OFFSET = 0.0065
 PLACEMENT_PS = 3
 
-# gains as frequency steps: proportional ppm, integral ppm a cycle
+# Gains as frequency steps: proportional ppm, integral ppm a cycle. The bench
+# writes an acquisition gear far faster than calibration's targets (20 ppm),
+# because those would not settle 15 ps inside a run of this length; the
+# model puts this gear's bandwidth near 40 MHz, so it is a test setting only.
 ACQUIRE_PPM = (200, 11)
 TRACK_PPM = (25, 0.45)
 
 # Outputs of the logic change 1 ps after its inputs. With 20 ps, ngspice cut its
 # step to nothing at the first reference edge once the transistor detector was in.
 LOGIC_DELAY = "1p"
+
+# The transistor ring leaves hold at the reference edge after ring_hold falls,
+# through the retiming flop beside the ring; the behavioural ring has no flop.
+RETIME = {"transistor": 1, "behavioural": 0}
 
 # register writes from this reference edge on, one a cycle, after the
 # two-flop reset release on the second edge
@@ -94,12 +101,16 @@ def gains(prop_step, integ_step):
     return pair(ACQUIRE_PPM), pair(TRACK_PPM)
 
 
-def reference_edges(count, release, shift):
-    """Rising reference edges. The low phase before the edge after release is lengthened by shift."""
+def reference_edges(count, first, shift):
+    """Rising reference edges. The low phase before edge first is lengthened by shift.
+
+    first must come after the edge that releases the ring, because that edge
+    also clocks the retiming flop and would move the release with it.
+    """
     if not 0 <= shift < T_REF:
         raise ValueError(f"reference shift of {shift * 1e12:.1f} ps is not within one period")
     times = FIRST_EDGE + T_REF * np.arange(count)
-    times[release + 1:] += shift
+    times[first:] += shift
     return times
 
 
@@ -118,10 +129,11 @@ def reference_source(edges, stop):
 
 
 def schedule(codes, settings, plan):
-    """Register writes as (reference edge index, address, data), and the edge that releases the ring.
+    """Register writes as (reference edge index, address, data), and the edge that clears ring_hold.
 
-    The divider is released one cycle before the ring; in a closed run the
-    filter starts with the ring.
+    The divider is released one cycle before ring_hold falls. In a closed run
+    the filter starts on the edge after the ring leaves hold, so that the
+    first decision it takes is on a running ring.
     """
     (band, integ), (acquire, track) = codes, settings
     writes = [("band", band), ("integ", integ)]
@@ -132,7 +144,9 @@ def schedule(codes, settings, plan):
     rows = [(FIRST_WRITE + index, ADDRESS[name], data) for index, (name, data) in enumerate(writes)]
     release = FIRST_WRITE + len(writes) + 1
     rows.append((release - 1, ADDRESS["ctrl"], CTRL_HOLD))
-    rows.append((release, ADDRESS["ctrl"], CTRL_RUN if plan.closed else 0))
+    rows.append((release, ADDRESS["ctrl"], 0))
+    if plan.closed:
+        rows.append((release + RETIME[plan.analog] + 1, ADDRESS["ctrl"], CTRL_RUN))
     rows += [(release + after, ADDRESS[name], data) for after, name, data in plan.extra]
     return rows, release
 
@@ -196,7 +210,7 @@ def deck(plan, vector_file, events_file, raw_file, edges, stop, vdd, fit):
     probes = PROBES[plan.analog]
     saved = ["v(ref)", probes["ref"], probes["osc"], "v(fb)", "v(lock)"]
     if plan.analog == "transistor":
-        saved += ["v(fbb)", "v(out)", "i(vdd)"]
+        saved += ["v(fbb)", "v(out)", "i(vdd)", "v(early)", "v(late)"]
     if plan.closed and plan.quiet is not None:
         # halt when lock rises, then run on for the judged cycles
         judged = (JUDGED_CYCLES + 1.5) * T_REF
@@ -239,7 +253,7 @@ def simulate(folder, name, plan, codes, settings, shift, stop, vdd, fit=None):
             os.remove(path)
     rows, release = schedule(codes, settings, plan)
     count = int((stop - FIRST_EDGE) / T_REF) + 2
-    edges = reference_edges(count, release, shift)
+    edges = reference_edges(count, release + RETIME[plan.analog] + 1, shift)
     port_vectors(vector_file, edges, rows)
     text = deck(plan, vector_file, events_file, raw_file, edges, stop, vdd, fit)
     log = spice.run(text, folder, name, stops=plan.closed)
@@ -269,24 +283,27 @@ def open_loop(folder, name, analog, codes, settings, vdd, fit=None, second=None)
     """The released oscillator with the loop open: frequency and first divided edge at codes.
 
     With second, the integral code is written to that value three cycles after
-    release and the frequency at it is measured too, which gives the loop
-    deck's own integral step.
+    the ring leaves hold and the frequency at it is measured too, which gives
+    the loop deck's own integral step.
     """
-    extra = [(3, "integ", second)] if second is not None else []
+    retime = RETIME[analog]
+    extra = [(retime + 3, "integ", second)] if second is not None else []
     plan = Plan(analog, closed=False, extra=extra)
     _, release = schedule(codes, settings, plan)
-    stop = FIRST_EDGE + (release + (6 if extra else 4)) * T_REF
+    stop = FIRST_EDGE + (release + retime + (6 if extra else 4)) * T_REF
     waves, _, edges, release, _ = simulate(folder, name, plan, codes, settings, 0.0, stop, vdd, fit)
     time, probes = waves["time"], PROBES[analog]
-    released = edges[release]
+    released = edges[release + retime]
     osc = measure.edges(time, waves[probes["osc"]], vdd / 2)
+    running = osc[osc > edges[release] - T_REF / 2]
+    if not len(running) or not 0 <= running[0] - released < T_REF / 8:
+        raise spice.SimulationError(f"{name}: the ring did not leave hold at reference edge {release + retime}")
     # the code follows the write at the next falling reference edge
     change = released + 3.5 * T_REF if extra else stop
     result = {"frequency": frequency_between(osc, released + 2e-9, change), "release": release}
     if extra:
         result["second_frequency"] = frequency_between(osc, change + 1e-9, stop)
-    # the transistor divider's output rises on the first ring edge out of
-    # reset, so the first divided edge is the one after half a reference period
+    # the first divided edge comes about a reference period after release
     fb_edges = measure.edges(time, waves["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > released + T_REF / 2]
     if not len(fb_edges):
@@ -300,18 +317,19 @@ def open_loop(folder, name, analog, codes, settings, vdd, fit=None, second=None)
     return result
 
 
-def placement(start, phase_error, release):
+def placement(start, phase_error, release, analog):
     """Reference shift and the index of the first edge that meets a divided edge at phase_error.
 
-    start holds the open run's first divided edge after release; release is
-    the index of the releasing edge in the run being placed. The low phase
-    before the edge after release is lengthened. Where the first divided edge
-    comes too early for that edge, the next one is met.
+    start holds the open run's first divided edge after the ring left hold;
+    release is the index of the edge that clears ring_hold in the run being
+    placed. The low phase before the edge after the ring leaves hold is
+    lengthened. Where the first divided edge comes too early for that edge,
+    the next one is met.
     """
-    release_edge = FIRST_EDGE + release * T_REF
-    late = release_edge + start["fb"] - phase_error - start["ref_delay"] - (release_edge + T_REF)
+    released = release + RETIME[analog]
+    late = start["fb"] - phase_error - start["ref_delay"] - T_REF
     shift = late % T_REF
-    run_edge = release + 1 + max(0, int(np.floor(late / T_REF)))
+    run_edge = released + 1 + max(0, int(np.floor(late / T_REF)))
     return shift, run_edge
 
 
@@ -346,7 +364,7 @@ def settle(folder, name, analog, codes, settings, start, vdd, figures, prefix, f
     quiet = QUIET_WHOLE if analog == "transistor" else QUIET_RESET
     kind = "whole" if analog == "transistor" else "settling"
     plan = Plan(analog, closed=True, quiet=quiet)
-    shift, run_edge = placement(start, PHASE_ERROR, schedule(codes, settings, plan)[1])
+    shift, run_edge = placement(start, PHASE_ERROR, schedule(codes, settings, plan)[1], analog)
     stop = FIRST_EDGE + (run_edge + RUNNING_CYCLES[kind]) * T_REF
     waves, changes, edges, _, run_end = simulate(folder, name, plan, codes, settings, shift, stop, vdd, fit)
     check_reference(waves, vdd, figures, prefix)
@@ -388,10 +406,41 @@ def tracking_figures(waves, changes, ref_edges, vdd, figures, prefix, after):
     return window
 
 
-def step_run(folder, codes, settings, start, vdd, figures):
-    """The transistor loop started in lock, a 4 ps phase step, then forced tracking."""
+def decisions_at(waves, ref_edges, vdd):
+    """The detector's decision on each reference edge, read at the falling edge where it is captured."""
+    time = waves["time"]
+    early = np.interp(ref_edges + T_REF / 2, time, waves["v(early)"]) > vdd / 2
+    late = np.interp(ref_edges + T_REF / 2, time, waves["v(late)"]) > vdd / 2
+    if np.any(early == late):
+        raise spice.SimulationError("detector outputs equal at a capture edge")
+    return np.where(early, 1, -1)
+
+
+def model_step(figures, codes, settings, operating, acquire, flip):
+    """The model from the transistor run's start: its settling and trajectory against the transistors.
+
+    The model runs at the loop deck's trimmed frequency and integral step,
+    the oscillator deck's proportional step, and the detector flip point seen
+    in the forced-tracking cycles of the same transistor run.
+    """
+    (band, integ), ((beta_acquire, alpha_acquire), (beta_track, alpha_track)) = codes, settings
+    trajectory = model.local_step(RATIO, 1 / T_REF, operating["frequency"], operating["integ_lsb"],
+                                  operating["prop_lsb"], band, integ,
+                                  (beta_acquire, alpha_acquire, beta_track, alpha_track),
+                                  acquire[0], len(acquire), offset=flip)
+    agreement, details = measure.step_agreement_pct(acquire, trajectory, flip)
+    figures["step_error_pct"] = agreement
+    figures["step_settle_cycles"] = details["settle_reference"]
+    figures["model_settle_cycles"] = details["settle_candidate"]
+    figures["model_trajectory_pct"] = details["trajectory_pct"]
+    figures["model_error_end_ps"] = trajectory[-1] * 1e12
+    return trajectory
+
+
+def step_run(folder, codes, settings, start, vdd, figures, operating):
+    """The transistor loop started in lock, a 4 ps phase step, then forced tracking, and the model."""
     release = schedule(codes, settings, Plan("transistor", closed=True))[1]
-    shift, run_edge = placement(start, STEP_ERROR, release)
+    shift, run_edge = placement(start, STEP_ERROR, release, "transistor")
     plan = Plan("transistor", closed=True,
                 extra=[(run_edge - release + STEP_CYCLES, "ctrl", CTRL_RUN | CTRL_FORCE_TRACK)])
     stop = FIRST_EDGE + (run_edge + STEP_CYCLES + TRACK_CYCLES + 1.5) * T_REF
@@ -413,7 +462,18 @@ def step_run(folder, codes, settings, start, vdd, figures):
                                     f"{STEP_ERROR * 1e12:.0f} ps")
     force = edges[run_edge + STEP_CYCLES]
     window = tracking_figures(waves, changes, ref_edges, vdd, figures, "step_", force)
-    figures["step_tracking_pp_ps"] = np.ptp(errors[ref_edges >= window[0]]) * 1e12
+    tracking = ref_edges >= window[0]
+    figures["step_tracking_pp_ps"] = np.ptp(errors[tracking]) * 1e12
+
+    # detector flip point from every judged cycle, then the model on the step
+    try:
+        flip, bracket = measure.flip_point(errors, decisions_at(waves, ref_edges, vdd))
+        figures["flip_point_ps"] = flip * 1e12
+        figures["flip_bracket_ps"] = bracket * 1e12
+        figures["step_from_flip_ps"] = (acquire[0] - flip) * 1e12
+        model_step(figures, codes, settings, operating, acquire, flip)
+    except ValueError as error:
+        print(f"* no model comparison: {error}", file=sys.stderr)
     return errors
 
 
@@ -458,8 +518,9 @@ def main():
             measured = 0
         if not 0 <= integ <= dco.INTEG_TOP:
             raise spice.SimulationError(f"integral trim left the array: code {integ}")
-        # the first divided edge, measured at the first code, moves with sixteen ring periods
-        start["fb"] += RATIO * (1 / (F_TARGET * (1 + error)) - 1 / start["frequency"])
+        # the first divided edge, measured at the first code, moves with the
+        # fifteen ring periods before it (the divider resets one count on)
+        start["fb"] += (RATIO - 1) * (1 / (F_TARGET * (1 + error)) - 1 / start["frequency"])
         figures.update(open_loop_ghz=start["frequency"] / 1e9, open_loop_error_ppm=first_error * 1e6,
                        loop_integ_step_ppm=loop_step * 1e6, preset_integ=integ,
                        start_frequency_error_ppm=error * 1e6, start_error_measured=measured,
@@ -470,11 +531,11 @@ def main():
         if args.whole:
             waves, changes, ref_edges, fb_edges, _ = settle(folder, "whole", "transistor", (band, integ),
                                                              settings, start, vdd, figures, "")
-            window = tracking_figures(waves, changes, ref_edges, vdd, figures, "", 0.0)
-            edges_record = {"ref": ref_edges.tolist(), "fb": fb_edges.tolist()}
+            tracking_figures(waves, changes, ref_edges, vdd, figures, "", 0.0)
         else:
             # the transistor loop started in lock
-            step_run(folder, (band, integ), settings, start, vdd, figures)
+            operating = {"frequency": F_TARGET * (1 + error), "integ_lsb": loop_step, "prop_lsb": prop_step}
+            step_run(folder, (band, integ), settings, start, vdd, figures, operating)
 
             # settling run on the behavioural oscillator and divider, fitted to the
             # oscillator deck's steps and to the loop deck's trimmed frequency
@@ -484,14 +545,13 @@ def main():
             _, changes, ref_edges, fb_edges, _ = settle(folder, "settling", "behavioural", (band, integ),
                                                         settings, model_start, vdd, figures, "settling_", fit)
             figures["locked"] = figures["settling_locked"]
-            edges_record = {"ref": ref_edges.tolist(), "fb": fb_edges.tolist()}
     finally:
         figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
 
     with open(os.path.join(folder, "loop.json"), "w") as handle:
-        json.dump({"form": args.form, "edges": edges_record,
+        json.dump({"form": args.form, "edges": {"ref": ref_edges.tolist(), "fb": fb_edges.tolist()},
                    "lock": {name: changes[name] for name in ("d_lock", "d_gear", "d_lost")},
                    "figures": figures}, handle)
 

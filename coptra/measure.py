@@ -248,3 +248,72 @@ def shortest_pulse(time, wave, level):
     if crossings.size < 2:
         raise ValueError(f"{crossings.size} crossing of {level:g}, no whole pulse")
     return float(np.min(np.diff(crossings)))
+
+
+def flip_point(errors, decisions):
+    """Detector flip point from phase errors and the decisions taken on them, in seconds.
+
+    decisions are +1 (early) and -1 (late). Early is decided below the flip
+    point, so the flip lies between the latest error decided early and the
+    earliest decided late. Returns (flip point, width of that bracket); a
+    negative width means the two sides overlap by that much. Both decisions
+    must occur.
+    """
+    errors = _samples(errors, "errors", 2)
+    decisions = _samples(decisions, "decisions", 2)
+    if errors.size != decisions.size:
+        raise ValueError(f"{errors.size} errors against {decisions.size} decisions")
+    if not np.all(np.isin(decisions, (-1, 1))):
+        raise ValueError("decisions: expected +1 (early) or -1 (late)")
+    early, late = errors[decisions > 0], errors[decisions < 0]
+    if not early.size or not late.size:
+        raise ValueError("decisions: both early and late are needed to bracket the flip point")
+    low, high = float(early.max()), float(late.min())
+    return (low + high) / 2, high - low
+
+
+def settling_cycles(errors, target, tolerance):
+    """Cycles until the error comes within tolerance of target and stays, interpolated.
+
+    Returns infinity when the last error is still outside.
+    """
+    errors = _samples(errors, "errors", 2)
+    tolerance = _scalar(tolerance, "tolerance", positive=True)
+    distance = np.abs(errors - _scalar(target, "target"))
+    outside = np.nonzero(distance > tolerance)[0]
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if last == distance.size - 1:
+        return float("inf")
+    before, after = distance[last], distance[last + 1]
+    return float(last + (before - tolerance) / (before - after))
+
+
+def step_agreement_pct(reference, candidate, target, tolerance=2e-12):
+    """Agreement of two phase-error trajectories after one step, in percent of the reference.
+
+    The larger of the settling-time difference (to within tolerance of
+    target, relative to the reference's settling time) and the largest
+    trajectory difference (relative to the reference's start distance from
+    target). Returns (agreement, details).
+    """
+    reference = _samples(reference, "reference", 3)
+    candidate = _samples(candidate, "candidate", 3)
+    if reference.size != candidate.size:
+        raise ValueError(f"{reference.size} reference cycles against {candidate.size} candidate cycles")
+    target = _scalar(target, "target")
+    step = abs(reference[0] - target)
+    if step <= tolerance:
+        raise ValueError(f"step of {step * 1e12:.2f} ps is inside the {tolerance * 1e12:.2f} ps tolerance")
+    settle_reference = settling_cycles(reference, target, tolerance)
+    settle_candidate = settling_cycles(candidate, target, tolerance)
+    if np.isinf(settle_reference):
+        raise ValueError("reference: does not settle inside its cycles")
+    if settle_reference <= 0:
+        raise ValueError("reference: settled before its first cycle")
+    settling = abs(settle_candidate - settle_reference) / settle_reference * 100
+    trajectory = float(np.max(np.abs(candidate - reference)) / step * 100)
+    details = {"settle_reference": settle_reference, "settle_candidate": settle_candidate,
+               "settling_pct": settling, "trajectory_pct": trajectory}
+    return max(settling, trajectory), details

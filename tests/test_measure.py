@@ -436,3 +436,78 @@ def test_shortest_pulse_ignores_partial_ends():
 def test_shortest_pulse_garbled_input_raises(time, wave):
     with pytest.raises(ValueError):
         measure.shortest_pulse(time, wave, 0.35)
+
+
+# flip point, settling and step agreement
+
+def test_flip_point_brackets_the_decisions():
+    errors = np.array([-1.0, -0.3, 0.5, 0.2, -0.1, 0.9]) * 1e-12
+    decisions = np.array([1, 1, -1, -1, 1, -1])
+    point, width = measure.flip_point(errors, decisions)
+    assert point == pytest.approx(0.05e-12)
+    assert width == pytest.approx(0.3e-12)
+
+
+def test_flip_point_sign_convention():
+    # early below the flip; swapped decisions give an overlap, not the same point
+    errors = np.array([-2.0, -1.0, 1.0, 2.0]) * 1e-12
+    point, width = measure.flip_point(errors, [1, 1, -1, -1])
+    assert (point, width) == (pytest.approx(0.0), pytest.approx(2e-12))
+    _, width = measure.flip_point(errors, [-1, -1, 1, 1])
+    assert width == pytest.approx(-4e-12)
+
+
+@pytest.mark.parametrize("errors, decisions", [
+    ([0.0, 1e-12], [1, 1]),
+    ([0.0, 1e-12], [1, 0]),
+    ([0.0, np.nan], [1, -1]),
+    ([0.0], [1]),
+    ([0.0, 1e-12, 2e-12], [1, -1]),
+])
+def test_flip_point_garbled_input_raises(errors, decisions):
+    with pytest.raises(ValueError):
+        measure.flip_point(errors, decisions)
+
+
+def test_settling_cycles_interpolates():
+    errors = np.array([-4.0, -3.5, -3.0, -2.5, -1.5, -1.0, -0.5]) * 1e-12
+    assert measure.settling_cycles(errors, 0.0, 2e-12) == pytest.approx(3.5)
+    assert measure.settling_cycles(errors, -1e-12, 2e-12) == pytest.approx(2.0)
+
+
+def test_settling_cycles_leaving_again_counts_last_exit():
+    errors = np.array([-4.0, -1.0, -3.0, -1.0, -1.0]) * 1e-12
+    assert measure.settling_cycles(errors, 0.0, 2e-12) == pytest.approx(2.5)
+    assert measure.settling_cycles(errors[:3], 0.0, 2e-12) == float("inf")
+
+
+def test_step_agreement_known_answer():
+    reference = np.array([-4.0, -3.0, -2.0, -1.0, 0.0]) * 1e-12
+    slower = np.array([-4.0, -3.5, -3.0, -2.5, -2.0]) * 1e-12
+    agreement, details = measure.step_agreement_pct(reference, reference, 0.0)
+    assert agreement == 0.0
+    agreement, details = measure.step_agreement_pct(reference, slower, 0.0)
+    # settling 2 against 4 cycles is 100%, the trajectory differs by 2 ps of a 4 ps step (50%)
+    assert details["settling_pct"] == pytest.approx(100.0)
+    assert details["trajectory_pct"] == pytest.approx(50.0)
+    assert agreement == pytest.approx(100.0)
+
+
+def test_step_agreement_is_relative_to_the_reference():
+    reference = np.array([-4.0, -3.0, -2.0, -1.0, 0.0, 0.0]) * 1e-12
+    faster = np.array([-4.0, -2.0, 0.0, 0.0, 0.0, 0.0]) * 1e-12
+    one, _ = measure.step_agreement_pct(reference, faster, 0.0)
+    other, _ = measure.step_agreement_pct(faster, reference, 0.0)
+    assert one == pytest.approx(50.0)
+    assert other == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("reference, candidate, target", [
+    ([-4e-12, -3e-12, -2.5e-12], [-4e-12, -3e-12, -2e-12], 0.0),
+    ([-1e-12, 0.0, 0.0], [-1e-12, 0.0, 0.0], 0.0),
+    ([-4e-12, -1e-12, 0.0], [-4e-12, -1e-12], 0.0),
+    ([-4e-12, np.nan, 0.0], [-4e-12, -1e-12, 0.0], 0.0),
+])
+def test_step_agreement_garbled_input_raises(reference, candidate, target):
+    with pytest.raises(ValueError):
+        measure.step_agreement_pct(reference, candidate, target)

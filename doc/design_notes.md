@@ -37,7 +37,7 @@ The divider's output rises on the first ring edge after release, about 180 ps af
 The integral trim changes all sixteen ring periods before the first divided edge, so a phase placed from the untrimmed run is off by sixteen times the change of period. In the open-loop runs at tt the trim from 6668 ppm fast to 97 ppm slow moved that edge by 27.0 ps, against 26.9 ps predicted. The open-loop run measures the edge at its first code, and the bench moves it by the prediction for the trimmed code.
 
 ### Oscillator deck against the loop deck
-At band 15 and integral code 431, tt, the oscillator bench's deck ran at 4.00005 GHz and the same deck with the loop's `reltol=1e-4` at 4.01332 GHz, 0.33% faster. The loop deck ran at 4.02667 GHz at the same codes, so the setting accounts for half of the 0.67% between the decks. The rest (loads of the ring's taps, or the release sequence) is not yet assigned, so the presets are trimmed in the loop deck.
+At band 15 and integral code 431, tt, the oscillator bench's deck ran at 4.00005 GHz and the same deck with the loop's `reltol=1e-4` at 4.01332 GHz, 0.33% faster. The loop deck ran at 4.02667 GHz at the same codes, so the setting accounts for half of the 0.67% between the decks. The rest is the truncation-error tolerance: ngspice reduces `trtol` to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so the loop deck runs at trtol 1 while the oscillator deck runs at the default of 7. The oscillator deck at reltol 1e-4 and trtol 1 ran at 4.02626 GHz against the loop deck's 4.02667 GHz, and the analog top driven from sources at those settings at 4.02648 GHz, with the divider running or in reset; the buffer's load accounts for 64 ppm. The model's tuning points are therefore taken on the analog top at reltol 1e-4 and trtol 1, 48 ppm from the loop deck, and the loop's presets are still trimmed in the loop deck.
 
 ### Ring frequency drift after release
 In the oscillator deck at band 15 and integral code 545, tt, the ring slowed by 113 ppm over the first 100 ns after release, 90 ppm of it in the first 20 ns. The floating node between an open coarse switch and its capacitor moved from 0.224 V to 0.233 V over the same time. A trim measured in the first nanoseconds after release therefore leaves the loop about 100 ppm slow a few tens of cycles later, which the first runs started in lock showed (110 to 220 ppm slow through their cycles, tt and ss_hot). The open-loop run now measures the frequency at its second code 15 to 24 ns after release, and the rest of the drift is left to the integral path.
@@ -53,6 +53,12 @@ A run that ends 32 cycles after the lock flag rises halts on `stop when v(lock) 
 
 ### Cost of the loop deck on this machine
 On this project's 8-core machine (2.0 GHz Xeon) the loop deck costs about three times the figures first measured for it. With the ring held, a 20 ns run at tt took 75 s at the 5 ps maximum step (3.75 s a nanosecond), all of it at the maximum step with 2.6 Newton iterations a point. The running loop took about 15 s of CPU a nanosecond at tt and about 17 s at ff_cold in runs that shared the machine with six others. The whole loop from the 15 ps start is therefore well over an hour a corner, and CI runs the two-run form. On the loop's analog blocks alone with static codes, `xtrtol=7` at a 2.5 ps maximum step ran the 12 ns after release in 97 s against 175 s, but in the closed deck the smaller maximum step doubles the cost of the held ring, and that comparison was not run to its end.
+
+### Reference shift and the retiming flop
+With `ring_hold` retimed by a flop clocked by the reference, the ring leaves hold at the reference edge after the logic clears `ring_hold`. The loop bench lengthened the low phase before exactly that edge to place its phase error, so the release moved with the shift and the run started in lock began 203 ps off its placement at tt (the bench failed on its 3 ps check). The shift is now applied from the edge after the ring leaves hold, the open-loop run measures from that edge, the filter starts on the first edge that sees a running ring, and the bench fails when the ring does not leave hold at the expected edge. In the bench the logic's output changes about 12 ps after the reference pin while the flop's clock arrives after 18 ps, and the flop released on the next edge in every run here; the check guards that margin.
+
+### Decision flop and acquisition gain
+The filter acts on the registered decision, a cycle later than before, so a new code reaches the ring 1.5 reference cycles after its decision. In the behavioural loop at tt the limit cycle grew from 0.23 to 0.86 ps peak to peak and lock came at 384 ns. With 200 ppm of proportional step the acquisition gear's small-signal bandwidth was about 37 MHz in the model, against the specification's 20 MHz, so the acquisition targets were lowered.
 
 ## Blocks
 
@@ -77,7 +83,48 @@ With a fixed source edge and a fixed 250 fF node, the buffer's figures at 3.0 GH
 ### Behavioural loop gains
 With the placeholder gains (β 18, α 16) the behavioural loop did not lock within 600 ns from 15 ps and 200 ppm. The loop benches write β 40 and α 48 for acquisition until the model sets per-ratio gains.
 
+### Detector regeneration
+Near its flip point the detector resolved early decisions slowly, because the inverter in front of the late side's input device turned that device fully off after the reference edge, and that side of the latch had no path to the tail. An always-on one-fin device between the two stack nodes keeps both sides conducting, as in the improved sense-amplifier flip-flop. It moved the flip point from +0.11 to −1.46 ps at tt, because the late side's head start kept discharging through it, and lvt input buffers brought it back. Gating the short from a delayed reference left the flip at −1.26 ps and loaded the reference, so it was dropped. The slowest decision 50 fs or more from the flip point now crosses mid-supply within 55 ps at every corner, against about 2 ns before.
+
+### Detector tail memory
+At ff_cold a separate sweep disagreed with the bisection by 50 to 200 fs, and the floating tail's precharge level crept from 0.639 to 0.642 V over the cycles. A precharge device on the tail made sorted and paired sweeps identical, and the tail was widened from 12 to 14 fins to recentre the flip point. About 50 fs of dependence on the previous cycle remains, so the bench fits its resolution time on its own search samples and the model's sweep stays 200 fs or more from the flip point.
+
+### Detector mismatch
+With two-fin input buffers the buffers' trip spread was 0.42 of the 0.51 ps spread of the flip point at tt. Four-fin buffers were taken, but six seeds fix the spread only to about 30%, so the seeds do not show that they reduce it, and the larger gates slowed the feedback edge from 11.3 to 13.1 ps.
+
+### Detector noise bias
+A `.noise` run biased at fb = fbb = vdd/2 left the buffer outputs at 0.105 V and the pair off, which read as 21 mV of noise. The buffers are biased at their trip point instead. The metastable window extrapolated to the capture edge underflows a float, so its logarithm is printed too.
+
+### Ring-noise bias points
+With the divider inverter's output left free, the operating point at one of the 16 bias points at ss_hot diverged (about 1e4 A in its pmos, the output above the supply) and ngspice printed no error; only a negative node capacitance showed it. The divider input node is held at each bias point like the others, and node capacitances more than 50% from their median fail the run. The runner cannot see a diverged `.op`, `.ac` or `.noise` solution that prints no error line, so bias-point decks check their own results. A kick that landed while p0 sat near half supply added a crossing pair at ff_cold, so edges are paired by nearest time, and every edge must still match within a quarter period. The instant voltage step of a 4 fs kick sees only 97 of the node's 211 fF at tt, because the bank capacitors sit behind switches with picosecond time constants, so the node capacitance comes from an ac analysis.
+
+### Tuning points
+Proportional steps measured right after a band change ranged from 0.5 to 10.7 ppm, because the ring was still settling, and a change of the integral code's upper bits left one ring period about 1.8% long. The tuning deck waits 0.45 ns after such a change, measures the integral point first, and takes the proportional step from symmetric points (prop 0, 127, 0) that cancel a steady drift. The analog top without XSPICE stalled at the retiming flop's first clock edge at trtol 7 and runs at trtol 1, as the loop deck does.
+
+### Restart delay
+The first divided edge after a restart lands 266 ps late at tt (348 ps at ss_hot, 211 ps at ff_cold): 18 ps of reference buffer, 32 ps of flop, 71 to 78 ps to the first rise of p0, a first ring period 39 to 54 ps long, and 90 to 93 ps from p0 to the feedback. The plan holds it under 100 ps.
+
 ## Measurements
 
 ### Tone against the line fit
 A reference tone over M periods projects onto a ramp, so a straight line fitted alone reads the tone low by 6/(πM)². The spur measurement fits the line and the tone together. The limit-cycle figure keeps the line fit alone and reads a slow pattern up to about 1.5/P high over P periods of it, which errs on the safe side.
+
+## Logic and model
+
+### Pull-in after the band search
+Acquisition started at integral code 512 leaves the ring up to half a coarse step (about 1.4%) off after the search, which a bang-bang loop does not pull in, and ratio 15 was still unlocked after 450 000 cycles. Acquisition starts from an integral code interpolated from the search counts.
+
+### Coarse step in integral LSBs
+The filter and the code table took one band as 512 integral LSB. The integral unit's step is close to (ci·cscale)²/cp, because the wire load at each unit's inner node dominates its off capacitance, while the coarse unit's step is close to cb·cscale, so the coarse step in integral LSBs follows 1/cscale (about 575 at tt, 483 at ss_hot and 679 at ff_cold). A band change then left about 3600 ppm of error at tt, and relocks that changed band failed in the model. Calibration measures the coarse step at each ratio with three long counts, and the filter and the table use it. The plain count ratio read 2.5% high, because the period, not the frequency, is linear in capacitance, so the coarse step is taken from reciprocal counts.
+
+### Code-table refresh
+The refresh rounded each shift on its own, so slow drift moved every other entry by one LSB at each refresh and lost the N_running/N_entry scaling (ratio 12 moved 312 LSB instead of 416). Each entry keeps its calibrated base and takes the shift of the total change since calibration.
+
+### Lock on a ring far off frequency
+The quiet-count rule declared lock on a ring far off frequency, because the sampled level alternated and never made a run of eight equal decisions. Lock also needs exactly one feedback edge in every reference cycle of the quiet window.
+
+### Model lock detector and release
+The model's feedback-edge count skipped the first half cycle, so the 1 ms noisy run raised 2297 false losses of lock; the count runs from the rising edge. The stepping model gave a phantom feedback edge right after release, and only crossings at or after release count now. A quadratic tuning fit missed the measured tt points by up to 1%, so the fit is cubic with terms for the integral array's own weight, and a point missed by more than 1% fails.
+
+### Icarus and unknown values
+Icarus 13 reported `$isunknown` true on a concatenation of nets that had no X bits. The reset test assigns the outputs to a variable first.
