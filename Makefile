@@ -4,7 +4,7 @@ CONFIG := signoff/coptra.toml
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps cosim lock test pytest signoff pending tables plots osc divider bbpd buffer loop clean
+.PHONY: all deps cosim lock test pytest signoff pending tables plots osc divider bbpd buffer loop model logic reset clean
 
 all: lock
 
@@ -33,8 +33,11 @@ signoff:
 pending:
 	@cat signoff/pending
 
-osc divider bbpd buffer loop: deps cosim
+osc divider bbpd buffer loop model: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+logic reset: deps
+	$(SIGNOFF) sim $(CONFIG) $@
 
 tables: deps
 	$(PYTHON) scripts/sizing_tables.py
@@ -42,6 +45,7 @@ tables: deps
 plots: deps
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
+	$(PYTHON) scripts/plot_noise.py tests/cases/blocks_tt.json
 
 clean:
 	rm -rf build

@@ -288,10 +288,10 @@ def restart_figures(release, p0_edges, fb_edges, fbb_falls, ratio, settle=0.3e-9
 
 
 def worst_restart(results):
-    """The ratio change with the latest restart, as (pair, delay)."""
+    """The ratio change whose first divided edge lands furthest from its place, early or late, as (pair, delay)."""
     if not results:
         raise ValueError("no restart measured")
-    pair = max(results, key=lambda key: results[key]["restart_delay"])
+    pair = max(results, key=lambda key: abs(results[key]["restart_delay"]))
     return pair, results[pair]["restart_delay"]
 
 

@@ -29,7 +29,8 @@ First review
        7.8 GHz. ``cal_fail`` is raised for a reference below the lowest band as
        well as above the highest.
      - ``osc`` rows range_low (ff_cold) and range_high (ss_hot); the logic
-       bench's unreachable-reference cases (band search, not built yet).
+       bench's cases with a reference above the highest band and below the
+       lowest (``cal_fail`` read back, loop open).
    * - R2
      - On a change from ratio 12 to 18 the divider's reset acts on the next
        clock edge, but the clock is the held ring. The divider resumes from
@@ -39,8 +40,8 @@ First review
        released one reference cycle before the ring.
      - ``divider`` bench: first feedback edge after release, in clock cycles,
        at every ratio, held by the project's row ``divider_restart`` at every
-       corner. The restart run of ring and divider belongs to the model bench
-       (not built yet).
+       corner. The model bench measures the restart from the reference pin
+       through the retiming flop (12 to 18 and 18 to 12) at every corner.
    * - R3
      - One LSB's frequency step spreads 4.7 times over ratios and corners, so
        fixed gains that keep 20 MHz at ss_hot slew only 0.067 ps a cycle at
@@ -48,8 +49,9 @@ First review
      - high
      - Calibration measures each ratio's step per LSB from the band-search
        counts and stores both gears' gains in the code table.
-     - ``model`` rows relock, bw_acquire and bw_track (model and code table,
-       not built yet).
+     - ``model`` rows relock, bw_acquire and bw_track at every corner; the
+       logic bench's calibration case compares the RTL's gains with the
+       model's.
    * - R4
      - K_BB taken from the detector's jitter alone. With the ring inside the
        loop a 10 ppm step settles at 0.3 MHz and random jitter exceeds 5 ps at
@@ -57,7 +59,7 @@ First review
      - high
      - K_BB from the whole jitter at the detector input, solved as a fixed
        point in the model. Tracking held between about 1.2 and 4 MHz.
-     - ``model`` rows random_jitter and bw_track (model, not built yet).
+     - ``model`` rows random_jitter and bw_track at every corner.
    * - R5
      - A chopped comparator with a noiseless sign decision stops at the edge
        of its dead zone. With 15 mV of offset at 40% input the duty error is
@@ -82,8 +84,9 @@ First review
      - high
      - Loss of lock is judged in frequency only, never by runs.
      - ``lock_detect`` compares feedback and reference edge totals (see C3).
-       The 1 ms noisy model run and the logic bench's frequency-step case are
-       not built yet.
+       The model bench runs 1 ms of noisy tracking at every ratio and corner
+       (``lock_lost_events``), and the logic bench's frequency-step case
+       raises the flag.
    * - R8
      - The detector's latch settles 25 to 45 ps after the reference edge,
        inside the capture window of flip-flops clocked on the same edge.
@@ -99,8 +102,10 @@ First review
      - medium
      - Choose the band that puts the target in the integral's middle half. At
        saturation, step the band and preload the integral by one coarse step.
-     - ``loop_filter`` steps the band and preloads at saturation. The ±3% ramp
-       case belongs to the model and logic benches (not built yet).
+     - ``loop_filter`` steps the band and preloads at saturation by the
+       coarse step that calibration measures at each ratio (one band is 483
+       to 679 integral LSB over the corners, not 512). The logic bench's ±3%
+       ramp case steps the band without losing lock.
    * - R10
      - The proportional LSB is a few attofarads, so the switch's off
        capacitance and the wire load set its step, which breaks the binary
@@ -116,16 +121,19 @@ First review
      - Loop run of about 400 devices and at most 600 ns, corrector started
        near its predicted code, oscillator sweep limited to the bands in use,
        faults on short benches.
-     - Each bench's CPU time is recorded in the README. The transistor loop
-       at tt takes over an hour of CPU (about 520 devices, a step held near
-       1.4 ps by the detector's edges), so it misses the 30-minute target;
+     - Each bench's CPU time is recorded in the README. The whole transistor
+       loop takes 86 to 155 CPU minutes a corner, so CI runs the two-run form;
        that stands as an open item.
    * - R12
      - Ratio 18 to 12 at ff_cold with fixed gains and a 100 ps restart error
        relocks in 1.7 to 2.05 µs, and a lost ring period makes it about 8 µs.
      - high
-     - R2 and R3 together.
-     - ``model`` row relock over all 42 ratio pairs (model, not built yet).
+     - R2 and R3 together. The divider resets one count on, which takes a
+       ring period off the restart.
+     - ``model`` row relock over all 42 ratio pairs at every corner. It is
+       not met: the gains that keep the acquisition bandwidth under 20 MHz
+       slew about 0.08 ps a cycle, and the restart is still up to 128 ps
+       (listed as pending).
 
 Second review
 -------------
@@ -150,8 +158,10 @@ Second review
        the same capacitance change scaled by N_running / N_entry. The relock
        row is run with supply and temperature drift between calibration and
        the switch.
-     - ``code_table`` and the model's relock run (not built yet; listed as
-       pending).
+     - ``model`` row relock (drift of 5 mV and 10 °C held at the first ratio
+       before each switch) and the logic bench's drift-then-switch case. The
+       shift is taken from the total change since calibration, because a
+       shift rounded at each refresh lost the scaling.
    * - C2
      - With one wire load per bit, an integral bit's step C²/(C+Cp) is binary
        only at typical. At a cscale of 1.2 the major carry at code 512 moves
@@ -171,8 +181,8 @@ Second review
      - high
      - Running totals of feedback and reference edges since lock are
        compared, and loss is declared when they differ by two.
-     - ``lock_detect``; the 0.35% frequency-step case belongs to the logic
-       bench (not built yet; listed as pending).
+     - Logic bench: a 0.35% frequency step raises ``lock_lost`` and the loop
+       searches and relocks.
    * - C4
      - The corrector option that settles one code per chop phase puts up to
        1.4% duty error on the live clock while it measures, and a code held
@@ -192,7 +202,9 @@ Second review
      - ``ring_hold`` is retimed in a kit flip-flop beside the ring, clocked
        directly by the reference, and the restart delay is measured from the
        reference pin through that flip-flop.
-     - Restart run and model (not built yet; listed as pending).
+     - The model bench's restart run through the flop. The flop is in
+       ``coptra_analog.sp``; the restart is still over 100 ps at two corners
+       (listed as pending).
    * - C6
      - Nothing can hold the output low while the ring is held, so a hold that
        arrives 30 ps into a 125 ps high phase sends a runt pulse into the CK
@@ -238,8 +250,10 @@ The first transistor loop was read as a netlist and run at tt.
      - No bench applies mismatch, so the detector's offset over devices is
        unknown to the model and to ``detector_sign``.
      - medium
-     - A fixed-seed ``delvtrand`` run in the detector bench (not built yet).
-     - ``bbpd`` row detector_sign over the seeds (listed as pending).
+     - A fixed-seed ``delvtrand`` run in the detector bench, σ = 30 mV/√nfin
+       on every device, six seeds; the offset's mean and spread go to the
+       model.
+     - ``bbpd`` row detector_sign over the seeds at every corner.
    * - L4
      - The behavioural oscillator and divider used nominal gains, so a
        settling run with them would not stand for the corner.
@@ -249,7 +263,7 @@ The first transistor loop was read as a netlist and run at tt.
        start frequency from the loop deck's trimmed open-loop run. The
        divider's delay is taken up by the phase placement, which each view
        takes from its own open-loop run. The behavioural detector is not
-       fitted yet (listed as pending).
+       fitted (listed as pending).
      - ``loop`` bench settling run at every corner.
    * - L5
      - The loop deck's ring ran 0.66% faster than the oscillator bench's at
@@ -259,8 +273,10 @@ The first transistor loop was read as a netlist and run at tt.
      - Presets are trimmed in an open-loop run of the loop deck itself, at
        two integral codes, which gives the loop deck's own step. Half of the
        difference is the simulator setting (``reltol`` 1e-4 in the loop
-       against the default in the oscillator deck); the rest is not yet
-       assigned.
+       against the default in the oscillator deck); the rest is ``trtol``,
+       which ngspice lowers to 1 in any deck with XSPICE devices. The model's
+       tuning points are taken on the analog top at the loop's settings, 48 ppm
+       from the loop deck.
      - ``loop`` bench: open-loop error and start frequency error at every
        corner; the bench fails above 120 ppm.
    * - L6
@@ -275,8 +291,10 @@ The first transistor loop was read as a netlist and run at tt.
        fitted from the same measurements, so an error in a gain would cancel.
      - high
      - The model is compared with the transistor cycles of the run started
-       in lock, on the 4 ps step (model not built yet).
-     - ``model_agreement`` (listed as pending).
+       in lock, on the 4 ps step, at the loop deck's own trimmed frequency
+       and integral step, about the detector flip point that the same run's
+       decisions show.
+     - ``model_agreement`` at every corner.
    * - L8
      - Nine closed walks of the corrector's counter need over an hour a
        corner.
@@ -313,6 +331,8 @@ The first transistor loop was read as a netlist and run at tt.
        within about 20 fs neither output is decided at the capture edge, so a
        metastable capture can leave the filter's registers half updated.
      - high
-     - A detector that regenerates on both sides, and a flop on the decision
-       before the filter (not built yet).
-     - ``bbpd`` resolution time against offset (listed as pending).
+     - An always-on device between the detector's two stack nodes keeps both
+       sides conducting, and the filter acts on the decision registered on the
+       falling edge, a cycle later.
+     - ``bbpd`` resolution time against offset on both sides at every corner,
+       held by the project's row ``detector_resolution`` (500 ps).

@@ -192,6 +192,14 @@ def test_worst_restart_in_either_order(order):
     assert pair == (18, 12) and delay == 95e-12
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_restart_early_edge_counts(order):
+    results = {(12, 18): {"restart_delay": 44e-12}, (18, 12): {"restart_delay": -73e-12}}
+    items = list(results.items())[::order]
+    pair, delay = blocks.worst_restart(dict(items))
+    assert pair == (18, 12) and delay == -73e-12
+
+
 def test_worst_restart_of_nothing_fails():
     with pytest.raises(ValueError):
         blocks.worst_restart({})
