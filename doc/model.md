@@ -17,7 +17,7 @@
 | `supply_sensitivity` | 1/V | drift before a ratio change |
 | `temperature_sensitivity` | 1/K | drift before a ratio change |
 | `detector_offset` | s | flip point of the decision |
-| `detector_offset_sigma` | s | offset of the worst mismatch seed |
+| `detector_offset_sigma` | s | spread of the flip point over the mismatch seeds; the second case runs at the mean plus three times it |
 | `detector_noise` | s rms | Gaussian noise on every decision |
 | `metastable_window` | s | half width of the random-decision window |
 | `ring_f0`, `ring_white`, `ring_flicker` | Hz, Hz, Hz² | ring phase noise |
@@ -46,7 +46,7 @@ The offset spread is used as a second case. The worst mismatch seed is taken 3 �
 
 ## Filter and lock detector
 
-`filter_step(state, decision, gains, gear, coarse)` is one falling edge of the filter with loop_run set, on integers, with state (band, accumulator, residue, integ, prop). It follows `loop_filter` bit for bit, including the clamps, the carry of the delta-sigma modulator that stops at code 1023 and the 8-bit proportional sum (which wraps for β above 191). When a step takes the accumulator past 1023 + 255/256, the band rises by one and coarse·256 is taken from the accumulator, and past 0 the band falls by one and coarse·256 is added. The step is the running entry's `coarse` in sequencer mode and 512 (the manual register's reset value) by default.
+`filter_step(state, decision, gains, gear, coarse)` is one falling edge of the filter with loop_run set, on integers, with state (band, accumulator, residue, integ, prop). It follows `loop_filter` bit for bit, including the clamps, the carry of the delta-sigma modulator that stops at code 1023 and the proportional code, which saturates at 0 and 127. When a step takes the accumulator past 1023 + 255/256, the band rises by one and coarse·256 is taken from the accumulator, and past 0 the band falls by one and coarse·256 is added. The step is the running entry's `coarse` in sequencer mode and 512 (the manual register's reset value) by default.
 
 | edge | action |
 |---|---|
@@ -54,7 +54,7 @@ The offset spread is used as a second case. The worst mismatch seed is taken 3 �
 | falling k | filter steps on the registered d_k−1, then the decision register takes d_k |
 | falling k + 1 | code from d_k reaches the ring, 1.5 cycles after the decision |
 
-The lock detector follows `lock_detect`. Lock is declared after the quiet count of valid decisions with no run of 8 equal ones. Once locked, the feedback edges seen in each cycle, less one, are summed, and the count reaches this sum two cycles late through the Gray synchroniser. A sum of ±2 clears lock and asserts `lock_lost`, and the sequencer then searches the band of the running ratio again (see below).
+The lock detector follows `lock_detect`. The feedback edges are counted between falling edges of the reference, and the count of the interval from falling edge k − 3 to k − 2 reaches rising edge k through the Gray synchroniser. Lock is declared after the quiet count of valid decisions with no run of 8 equal ones, and every cycle of that count must also see exactly one feedback edge, so a ring far off frequency never locks. Once locked, the feedback edges of each cycle, less one, are summed. A sum of ±2 clears lock and asserts `lock_lost`, and the sequencer then searches the band of the running ratio again (see below).
 
 ## Calibration and code table
 
