@@ -18,15 +18,15 @@ The transistor loop locked at every corner in the specification's two-run form i
 
 ## Results
 
-The last sign-off run of this revision (`.ci/run` in a clean clone with an empty HOME, started at the commit before the loop bench's time limit was raised) did not finish green. It stopped the loop bench at tt after its limit of 48 minutes, while the transistor run started in lock was still going, so that run printed no loop figure, and the same limit was expected to stop ss_hot and ff_cold. The limit is now 85 minutes; `.ci/run` has not been run again since. Every other bench ran to its end in that run, and its figures are below. The loop figures come from a run of the loop bench at tt outside sign-off (`python3 benches/loop.py --form two-run`, on this revision's netlists except the divider, which still had its earlier reset state). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run of this revision (`.ci/run` in a clean clone with an empty HOME, started at the commit before the loop bench's time limit was raised) did not finish green. It stopped the loop bench at tt and ff_cold at its limit of 48 minutes, while the transistor runs started in lock were still going, and the oscillator bench at ff_cold at the default 30 minutes, after it had printed its range figures. The limits are now 85 and 45 minutes; `.ci/run` has not been run again since. Every other bench, the loop bench at ss_hot included, ran to its end in that run, and its figures are below. The loop figures at tt come from a run of the loop bench outside sign-off (`python3 benches/loop.py --form two-run`, on this revision's netlists except the divider, which still had its earlier reset state). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest frequency, lowest band | ≤ 3.0 GHz | 1.503 | 0.850 | 2.748 | `osc`, schematic |
+| lowest frequency, lowest band | ≤ 3.0 GHz | 1.503 | 0.850 | 2.748 | `osc`, schematic; the ff_cold range figures were printed before that run was stopped, and sign-off counted none of them |
 | highest frequency, highest band | ≥ 4.5 GHz | 8.309 | 5.514 | 12.51 | `osc`, schematic |
 | 3.0 to 4.5 GHz not covered | 0 MHz | 0 | 0 | 0 | `osc`, schematic |
 | least band overlap in 3.0 to 4.5 GHz | ≥ 25% | 44.5 | 52.8 | 33.6 | `osc`, schematic |
-| supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 168 | 174 | not printed | `osc`, schematic, free-running oscillator; the ff_cold run printed only its range figures |
+| supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 168 | 174 | stopped | `osc`, schematic, free-running oscillator; the ff_cold run was stopped at 30 minutes after its range figures |
 | wrong divide ratios, 0.9 to 5.0 GHz | 0 | 0 | 0 | 0 | `divider`, schematic |
 | restart count less the ratio, spread over ratios and inputs (project row) | 0 | 0 | 0 | 0 | `divider`, schematic; the first divided edge comes N − 1 cycles after reset |
 | wrong detector decisions, ≥ 2 ps, six mismatch seeds | 0 | 0 | 0 | 0 | `bbpd`, schematic |
@@ -39,12 +39,12 @@ The last sign-off run of this revision (`.ci/run` in a clean clone with an empty
 | losses of lock in 1 ms of noisy tracking, every ratio (project figure) | 0 | 0 | 0 | 0 | `model` |
 | failed checks of the logic bench | 0 | 0 | | | `logic`, RTL in Icarus around the model at tt; 44 relock times over 2 µs are printed as listed misses |
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL in Icarus |
-| lock from 15 ps, settling run | locked | 1 | | | `loop` at tt outside sign-off, two-run form: behavioural oscillator and divider fitted at the corner, logic in Verilator |
-| feedback edges a cycle, run started in lock | 1 each | 0 wrong | | | `loop` at tt outside sign-off, schematic |
-| phase moved toward the lock point in 10 acquisition cycles (project row) | ≥ 2 ps | 5.24 | | | `loop` at tt outside sign-off, schematic |
-| model against transistors on the step | ≤ 20% | 5.75 | | | `loop` at tt outside sign-off: settling to 2 ps in 8.26 cycles on transistors and 8.31 in the model, largest trajectory difference 5.75% of the step |
-| reference spur, forced tracking | ≤ −35 dBc | −94.0 | | | `loop` at tt outside sign-off, schematic, 9 tracking cycles |
-| limit-cycle jitter, forced tracking | ≤ 6 ps | 0.29 | | | `loop` at tt outside sign-off, schematic, 9 tracking cycles |
+| lock from 15 ps, settling run | locked | 1 | 1 | stopped | `loop`, two-run form (tt outside sign-off): behavioural oscillator and divider fitted at the corner, logic in Verilator |
+| feedback edges a cycle, run started in lock | 1 each | 0 wrong | 0 wrong | stopped | `loop` (tt outside sign-off), schematic |
+| phase moved toward the lock point in 10 acquisition cycles (project row) | ≥ 2 ps | 5.24 | 7.84 | stopped | `loop` (tt outside sign-off), schematic |
+| model against transistors on the step | ≤ 20% | 5.75 | 16.6 | stopped | `loop` (tt outside sign-off): settling to 2 ps in 8.26 cycles on transistors and 8.31 in the model at tt, 7.01 and 7.69 at ss_hot |
+| reference spur, forced tracking | ≤ −35 dBc | −94.0 | −80.0 | stopped | `loop` (tt outside sign-off), schematic, 9 tracking cycles |
+| limit-cycle jitter, forced tracking | ≤ 6 ps | 0.29 | 0.40 | stopped | `loop` (tt outside sign-off), schematic, 9 tracking cycles |
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 3.81 mW at tt (`loop` outside sign-off, forced tracking) |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
@@ -124,7 +124,7 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | `model` | 1236 s | 1064 s | 1478 s | the last sign-off run, the bench's own figure (ngspice and the model) |
 | `logic` | 339 s | | | the last sign-off run, the bench's own figure |
 | `reset` | under 1 s | | | the last sign-off run |
-| `loop`, two-run form | 2549 s | not run | not run | outside sign-off on a busy machine, the bench's own figure; stopped at 48 minutes of wall time in the last sign-off run |
+| `loop`, two-run form | 2549 s | 2338 s | stopped | tt outside sign-off on a busy machine and ss_hot in the last sign-off run, the bench's own figure; tt and ff_cold were stopped at 48 minutes of wall time in that run |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions (see above) |
 | behavioural loop | 101 s | | | `python3 benches/behavioural_loop.py`, its own figure |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
