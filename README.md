@@ -129,4 +129,4 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | behavioural loop | 101 s | | | `python3 benches/behavioural_loop.py`, its own figure |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` did not finish green, so no wall time is given for a whole run of this revision. The loop bench's transistor run started in lock took over 25 CPU minutes at tt in that run against about 16 in the run before, for the same number of time points, which is why its limit was raised.
+The last `.ci/run` took 4138 s of wall time and ended SIGNOFF FAIL (exit 2) on the stopped benches; its fault run, the logic bench on a copy with the band search's comparison reversed, failed as it must and passed the faults check in 176 s. The loop bench's transistor run started in lock took over 25 CPU minutes at tt in that run against about 16 in the run before, for the same number of time points, which is why its limit was raised.
