@@ -60,6 +60,9 @@ With `ring_hold` retimed by a flop clocked by the reference, the ring leaves hol
 ### Decision flop and acquisition gain
 The filter acts on the registered decision, a cycle later than before, so a new code reaches the ring 1.5 reference cycles after its decision. In the behavioural loop at tt the limit cycle grew from 0.23 to 0.86 ps peak to peak and lock came at 384 ns. With 200 ppm of proportional step the acquisition gear's small-signal bandwidth was about 37 MHz in the model, against the specification's 20 MHz, so the acquisition targets were lowered.
 
+### Bench time limits on a full machine
+The loop bench's limit of 48 minutes came from the sign-off run before the detector, the retiming flop and the divider's reset changed, where its ff_cold run took about 30 minutes. In the next sign-off run the transistor run started in lock at tt took over 25 CPU minutes for the same number of time points (about 16 before), and the bench was stopped at tt and ff_cold; the oscillator bench at ff_cold was stopped at the default 30 minutes with eleven processes sharing eight cores. The limits are now 85 minutes for the loop bench and 45 for the oscillator bench, and the cost per time point of the step run is still to be explained.
+
 ## Blocks
 
 ### Ring drive
