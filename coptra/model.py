@@ -548,14 +548,6 @@ def simulate(blocks, ratio, band, integ, gains, phase_error, cycles, noise=False
     return dict(zip(NAMES, arrays))
 
 
-def step_trajectory(blocks, ratio, band, integ, gains, phase_error=4e-12, cycles=10, frequency_offset=0.0,
-                    coarse=COARSE_RESET):
-    """Noiseless phase error per cycle (s) after a phase step, in the acquisition gear."""
-    run = simulate(blocks, ratio, band, integ, gains, phase_error, cycles, gear=0,
-                   frequency_offset=frequency_offset, coarse=coarse)
-    return run["phase_error"]
-
-
 def local_step(ratio, f_ref, frequency, integ_lsb, prop_lsb, band, integ, gains, phase_error, cycles,
                offset=0.0, window=0.0, gear=0, coarse=COARSE_RESET):
     """Noiseless phase error per cycle (s) about one operating point, with no tuning curve.

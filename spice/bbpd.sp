@@ -29,7 +29,7 @@ Nrfe fall_e ref vdd vdd pmos_lvt nfin=1         $ clears the stack nodes to cut 
 Nrfl fall_l ref vdd vdd pmos_lvt nfin=1
 * the tail is precharged too, because left floating it kept a level from
 * earlier cycles that moved the flip point by 50 to 200 fs at ff_cold
-Nrt tail ref vdd vdd pmos_lvt nfin=1
+Nrt tail ref vdd vdd pmos_lvt nfin=1             $ one fin restores the tail within the low half cycle
 
 * output buffers
 * the latch loads the sense nodes according to its state, which showed as 0.5 to

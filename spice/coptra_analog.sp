@@ -6,9 +6,9 @@
 * ring hold retimed beside the ring
 * The flop takes the routed logic's delay out of the restart, which then starts from a
 * reference edge. Its output inverts, so the hold line enters through an inverter.
-Xholdin vss vdd hold hold_n INVx1_ASAP7_75t_R
+Xholdin vss vdd hold hold_n INVx1_ASAP7_75t_R $ smallest inverter, it drives one flop input
 Cwhold_n hold_n vss {cwire}
-Xholdff vss vdd ref_g hold_n hold_r DFFHQNx1_ASAP7_75t_R
+Xholdff vss vdd ref_g hold_n hold_r DFFHQNx1_ASAP7_75t_R $ smallest kit flop, its output drives only the ring's hold gates
 Cwhold_r hold_r vss {cwire}
 
 Xdco vdd vss hold_r p0 p1 p2 p3 p4 p5 p6 p7 b0 b1 b2 b3 b4 b5 i0 i1 i2 i3 i4 i5 i6 i7 i8 i9

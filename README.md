@@ -48,7 +48,7 @@ The last sign-off run of this revision (`.ci/run` in a clean clone with an empty
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 3.81 mW at tt (`loop` outside sign-off, forced tracking) |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Other figures of the same runs. The oscillator's proportional and integral steps at the 4.0 GHz band are 5.00 and 58.3 ppm at tt and 10.5 and 118 ppm at ss_hot. The detector's flip point over six seeds is 0.13 ± 0.63 ps at tt (−0.31 ± 0.89 at ss_hot, −0.10 ± 0.47 at ff_cold), its clock-to-output 49 ps at 2 ps of error and its input-referred noise 76 fs (estimate). The model bench measured a restart of +44 and −73 ps at tt (12 to 18 and 18 to 12), +126 and +11 ps at ss_hot and −11 and −128 ps at ff_cold, a divider delay of 92, 124 and 70 ps, and a ring phase noise of −96.7, −94.4 and −98.8 dBc/Hz at 1 MHz (estimate). The supply moves the ring by 2.4 to 2.5 per volt and the temperature by −315 to −1299 ppm/K, so the 5 mV and 10 °C of the relock case shift it by 1.5 to 2.5%.
+Other figures of the same runs. The oscillator's proportional and integral steps at the 4.0 GHz band are 5.00 and 58.3 ppm at tt and 10.5 and 118 ppm at ss_hot. The detector's flip point over six seeds is 0.13 ± 0.63 ps at tt (−0.31 ± 0.89 at ss_hot, −0.10 ± 0.47 at ff_cold), its clock-to-output 49 ps at 2 ps of error and its input-referred noise 76 fs (estimate). The model bench measured a restart of +44 and −73 ps at tt (12 to 18 and 18 to 12), +126 and +11 ps at ss_hot and −11 and −128 ps at ff_cold, a divider delay of 92, 124 and 70 ps, and a ring phase noise of −96.7, −94.4 and −98.8 dBc/Hz at 1 MHz (estimate). The supply moves the ring by 2.2 to 2.5 per volt and the temperature by −315 to −1299 ppm/K, so the 5 mV and 10 °C of the relock case shift it by 1.6 to 2.4%.
 
 In the loop run at tt the start frequency after the trim was 60 ppm fast. The run started in lock began 4.36 ps early on `fb`, and the detector's flip point, read from the run's own decisions, sat 2.13 ps late on `fb` (bracket 0.78 ps), because `fbb` leads `fb` by 7.3 ps, so the step was 6.49 ps from the lock point. The settling run locked 372 ns after the start. The bench writes an acquisition gear of 200 ppm (β 40, α 48) rather than calibration's 20 ppm, because those would not settle 15 ps inside the run; `signoff/pending` says so.
 

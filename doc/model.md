@@ -146,7 +146,7 @@ A 2 µs relock at these targets thus needs a restart error within about 25 ps an
 | function | returns |
 |---|---|
 | `simulate(blocks, ratio, band, integ, gains, phase_error, cycles, noise, seed, quiet, gear, frequency_offset, coarse)` | arrays per cycle: phase_error, detector_input, decision, band, integ, prop, gear, lock, lock_lost, refresh, accumulator |
-| `step_trajectory(blocks, ratio, band, integ, gains, phase_error, cycles, frequency_offset, coarse)` | noiseless phase error per cycle after a phase step in the acquisition gear, for the loop bench |
+| `local_step(ratio, f_ref, frequency, integ_lsb, prop_lsb, band, integ, gains, phase_error, cycles, offset)` | noiseless phase error per cycle after a phase step about one operating point, for the loop bench |
 | `Loop(blocks, ratio, seed, noise, start, offset)` and `Loop.advance(band, integ, prop, ring_hold, div_rst, ratio)` | feedback edge times up to the next falling edge, and (early, late) at the next rising edge, for the logic bench |
 | `calibrate(blocks, f_ref)` | code table with band, integ, gains, coarse and base per ratio, or cal_fail with the ratio and the reason |
 | `measure_coarse(blocks, ratio, band)`, `coarse_from_counts(c0, c1, c2, below)`, `gains_from_coarse(c0, c1)` | the three counts, the band step and the gains |
