@@ -81,6 +81,7 @@ def main():
     spice.require(values, *names)
     for name in names:
         print(f"{name} = {values[name]:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

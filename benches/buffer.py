@@ -121,6 +121,7 @@ def main():
               ("duty_3g_pct", "3g", "duty_pct"), ("power_3g_uw", "3g", "power_uw")]
     for figure, copy, name in report:
         print(f"{figure} = {results[copy][name]:.4g}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

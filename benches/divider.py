@@ -13,7 +13,10 @@ FREQUENCIES = [0.9, 3.0, 4.5, 5.0]
 RAMP = 50e-12
 RELEASE = 0.5e-9
 START = 1.2e-9
-PERIODS = 2
+# The counter is a state machine clocked by the ring alone: once it has wrapped,
+# every later period repeats the first, so one whole period after the first
+# divided edge judges its count and duty (two cost half as much again).
+PERIODS = 1
 DUTY_LIMITS = (40.0, 60.0)
 
 
@@ -134,7 +137,8 @@ def power_run():
     frequency, ratio = 4.0, 16
     period = 1e-9 / frequency
     settle = START + 2 * ratio * period
-    window = 4 * ratio * period
+    # the current repeats every output period once the counter has wrapped
+    window = 2 * ratio * period
     stop = settle + window
     text = deck(frequency, [ratio], False, stop)
     text = text.replace("xdiv0 vdd ", "xdiv0 vdiv ")
@@ -174,6 +178,7 @@ def main():
     print(f"restart_cycles_offset = {max(offset)}")
     print(f"fb_latency_ps = {1e12 * max(latency):.1f}")
     print(f"power_uw = {power_uw:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -18,6 +19,11 @@ F_TARGET = RATIO / T_REF
 # runs free until the first reference edge sets the reset state
 FIRST_EDGE = 0.5e-9
 EDGE = 20e-12
+
+# The registers are written at a 1 ns reference period while the ring is
+# held, which takes about a fifth off each transistor run. The period is
+# 4 ns from the edge that releases the divider on.
+WRITE_PERIOD = 1e-9
 TREE_LOAD = 20e-15
 JUDGED_CYCLES = 32
 MODELS = os.path.join(spice.ROOT, "benches", "models")
@@ -34,10 +40,18 @@ QUIET_RESET = 64
 # most reference cycles of running loop in a settling run
 RUNNING_CYCLES = {"whole": 110, "settling": 160}
 
-# reference cycles of the run started in lock: acquisition after the step,
-# then forced tracking, as many as one corner's time allows
+# Reference cycles of the runs started in lock, which go side by side: the
+# acquisition gear after the 4 ps step in one, and in the other forced tracking
+# after six acquisition cycles that carry a start at zero error onto the
+# detector's flip point, about 2 ps late on fb (four fell short at tt).
 STEP_CYCLES = 10
+PULL_CYCLES = 6
 TRACK_CYCLES = 10
+
+# open-loop trim: the second integral code is written this many cycles after
+# the ring leaves hold, and the run ends this many cycles after it
+OPEN_CHANGE = 1
+OPEN_CYCLES = 3.5
 
 # the start frequency must be within about two integral LSBs for the loop to
 # acquire 15 ps in about 20 cycles; the loop deck runs about 0.65% faster
@@ -101,26 +115,38 @@ def gains(prop_step, integ_step):
     return pair(ACQUIRE_PPM), pair(TRACK_PPM)
 
 
-def reference_edges(count, first, shift):
-    """Rising reference edges. The low phase before edge first is lengthened by shift.
+def reference_edges(stop_edge, steady, first, shift):
+    """Rising reference edges up to index stop_edge, and the run's end time at that index.
 
-    first must come after the edge that releases the ring, because that edge
-    also clocks the retiming flop and would move the release with it.
+    Edges before index steady come at WRITE_PERIOD, the rest at T_REF. The
+    low phase before edge first is lengthened by shift. first must come after
+    the edge that releases the ring, because that edge also clocks the
+    retiming flop and would move the release with it.
     """
     if not 0 <= shift < T_REF:
         raise ValueError(f"reference shift of {shift * 1e12:.1f} ps is not within one period")
-    times = FIRST_EDGE + T_REF * np.arange(count)
+    if not 1 <= steady < first:
+        raise ValueError(f"the reference is steady from edge {steady}, not before edge {first}")
+    count = int(np.ceil(stop_edge)) + 2
+    gaps = np.where(np.arange(1, count) < steady, WRITE_PERIOD, T_REF)
+    times = FIRST_EDGE + np.concatenate(([0.0], np.cumsum(gaps)))
     times[first:] += shift
-    return times
+    whole = int(np.floor(stop_edge))
+    return times, times[whole] + (stop_edge - whole) * T_REF
+
+
+def half_periods(edges):
+    """High time after each edge: half its own period, so that a shift lengthens only the low phase."""
+    return np.minimum(np.append(np.diff(edges), T_REF), T_REF) / 2
 
 
 def reference_source(edges, stop):
     points = [(0.0, 0.0)]
-    for time in edges:
+    for time, half in zip(edges, half_periods(edges)):
         if time - EDGE / 2 > stop:
             break
         points += [(time - EDGE / 2, 0.0), (time + EDGE / 2, 1.0),
-                   (time + T_REF / 2 - EDGE / 2, 1.0), (time + T_REF / 2 + EDGE / 2, 0.0)]
+                   (time + half - EDGE / 2, 1.0), (time + half + EDGE / 2, 0.0)]
     times = [time for time, _ in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError("reference source points out of order")
@@ -157,10 +183,11 @@ def port_vectors(path, edges, rows):
         word = data << 6 | address << 2 | write << 1 | reset_n
         return f"{time:.6e} " + " ".join(f"{(word >> bit) & 1}s" for bit in range(21, -1, -1))
 
-    lines = [row(0.0, 0, 0, 0, 0), row(edges[0] + T_REF / 2, 0, 0, 0, 1)]
+    halves = half_periods(edges)
+    lines = [row(0.0, 0, 0, 0, 0), row(edges[0] + halves[0], 0, 0, 0, 1)]
     for index, address, data in sorted(rows):
-        lines.append(row(edges[index] - T_REF / 2, data, address, 1, 1))
-        lines.append(row(edges[index] + T_REF / 4, 0, 0, 0, 1))
+        lines.append(row(edges[index] - halves[index - 1], data, address, 1, 1))
+        lines.append(row(edges[index] + halves[index] / 2, 0, 0, 0, 1))
     times = [float(line.split()[0]) for line in lines]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError("register writes out of order")
@@ -243,8 +270,11 @@ def deck(plan, vector_file, events_file, raw_file, edges, stop, vdd, fit):
             + "quit\n.endc\n.end\n")
 
 
-def simulate(folder, name, plan, codes, settings, shift, stop, vdd, fit=None):
-    """One run of the loop deck: (waves, events, reference edges, release edge index, end time)."""
+def simulate(folder, name, plan, codes, settings, shift, stop_edge, vdd, fit=None):
+    """One run of the loop deck to reference edge index stop_edge (fractions allowed).
+
+    Returns (waves, events, reference edges, release edge index, end time).
+    """
     vector_file = os.path.join(folder, f"{name}_port.txt")
     events_file = os.path.join(folder, f"{name}_events.txt")
     raw_file = os.path.join(folder, f"{name}.raw")
@@ -252,8 +282,7 @@ def simulate(folder, name, plan, codes, settings, shift, stop, vdd, fit=None):
         if os.path.exists(path):
             os.remove(path)
     rows, release = schedule(codes, settings, plan)
-    count = int((stop - FIRST_EDGE) / T_REF) + 2
-    edges = reference_edges(count, release + RETIME[plan.analog] + 1, shift)
+    edges, stop = reference_edges(stop_edge, release - 1, release + RETIME[plan.analog] + 1, shift)
     port_vectors(vector_file, edges, rows)
     text = deck(plan, vector_file, events_file, raw_file, edges, stop, vdd, fit)
     log = spice.run(text, folder, name, stops=plan.closed)
@@ -272,9 +301,9 @@ def level_wave(changes, name, stop, vdd):
     return np.array(times), np.array(levels)
 
 
-def frequency_between(edges, start, stop):
+def frequency_between(edges, start, stop, least=24):
     inside = edges[(edges > start) & (edges < stop)]
-    if len(inside) < 24:
+    if len(inside) < least:
         raise spice.SimulationError(f"{len(inside)} oscillator edges to measure a frequency on")
     return 1 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
 
@@ -282,16 +311,17 @@ def frequency_between(edges, start, stop):
 def open_loop(folder, name, analog, codes, settings, vdd, fit=None, second=None):
     """The released oscillator with the loop open: frequency and first divided edge at codes.
 
-    With second, the integral code is written to that value three cycles after
-    the ring leaves hold and the frequency at it is measured too, which gives
-    the loop deck's own integral step.
+    With second, the integral code is written to that value OPEN_CHANGE cycles
+    after the ring leaves hold and the frequency at it is measured too, which
+    gives the loop deck's own integral step.
     """
     retime = RETIME[analog]
-    extra = [(retime + 3, "integ", second)] if second is not None else []
+    extra = [(retime + OPEN_CHANGE, "integ", second)] if second is not None else []
     plan = Plan(analog, closed=False, extra=extra)
     _, release = schedule(codes, settings, plan)
-    stop = FIRST_EDGE + (release + retime + (6 if extra else 4)) * T_REF
-    waves, _, edges, release, _ = simulate(folder, name, plan, codes, settings, 0.0, stop, vdd, fit)
+    stop_edge = release + retime + OPEN_CYCLES
+    waves, _, edges, release, stop = simulate(folder, name, plan, codes, settings, 0.0, stop_edge, vdd, fit)
+    check_reference(waves, edges, release - 1, vdd, name)
     time, probes = waves["time"], PROBES[analog]
     released = edges[release + retime]
     osc = measure.edges(time, waves[probes["osc"]], vdd / 2)
@@ -299,8 +329,10 @@ def open_loop(folder, name, analog, codes, settings, vdd, fit=None, second=None)
     if not len(running) or not 0 <= running[0] - released < T_REF / 8:
         raise spice.SimulationError(f"{name}: the ring did not leave hold at reference edge {release + retime}")
     # the code follows the write at the next falling reference edge
-    change = released + 3.5 * T_REF if extra else stop
-    result = {"frequency": frequency_between(osc, released + 2e-9, change), "release": release}
+    change = released + (OPEN_CHANGE + 0.5) * T_REF if extra else stop
+    # 16 periods resolve the first code's frequency to a few ppm; the ring is
+    # still settling from release then, about 100 ppm fast at tt
+    result = {"frequency": frequency_between(osc, released + 2e-9, change, least=16), "release": release}
     if extra:
         result["second_frequency"] = frequency_between(osc, change + 1e-9, stop)
     # the first divided edge comes about a reference period after release
@@ -313,7 +345,8 @@ def open_loop(folder, name, analog, codes, settings, vdd, fit=None, second=None)
         fbb_edges = measure.edges(time, waves["v(fbb)"], vdd / 2, rising=False)
         result["fbb_lead"] = fb_edges[0] - fbb_edges[np.argmin(np.abs(fbb_edges - fb_edges[0]))]
     ref_clock = measure.edges(time, waves[probes["ref"]], vdd / 2)
-    result["ref_delay"] = np.median(ref_clock[ref_clock > edges[0] - T_REF / 4][:4] - edges[:4])
+    steady = edges[release - 1:release + 3]
+    result["ref_delay"] = np.median([ref_clock[np.argmin(np.abs(ref_clock - edge))] - edge for edge in steady])
     return result
 
 
@@ -352,11 +385,13 @@ def phase_errors(ref_edges, fb_edges):
     return nearest, counts
 
 
-def check_reference(waves, vdd, figures, prefix):
-    ratio = measure.shortest_pulse(waves["time"], waves["v(ref)"], vdd / 2) / T_REF
-    figures[f"{prefix}shortest_ref_pulse_ratio"] = ratio
+def check_reference(waves, edges, steady, vdd, name):
+    """Shortest reference pulse as a share of its period in the write phase or after; fails under 0.4."""
+    periods = [(0.0, WRITE_PERIOD), (edges[steady - 1] - WRITE_PERIOD / 4, T_REF)]
+    ratio = measure.shortest_pulse_share(waves["time"], waves["v(ref)"], vdd / 2, periods)
     if ratio < 0.4:
-        raise spice.SimulationError(f"{prefix}reference pulse of {ratio:.2f} of its period")
+        raise spice.SimulationError(f"{name}: reference pulse of {ratio:.2f} of its period")
+    return ratio
 
 
 def settle(folder, name, analog, codes, settings, start, vdd, figures, prefix, fit=None):
@@ -365,9 +400,9 @@ def settle(folder, name, analog, codes, settings, start, vdd, figures, prefix, f
     kind = "whole" if analog == "transistor" else "settling"
     plan = Plan(analog, closed=True, quiet=quiet)
     shift, run_edge = placement(start, PHASE_ERROR, schedule(codes, settings, plan)[1], analog)
-    stop = FIRST_EDGE + (run_edge + RUNNING_CYCLES[kind]) * T_REF
-    waves, changes, edges, _, run_end = simulate(folder, name, plan, codes, settings, shift, stop, vdd, fit)
-    check_reference(waves, vdd, figures, prefix)
+    waves, changes, edges, release, run_end = simulate(folder, name, plan, codes, settings, shift,
+                                                       run_edge + RUNNING_CYCLES[kind], vdd, fit)
+    figures[f"{prefix}shortest_ref_pulse_ratio"] = check_reference(waves, edges, release - 1, vdd, name)
     ref_edges, fb_edges = judged_edges(waves, analog, edges, run_edge, run_end, vdd)
     errors, _ = phase_errors(ref_edges, fb_edges)
     figures[f"{prefix}initial_phase_error_ps"] = errors[0] * 1e12
@@ -421,7 +456,7 @@ def model_step(figures, codes, settings, operating, acquire, flip):
 
     The model runs at the loop deck's trimmed frequency and integral step,
     the oscillator deck's proportional step, and the detector flip point seen
-    in the forced-tracking cycles of the same transistor run.
+    in the decisions of both transistor runs.
     """
     (band, integ), ((beta_acquire, alpha_acquire), (beta_track, alpha_track)) = codes, settings
     trajectory = model.local_step(RATIO, 1 / T_REF, operating["frequency"], operating["integ_lsb"],
@@ -437,44 +472,72 @@ def model_step(figures, codes, settings, operating, acquire, flip):
     return trajectory
 
 
-def step_run(folder, codes, settings, start, vdd, figures, operating):
-    """The transistor loop started in lock, a 4 ps phase step, then forced tracking, and the model."""
+def started_in_lock(folder, name, codes, settings, start, vdd, phase_error, force_after, cycles):
+    """A transistor run started in lock at phase_error, forced into tracking force_after cycles on.
+
+    Returns the waves, logic events, judged reference edges, their phase
+    errors and feedback edge counts, the index of the first judged edge, every
+    reference edge, and the run's figures.
+    """
     release = schedule(codes, settings, Plan("transistor", closed=True))[1]
-    shift, run_edge = placement(start, STEP_ERROR, release, "transistor")
-    plan = Plan("transistor", closed=True,
-                extra=[(run_edge - release + STEP_CYCLES, "ctrl", CTRL_RUN | CTRL_FORCE_TRACK)])
-    stop = FIRST_EDGE + (run_edge + STEP_CYCLES + TRACK_CYCLES + 1.5) * T_REF
-    waves, changes, edges, _, run_end = simulate(folder, "step", plan, codes, settings, shift, stop, vdd)
-    check_reference(waves, vdd, figures, "step_")
+    shift, run_edge = placement(start, phase_error, release, "transistor")
+    extra = [(run_edge - release + force_after, "ctrl", CTRL_RUN | CTRL_FORCE_TRACK)] if force_after else []
+    plan = Plan("transistor", closed=True, extra=extra)
+    waves, changes, edges, release, run_end = simulate(folder, name, plan, codes, settings, shift,
+                                                       run_edge + cycles, vdd)
+    figures = {f"{name}_shortest_ref_pulse_ratio": check_reference(waves, edges, release - 1, vdd, name)}
     ref_edges, fb_edges = judged_edges(waves, "transistor", edges, run_edge, run_end, vdd)
     errors, counts = phase_errors(ref_edges, fb_edges)
+    if abs(errors[0] - phase_error) * 1e12 > PLACEMENT_PS:
+        raise spice.SimulationError(f"{name}: start {errors[0] * 1e12:.1f} ps, placed for "
+                                    f"{phase_error * 1e12:.0f} ps")
+    figures[f"{name}_start_ps"] = errors[0] * 1e12
+    return waves, changes, ref_edges, errors, counts, run_edge, edges, figures
 
-    # the step in the acquisition gear: one divided edge a cycle, moved toward zero
+
+def step_run(folder, codes, settings, start, vdd):
+    """The 4 ps phase step in the acquisition gear: one divided edge a cycle, moved toward zero."""
+    waves, _, ref_edges, errors, counts, _, _, figures = started_in_lock(
+        folder, "step", codes, settings, start, vdd, STEP_ERROR, None, STEP_CYCLES)
     acquire = errors[:STEP_CYCLES]
-    figures["step_start_ps"] = acquire[0] * 1e12
+    if len(acquire) < STEP_CYCLES:
+        raise spice.SimulationError(f"step: {len(acquire)} judged cycles")
     figures["step_count_errors"] = int(np.count_nonzero(counts != 1))
     figures["step_correction_ps"] = (acquire[-1] - acquire[0]) * 1e12 * -np.sign(acquire[0])
     crossed = np.nonzero(np.sign(acquire) != np.sign(acquire[0]))[0]
     figures["step_zero_cycle"] = int(crossed[0]) if len(crossed) else STEP_CYCLES
     figures["step_error_end_ps"] = acquire[-1] * 1e12
-    if abs(acquire[0] - STEP_ERROR) * 1e12 > PLACEMENT_PS:
-        raise spice.SimulationError(f"step start {acquire[0] * 1e12:.1f} ps, placed for "
-                                    f"{STEP_ERROR * 1e12:.0f} ps")
-    force = edges[run_edge + STEP_CYCLES]
-    window = tracking_figures(waves, changes, ref_edges, vdd, figures, "step_", force)
-    tracking = ref_edges >= window[0]
-    figures["step_tracking_pp_ps"] = np.ptp(errors[tracking]) * 1e12
+    return figures, acquire, decisions_at(waves, ref_edges, vdd)[:STEP_CYCLES]
 
-    # detector flip point from every judged cycle, then the model on the step
+
+def track_run(folder, codes, settings, start, vdd):
+    """Started at zero phase error, pulled onto the flip point in acquisition, then forced tracking."""
+    waves, changes, ref_edges, errors, counts, run_edge, edges, figures = started_in_lock(
+        folder, "track", codes, settings, start, vdd, 0.0, PULL_CYCLES, PULL_CYCLES + TRACK_CYCLES + 1.5)
+    figures["track_count_errors"] = int(np.count_nonzero(counts != 1))
+    window = tracking_figures(waves, changes, ref_edges, vdd, figures, "", edges[run_edge + PULL_CYCLES])
+    figures["track_pp_ps"] = np.ptp(errors[ref_edges >= window[0]]) * 1e12
+    return figures, errors, decisions_at(waves, ref_edges, vdd)
+
+
+def transistor_runs(folder, codes, settings, start, vdd, figures, operating):
+    """The step and tracking runs side by side, then the flip point from both and the model on the step."""
+    with ThreadPoolExecutor(2) as pool:
+        step, track = (pool.submit(run, folder, codes, settings, start, vdd) for run in (step_run, track_run))
+        (step_figures, acquire, step_decisions), (track_figures, track_errors, track_decisions) = (
+            step.result(), track.result())
+    step_figures["step_count_errors"] += track_figures.pop("track_count_errors")
+    figures.update(step_figures)
+    figures.update(track_figures)
     try:
-        flip, bracket = measure.flip_point(errors, decisions_at(waves, ref_edges, vdd))
+        flip, bracket = measure.flip_point(np.concatenate((acquire, track_errors)),
+                                           np.concatenate((step_decisions, track_decisions)))
         figures["flip_point_ps"] = flip * 1e12
         figures["flip_bracket_ps"] = bracket * 1e12
         figures["step_from_flip_ps"] = (acquire[0] - flip) * 1e12
         model_step(figures, codes, settings, operating, acquire, flip)
     except ValueError as error:
         print(f"* no model comparison: {error}", file=sys.stderr)
-    return errors
 
 
 def main():
@@ -485,6 +548,7 @@ def main():
     args.whole = args.form == "whole"
 
     cosim.ensure_library()
+    spice.NICENESS = 0
     folder = spice.run_folder("loop")
     vdd = dco.supply()
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -533,17 +597,18 @@ def main():
                                                              settings, start, vdd, figures, "")
             tracking_figures(waves, changes, ref_edges, vdd, figures, "", 0.0)
         else:
-            # the transistor loop started in lock
+            # the transistor loop started in lock, beside the settling run on the
+            # behavioural oscillator and divider, fitted to the oscillator deck's
+            # steps and to the loop deck's trimmed frequency
             operating = {"frequency": F_TARGET * (1 + error), "integ_lsb": loop_step, "prop_lsb": prop_step}
-            step_run(folder, (band, integ), settings, start, vdd, figures, operating)
-
-            # settling run on the behavioural oscillator and divider, fitted to the
-            # oscillator deck's steps and to the loop deck's trimmed frequency
-            f0 = F_TARGET * (1 + error)
-            fit = {"f0": f0, "band": band, "integ": integ, "ki": integ_step, "kp": prop_step}
-            model_start = open_loop(folder, "settling_open", "behavioural", (band, integ), settings, vdd, fit)
-            _, changes, ref_edges, fb_edges, _ = settle(folder, "settling", "behavioural", (band, integ),
-                                                        settings, model_start, vdd, figures, "settling_", fit)
+            fit = {"f0": F_TARGET * (1 + error), "band": band, "integ": integ, "ki": integ_step, "kp": prop_step}
+            with ThreadPoolExecutor(1) as pool:
+                transistor = pool.submit(transistor_runs, folder, (band, integ), settings, start, vdd, figures,
+                                         operating)
+                model_start = open_loop(folder, "settling_open", "behavioural", (band, integ), settings, vdd, fit)
+                _, changes, ref_edges, fb_edges, _ = settle(folder, "settling", "behavioural", (band, integ),
+                                                            settings, model_start, vdd, figures, "settling_", fit)
+                transistor.result()
             figures["locked"] = figures["settling_locked"]
     finally:
         figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_start

@@ -2,7 +2,6 @@
 """Model bench: the blocks measured on transistors at this corner, then the loop model on them."""
 import argparse
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,12 +12,6 @@ CHANGES = [(12, 18), (18, 12)]
 PRINTED_STEPS = (12, 16, 18)
 NOISE_RATIO = 16
 COMMAND = "python3 benches/model.py"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def measure(figures):
@@ -86,7 +79,7 @@ def main():
     figures = {}
     try:
         parameters = measure(figures)
-        figures["block_cpu_s"] = cpu_seconds()
+        figures["block_cpu_s"] = spice.cpu_seconds()
         folder = os.environ.get("SIGNOFF_DIR") or spice.run_folder("model")
         generator = f"{COMMAND} (corner {parameters.corner})"
         parameters.to_json(os.path.join(folder, "blocks.json"), generator)
@@ -99,7 +92,7 @@ def main():
             figures[f"cal_integ_{ratio}"] = entry.integ
         figures.update({name: value for name, value in rows.items() if not isinstance(value, str)})
     finally:
-        figures["cpu_s"] = cpu_seconds()
+        figures["cpu_s"] = spice.cpu_seconds()
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
 

@@ -98,16 +98,15 @@ def main():
     print(f"f_min_ghz = {fmin / 1e9:.4f}")
     print(f"f_max_ghz = {fmax / 1e9:.4f}")
 
-    # every band that reaches the output range, both integral ends
-    if args.all_bands:
-        # two ngspice runs side by side, one for each half of the bands
-        halves = [list(range(BANDS // 2)), list(range(BANDS // 2, BANDS))]
-        with ThreadPoolExecutor(2) as pool:
-            parts = list(pool.map(lambda half: sweep(half, f"osc/bands_{half[0]}", 3.5e-9), halves))
-        table = {**parts[0][0], **parts[1][0]}
-        results = parts[0][1] + parts[1][1]
-    else:
-        table, results = sweep(predicted(fmax, fmin), "osc/bands")
+    # every band that reaches the output range, both integral ends, in two
+    # ngspice runs side by side
+    bands = list(range(BANDS)) if args.all_bands else predicted(fmax, fmin)
+    window = 3.5e-9 if args.all_bands else 2.5e-9
+    halves = [bands[:len(bands) // 2], bands[len(bands) // 2:]]
+    with ThreadPoolExecutor(2) as pool:
+        parts = list(pool.map(lambda half: sweep(half, f"osc/bands_{half[0]}", window), halves))
+    table = {**parts[0][0], **parts[1][0]}
+    results = parts[0][1] + parts[1][1]
     while True:
         extra = []
         first, last = min(table), max(table)
@@ -137,7 +136,12 @@ def main():
     integ_codes = sorted({512, 513} | {c for k in CARRIES for c in (2**k - 1, 2**k)})
     points = [Point(band, code), Point(band, code, 0), Point(band, code, 2**dco.PROP_BITS - 1)]
     points += [Point(band, c) for c in integ_codes]
-    steps = dco.measure(points, "osc/steps", settle=1e-9, window=4e-9)
+    with ThreadPoolExecutor(2) as pool:
+        # supply ripple, two of its periods, beside the steps
+        ripple_run = pool.submit(dco.measure, [Point(band, code)], "osc/ripple", settle=1e-9,
+                                 window=2 / RIPPLE[1], ripple=RIPPLE)
+        steps = dco.measure(points, "osc/steps", settle=1e-9, window=4e-9)
+        rippled = ripple_run.result()[0]
     centre, prop_low, prop_high = steps[:3]
     period = {r.point.integ: 1 / r.frequency for r in steps[3:]}
 
@@ -149,9 +153,7 @@ def main():
     mean_lsb = (1 / low - 1 / high) / INTEG_TOP
     ratios = [(period[2**k] - period[2**k - 1]) / mean_lsb for k in CARRIES]
 
-    # supply ripple, two of its periods, error of the edges against their own mean period
-    rippled = dco.measure([Point(band, code)], "osc/ripple", settle=1e-9, window=2 / RIPPLE[1],
-                          ripple=RIPPLE)[0]
+    # ripple run: error of the edges against their own mean period
     index = np.arange(len(rippled.edges))
     error = rippled.edges - np.polyval(np.polyfit(index, rippled.edges, 1), index)
 
@@ -166,6 +168,7 @@ def main():
     print(f"sij_pp_ps = {np.ptp(error) * 1e12:.2f}")
     print(f"power_mw = {centre.power * 1e3:.3f}")
     print(f"release_delay_max_ps = {max(delays) * 1e12:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

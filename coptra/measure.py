@@ -250,6 +250,28 @@ def shortest_pulse(time, wave, level):
     return float(np.min(np.diff(crossings)))
 
 
+def shortest_pulse_share(time, wave, level, periods):
+    """Shortest whole pulse of a clock waveform as a share of the period in force where it starts.
+
+    periods holds (start time, period) pairs in rising order of time, the
+    first starting at or before the first crossing. Pulses are counted as in
+    shortest_pulse.
+    """
+    starts = np.array([start for start, _ in periods], dtype=float)
+    lengths = np.array([length for _, length in periods], dtype=float)
+    if starts.size == 0 or np.any(np.diff(starts) <= 0) or not np.all(np.isfinite(lengths) & (lengths > 0)):
+        raise ValueError("periods need rising start times and positive lengths")
+    rising = edges(time, wave, level, rising=True)
+    falling = edges(time, wave, level, rising=False)
+    crossings = np.sort(np.concatenate((rising, falling)))
+    if crossings.size < 2:
+        raise ValueError(f"{crossings.size} crossing of {level:g}, no whole pulse")
+    index = np.searchsorted(starts, crossings[:-1], side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("a pulse starts before the first period")
+    return float(np.min(np.diff(crossings) / lengths[index]))
+
+
 def flip_point(errors, decisions):
     """Detector flip point from phase errors and the decisions taken on them, in seconds.
 

@@ -9,6 +9,7 @@ import glob
 import hashlib
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -113,6 +114,18 @@ def run_folder(name):
     return folder
 
 
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# The loop bench's transistor runs are the longest path of a sign-off run, so
+# every other ngspice run yields the processor to them; that bench sets 0.
+NICENESS = 5
+
+
 def run(deck, folder, name="deck", stops=False):
     """Run one ngspice deck in batch mode; return the log text.
 
@@ -127,7 +140,8 @@ def run(deck, folder, name="deck", stops=False):
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {OSDI}\n")
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", name + ".sp"], cwd=folder,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)

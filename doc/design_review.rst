@@ -292,8 +292,8 @@ The first transistor loop was read as a netlist and run at tt.
      - high
      - The model is compared with the transistor cycles of the run started
        in lock, on the 4 ps step, at the loop deck's own trimmed frequency
-       and integral step, about the detector flip point that the same run's
-       decisions show.
+       and integral step, about the detector flip point that the decisions
+       of the two runs started in lock show.
      - ``model_agreement`` at every corner.
    * - L8
      - Nine closed walks of the corrector's counter need over an hour a
@@ -324,7 +324,8 @@ The first transistor loop was read as a netlist and run at tt.
        shifted, which put a 170 ps runt pulse on the reference.
      - medium
      - The shift lengthens one low phase, and the bench fails on any
-       reference pulse shorter than 40% of the period.
+       reference pulse shorter than 40% of its period (1 ns while the
+       registers are written, 4 ns after).
      - ``loop`` bench: shortest reference pulse of every run.
    * - L12
      - Near its flip point the detector resolves early decisions slowly, and

@@ -438,6 +438,27 @@ def test_shortest_pulse_garbled_input_raises(time, wave):
         measure.shortest_pulse(time, wave, 0.35)
 
 
+def test_shortest_pulse_share_judges_each_period_on_its_own():
+    time, wave = clock_wave([0.5e-9] * 4 + [2e-9] * 3, [0.5e-9] * 4 + [2e-9] * 3)
+    periods = [(0.0, 1e-9), (5e-9, 4e-9)]
+    assert measure.shortest_pulse_share(time, wave, 0.35, periods) == pytest.approx(0.5, abs=0.02)
+    # the same wave judged against the long period alone sees the short pulses
+    assert measure.shortest_pulse_share(time, wave, 0.35, [(0.0, 4e-9)]) == pytest.approx(0.13, abs=0.01)
+
+
+def test_shortest_pulse_share_finds_runt_after_the_change():
+    time, wave = clock_wave([0.5e-9] * 4 + [2e-9, 0.17e-9, 2e-9], [0.5e-9] * 4 + [2e-9] * 3)
+    periods = [(0.0, 1e-9), (5e-9, 4e-9)]
+    assert measure.shortest_pulse_share(time, wave, 0.35, periods) == pytest.approx(0.19 / 4, abs=0.01)
+
+
+@pytest.mark.parametrize("periods", [[], [(1e-9, 4e-9), (0.0, 1e-9)], [(0.0, 0.0)], [(5e-9, 4e-9)]])
+def test_shortest_pulse_share_bad_periods_raise(periods):
+    time, wave = clock_wave([2e-9] * 3, [2e-9] * 3)
+    with pytest.raises(ValueError):
+        measure.shortest_pulse_share(time, wave, 0.35, periods)
+
+
 # flip point, settling and step agreement
 
 def test_flip_point_brackets_the_decisions():
