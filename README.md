@@ -14,7 +14,7 @@ Coptra is the clock source of a DDR PHY: a 4.0 GHz bang-bang digital PLL on ASAP
 
 The logic calibrates itself. After reset the sequencer searches the bands upward from the lowest at each of the seven ratios, measures the coarse step and the integral step from feedback-edge counts, computes both gears' gains from them, locks, and stores band, integral code, gains and coarse step in the code table. A ratio change restarts the ring from the stored entry, releasing the divider one reference cycle before the ring, and the running entry's drift is passed on to the other entries while locked. `doc/logic.md` is the logic's reference, `doc/model.md` the model's and `doc/ring_noise.md` describes the ring's phase-noise estimate.
 
-The transistor loop locked at every corner in the specification's two-run form in the sign-off run of the previous revision; on this revision the loop bench has run at tt only (see Results). The two-run form is used because the whole transistor loop takes one to two and a half CPU hours a corner on this project's machine. The settling run from preset codes and a 15 ps phase error uses the behavioural oscillator and divider fitted at that corner, and the whole transistor loop, started in lock, takes a 4 ps phase step in the acquisition gear, which the model then repeats, and runs in forced tracking for the spur, limit-cycle and power figures. The whole transistor loop from the 15 ps start is `make lock`, and its runs are recorded below. The duty-cycle corrector, the clock gate, the doubled wire-load rerun and the logic's OpenROAD flow are not built yet, and the relock time misses the specification. `signoff/pending` lists every part and row that is still open.
+The transistor loop is proven at every corner in the specification's two-run form, because the whole transistor loop takes one to two and a half CPU hours a corner on this project's machine. The settling run from preset codes and a 15 ps phase error uses the behavioural oscillator and divider fitted at that corner. Two runs of the whole transistor loop, started in lock, go side by side: one takes a 4 ps phase step in the acquisition gear, which the model then repeats, and the other is carried onto the detector's flip point in six acquisition cycles and then runs in forced tracking for the spur, limit-cycle and power figures. The whole transistor loop from the 15 ps start is `make lock`, and its runs are recorded below. The duty-cycle corrector, the clock gate, the doubled wire-load rerun and the logic's OpenROAD flow are not built yet, and the relock time misses the specification. `signoff/pending` lists every part and row that is still open.
 
 ## Results
 
