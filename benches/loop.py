@@ -50,8 +50,8 @@ TRACK_CYCLES = 10
 
 # open-loop trim: the second integral code is written this many cycles after
 # the ring leaves hold, and the run ends this many cycles after it
-OPEN_CHANGE = 1
-OPEN_CYCLES = 3.5
+OPEN_CHANGE = 2
+OPEN_CYCLES = 4.5
 
 # the start frequency must be within about two integral LSBs for the loop to
 # acquire 15 ps in about 20 cycles; the loop deck runs about 0.65% faster
@@ -301,9 +301,9 @@ def level_wave(changes, name, stop, vdd):
     return np.array(times), np.array(levels)
 
 
-def frequency_between(edges, start, stop, least=24):
+def frequency_between(edges, start, stop):
     inside = edges[(edges > start) & (edges < stop)]
-    if len(inside) < least:
+    if len(inside) < 24:
         raise spice.SimulationError(f"{len(inside)} oscillator edges to measure a frequency on")
     return 1 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
 
@@ -330,9 +330,7 @@ def open_loop(folder, name, analog, codes, settings, vdd, fit=None, second=None)
         raise spice.SimulationError(f"{name}: the ring did not leave hold at reference edge {release + retime}")
     # the code follows the write at the next falling reference edge
     change = released + (OPEN_CHANGE + 0.5) * T_REF if extra else stop
-    # 16 periods resolve the first code's frequency to a few ppm; the ring is
-    # still settling from release then, about 100 ppm fast at tt
-    result = {"frequency": frequency_between(osc, released + 2e-9, change, least=16), "release": release}
+    result = {"frequency": frequency_between(osc, released + 2e-9, change), "release": release}
     if extra:
         result["second_frequency"] = frequency_between(osc, change + 1e-9, stop)
     # the first divided edge comes about a reference period after release

@@ -237,7 +237,10 @@ The first transistor loop was read as a netlist and run at tt.
      - The whole run ends 32 reference cycles after the lock flag rises, with
        the lock quiet count written to 32. It still takes over an hour here,
        so every corner in CI runs the two-run form and the whole run is
-       ``make lock``.
+       ``make lock``. In the two-run form the registers are written at a 1 ns
+       reference period, and the step and the forced tracking are two
+       transistor runs side by side; the loop bench at ff_cold still takes
+       50 minutes, and the whole ``.ci/run`` 70 (open item ``ci_time``).
      - ``loop`` bench CPU time at every corner in the README; ``make lock``
        record.
    * - L2

@@ -18,15 +18,15 @@ The transistor loop is proven at every corner in the specification's two-run for
 
 ## Results
 
-The last sign-off run of this revision (`.ci/run` in a clean clone with an empty HOME, started at the commit before the loop bench's time limit was raised) did not finish green. It stopped the loop bench at tt and ff_cold at its limit of 48 minutes, while the transistor runs started in lock were still going, and the oscillator bench at ff_cold at the default 30 minutes, after it had printed its range figures. The limits are now 85 and 45 minutes; `.ci/run` has not been run again since. Every other bench, the loop bench at ss_hot included, ran to its end in that run, and its figures are below. The loop figures at tt come from a run of the loop bench outside sign-off (`python3 benches/loop.py --form two-run`, on this revision's netlists except the divider, which still had its earlier reset state). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 385d28c in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF FAIL (exit 2) after 4200 s of wall time on this project's 8-core machine, against the specification's aim of 30 minutes and the 60 that this stage of the plan allows; the spec check alone took 3898 s. Every bench ran to its end. Of the 29 spec items 22 passed, six failed on rows listed in `signoff/pending`, and one failed that is not listed: `model_agreement` at ss_hot had no figure, because the loop bench's step run overshot the detector's flip point and did not settle inside its ten cycles (design note "Trim measured too early"). The open-loop trim behind that was put back to the form of the loop bench runs at tt and ff_cold outside sign-off, and `.ci/run` has not been run again since. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest frequency, lowest band | ≤ 3.0 GHz | 1.503 | 0.850 | 2.748 | `osc`, schematic; the ff_cold range figures were printed before that run was stopped, and sign-off counted none of them |
-| highest frequency, highest band | ≥ 4.5 GHz | 8.309 | 5.514 | 12.51 | `osc`, schematic |
+| lowest frequency, lowest band | ≤ 3.0 GHz | 1.503 | 0.850 | 2.748 | `osc`, schematic |
+| highest frequency, highest band | ≥ 4.5 GHz | 8.309 | 5.514 | 12.508 | `osc`, schematic |
 | 3.0 to 4.5 GHz not covered | 0 MHz | 0 | 0 | 0 | `osc`, schematic |
 | least band overlap in 3.0 to 4.5 GHz | ≥ 25% | 44.5 | 52.8 | 33.6 | `osc`, schematic |
-| supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 168 | 174 | stopped | `osc`, schematic, free-running oscillator; the ff_cold run was stopped at 30 minutes after its range figures |
+| supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 168 | 174 | 148 | `osc`, schematic, free-running oscillator; not met |
 | wrong divide ratios, 0.9 to 5.0 GHz | 0 | 0 | 0 | 0 | `divider`, schematic |
 | restart count less the ratio, spread over ratios and inputs (project row) | 0 | 0 | 0 | 0 | `divider`, schematic; the first divided edge comes N − 1 cycles after reset |
 | wrong detector decisions, ≥ 2 ps, six mismatch seeds | 0 | 0 | 0 | 0 | `bbpd`, schematic |
@@ -37,20 +37,18 @@ The last sign-off run of this revision (`.ci/run` in a clean clone with an empty
 | acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.5 | 10.4 | 17.0 | `model` |
 | tracking bandwidth, worst ratio | ≤ 4 MHz | 2.68 | 2.70 | 3.21 | `model` |
 | losses of lock in 1 ms of noisy tracking, every ratio (project figure) | 0 | 0 | 0 | 0 | `model` |
-| failed checks of the logic bench | 0 | 0 | | | `logic`, RTL in Icarus around the model at tt; 44 relock times over 2 µs are printed as listed misses |
-| unknown outputs after reset | 0 | 0 | | | `reset`, RTL in Icarus |
-| lock from 15 ps, settling run | locked | 1 | 1 | stopped | `loop`, two-run form (tt outside sign-off): behavioural oscillator and divider fitted at the corner, logic in Verilator |
-| feedback edges a cycle, run started in lock | 1 each | 0 wrong | 0 wrong | stopped | `loop` (tt outside sign-off), schematic |
-| phase moved toward the lock point in 10 acquisition cycles (project row) | ≥ 2 ps | 5.24 | 7.84 | stopped | `loop` (tt outside sign-off), schematic |
-| model against transistors on the step | ≤ 20% | 5.75 | 16.6 | stopped | `loop` (tt outside sign-off): settling to 2 ps in 8.26 cycles on transistors and 8.31 in the model at tt, 7.01 and 7.69 at ss_hot |
-| reference spur, forced tracking | ≤ −35 dBc | −94.0 | −80.0 | stopped | `loop` (tt outside sign-off), schematic, 9 tracking cycles |
-| limit-cycle jitter, forced tracking | ≤ 6 ps | 0.29 | 0.40 | stopped | `loop` (tt outside sign-off), schematic, 9 tracking cycles |
-| power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 3.81 mW at tt (`loop` outside sign-off, forced tracking) |
+| lock from 15 ps, settling run | locked | 1 | 1 | 1 | `loop`, two-run form: behavioural oscillator and divider fitted at the corner, logic in Verilator |
+| feedback edges a cycle, both runs started in lock (project row, count of wrong cycles) | 0 | 0 | 0 | 0 | `loop`, schematic |
+| phase moved toward the lock point in 10 acquisition cycles (project row) | ≥ 2 ps | 5.19 | 10.89 | 4.68 | `loop`, schematic, step run |
+| model against transistors on the step | ≤ 20% | 7.0 | none | 7.0 | `loop`, step run against the model from the same start; no figure at ss_hot, where the step run did not settle in its ten cycles (see above) |
+| reference spur, forced tracking | ≤ −35 dBc | −88.8 | −92.5 | −87.0 | `loop`, schematic, tracking run, 9 tracking cycles |
+| limit-cycle jitter, forced tracking | ≤ 6 ps | 0.25 | 0.36 | 0.14 | `loop`, schematic, tracking run, 9 tracking cycles |
+| power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 3.81 mW at tt (2.34 at ss_hot, 6.22 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Other figures of the same runs. The oscillator's proportional and integral steps at the 4.0 GHz band are 5.00 and 58.3 ppm at tt and 10.5 and 118 ppm at ss_hot. The detector's flip point over six seeds is 0.13 ± 0.63 ps at tt (−0.31 ± 0.89 at ss_hot, −0.10 ± 0.47 at ff_cold), its clock-to-output 49 ps at 2 ps of error and its input-referred noise 76 fs (estimate). The model bench measured a restart of +44 and −73 ps at tt (12 to 18 and 18 to 12), +126 and +11 ps at ss_hot and −11 and −128 ps at ff_cold, a divider delay of 92, 124 and 70 ps, and a ring phase noise of −96.7, −94.4 and −98.8 dBc/Hz at 1 MHz (estimate). The supply moves the ring by 2.2 to 2.5 per volt and the temperature by −315 to −1299 ppm/K, so the 5 mV and 10 °C of the relock case shift it by 1.6 to 2.4%.
+Other figures of the same run. The oscillator's proportional and integral steps at the 4.0 GHz band are 5.00 and 58.3 ppm at tt and 10.5 and 118 ppm at ss_hot. The detector's flip point over six seeds is 0.13 ± 0.63 ps at tt (−0.31 ± 0.89 at ss_hot, −0.10 ± 0.47 at ff_cold), its clock-to-output 49 ps at 2 ps of error and its input-referred noise 76 fs (estimate). The model bench measured a restart of +44 and −73 ps at tt (12 to 18 and 18 to 12), +126 and +11 ps at ss_hot and −11 and −128 ps at ff_cold, a divider delay of 92, 124 and 70 ps, and a ring phase noise of −96.7, −94.4 and −98.8 dBc/Hz at 1 MHz (estimate). The supply moves the ring by 2.2 to 2.5 per volt and the temperature by −315 to −1299 ppm/K, so the 5 mV and 10 °C of the relock case shift it by 1.6 to 2.4%.
 
-In the loop run at tt the start frequency after the trim was 60 ppm fast. The run started in lock began 4.36 ps early on `fb`, and the detector's flip point, read from the run's own decisions, sat 2.13 ps late on `fb` (bracket 0.78 ps), because `fbb` leads `fb` by 7.3 ps, so the step was 6.49 ps from the lock point. The settling run locked 372 ns after the start. The bench writes an acquisition gear of 200 ppm (β 40, α 48) rather than calibration's 20 ppm, because those would not settle 15 ps inside the run; `signoff/pending` says so.
+In the sign-off run's loop bench at tt the start frequency after the trim was 72 ppm fast. The step run began 4.51 ps early on `fb`, and the detector's flip point, read from the decisions of both runs started in lock, sat 2.17 ps late on `fb` (bracket 0.52 ps), because `fbb` leads `fb` by 7.4 ps, so the step was 6.68 ps from the lock point. The tracking run started 0.32 ps early. At ss_hot, where the trim left the ring about 60 ppm slow, the tracking window drifted by 5.3 ps and the step run moved 10.9 ps. The settling run locked 380 ns after the start. The bench writes an acquisition gear of 200 ppm (β 40, α 48) rather than calibration's 20 ppm, because those would not settle 15 ps inside the run; `signoff/pending` says so.
 
 Calibration's gain targets (20 ppm and 4.7 ppm a cycle in acquisition, 6 ppm and 0.45 ppm a cycle in tracking) were chosen with the model so that both bandwidths stay inside their limits at every corner. With them the loop slews about 0.08 ps a cycle after a restart, and relock misses 2 µs at every corner. Three attempts are recorded in `signoff/pending`. The model's output phase noise at tt shows about 15 dB of peaking near 0.9 MHz in the tracking gear (`doc/img/noise_tt.png`, `scripts/plot_noise.py`), which is also listed there.
 
@@ -117,16 +115,16 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `osc` | 590 s | 485 s | 1028 s | `/usr/bin/time`, previous revision (the oscillator, its banks and its bench have not changed); 1150, 1038 and 1197 s of wall time in the last sign-off run |
-| `divider` | 2531 s | 2116 s | 2494 s | `signoff sim`, this revision, on a busy machine; 1753, 1469 and 1976 s of wall time in the last sign-off run (two ngspice processes at a time) |
-| `bbpd` | 174 s | 157 s | 257 s | `signoff sim`, this revision, on a busy machine |
-| `buffer` | 9 s | 9 s | 10 s | `/usr/bin/time`, previous revision (unchanged) |
-| `model` | 1236 s | 1064 s | 1478 s | the last sign-off run, the bench's own figure (ngspice and the model) |
-| `logic` | 339 s | | | the last sign-off run, the bench's own figure |
+| `osc` | 916 s | 774 s | 1388 s | the last sign-off run, the bench's own figure; its two sweeps and the ripple run go side by side; 15, 14 and 29 minutes of wall time |
+| `divider` | 1754 s | 1461 s | 1948 s | the last sign-off run, the bench's own figure; 33, 26 and 37 minutes of wall time with its runs yielding to the loop bench's |
+| `bbpd` | 204 s | 206 s | 339 s | the last sign-off run, the bench's own figure |
+| `buffer` | 13 s | 13 s | 13 s | the last sign-off run, the bench's own figure |
+| `model` | 1312 s | 1039 s | 1428 s | the last sign-off run, the bench's own figure (ngspice and the model); 28, 19 and 21 minutes of wall time |
+| `logic` | 336 s | | | the last sign-off run, the bench's own figure |
 | `reset` | under 1 s | | | the last sign-off run |
-| `loop`, two-run form | 2549 s | 2338 s | stopped | tt outside sign-off on a busy machine and ss_hot in the last sign-off run, the bench's own figure; tt and ff_cold were stopped at 48 minutes of wall time in that run |
+| `loop`, two-run form | 3212 s | 2691 s | 4103 s | the last sign-off run, the bench's own figure (ngspice only), with the open-loop run one cycle shorter than now; 38, 32 and 50 minutes of wall time |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions (see above) |
 | behavioural loop | 101 s | | | `python3 benches/behavioural_loop.py`, its own figure |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` took 4138 s of wall time and ended SIGNOFF FAIL (exit 2) on the stopped benches; its fault run, the logic bench on a copy with the band search's comparison reversed, failed as it must and passed the faults check in 176 s. The loop bench's transistor run started in lock took over 25 CPU minutes at tt in that run against about 16 in the run before, for the same number of time points, which is why its limit was raised.
+The last `.ci/run` took 4200 s of wall time and ended SIGNOFF FAIL on the ss_hot `model_agreement` row described above; its fault run, the logic bench on a copy with the band search's comparison reversed, failed as it must and passed the faults check in 256 s. The loop bench at ff_cold is the longest path: it starts when the eighth bench ahead of it has ended, 14 minutes into the spec check, and the bench then takes 50 minutes, its tracking run about 35 of them, so the spec check took 3898 s. The ngspice runs of every other bench run at niceness 5 so that the loop bench's keep their processor.

@@ -40,10 +40,13 @@ The integral trim changes all sixteen ring periods before the first divided edge
 At band 15 and integral code 431, tt, the oscillator bench's deck ran at 4.00005 GHz and the same deck with the loop's `reltol=1e-4` at 4.01332 GHz, 0.33% faster. The loop deck ran at 4.02667 GHz at the same codes, so the setting accounts for half of the 0.67% between the decks. The rest is the truncation-error tolerance: ngspice reduces `trtol` to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so the loop deck runs at trtol 1 while the oscillator deck runs at the default of 7. The oscillator deck at reltol 1e-4 and trtol 1 ran at 4.02626 GHz against the loop deck's 4.02667 GHz, and the analog top driven from sources at those settings at 4.02648 GHz, with the divider running or in reset; the buffer's load accounts for 64 ppm. The model's tuning points are therefore taken on the analog top at reltol 1e-4 and trtol 1, 48 ppm from the loop deck, and the loop's presets are still trimmed in the loop deck.
 
 ### Ring frequency drift after release
-In the oscillator deck at band 15 and integral code 545, tt, the ring slowed by 113 ppm over the first 100 ns after release, 90 ppm of it in the first 20 ns. The floating node between an open coarse switch and its capacitor moved from 0.224 V to 0.233 V over the same time. A trim measured in the first nanoseconds after release therefore leaves the loop about 100 ppm slow a few tens of cycles later, which the first runs started in lock showed (110 to 220 ppm slow through their cycles, tt and ss_hot). The open-loop run measures the frequency at its second code 7 to 14 ns after release, and the rest of the drift is left to the integral path.
+In the oscillator deck at band 15 and integral code 545, tt, the ring slowed by 113 ppm over the first 100 ns after release, 90 ppm of it in the first 20 ns. The floating node between an open coarse switch and its capacitor moved from 0.224 V to 0.233 V over the same time. A trim measured in the first nanoseconds after release therefore leaves the loop about 100 ppm slow a few tens of cycles later, which the first runs started in lock showed (110 to 220 ppm slow through their cycles, tt and ss_hot). The open-loop run measures the frequency at its second code 11 to 18 ns after release, and the rest of the drift is left to the integral path.
 
 ### Integral step of the loop deck
-A trim by the oscillator deck's integral step left 97 ppm at tt, and the same trim at ss_hot left about 170 ppm, because the loop deck's step differs from the oscillator deck's by a few percent. The open-loop run writes a second integral code one cycle after release, at the code that the usual 0.65% offset between the decks predicts, and measures the loop deck's own step from the two frequencies. The second code is kept when it is within 120 ppm (tt: 57 ppm), and otherwise the code is moved by the loop deck's step (ss_hot: -721 ppm, ff_cold: 598 ppm at the second code).
+A trim by the oscillator deck's integral step left 97 ppm at tt, and the same trim at ss_hot left about 170 ppm, because the loop deck's step differs from the oscillator deck's by a few percent. The open-loop run writes a second integral code two cycles after release, at the code that the usual 0.65% offset between the decks predicts, and measures the loop deck's own step from the two frequencies. The second code is kept when it is within 120 ppm (tt: 57 ppm), and otherwise the code is moved by the loop deck's step (ss_hot: -721 ppm, ff_cold: 598 ppm at the second code).
+
+### Trim measured too early
+A sign-off run with the open-loop run cut to 3.5 cycles, its second code measured 7 to 14 ns after release, left the loop at ss_hot about 60 ppm slow by its own estimate and slower still once the ring had settled from release. The step run then moved 10.9 ps in its ten cycles instead of about 7, ended 3.4 ps past the flip point, and the bench had no settling time to compare the model with, so `model_agreement` had no figure at ss_hot. The integral LSB there is about 120 ppm, so the trim alone leaves up to 60 ppm either way. The second code is measured 11 to 18 ns after release again.
 
 ### Feedback and its complement
 The divider's `fbb` drives the `fb` inverter, so `fbb` falls 5.1 ps before `fb` rises at tt (7.1 ps at ss_hot, 3.8 ps at ff_cold, loop deck). The detector's early side is driven from `fbb` and its late side from `fb`, so it flips with `fb` a few ps late. The whole transistor loop settled 1.55 ps late on `fb` at tt and 3.1 ps late at ss_hot, about half the lead each time. The detector bench drives both inputs from matched sources and does not see this. The offset is a constant phase of the lock point, inside the ±10 ps that lock is judged to, but it belongs in the model's detector offset.
@@ -65,7 +68,7 @@ The loop bench's limit of 48 minutes came from the sign-off run before the detec
 
 The first 70 ns of that run (32.5 ns with the ring held, then 37.5 ns of running loop) were run again at tt, four at a time: as it was, with the earlier detector, without the detector's always-on device, and with an inverter in place of the retiming flop. All four took 958 to 1036 s, so neither block explains the rise. A profile puts about 80% of the time in the BSIM-CMG evaluation and the maths library under it, and the CPU time of a time point grows with the number of runs that share the machine. The same 70 ns at ff_cold took 1012 s, about the cost at tt. A 2 ps maximum step saved 15% at tt and cost 14% more at ff_cold, and `xtrtol=7` at 5 or 2.5 ps stalled at the first reference edge, so the deck's settings stay.
 
-The bench now writes its registers at a 1 ns reference period while the ring is held (14.5 ns of held ring before a run started in lock instead of 36.5 ns), ends the open-loop run 3.5 cycles after release instead of 6, and runs the step and the forced tracking as two transistor runs side by side, beside the behavioural settling run. At ff_cold the transistor run of the step alone, 10 cycles, took 21 minutes in a machine shared with six other runs, so the 22.5 running cycles of the single run would have taken over 40. Every ngspice run outside the loop bench runs at niceness 5, because the loop benches are the longest path of a sign-off run and start last.
+The bench now writes its registers at a 1 ns reference period while the ring is held (14.5 ns of held ring before a run started in lock instead of 36.5 ns), ends the open-loop run 4.5 cycles after release instead of 6, and runs the step and the forced tracking as two transistor runs side by side, beside the behavioural settling run. At ff_cold the transistor run of the step alone, 10 cycles, took 21 minutes in a machine shared with six other runs, so the 22.5 running cycles of the single run would have taken over 40. Every ngspice run outside the loop bench runs at niceness 5, because the loop benches are the longest path of a sign-off run and start last.
 
 ### Pull onto the flip point
 The tracking run starts at zero phase error and spends a few cycles in the acquisition gear before it is forced into tracking. With four such cycles it never reached the detector's flip point at tt, which sits about 2 ps late on `fb`: the decision acts 1.5 cycles after it is taken, four cycles at 0.8 ps a cycle carried the phase short of the flip, and every decision of both runs was early. The tracking window then held a slow slew, and the bench had no flip point to compare the model against. Six cycles carry it up to about 3.6 ps at tt and ss_hot and 2.4 ps at ff_cold, where the proportional step is smaller.
