@@ -18,7 +18,7 @@ The transistor loop is proven at every corner in the specification's two-run for
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit 385d28c in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF FAIL (exit 2) after 4200 s of wall time on this project's 8-core machine, against the specification's aim of 30 minutes and the 60 that this stage of the plan allows; the spec check alone took 3898 s. Every bench ran to its end. Of the 29 spec items 22 passed, six failed on rows listed in `signoff/pending`, and one failed that is not listed: `model_agreement` at ss_hot had no figure, because the loop bench's step run overshot the detector's flip point and did not settle inside its ten cycles (design note "Trim measured too early"). The open-loop trim behind that was put back to the form of the loop bench runs at tt and ff_cold outside sign-off, and `.ci/run` has not been run again since. A run of the loop bench at ss_hot on the final revision outside sign-off (`python3 benches/loop.py --form two-run`, 2945 CPU s) then settled its step in 7.2 cycles and locked, but the model differed from it by 25.0%, over the 20% limit; `signoff/pending` lists that row. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 385d28c in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF FAIL (exit 2) after 4200 s of wall time on this project's 8-core machine, against the specification's aim of 30 minutes and the 60 that this stage of the plan allows; the spec check alone took 3898 s. Every bench ran to its end. Of the 29 spec items 22 passed, six failed on rows that `signoff/pending` listed, and one failed that it did not list then: `model_agreement` at ss_hot had no figure, because the loop bench's step run overshot the detector's flip point and did not settle inside its ten cycles (design note "Trim measured too early"). The open-loop trim behind that was put back to the form of the loop bench runs at tt and ff_cold outside sign-off, and `.ci/run` has not been run again since. A run of the loop bench at ss_hot on the final revision outside sign-off (`python3 benches/loop.py --form two-run`, 2945 CPU s) then settled its step in 7.2 cycles and locked, but the model differed from it by 25.0%, over the 20% limit; `signoff/pending` lists that row. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
