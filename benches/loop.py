@@ -21,8 +21,8 @@ FIRST_EDGE = 0.5e-9
 EDGE = 20e-12
 
 # The registers are written at a 1 ns reference period while the ring is
-# held, which takes about a fifth off each transistor run. The period is
-# 4 ns from the edge that releases the divider on.
+# held, which leaves 14.5 ns of held ring before a run started in lock instead
+# of 36.5 ns. The period is 4 ns from the edge that releases the divider on.
 WRITE_PERIOD = 1e-9
 TREE_LOAD = 20e-15
 JUDGED_CYCLES = 32

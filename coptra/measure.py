@@ -235,27 +235,14 @@ def lc_jitter_pp_ps(out_edges, ref_edges=None):
     return float((error.max() - error.min()) * 1e12)
 
 
-def shortest_pulse(time, wave, level):
-    """Shortest whole high or low pulse of a clock waveform, in seconds.
-
-    A pulse runs from one crossing of level to the next crossing in the other
-    direction, so the partial pulses before the first and after the last
-    crossing are not counted. A wave with fewer than one whole pulse raises.
-    """
-    rising = edges(time, wave, level, rising=True)
-    falling = edges(time, wave, level, rising=False)
-    crossings = np.sort(np.concatenate((rising, falling)))
-    if crossings.size < 2:
-        raise ValueError(f"{crossings.size} crossing of {level:g}, no whole pulse")
-    return float(np.min(np.diff(crossings)))
-
-
 def shortest_pulse_share(time, wave, level, periods):
     """Shortest whole pulse of a clock waveform as a share of the period in force where it starts.
 
     periods holds (start time, period) pairs in rising order of time, the
-    first starting at or before the first crossing. Pulses are counted as in
-    shortest_pulse.
+    first starting at or before the first crossing. A pulse runs from one
+    crossing of level to the next crossing in the other direction, so the
+    partial pulses before the first and after the last crossing are not
+    counted. A wave with fewer than one whole pulse raises.
     """
     starts = np.array([start for start, _ in periods], dtype=float)
     lengths = np.array([length for _, length in periods], dtype=float)

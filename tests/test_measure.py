@@ -406,7 +406,7 @@ def clock_wave(highs, lows, edge=20e-12, vdd=0.7):
 
 def test_shortest_pulse_square_wave():
     time, wave = clock_wave([2e-9] * 5, [2e-9] * 5)
-    assert measure.shortest_pulse(time, wave, 0.35) == pytest.approx(2.02e-9, abs=1e-15)
+    assert measure.shortest_pulse_share(time, wave, 0.35, [(0.0, 1.0)]) == pytest.approx(2.02e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("highs, lows, expected", [
@@ -416,7 +416,7 @@ def test_shortest_pulse_square_wave():
 ])
 def test_shortest_pulse_finds_runt_either_level(highs, lows, expected):
     time, wave = clock_wave(highs, lows)
-    assert measure.shortest_pulse(time, wave, 0.35) == pytest.approx(expected, abs=1e-15)
+    assert measure.shortest_pulse_share(time, wave, 0.35, [(0.0, 1.0)]) == pytest.approx(expected, abs=1e-15)
 
 
 def test_shortest_pulse_ignores_partial_ends():
@@ -424,7 +424,7 @@ def test_shortest_pulse_ignores_partial_ends():
     keep = time < 1.5e-9
     cut_time = np.concatenate((time[keep], time[time > 5.1e-9]))
     cut_wave = np.concatenate((wave[keep], wave[time > 5.1e-9]))
-    assert measure.shortest_pulse(cut_time, cut_wave, 0.35) > 1.9e-9
+    assert measure.shortest_pulse_share(cut_time, cut_wave, 0.35, [(0.0, 1.0)]) > 1.9e-9
 
 
 @pytest.mark.parametrize("time, wave", [
@@ -435,7 +435,7 @@ def test_shortest_pulse_ignores_partial_ends():
 ])
 def test_shortest_pulse_garbled_input_raises(time, wave):
     with pytest.raises(ValueError):
-        measure.shortest_pulse(time, wave, 0.35)
+        measure.shortest_pulse_share(time, wave, 0.35, [(0.0, 1.0)])
 
 
 def test_shortest_pulse_share_judges_each_period_on_its_own():

@@ -68,10 +68,10 @@ The loop bench's limit of 48 minutes came from the sign-off run before the detec
 
 The first 70 ns of that run (32.5 ns with the ring held, then 37.5 ns of running loop) were run again at tt, four at a time: as it was, with the earlier detector, without the detector's always-on device, and with an inverter in place of the retiming flop. All four took 958 to 1036 s, so neither block explains the rise. A profile puts about 80% of the time in the BSIM-CMG evaluation and the maths library under it, and the CPU time of a time point grows with the number of runs that share the machine. The same 70 ns at ff_cold took 1012 s, about the cost at tt. A 2 ps maximum step saved 15% at tt and cost 14% more at ff_cold, and `xtrtol=7` at 5 or 2.5 ps stalled at the first reference edge, so the deck's settings stay.
 
-The bench now writes its registers at a 1 ns reference period while the ring is held (14.5 ns of held ring before a run started in lock instead of 36.5 ns), ends the open-loop run 4.5 cycles after release instead of 6, and runs the step and the forced tracking as two transistor runs side by side, beside the behavioural settling run. At ff_cold the transistor run of the step alone, 10 cycles, took 21 minutes in a machine shared with six other runs, so the 22.5 running cycles of the single run would have taken over 40. Every ngspice run outside the loop bench runs at niceness 5, because the loop benches are the longest path of a sign-off run and start last.
+The bench now writes its registers at a 1 ns reference period while the ring is held (14.5 ns of held ring before a run started in lock instead of 36.5 ns), ends the open-loop run 4.5 cycles after release instead of 6, and runs the step and the forced tracking as two transistor runs side by side, beside the behavioural settling run. At ff_cold the transistor run of the step alone, 10 cycles, took 21 minutes in a loop bench run outside sign-off that shared the machine with six other runs, so the 22.5 running cycles of the single run would have taken over 40. Every ngspice run outside the loop bench runs at niceness 5, because the loop benches are the longest path of a sign-off run and start last.
 
 ### Pull onto the flip point
-The tracking run starts at zero phase error and spends a few cycles in the acquisition gear before it is forced into tracking. With four such cycles it never reached the detector's flip point at tt, which sits about 2 ps late on `fb`: the decision acts 1.5 cycles after it is taken, four cycles at 0.8 ps a cycle carried the phase short of the flip, and every decision of both runs was early. The tracking window then held a slow slew, and the bench had no flip point to compare the model against. Six cycles carry it up to about 3.6 ps at tt and ss_hot and 2.4 ps at ff_cold, where the proportional step is smaller.
+The tracking run starts at zero phase error and spends a few cycles in the acquisition gear before it is forced into tracking. With four such cycles it never reached the detector's flip point at tt, which sits about 2 ps late on `fb`: the decision acts 1.5 cycles after it is taken, four cycles at 0.8 ps a cycle carried the phase short of the flip, and every decision of both runs was early. The tracking window then held a slow slew, and the bench had no flip point to compare the model against. Six cycles carry it up to about 3.6 ps at tt and ss_hot and 2.4 ps at ff_cold, where the proportional step is smaller (estimates from the acquisition gains); in the last sign-off run the flip point sat at 2.17, 2.68 and 1.99 ps.
 
 ## Blocks
 
