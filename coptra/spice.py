@@ -6,22 +6,22 @@ the same header is written here from the locked corner table, and the cells
 are read straight from spice/.
 """
 import glob
-import hashlib
 import os
 import re
 import resource
 import subprocess
-import sys
-import tempfile
+import threading
 import tomllib
 
 import numpy as np
+
+from coptra import kitcells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = os.path.join(PDK_ROOT, "asap7", "models", "osdi", "bsimcmg.osdi")
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
-KIT_CACHE = os.environ.get("COPTRA_KIT_CACHE", os.path.join(tempfile.gettempdir(), "coptra-kit"))
+KIT_CELLS = "asap7_cells.sp"
 
 
 # Trap stalled ("timestep too small") in the divider and in the loop as the
@@ -94,17 +94,25 @@ def level(name):
 
 
 def kit_cells():
-    """Path of the ngspice copy of the kit's standard cells, made on first use."""
-    script = os.path.join(ROOT, "scripts", "kitcells.py")
-    with open(script, "rb") as handle:
-        digest = hashlib.sha256(handle.read()).hexdigest()[:12]
-    path = os.path.join(KIT_CACHE, f"asap7_cells_{digest}.sp")
-    if not os.path.isfile(path):
-        os.makedirs(KIT_CACHE, exist_ok=True)
-        partial = f"{path}.{os.getpid()}"
-        subprocess.run([sys.executable, script, partial], check=True)
+    """File name of the kit cells' ngspice copy, which run() writes beside every deck that includes it."""
+    return KIT_CELLS
+
+
+_kit_lock = threading.Lock()
+_kit_text = []
+
+
+def _write_kit_cells(folder):
+    # Each run folder holds its own copy, so that no bench or run reads a
+    # file that another one wrote.
+    with _kit_lock:
+        if not _kit_text:
+            _kit_text.append(kitcells.netlist())
+        path = os.path.join(folder, KIT_CELLS)
+        partial = path + ".partial"
+        with open(partial, "w") as handle:
+            handle.write(_kit_text[0])
         os.replace(partial, path)
-    return path
 
 
 def run_folder(name):
@@ -136,6 +144,8 @@ def run(deck, folder, name="deck", stops=False):
     that follow each 'condition met' line.
     """
     path = os.path.join(folder, name + ".sp")
+    if KIT_CELLS in deck:
+        _write_kit_cells(folder)
     with open(path, "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:

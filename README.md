@@ -94,7 +94,7 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` runs `ma
 | Icarus Verilog 13 | the logic bench under cocotb and the reset test |
 | Python 3.11 with numpy, scipy, numba, matplotlib, pytest, cocotb | benches, model, measurements and tests |
 
-The kit is read from `$PDK_ROOT/asap7`. `scripts/kitcells.py` writes an ngspice copy of the few kit standard cells that drive the switch gates and retime the ring's hold, outside the repository, at run time.
+The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice copy of the few kit standard cells that drive the switch gates and retime the ring's hold into the run folder of every deck that includes them, at run time, so no bench reads a file that another wrote.
 
 ## Layout
 
