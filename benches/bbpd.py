@@ -43,7 +43,11 @@ def main():
     swept, _, _ = detector.simulate("resolution", detector.schedule(samples, detector.SHORT_PERIOD),
                                     period=detector.SHORT_PERIOD)
     sides = detector.resolution_times(refined + detector.label(swept, samples), flips)
-    tau, window = detector.regeneration(detector.resolution_times(refined, flips), sides)
+    tau, unresolved = detector.regeneration(detector.resolution_times(refined, flips), sides)
+
+    # random-decision window of the model
+    band = detector.decision_band(refined + swept)
+    window = detector.model_window(band, unresolved)
 
     # mismatch seeds
     seeds = detector.seed_offsets(skew)
@@ -69,15 +73,16 @@ def main():
               "hysteresis_ps": abs(flips[True] - flips[False]), "power_uw": power * 1e6, **edges,
               "resolve_early_max_ps": resolve["early"], "resolve_late_max_ps": resolve["late"],
               "resolve_max_ps": max(resolve.values()), "regeneration_tau_ps": tau,
-              "metastable_window_fs": 10.0 ** window, "metastable_log10_fs": window, "noise_fs": noise * 1e15}
+              "decision_band_fs": band, "unresolved_log10_fs": unresolved, "metastable_window_fs": window,
+              "noise_fs": noise * 1e15}
     if len(near) == 2 and None not in near:
         values["clk_to_q_ps"] = max(near)
     if delays:
         values["clk_to_q_max_ps"] = max(delays)
     names = ["wrong_decisions", "offset_ps", "offset_sigma_ps", "offset_nominal_ps", "hysteresis_ps",
              "clk_to_q_ps", "clk_to_q_max_ps", "resolve_early_max_ps", "resolve_late_max_ps",
-             "resolve_max_ps", "regeneration_tau_ps", "metastable_window_fs", "metastable_log10_fs", "noise_fs",
-             "power_uw", "ref_edge_ps", "fb_edge_ps"]
+             "resolve_max_ps", "regeneration_tau_ps", "decision_band_fs", "unresolved_log10_fs",
+             "metastable_window_fs", "noise_fs", "power_uw", "ref_edge_ps", "fb_edge_ps"]
     spice.require(values, *names)
     for name in names:
         print(f"{name} = {values[name]:.4g}")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -72,7 +71,8 @@ OPTIONS = ".option method=trap chgtol=1e-18 klu"
 
 def deck(frequency, ratios, hold_high, stop):
     source, period = clock_source(frequency, hold_high, stop)
-    body = [f"* divider at {frequency:g} GHz", spice.header(), f".include {spice.kit_cells()}", spice.cells(),
+    title = f"* divider by {', '.join(map(str, ratios))} at {frequency:g} GHz"
+    body = [title, spice.header(), f".include {spice.kit_cells()}", spice.cells(),
             f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
             f"vrst rst_in 0 pwl(0 0 {RAMP:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 20e-12:g} 0)",
             "xhigh 0 vdd vdd high BUFx2_ASAP7_75t_R",
@@ -118,50 +118,44 @@ def analyse(time, clock, feedback, ratio, period, vdd):
     return wrong, min(duties), max(duties), first, rise[0] - clock_rise[0] - first * period
 
 
-def ratio_run(frequency, hold_high):
+def stop_time(ratio, period):
+    """End of a run, two input cycles after the last judged divided edge is due.
+
+    The first divided edge is due N - 1 cycles after START and each judged
+    period adds N, so the margin covers the divider's delay and a reset state
+    one count later.
+    """
+    return START + ((PERIODS + 1) * ratio + 1) * period
+
+
+def check_end(time, columns, stop, count):
+    if columns.ndim != 2 or columns.shape[1] != 2 * count:
+        raise spice.SimulationError(f"expected {2 * count} waves, found shape {columns.shape}")
+    if len(time) < 2 or time[-1] < stop * (1 - 1e-9):
+        raise spice.SimulationError(f"run ended at {1e9 * time[-1]:.3f} ns of {1e9 * stop:.3f} ns")
+
+
+def ratio_run(frequency, ratio, hold_high):
     period = 1e-9 / frequency
-    # the first divided edge comes about N cycles after the first clock edge, and
-    # the judged periods follow it
-    stop = START + ((PERIODS + 1) * max(RATIOS) + 2) * period
-    folder = spice.run_folder(f"divider_{frequency:g}ghz")
-    log = spice.run(deck(frequency, list(RATIOS), hold_high, stop), folder, "divider")
+    # the deck prints the stop time to six digits, and the run is held to that
+    stop = float(f"{stop_time(ratio, period):g}")
+    folder = spice.run_folder(f"divider_{frequency:g}ghz_n{ratio}")
+    spice.run(deck(frequency, [ratio], hold_high, stop), folder, "divider")
     time, columns = spice.read_table(os.path.join(folder, "waves.txt"))
-    vdd = spice.corner()["vdd"]
-    results = []
-    for index, ratio in enumerate(RATIOS):
-        results.append(analyse(time, columns[:, 2 * index], columns[:, 2 * index + 1], ratio, period, vdd))
-    return log, results
-
-
-def power_run():
-    frequency, ratio = 4.0, 16
-    period = 1e-9 / frequency
-    settle = START + 2 * ratio * period
-    # the current repeats every output period once the counter has wrapped
-    window = 2 * ratio * period
-    stop = settle + window
-    text = deck(frequency, [ratio], False, stop)
-    text = text.replace("xdiv0 vdd ", "xdiv0 vdiv ")
-    text = text.replace("vdd vdd 0 pwl(", f"vdiv vdiv 0 pwl(0 0 {RAMP:g} {{vdd}})\nvdd vdd 0 pwl(")
-    text = text.replace("wrdata waves.txt", f"meas tran idiv avg i(vdiv) from={settle:g} to={stop:g}\n"
-                        "wrdata waves.txt")
-    folder = spice.run_folder("divider_power")
-    log = spice.run(text, folder, "divider")
-    (current,) = spice.require(spice.measures(log), "idiv")
-    return -current * spice.corner()["vdd"] * 1e6
+    check_end(time, columns, stop, 1)
+    try:
+        return analyse(time, columns[:, 0], columns[:, 1], ratio, period, spice.corner()["vdd"])
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{frequency:g} GHz, {error}") from None
 
 
 def main():
-    # clock held high during reset at 3.0 and 5.0 GHz, low at the others
-    jobs = [(frequency, frequency in (3.0, 5.0)) for frequency in FREQUENCIES]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        power = pool.submit(power_run)
-        runs = list(pool.map(lambda job: ratio_run(*job), jobs))
-        power_uw = power.result()
-
+    # one divider a run and one run at a time; the clock is held high during
+    # reset at 3.0 and 5.0 GHz and low at the others
     wrong, duty_min, duty_max, first, offset, latency = 0, 100.0, 0.0, [], [], []
-    for (frequency, _), (_, results) in zip(jobs, runs):
-        for ratio, (bad, low, high, cycles, delay) in zip(RATIOS, results):
+    for frequency in FREQUENCIES:
+        for ratio in RATIOS:
+            bad, low, high, cycles, delay = ratio_run(frequency, ratio, frequency in (3.0, 5.0))
             if bad:
                 print(f"# wrong: ratio {ratio} at {frequency:g} GHz, duty {low:.1f} to {high:.1f}%", file=sys.stderr)
             wrong += bad
@@ -177,7 +171,6 @@ def main():
     print(f"reset_spread_cycles = {max(offset) - min(offset)}")
     print(f"restart_cycles_offset = {max(offset)}")
     print(f"fb_latency_ps = {1e12 * max(latency):.1f}")
-    print(f"power_uw = {power_uw:.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from coptra import blocks, detector, model, ringnoise, spice  # noqa: E402
@@ -15,43 +14,42 @@ COMMAND = "python3 benches/model.py"
 
 
 def measure(figures):
-    """Every block figure of the model at the active corner, as Blocks fields."""
-    with ThreadPoolExecutor(2) as pool:
-        pending = pool.submit(detector.for_model)
-        tuning, steps = blocks.tuning(pool, "model")
-        for ratio in PRINTED_STEPS:
-            figures[f"integ_lsb_ppm_{ratio}"] = steps[ratio]["integ_lsb"] * 1e6
-            figures[f"prop_lsb_ppm_{ratio}"] = steps[ratio]["prop_lsb"] * 1e6
-            figures[f"band_{ratio}"] = steps[ratio]["band"]
-            figures[f"integ_{ratio}"] = steps[ratio]["integ"]
+    """Every block figure of the model at the active corner, as Blocks fields.
 
-        codes = {ratio: (entry["band"], entry["integ"]) for ratio, entry in steps.items()}
-        runs = pool.map(lambda change: blocks.restart_run(f"model/restart_{change[0]}_{change[1]}", *change, codes),
-                        CHANGES)
-        restarts = dict(zip(CHANGES, runs))
-        for (first, second), result in restarts.items():
-            figures[f"restart_delay_{first}_{second}_ps"] = result["restart_delay"] * 1e12
-            figures[f"divider_delay_{second}_ps"] = result["divider_delay"] * 1e12
-            figures[f"fb_skew_{second}_ps"] = result["fb_skew"] * 1e12
-        _, restart_delay = blocks.worst_restart(restarts)
-        divider_delay = sum(r["divider_delay"] for r in restarts.values()) / len(restarts)
-        fb_skew = sum(r["fb_skew"] for r in restarts.values()) / len(restarts)
-        figures["restart_delay_ps"] = restart_delay * 1e12
-        figures["divider_delay_ps"] = divider_delay * 1e12
-        figures["fb_skew_ps"] = fb_skew * 1e12
+    The runs go one at a time, because sign-off counts the bench as one core.
+    """
+    tuning, steps = blocks.tuning("model")
+    for ratio in PRINTED_STEPS:
+        figures[f"integ_lsb_ppm_{ratio}"] = steps[ratio]["integ_lsb"] * 1e6
+        figures[f"prop_lsb_ppm_{ratio}"] = steps[ratio]["prop_lsb"] * 1e6
+        figures[f"band_{ratio}"] = steps[ratio]["band"]
+        figures[f"integ_{ratio}"] = steps[ratio]["integ"]
 
-        band, integ = codes[NOISE_RATIO]
-        drift = blocks.sensitivities(pool, "model", band, integ, NOISE_RATIO * blocks.F_REF)
-        figures["supply_sensitivity_pct_per_v"] = drift["supply_sensitivity"] * 100
-        figures["temperature_sensitivity_ppm_per_k"] = drift["temperature_sensitivity"] * 1e6
-        detected = pending.result()
+    codes = {ratio: (entry["band"], entry["integ"]) for ratio, entry in steps.items()}
+    restarts = {(first, second): blocks.restart_run(f"model/restart_{first}_{second}", first, second, codes)
+                for first, second in CHANGES}
+    for (first, second), result in restarts.items():
+        figures[f"restart_delay_{first}_{second}_ps"] = result["restart_delay"] * 1e12
+        figures[f"divider_delay_{second}_ps"] = result["divider_delay"] * 1e12
+        figures[f"fb_skew_{second}_ps"] = result["fb_skew"] * 1e12
+    _, restart_delay = blocks.worst_restart(restarts)
+    divider_delay = sum(r["divider_delay"] for r in restarts.values()) / len(restarts)
+    fb_skew = sum(r["fb_skew"] for r in restarts.values()) / len(restarts)
+    figures["restart_delay_ps"] = restart_delay * 1e12
+    figures["divider_delay_ps"] = divider_delay * 1e12
+    figures["fb_skew_ps"] = fb_skew * 1e12
 
+    band, integ = codes[NOISE_RATIO]
+    drift = blocks.sensitivities("model", band, integ, NOISE_RATIO * blocks.F_REF)
+    figures["supply_sensitivity_pct_per_v"] = drift["supply_sensitivity"] * 100
+    figures["temperature_sensitivity_ppm_per_k"] = drift["temperature_sensitivity"] * 1e6
+
+    detected = detector.for_model()
     figures["detector_offset_ps"] = detected["detector_offset"] * 1e12
     figures["detector_offset_sigma_ps"] = detected["detector_offset_sigma"] * 1e12
     figures["detector_noise_ps"] = detected["detector_noise"] * 1e12
     figures["metastable_window_fs"] = detected["metastable_window"] * 1e15
 
-    # the noise estimate runs two simulations at a time of its own
     noise = ringnoise.estimate(band, integ, name="model/ringnoise")
     figures["ring_f0_ghz"] = noise["ring_f0"] / 1e9
     figures["ring_white_hz"] = noise["ring_white"]

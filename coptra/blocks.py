@@ -250,7 +250,7 @@ def steps_at(target, points, frequencies):
     centre = low + dco.PROP_MID * prop_period
     lock = base + (1 / target - centre) / integ_period
     return {"band": band, "lock": lock, "integ_lsb": integ_period * target, "prop_lsb": prop_period * target,
-            "integ_period": integ_period}
+            "integ_period": integ_period, "prop_period": prop_period, "centre_period": centre}
 
 
 def first_divided(fb_edges, release, ratio, period):
@@ -341,19 +341,19 @@ def split(jobs):
     return [deck for deck in decks if deck]
 
 
-def run_jobs(pool, name, jobs):
-    """Frequencies of every job's points, each job's list in its own order."""
-    decks = split(jobs)
+def run_jobs(name, jobs):
+    """Frequencies of every job's points, each job's list in its own order.
 
-    def run(item):
-        index, deck = item
+    The jobs go into two decks run one after the other rather than one long
+    deck, so that the later points are not read further into the ring's slow
+    drift after release.
+    """
+    found = {}
+    for index, deck in enumerate(split(jobs)):
         points = [point for job in deck for point in job[0]]
         windows = [value for job in deck for value in job[1]]
         settles = [value for job in deck for value in job[2]]
-        return tuning_run(points, f"{name}_{index}", windows, settles)
-
-    found = {}
-    for deck, values in zip(decks, pool.map(run, enumerate(decks))):
+        values = tuning_run(points, f"{name}_{index}", windows, settles)
         start = 0
         for job in deck:
             found[id(job)] = values[start:start + len(job[0])]
@@ -361,7 +361,7 @@ def run_jobs(pool, name, jobs):
     return [found[id(job)] for job in jobs]
 
 
-def tuning(pool, name, ratios=RATIOS, passes=2):
+def tuning(name, ratios=RATIOS, passes=2):
     """Tuning points and the steps at each ratio, on the analog top.
 
     The first pass measures at the predicted band; a ratio whose lock code
@@ -381,7 +381,7 @@ def tuning(pool, name, ratios=RATIOS, passes=2):
         chosen = {ratio: step_points(*codes[ratio]) for ratio in codes}
         jobs = [(chosen[ratio], [window(ratio * F_REF, SHORT_PERIODS)] + [window(ratio * F_REF)] * 3,
                  [FIRST_SETTLE, BAND_SETTLE, SETTLE, SETTLE]) for ratio in chosen]
-        values = run_jobs(pool, f"{name}/tuning{attempt}", jobs + anchors)
+        values = run_jobs(f"{name}/tuning{attempt}", jobs + anchors)
         for job, found_values in zip(jobs + anchors, values):
             points += [[*point, value] for point, value in zip(job[0], found_values)]
         anchors = []
@@ -408,12 +408,33 @@ def tuning(pool, name, ratios=RATIOS, passes=2):
     return sorted(points), steps
 
 
-def sensitivities(pool, name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0):
+def step_parameters(name, band, integ):
+    """The ring at ratio 16 about one band and integral code, measured as the model bench measures every ratio.
+
+    Returns frequency (Hz, at integ with the proportional array at its mid
+    code), integ_lsb and prop_lsb (fractional frequency change of one LSB
+    there), lock (the fractional integral code of 16 x f_ref) and the four
+    step points as [band, integ, prop, frequency_hz]. The divider stays in
+    reset, so the run gives neither the detector offset nor the fb skew.
+    """
+    code_levels(band, integ, dco.PROP_MID, 16)
+    target = 16 * F_REF
+    points = step_points(band, integ)
+    frequencies = tuning_run(points, name, [window(target, SHORT_PERIODS)] + [window(target)] * 3,
+                             [FIRST_SETTLE, BAND_SETTLE, SETTLE, SETTLE])
+    found = steps_at(target, points, frequencies)
+    period = found["centre_period"] + (integ - points[1][1]) * found["integ_period"]
+    return {"frequency": 1 / period, "integ_lsb": found["integ_period"] / period,
+            "prop_lsb": found["prop_period"] / period, "lock": found["lock"],
+            "tuning": [[*point, float(value)] for point, value in zip(points, frequencies)]}
+
+
+def sensitivities(name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0):
     """Fractional frequency change per volt of supply and per kelvin, from three runs alike but for the change."""
     cases = [{}, {"supply_offset": supply_step}, {"temperature_offset": temperature_step}]
     length = [window(frequency_hz)]
-    runs = list(pool.map(lambda item: tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{item[0]}",
-                                                 length, **item[1])[0], enumerate(cases)))
+    runs = [tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{index}", length, **case)[0]
+            for index, case in enumerate(cases)]
     nominal, supply, temperature = runs
     return {"supply_sensitivity": sensitivity(nominal, supply, supply_step),
             "temperature_sensitivity": sensitivity(nominal, temperature, temperature_step),

@@ -43,6 +43,9 @@ MODEL_DISTANCES_FS = (2000.0, 1000.0, 500.0, 200.0)
 # the logic captures the decision on the falling edge of the reference
 CAPTURE = PERIOD / 2
 
+# the sources place every edge to 1e-6 ps, so no sample can show a window narrower than that
+WINDOW_FLOOR_FS = 1e-3
+
 NOISE_START = 1e4
 
 
@@ -102,10 +105,12 @@ def fit_regeneration(distances, times, low=FIT_FS[0], high=FIT_FS[1]):
     return float(tau), float(t0)
 
 
-def metastable_window(tau, t0, capture):
-    """Half width about the flip point, as log10 of fs, inside which the fit leaves the decision unresolved at capture.
+def unresolved_log10(tau, t0, capture=CAPTURE):
+    """log10 of the half width (fs) about the flip point that the fit leaves undecided at capture.
 
-    The width itself is often below the smallest float, so its logarithm is returned.
+    The width is exp((t0 - capture) / tau) fs, far below the smallest float
+    for a tau of a few ps and a capture 2 ns after the sampling edge, so only
+    its logarithm is formed.
     """
     if not (np.isfinite(tau) and tau > 0 and np.isfinite(t0) and np.isfinite(capture)):
         raise ValueError("tau must be positive and every value finite")
@@ -113,7 +118,7 @@ def metastable_window(tau, t0, capture):
 
 
 def regeneration(sides, fallback=None, capture=CAPTURE):
-    """Worst regeneration time constant (ps) and metastable half width (log10 of fs) over both sides.
+    """Worst regeneration time constant (ps) and unresolved half width (log10 of fs) over both sides.
 
     sides maps a side to its (distances in fs, resolution times in ps). A side
     with too few points to fit is taken from fallback, when given.
@@ -128,7 +133,51 @@ def regeneration(sides, fallback=None, capture=CAPTURE):
             if fallback is None:
                 raise
             fits.append(fit_regeneration(*fallback[side]))
-    return max(tau for tau, _ in fits), max(metastable_window(tau, t0, capture) for tau, t0 in fits)
+    return max(tau for tau, _ in fits), max(unresolved_log10(tau, t0, capture) for tau, t0 in fits)
+
+
+def decision_band(results):
+    """Half width (fs) of the band of programmed offsets inside which the decision was not seen to follow the offset.
+
+    The band reaches from the last early decision below every other outcome
+    to the first late decision above every other outcome, so it holds every
+    sample that did not follow the offset and the unsampled gap beside it.
+    Over samples after both presets it takes in the flip point's dependence
+    on the cycles before and the last bracket of the search.
+    """
+    outcomes = {"early": [], "late": [], "none": []}
+    for item in results:
+        offset = float(item["programmed"])
+        if not np.isfinite(offset):
+            raise ValueError(f"programmed offset {offset}")
+        outcomes[item["decision"]].append(offset)
+    other_than_early = outcomes["late"] + outcomes["none"]
+    other_than_late = outcomes["early"] + outcomes["none"]
+    if not other_than_early or not other_than_late:
+        raise ValueError("the band needs both early and late decisions")
+    low = [value for value in outcomes["early"] if value < min(other_than_early)]
+    high = [value for value in outcomes["late"] if value > max(other_than_late)]
+    if not low or not high:
+        raise ValueError("no early decision below, or no late decision above, every other outcome")
+    return (min(high) - max(low)) / 2 * 1e3
+
+
+def model_window(band_fs, unresolved_log10_fs, floor=WINDOW_FLOOR_FS):
+    """Random-decision half width (fs) for the loop model, the wider of the decision band and the unresolved band.
+
+    Raises SimulationError on a window below floor, which no sample can show,
+    or wider than the time to capture, where no decision would be made.
+    """
+    if not (np.isfinite(band_fs) and band_fs >= 0 and np.isfinite(unresolved_log10_fs)):
+        raise ValueError("the band must be finite and not negative, and the unresolved width finite")
+    if not (np.isfinite(floor) and floor > 0):
+        raise ValueError(f"floor {floor} must be positive")
+    exponent = max(np.log10(band_fs) if band_fs > 0 else -np.inf, unresolved_log10_fs)
+    if exponent < np.log10(floor):
+        raise spice.SimulationError(f"metastable window of 1e{exponent:.1f} fs, below the floor of {floor:g} fs")
+    if exponent > np.log10(CAPTURE * 1e3):
+        raise spice.SimulationError(f"metastable window of 1e{exponent:.1f} fs, wider than the time to capture")
+    return float(10.0 ** exponent)
 
 
 def seed_statistics(flips):
@@ -407,8 +456,10 @@ def refine(windows, runs=REFINE_RUNS, points=REFINE_POINTS, period=PERIOD, name=
     """Bisect the flip point after each preset from its window; returns every sample.
 
     windows maps the preset (True for early) to an interval of programmed
-    offsets whose ends were seen to decide early and late, and is narrowed
-    in place by a factor points + 1 a run.
+    offsets whose ends are taken to decide early and late, and is narrowed
+    in place by a factor points + 1 a run. Each preset must then have seen
+    both decisions among its own samples, or the flip point may lie outside
+    its window, and SimulationError is raised.
     """
     refined = []
     for run in range(runs):
@@ -425,6 +476,11 @@ def refine(windows, runs=REFINE_RUNS, points=REFINE_POINTS, period=PERIOD, name=
             ours += [{"programmed": low, "decision": "early"}, {"programmed": high, "decision": "late"}]
             windows[preset] = bracket(ours)
         refined += results
+    for preset in windows:
+        seen = {item["decision"] for item in refined if item["preset"] == preset}
+        if not {"early", "late"} <= seen:
+            raise spice.SimulationError(f"the samples after {'early' if preset else 'late'} presets "
+                                        f"decided only {sorted(seen)}")
     return refined
 
 
@@ -563,16 +619,22 @@ def for_model():
     """Detector parameters of the loop model at the active corner, in seconds.
 
     A short form of the bbpd bench, with every run at the short period and
-    no sign checks, which keeps it under three CPU minutes at ff_cold.
+    no sign checks.
     """
     skew_ps = skew(name="model_calibrate", period=SHORT_PERIOD)
-    flip, _, _ = seed_flip("nominal", None, skew_ps, checks=())
+    # the bbpd bench judges every decision 2 ps or more from zero
+    start = (-2.0 - skew_ps, 2.0 - skew_ps)
+    windows = {True: start, False: start}
+    refined = refine(windows, period=SHORT_PERIOD, name="model_refine")
+    flip = float(np.mean([(low + high) / 2 for low, high in windows.values()]))
     cycles, samples = resolution_sequence(flip)
     results, _, edges = simulate("model_resolution", cycles, period=SHORT_PERIOD)
-    tau, window = regeneration(resolution_times(label(results, samples), {True: flip, False: flip}))
+    label(results, samples)
+    tau, unresolved = regeneration(resolution_times(results, {True: flip, False: flip}))
+    window = model_window(decision_band(refined + results), unresolved)
 
     seeds = seed_offsets(skew_ps, checks=())
     offset, sigma = seed_statistics([value for value, _ in seeds.values()])
     return {"detector_offset": offset * 1e-12, "detector_offset_sigma": sigma * 1e-12,
             "detector_noise": noise_time(tau, edges["fb_edge_ps"], name="model_noise"),
-            "metastable_window": 10.0 ** (window - 15)}
+            "metastable_window": window * 1e-15}

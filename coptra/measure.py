@@ -206,33 +206,120 @@ def ref_spur_dbc(out_edges, f_ref):
         return float(20 * np.log10(phi_peak / 2))
 
 
-def lc_jitter_pp_ps(out_edges, ref_edges=None):
-    """Limit-cycle deterministic jitter, peak to peak in ps.
+def detector_errors(ref_edges, fb_edges):
+    """Feedback minus reference at the detector, one feedback edge for each reference edge.
 
-    The time-interval error of the output's edges against their
-    least-squares edge grid (edge time fitted against edge index), so a
-    constant frequency offset reads as no jitter. With ref_edges, only the
-    output edges from the first to the last reference edge are used, so the
-    window holds whole reference periods.
-
-    The fitted slope takes up part of any slow periodic pattern, so a limit
-    cycle of P whole periods in the window can read high by up to about 1.5/P
-    of its peak to peak for a square wave (3/(pi*P) for a sine). The window
-    should hold many limit cycles.
+    Each reference edge is paired with the feedback edges within half a
+    period of it, of which there must be exactly one.
     """
-    train = _edge_train(out_edges, "out_edges")
-    if ref_edges is not None:
-        ref = _edge_train(ref_edges, "ref_edges", 2)
-        period = np.median(np.diff(train))
-        if ref[0] < train[0] - period or ref[-1] > train[-1] + period:
-            raise ValueError("ref_edges: window reaches beyond the output record")
-        train = train[(train >= ref[0]) & (train <= ref[-1])]
-        if train.size < MINIMUM_EDGES:
-            raise ValueError(f"out_edges: {train.size} edges between the reference edges, "
-                             f"at least {MINIMUM_EDGES} needed")
-    fitted, _ = _line_fit(train)
-    error = train - fitted
-    return float((error.max() - error.min()) * 1e12)
+    ref = _edge_train(ref_edges, "ref_edges", 2)
+    fb = _samples(fb_edges, "fb_edges", 2)
+    if np.any(np.diff(fb) <= 0):
+        raise ValueError("fb_edges: edge times not strictly increasing")
+    half = np.median(np.diff(ref)) / 2
+    errors = []
+    for edge in ref:
+        near = fb[np.abs(fb - edge) < half]
+        if near.size != 1:
+            raise ValueError(f"{near.size} feedback edges within half a period of the reference edge "
+                             f"at {edge * 1e9:.3f} ns")
+        errors.append(near[0] - edge)
+    return np.array(errors)
+
+
+def lc_jitter_pp_ps(ref_edges, fb_edges):
+    """Limit-cycle deterministic jitter: peak to peak of feedback minus reference at the detector, in ps.
+
+    Nothing is fitted out, so a window whose phase slews reads its slew;
+    tracking_window judges whether the window may be used at all.
+    """
+    errors = detector_errors(ref_edges, fb_edges)
+    if errors.size < MINIMUM_EDGES:
+        raise ValueError(f"{errors.size} reference cycles, at least {MINIMUM_EDGES} needed")
+    return float(np.ptp(errors) * 1e12)
+
+
+def tracking_window(ref_edges, fb_edges, integ_lsb, drift_limit=2e-12):
+    """Phase drift and mean feedback period of a tracking window; ValueError when it cannot be used.
+
+    The drift is the least-squares line through feedback minus reference,
+    taken over the window's span. The mean feedback period is compared with
+    the mean reference period in units of integ_lsb (a relative frequency
+    step). A window that drifts by more than drift_limit, or whose mean
+    period is off by more than one integral LSB, is refused.
+    """
+    errors = detector_errors(ref_edges, fb_edges)
+    if errors.size < MINIMUM_EDGES:
+        raise ValueError(f"{errors.size} reference cycles, at least {MINIMUM_EDGES} needed")
+    integ_lsb = _scalar(integ_lsb, "integ_lsb", positive=True)
+    drift_limit = _scalar(drift_limit, "drift_limit", positive=True)
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = ref + errors
+    index = np.arange(errors.size, dtype=float)
+    slope = np.polyfit(index, errors, 1)[0]
+    drift = slope * (errors.size - 1)
+    period_ref = (ref[-1] - ref[0]) / (ref.size - 1)
+    period_fb = (fb[-1] - fb[0]) / (fb.size - 1)
+    offset = (period_fb - period_ref) / period_ref
+    figures = {"drift_ps": drift * 1e12, "period_offset_lsb": offset / integ_lsb}
+    if abs(drift) > drift_limit:
+        raise ValueError(f"window phase drifts {drift * 1e12:.2f} ps, over {drift_limit * 1e12:.2f} ps")
+    if abs(offset) > integ_lsb:
+        raise ValueError(f"mean feedback period {offset * 1e6:.1f} ppm off, over one integral LSB "
+                         f"({integ_lsb * 1e6:.1f} ppm)")
+    return figures
+
+
+def step_correction(step_errors, twin_errors, codes, flip, prop_lsb, integ_lsb, period, latency=1.5):
+    """Correction of a phase step against a frozen twin, and its ratio to what the decisions predict.
+
+    step_errors and twin_errors are feedback minus reference on the same
+    reference edges of two runs from one start, the filter running in the
+    first and frozen in the second. codes holds, for each edge's decision,
+    the proportional and integral code offsets from the start that the
+    filter applies after it (positive codes slow the ring); each holds for
+    one reference cycle from latency cycles after its edge, and each LSB
+    changes the period by its relative step. The correction is the
+    difference of the two trajectories at the last edge, counted toward the
+    flip point. Returns (correction, ratio to the prediction, prediction) in
+    seconds; the ratio is 0 when the decisions predict no move toward the
+    flip point.
+    """
+    step = _samples(step_errors, "step_errors", 3)
+    twin = _samples(twin_errors, "twin_errors", 3)
+    codes = np.asarray(codes, dtype=float)
+    if codes.shape != (step.size, 2) or not np.all(np.isfinite(codes)):
+        raise ValueError(f"codes: expected {step.size} finite (proportional, integral) pairs, got shape {codes.shape}")
+    if twin.size != step.size:
+        raise ValueError(f"{step.size} step cycles against {twin.size} twin cycles")
+    if abs(step[0] - twin[0]) > 0.2 * abs(step[0] - flip) + 0.1e-12:
+        raise ValueError(f"runs start {(step[0] - twin[0]) * 1e12:.2f} ps apart")
+    for name, value in (("prop_lsb", prop_lsb), ("integ_lsb", integ_lsb), ("period", period)):
+        _scalar(value, name, positive=True)
+    toward = np.sign(_scalar(flip, "flip") - step[0])
+    if toward == 0:
+        raise ValueError("the step starts on the flip point")
+
+    # share of a cycle that each code holds before the last edge
+    held = np.clip(step.size - 1 - (np.arange(step.size) + latency), 0.0, 1.0)
+    prediction = period * np.sum(held * (codes[:, 0] * prop_lsb + codes[:, 1] * integ_lsb))
+    correction = toward * (step[-1] - twin[-1])
+    predicted = toward * prediction
+    if predicted <= 0:
+        return correction, 0.0, predicted
+    return correction, correction / predicted, predicted
+
+
+def correction_agreement_pct(reference, candidate):
+    """Largest difference of two correction trajectories in percent of the reference's largest."""
+    reference = _samples(reference, "reference", 3)
+    candidate = _samples(candidate, "candidate", 3)
+    if reference.size != candidate.size:
+        raise ValueError(f"{reference.size} reference cycles against {candidate.size} candidate cycles")
+    scale = np.max(np.abs(reference))
+    if scale == 0:
+        raise ValueError("reference: no correction to compare with")
+    return float(np.max(np.abs(candidate - reference)) / scale * 100)
 
 
 def shortest_pulse_share(time, wave, level, periods):
@@ -279,50 +366,3 @@ def flip_point(errors, decisions):
         raise ValueError("decisions: both early and late are needed to bracket the flip point")
     low, high = float(early.max()), float(late.min())
     return (low + high) / 2, high - low
-
-
-def settling_cycles(errors, target, tolerance):
-    """Cycles until the error comes within tolerance of target and stays, interpolated.
-
-    Returns infinity when the last error is still outside.
-    """
-    errors = _samples(errors, "errors", 2)
-    tolerance = _scalar(tolerance, "tolerance", positive=True)
-    distance = np.abs(errors - _scalar(target, "target"))
-    outside = np.nonzero(distance > tolerance)[0]
-    if not outside.size:
-        return 0.0
-    last = outside[-1]
-    if last == distance.size - 1:
-        return float("inf")
-    before, after = distance[last], distance[last + 1]
-    return float(last + (before - tolerance) / (before - after))
-
-
-def step_agreement_pct(reference, candidate, target, tolerance=2e-12):
-    """Agreement of two phase-error trajectories after one step, in percent of the reference.
-
-    The larger of the settling-time difference (to within tolerance of
-    target, relative to the reference's settling time) and the largest
-    trajectory difference (relative to the reference's start distance from
-    target). Returns (agreement, details).
-    """
-    reference = _samples(reference, "reference", 3)
-    candidate = _samples(candidate, "candidate", 3)
-    if reference.size != candidate.size:
-        raise ValueError(f"{reference.size} reference cycles against {candidate.size} candidate cycles")
-    target = _scalar(target, "target")
-    step = abs(reference[0] - target)
-    if step <= tolerance:
-        raise ValueError(f"step of {step * 1e12:.2f} ps is inside the {tolerance * 1e12:.2f} ps tolerance")
-    settle_reference = settling_cycles(reference, target, tolerance)
-    settle_candidate = settling_cycles(candidate, target, tolerance)
-    if np.isinf(settle_reference):
-        raise ValueError("reference: does not settle inside its cycles")
-    if settle_reference <= 0:
-        raise ValueError("reference: settled before its first cycle")
-    settling = abs(settle_candidate - settle_reference) / settle_reference * 100
-    trajectory = float(np.max(np.abs(candidate - reference)) / step * 100)
-    details = {"settle_reference": settle_reference, "settle_candidate": settle_candidate,
-               "settling_pct": settling, "trajectory_pct": trajectory}
-    return max(settling, trajectory), details

@@ -323,9 +323,16 @@ def filter_step(state, decision, gains, gear, coarse=COARSE_RESET):
     return (band, accumulator, dither & 0xFF, integ, prop)
 
 
-def filter_preset(band, integ):
-    """Filter state while loop_run is clear."""
-    return (band, integ << FRACTION, 0, integ, PROP_MID)
+def filter_preset(band, integ, fraction=0):
+    """Filter state while loop_run is clear; fraction is the preset's in 1/64 LSB."""
+    return (band, integ << FRACTION | fraction << 2, 0, integ, PROP_MID)
+
+
+def preset_code(integ):
+    """Whole code and fraction in 1/64 LSB of an integral preset given in LSB, as the INTEG register holds it."""
+    steps = int(round(integ * 64))
+    whole, fraction = divmod(steps, 64)
+    return _code(whole, "integ", INTEG_TOP), fraction
 
 
 # loop core
@@ -335,7 +342,7 @@ def _core(ratio, t_ref, band_period, integ_step, prop_step, integ_ref,
           band0, integ0, gains, coarse, gear_mode, quiet_count, u0, cycles, run_start,
           drift_start, drift_end, ramp_begin, ramp_cycles,
           offset, window, detector_sigma, reference_sigma, ring_sigma, flicker_rho, flicker_amplitude,
-          noise, seed, stop_on_loss):
+          noise, seed, stop_on_loss, fraction0=0):
     np.random.seed(seed)
     error = np.zeros(cycles)
     detector_input = np.zeros(cycles)
@@ -349,7 +356,7 @@ def _core(ratio, t_ref, band_period, integ_step, prop_step, integ_ref,
     refresh = np.full(cycles, -1, np.int64)
     accumulators = np.zeros(cycles, np.int64)
 
-    state = (band0, integ0 << FRACTION, 0, integ0, PROP_MID)
+    state = (band0, integ0 << FRACTION | fraction0, 0, integ0, PROP_MID)
     flop = 0
     flicker = np.zeros(flicker_rho.size)
     u = u0
@@ -555,8 +562,10 @@ def local_step(ratio, f_ref, frequency, integ_lsb, prop_lsb, band, integ, gains,
     The ring runs at frequency at the given codes and moves by the measured
     fractional steps integ_lsb and prop_lsb, as a loop run started in lock
     sees it for a few cycles. Bands other than the start band are placed one
-    coarse step apart and are never reached in so short a run.
+    coarse step apart and are never reached in so short a run. integ may
+    carry a fraction, rounded to the INTEG register's 1/64 LSB.
     """
+    integ, fraction = preset_code(integ)
     period = 1.0 / frequency
     integ_step = integ_lsb * period
     band_period = period + (np.arange(BAND_TOP + 1) - band) * coarse * integ_step
@@ -565,7 +574,7 @@ def local_step(ratio, f_ref, frequency, integ_lsb, prop_lsb, band, integ, gains,
                    _code(int(integ), "integ", INTEG_TOP), _code(int(band), "band", BAND_TOP),
                    _code(int(integ), "integ", INTEG_TOP), _gains_array(gains), _coarse_code(coarse), int(gear),
                    QUIET, float(u0), int(cycles), 0, 0.0, 0.0, 0, 0, float(offset), float(window), 0.0, 0.0, 0.0,
-                   np.zeros(1), np.zeros(1), False, 1, False)
+                   np.zeros(1), np.zeros(1), False, 1, False, fraction << 2)
     return arrays[0]
 
 

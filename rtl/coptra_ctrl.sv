@@ -45,6 +45,7 @@ module coptra_ctrl (
     logic [5:0]  manual_band;
     logic        band_load;
     logic [9:0]  manual_integ;
+    logic [5:0]  manual_integ_fraction;
     logic        integ_load;
     logic [6:0]  prop_mid;
     logic [7:0]  manual_beta_acq;
@@ -118,6 +119,7 @@ module coptra_ctrl (
         .band_preset        (manual_band),
         .band_load          (band_load),
         .integ_preset       (manual_integ),
+        .integ_fraction     (manual_integ_fraction),
         .integ_load         (integ_load),
         .prop_mid           (prop_mid),
         .beta_acq           (manual_beta_acq),
@@ -339,6 +341,7 @@ module coptra_ctrl (
         .band_preset       (band_preset),
         .band_load         (band_load & ~sequencer_active),
         .integ_preset      (integ_preset),
+        .integ_fraction    (sequencer_active ? 6'd0 : manual_integ_fraction),
         .integ_load        (integ_load & ~sequencer_active),
         .prop_mid          (prop_mid),
         .beta_acq          (beta_acq),

@@ -10,6 +10,7 @@ module loop_filter (
     input  logic [5:0] band_preset,
     input  logic       band_load,
     input  logic [9:0] integ_preset,
+    input  logic [5:0] integ_fraction,
     input  logic       integ_load,
     input  logic [6:0] prop_mid,
     input  logic [7:0] beta_acq,
@@ -104,6 +105,10 @@ module loop_filter (
         end
     end
 
+    // integral preset with its fraction in 1/64 LSB
+    logic [ACC_WIDTH-1:0] preset;
+    assign preset = {integ_preset, integ_fraction, 2'b00};
+
     // first-order delta-sigma on the fraction
     logic [FRACTION-1:0] residue;
     logic [FRACTION:0]   dither_sum;
@@ -126,7 +131,7 @@ module loop_filter (
             decision_early <= 1'b0;
             decision_late  <= 1'b0;
         end else if (!run) begin
-            accumulator    <= {integ_preset, {FRACTION{1'b0}}};
+            accumulator    <= preset;
             residue        <= '0;
             band           <= band_preset;
             integ          <= integ_preset;
@@ -142,7 +147,7 @@ module loop_filter (
             decision_early <= early;
             decision_late  <= late;
             if (integ_load) begin
-                accumulator <= {integ_preset, {FRACTION{1'b0}}};
+                accumulator <= preset;
                 residue     <= '0;
                 integ       <= integ_preset;
             end

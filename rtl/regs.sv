@@ -37,6 +37,7 @@ module regs (
     output logic [5:0]  band_preset,
     output logic        band_load,
     output logic [9:0]  integ_preset,
+    output logic [5:0]  integ_fraction,
     output logic        integ_load,
     output logic [6:0]  prop_mid,
     output logic [7:0]  beta_acq,
@@ -165,6 +166,7 @@ module regs (
             band_preset        <= 6'd32;
             band_load          <= 1'b0;
             integ_preset       <= 10'd512;
+            integ_fraction     <= 6'd0;
             integ_load         <= 1'b0;
             prop_mid           <= 7'd64;
             beta_acq           <= 8'd18;
@@ -203,7 +205,8 @@ module regs (
                         band_load   <= 1'b1;
                     end
                     INTEG: begin
-                        integ_preset <= reg_wdata[9:0];
+                        integ_preset   <= reg_wdata[9:0];
+                        integ_fraction <= reg_wdata[15:10];
                         integ_load   <= 1'b1;
                     end
                     PROP_MID:    prop_mid <= reg_wdata[6:0];
@@ -239,7 +242,7 @@ module regs (
         case (reg_addr)
             CTRL:        reg_rdata = {12'd0, force_track, div_rst, ring_hold, loop_run};
             BAND:        reg_rdata = {10'd0, band_preset};
-            INTEG:       reg_rdata = {6'd0, integ_preset};
+            INTEG:       reg_rdata = {integ_fraction, integ_preset};
             PROP_MID:    reg_rdata = {9'd0, prop_mid};
             GAIN_ACQ:    reg_rdata = {alpha_acq, beta_acq};
             GAIN_TRACK:  reg_rdata = {alpha_track, beta_track};

@@ -130,19 +130,60 @@ def test_split_balances_two_decks():
 
 
 def test_run_jobs_returns_each_job_its_own_values(monkeypatch):
+    decks = []
+
     def fake_run(points, name, windows, settles):
+        decks.append(name)
         return [1e9 * (100 * point[0] + point[1]) for point in points]
 
     monkeypatch.setattr(blocks, "tuning_run", fake_run)
     jobs = [([(1, 5, 0), (1, 6, 0)], [2.0, 2.0], [0.0, 0.0]), ([(2, 7, 0)], [1.0], [0.0]),
             ([(3, 8, 0), (3, 8, 0)], [1.0, 1.0], [0.0, 0.0])]
-
-    class Pool:
-        def map(self, function, items):
-            return [function(item) for item in items]
-
-    values = blocks.run_jobs(Pool(), "test", jobs)
+    values = blocks.run_jobs("test", jobs)
     assert values == [[105e9, 106e9], [207e9], [308e9, 308e9]]
+    assert decks == ["test_0", "test_1"]
+
+
+# steps for the loop bench
+
+def fake_tuning_run(drift=0.0):
+    def run(points, name, windows, settles):
+        assert len(points) == len(windows) == len(settles) == 4
+        return [1 / (linear_period(*point) + drift * k) for k, point in enumerate(points)]
+    return run
+
+
+def test_step_parameters_of_a_known_ring(monkeypatch):
+    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run())
+    found = blocks.step_parameters("test", 15, 530)
+    period = linear_period(15, 530, 64)
+    assert found["frequency"] == pytest.approx(1 / period, rel=1e-9)
+    assert found["integ_lsb"] == pytest.approx(14e-15 / period, rel=1e-9)
+    assert found["prop_lsb"] == pytest.approx(1.25e-15 / period, rel=1e-9)
+    assert found["lock"] == pytest.approx((1 / (16 * F_REF) - linear_period(15, 0, 64)) / 14e-15, rel=1e-9)
+    assert [point[:3] for point in found["tuning"]] == [[15, 594, 0], [15, 466, 0], [15, 466, 127], [15, 466, 0]]
+
+
+def test_step_parameters_near_the_end_of_the_array(monkeypatch):
+    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run())
+    found = blocks.step_parameters("test", 15, 1010)
+    assert found["frequency"] == pytest.approx(1 / linear_period(15, 1010, 64), rel=1e-9)
+
+
+def test_step_parameters_remove_a_steady_drift(monkeypatch):
+    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run(drift=0.05e-12))
+    found = blocks.step_parameters("test", 15, 530)
+    assert found["prop_lsb"] == pytest.approx(1.25e-15 / linear_period(15, 530, 64), rel=1e-3)
+
+
+def test_step_parameters_refuse_bad_codes_and_runs(monkeypatch):
+    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run())
+    for band, integ in ((64, 500), (15, 1024), (15, -1), (15, 500.0)):
+        with pytest.raises(ValueError):
+            blocks.step_parameters("test", band, integ)
+    monkeypatch.setattr(blocks, "tuning_run", lambda points, *args: [4.0e9, 4.1e9, 4.1e9, 4.1e9])
+    with pytest.raises(ValueError):
+        blocks.step_parameters("test", 15, 530)
 
 
 # restart

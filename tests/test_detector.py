@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coptra import detector
+from coptra import detector, spice
 
 NETLIST = """.subckt other a b
 Nx a b vss vss nmos_rvt nfin=2
@@ -130,10 +130,11 @@ def test_fit_recovers_tau_and_intercept():
     assert t0 == pytest.approx(60.0, rel=1e-6)
 
 
-def test_metastable_window_from_the_fit():
-    # 60 - 4 ln(w) = 2000 puts w at exp(-485), below the smallest float
-    assert detector.metastable_window(4.0, 60.0, 2000.0) == pytest.approx(-485.0 / np.log(10), rel=1e-9)
-    assert detector.metastable_window(4.0, 60.0, 40.0) == pytest.approx(5.0 / np.log(10), rel=1e-9)
+def test_unresolved_width_from_the_fit():
+    # 60 - 4 ln(w) = 2000 puts w at exp(-485) fs, below the smallest float
+    assert detector.unresolved_log10(4.0, 60.0, 2000.0) == pytest.approx(-485.0 / np.log(10), rel=1e-9)
+    assert detector.unresolved_log10(4.0, 60.0, 40.0) == pytest.approx(5.0 / np.log(10), rel=1e-9)
+    assert detector.unresolved_log10(4.0, 60.0) == pytest.approx(-485.0 / np.log(10), rel=1e-9)
 
 
 def test_regeneration_takes_the_worse_side():
@@ -154,7 +155,7 @@ def test_fit_rejects_no_regeneration_and_garbled_input():
     with pytest.raises(ValueError):
         detector.fit_regeneration(distances, [40.0, 45.0])
     with pytest.raises(ValueError):
-        detector.metastable_window(-1.0, 60.0, 2000.0)
+        detector.unresolved_log10(-1.0, 60.0, 2000.0)
     with pytest.raises(ValueError):
         detector.regeneration({"early": (distances, [40.0] * 4)})
     with pytest.raises(ValueError):
@@ -169,6 +170,92 @@ def test_regeneration_takes_a_starved_side_from_the_fallback():
     tau, window = detector.regeneration(starved, fallback, capture=100.0)
     assert tau == pytest.approx(4.0)
     assert window == pytest.approx(-10.0 / np.log(10))
+
+
+def fake_simulate(flip):
+    def simulate(name, cycles, netlist=None, period=detector.PERIOD):
+        results = [{"programmed": offset, "offset": offset,
+                    "decision": "early" if offset < flip else "late"} for offset, sample in cycles if sample]
+        return results, 0.0, {}
+    return simulate
+
+
+def test_refine_brackets_the_flip_after_both_presets(monkeypatch):
+    monkeypatch.setattr(detector, "simulate", fake_simulate(0.3))
+    windows = {True: (-2.0, 2.0), False: (-2.0, 2.0)}
+    detector.refine(windows, period=1000.0)
+    for low, high in windows.values():
+        assert low < 0.3 < high and high - low == pytest.approx(4.0 / 4**6)
+
+
+def test_refine_fails_on_a_flip_outside_its_window(monkeypatch):
+    monkeypatch.setattr(detector, "simulate", fake_simulate(-2.5))
+    with pytest.raises(spice.SimulationError):
+        detector.refine({True: (-2.0, 2.0), False: (-2.0, 2.0)}, period=1000.0)
+
+
+# decision band and the model's window
+
+def decided(pairs):
+    return [{"programmed": offset, "decision": decision} for offset, decision in pairs]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_of_a_clean_bracket(order):
+    results = decided([(-2.0, "early"), (0.100, "early"), (0.104, "late"), (2.0, "late")])[::order]
+    assert detector.decision_band(results) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_spans_overlapping_and_undecided_samples(order):
+    # after early presets the flip sits at 0.110 ps, after late ones at 0.090 ps
+    overlap = decided([(0.108, "early"), (0.112, "late"), (0.088, "early"), (0.092, "late")])
+    assert detector.decision_band(overlap[::order]) == pytest.approx(12.0)
+    undecided = overlap + decided([(0.130, "none"), (0.134, "late")])
+    assert detector.decision_band(undecided[::order]) == pytest.approx(23.0)
+
+
+def test_band_needs_a_decision_outside_every_other_outcome():
+    with pytest.raises(ValueError):
+        detector.decision_band(decided([(0.1, "early"), (0.2, "late"), (0.3, "none")]))
+    with pytest.raises(ValueError):
+        detector.decision_band(decided([(0.1, "late"), (0.2, "early")]))
+
+
+def test_band_rejects_missing_or_garbled_input():
+    with pytest.raises(ValueError):
+        detector.decision_band(decided([(0.1, "early"), (0.2, "early")]))
+    with pytest.raises(ValueError):
+        detector.decision_band([])
+    with pytest.raises(ValueError):
+        detector.decision_band(decided([(0.1, "early"), (np.nan, "late")]))
+    with pytest.raises(KeyError):
+        detector.decision_band(decided([(0.1, "early"), (0.2, "later")]))
+
+
+def test_window_takes_the_wider_band_without_underflow():
+    # the sign-off run's tt figure: exp((t0 - 2000) / tau) fs near 1e-304 fs
+    assert detector.model_window(6.0, -304.0) == pytest.approx(6.0)
+    assert detector.model_window(6.0, 1.5) == pytest.approx(10.0 ** 1.5)
+    assert detector.model_window(0.0, -1.0) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("band, unresolved", [(0.0, -304.0), (5e-4, -304.0), (0.0, -3.5)])
+def test_window_below_the_floor_fails(band, unresolved):
+    assert band < detector.WINDOW_FLOOR_FS and unresolved < np.log10(detector.WINDOW_FLOOR_FS)
+    with pytest.raises(spice.SimulationError):
+        detector.model_window(band, unresolved)
+
+
+def test_window_wider_than_the_capture_fails():
+    with pytest.raises(spice.SimulationError):
+        detector.model_window(3e6, -304.0)
+
+
+@pytest.mark.parametrize("band, unresolved", [(-1.0, -300.0), (np.nan, -300.0), (1.0, np.inf), (1.0, np.nan)])
+def test_window_rejects_garbled_input(band, unresolved):
+    with pytest.raises(ValueError):
+        detector.model_window(band, unresolved)
 
 
 # offset and spread over seeds

@@ -328,66 +328,67 @@ def test_spur_garbled_input_raises():
             measure.ref_spur_dbc(edges, bad)
 
 
-# limit-cycle jitter
+# limit-cycle jitter and the tracking window
 
-def test_lc_jitter_square_wave_known_answer():
+def detector_pair(count, errors):
+    ref = reference_edges(count)
+    return ref, ref + errors(np.arange(count))
+
+
+def test_lc_jitter_known_answer():
     for amplitude in (1e-12, 2e-12):
-        edges = output_edges(64, square(amplitude, 4 / F_REF))
-        assert measure.lc_jitter_pp_ps(edges[:-1]) == pytest.approx(2 * amplitude * 1e12, abs=1e-6)
+        ref, fb = detector_pair(30, lambda k: amplitude * np.where(k % 4 < 2, 1.0, -1.0) + 2e-12)
+        assert measure.lc_jitter_pp_ps(ref, fb) == pytest.approx(2 * amplitude * 1e12, abs=1e-9)
 
 
-def test_lc_jitter_frequency_offset_is_not_jitter():
-    assert measure.lc_jitter_pp_ps(output_edges(32, offset_ppm=500)) < 1e-6
-    edges = output_edges(64, square(1.5e-12, 4 / F_REF), offset_ppm=-500)
-    assert measure.lc_jitter_pp_ps(edges[:-1]) == pytest.approx(3.0, abs=1e-6)
-
-
-def test_lc_jitter_sine_peak_to_peak():
-    # phase chosen so the samples are symmetric about the window centre, with
-    # the peaks half a sample away from the nearest edges
-    edges = output_edges(32, sine(2e-12, phase=9 * np.pi / 16))
-    assert measure.lc_jitter_pp_ps(edges[:-1]) == pytest.approx(4.0 * np.cos(np.pi / 16), abs=1e-6)
-
-    edges = output_edges(32, sine(2e-12, phase=0.0))
-    assert 4.0 < measure.lc_jitter_pp_ps(edges[:-1]) < 4.0 * (1 + 3 / (np.pi * 32))
-
-
-def test_lc_jitter_asymmetric_window_bias_stays_within_note():
-    periods = 16
-    edges = output_edges(4 * periods, square(1e-12, 4 / F_REF, symmetric=False))
-    result = measure.lc_jitter_pp_ps(edges[:-1])
-    assert 2.0 < result < 2.0 * (1 + 1.5 / periods) + 1e-6
-
-
-def test_lc_jitter_reference_window():
-    ref = reference_edges(40)
-    bump = lambda t: np.where(t < ref[8], 20e-12 * np.sin(2 * np.pi * 1e9 * t), 0.0)
-    clean = square(1e-12, 4 / F_REF)
-    edges = output_edges(39, lambda t: bump(t) + clean(t))
-    assert measure.lc_jitter_pp_ps(edges) > 30
-    window = ref[8:8 + 4 * 7 + 1] - 0.5 / F_OUT
-    assert measure.lc_jitter_pp_ps(edges, window) == pytest.approx(2.0, abs=0.4)
+def test_lc_jitter_reads_a_slew_whole():
+    ref, fb = detector_pair(25, lambda k: 0.2e-12 * k)
+    assert measure.lc_jitter_pp_ps(ref, fb) == pytest.approx(4.8, abs=1e-9)
 
 
 def test_lc_jitter_garbled_input_raises():
-    edges = output_edges(32, square(1e-12, 4 / F_REF))
+    ref, fb = detector_pair(30, lambda k: 1e-12 * np.sin(k))
     with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps([])
+        measure.lc_jitter_pp_ps(ref[:5], fb[:5])
     with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps(edges[:5])
+        measure.lc_jitter_pp_ps(ref, np.delete(fb, 10))
     with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps(np.where(np.arange(edges.size) == 7, np.nan, edges))
+        measure.lc_jitter_pp_ps(ref, np.sort(np.append(fb, fb[10] + 0.3e-9)))
     with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps(edges[::-1])
+        measure.lc_jitter_pp_ps(ref, np.where(np.arange(fb.size) == 7, np.nan, fb))
     with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps(np.delete(edges, 50))
-    ref = reference_edges(40)
+        measure.lc_jitter_pp_ps(ref[::-1], fb)
+
+
+def test_tracking_window_accepts_a_limit_cycle():
+    ref, fb = detector_pair(25, lambda k: 0.5e-12 * np.where(k % 2, 1.0, -1.0))
+    figures = measure.tracking_window(ref, fb, 58e-6)
+    assert abs(figures["drift_ps"]) < 0.1
+    assert abs(figures["period_offset_lsb"]) < 0.01
+
+
+def test_tracking_window_refuses_a_slewing_window():
+    ref, fb = detector_pair(25, lambda k: 0.1e-12 * k)
+    with pytest.raises(ValueError, match="drifts"):
+        measure.tracking_window(ref, fb, 200e-6)
+
+
+def test_tracking_window_refuses_a_period_off_by_more_than_one_lsb():
+    # 60 ppm of period over 24 cycles is 5.8 ps; a loose drift limit leaves the period rule to act
+    ref, fb = detector_pair(25, lambda k: 60e-6 * 4e-9 * k)
+    with pytest.raises(ValueError, match="LSB"):
+        measure.tracking_window(ref, fb, 50e-6, drift_limit=10e-12)
+    figures = measure.tracking_window(ref, fb, 70e-6, drift_limit=10e-12)
+    assert figures["period_offset_lsb"] == pytest.approx(60 / 70, rel=1e-6)
+    assert figures["drift_ps"] == pytest.approx(5.76, rel=1e-6)
+
+
+def test_tracking_window_garbled_input_raises():
+    ref, fb = detector_pair(25, lambda k: 0.0 * k)
     with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps(edges, ref)
+        measure.tracking_window(ref, fb, 0.0)
     with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps(edges, ref[[0, 2, 1, 3]])
-    with pytest.raises(ValueError):
-        measure.lc_jitter_pp_ps(edges, ref[3:4])
+        measure.tracking_window(ref, np.delete(fb, 3), 58e-6)
 
 
 # shortest pulse
@@ -459,7 +460,7 @@ def test_shortest_pulse_share_bad_periods_raise(periods):
         measure.shortest_pulse_share(time, wave, 0.35, periods)
 
 
-# flip point, settling and step agreement
+# flip point
 
 def test_flip_point_brackets_the_decisions():
     errors = np.array([-1.0, -0.3, 0.5, 0.2, -0.1, 0.9]) * 1e-12
@@ -490,45 +491,94 @@ def test_flip_point_garbled_input_raises(errors, decisions):
         measure.flip_point(errors, decisions)
 
 
-def test_settling_cycles_interpolates():
-    errors = np.array([-4.0, -3.5, -3.0, -2.5, -1.5, -1.0, -0.5]) * 1e-12
-    assert measure.settling_cycles(errors, 0.0, 2e-12) == pytest.approx(3.5)
-    assert measure.settling_cycles(errors, -1e-12, 2e-12) == pytest.approx(2.0)
 
 
-def test_settling_cycles_leaving_again_counts_last_exit():
-    errors = np.array([-4.0, -1.0, -3.0, -1.0, -1.0]) * 1e-12
-    assert measure.settling_cycles(errors, 0.0, 2e-12) == pytest.approx(2.5)
-    assert measure.settling_cycles(errors[:3], 0.0, 2e-12) == float("inf")
+# step correction against a frozen twin
+
+PERIOD = 1 / F_REF
 
 
-def test_step_agreement_known_answer():
-    reference = np.array([-4.0, -3.0, -2.0, -1.0, 0.0]) * 1e-12
-    slower = np.array([-4.0, -3.5, -3.0, -2.5, -2.0]) * 1e-12
-    agreement, details = measure.step_agreement_pct(reference, reference, 0.0)
-    assert agreement == 0.0
-    agreement, details = measure.step_agreement_pct(reference, slower, 0.0)
-    # settling 2 against 4 cycles is 100%, the trajectory differs by 2 ps of a 4 ps step (50%)
-    assert details["settling_pct"] == pytest.approx(100.0)
-    assert details["trajectory_pct"] == pytest.approx(50.0)
-    assert agreement == pytest.approx(100.0)
+def step_case(cycles=11, prop_code=4, integ_every=3, prop=5e-6, integ=58e-6, drift=0.3e-12):
+    """A step run and its frozen twin built from the stated law: every decision early, the integral
+    code rising by one every integ_every decisions."""
+    k = np.arange(cycles)
+    twin = -6e-12 + drift * k
+    codes = np.column_stack((np.full(cycles, prop_code), (k + 1) // integ_every)).astype(float)
+    held = np.clip(k[:, None] - (k[None, :] + 1.5), 0.0, 1.0)
+    step = twin + PERIOD * held @ (codes[:, 0] * prop + codes[:, 1] * integ)
+    return step, twin, codes
 
 
-def test_step_agreement_is_relative_to_the_reference():
-    reference = np.array([-4.0, -3.0, -2.0, -1.0, 0.0, 0.0]) * 1e-12
-    faster = np.array([-4.0, -2.0, 0.0, 0.0, 0.0, 0.0]) * 1e-12
-    one, _ = measure.step_agreement_pct(reference, faster, 0.0)
-    other, _ = measure.step_agreement_pct(faster, reference, 0.0)
-    assert one == pytest.approx(50.0)
-    assert other == pytest.approx(100.0)
+def test_step_correction_known_answer():
+    step, twin, codes = step_case()
+    correction, ratio, predicted = measure.step_correction(step, twin, codes, 2e-12, 5e-6, 58e-6, PERIOD)
+    assert ratio == pytest.approx(1.0, rel=1e-9)
+    assert correction == pytest.approx(step[-1] - twin[-1])
+    # hand count: 8.5 cycles of 4 proportional codes, and 0+0+1+1+1+2+2+2+0.5*3 integral code cycles
+    assert predicted == pytest.approx(PERIOD * (8.5 * 4 * 5e-6 + 10.5 * 58e-6), rel=1e-9)
+    _, ratio, _ = measure.step_correction(twin + 0.5 * (step - twin), twin, codes, 2e-12, 5e-6, 58e-6, PERIOD)
+    assert ratio == pytest.approx(0.5, rel=1e-9)
 
 
-@pytest.mark.parametrize("reference, candidate, target", [
-    ([-4e-12, -3e-12, -2.5e-12], [-4e-12, -3e-12, -2e-12], 0.0),
-    ([-1e-12, 0.0, 0.0], [-1e-12, 0.0, 0.0], 0.0),
-    ([-4e-12, -1e-12, 0.0], [-4e-12, -1e-12], 0.0),
-    ([-4e-12, np.nan, 0.0], [-4e-12, -1e-12, 0.0], 0.0),
-])
-def test_step_agreement_garbled_input_raises(reference, candidate, target):
+def test_step_correction_frozen_twin_alone_fails():
+    # the twin offered as the running run: no correction, whatever the drift
+    _, twin, codes = step_case(drift=0.5e-12)
+    correction, ratio, _ = measure.step_correction(twin, twin, codes, 2e-12, 5e-6, 58e-6, PERIOD)
+    assert correction == 0.0
+    assert ratio < 0.5
+
+
+def test_step_correction_wrong_sign_fails():
+    step, twin, codes = step_case()
+    _, ratio, _ = measure.step_correction(twin - (step - twin), twin, codes, 2e-12, 5e-6, 58e-6, PERIOD)
+    assert ratio < 0
+    _, ratio, predicted = measure.step_correction(step, twin, -codes, 2e-12, 5e-6, 58e-6, PERIOD)
+    assert ratio == 0.0 and predicted < 0
+
+
+def test_step_correction_recorded_runs():
+    # the step run and its twin of a loop bench run at tt, the frozen twin failing alone
+    import json
+    import os
+    with open(os.path.join(os.path.dirname(__file__), "cases", "step_tt.json")) as handle:
+        case = json.load(handle)
+    arguments = (case["flip"], case["prop_lsb"], case["integ_lsb"], PERIOD)
+    step, twin, codes = case["step_errors"], case["twin_errors"], case["codes"]
+    _, ratio, _ = measure.step_correction(step, twin, codes, *arguments)
+    assert 0.5 <= ratio <= 1.5
+    _, ratio, _ = measure.step_correction(twin, twin, codes, *arguments)
+    assert ratio < 0.5
+
+
+def test_step_correction_garbled_input_raises():
+    step, twin, codes = step_case()
+    arguments = (2e-12, 5e-6, 58e-6, PERIOD)
     with pytest.raises(ValueError):
-        measure.step_agreement_pct(reference, candidate, target)
+        measure.step_correction(step[:-1], twin, codes, *arguments)
+    with pytest.raises(ValueError):
+        measure.step_correction(step, twin, codes[:-1], *arguments)
+    with pytest.raises(ValueError):
+        measure.step_correction(step + 3e-12, twin, codes, *arguments)
+    with pytest.raises(ValueError):
+        measure.step_correction(step, twin, codes, step[0], 5e-6, 58e-6, PERIOD)
+    with pytest.raises(ValueError):
+        measure.step_correction(step, twin, codes, 2e-12, 0.0, 58e-6, PERIOD)
+    with pytest.raises(ValueError):
+        measure.step_correction(np.where(np.arange(step.size) == 4, np.nan, step), twin, codes, *arguments)
+
+
+def test_correction_agreement_known_answer_both_orders():
+    reference = np.array([0.0, 0.1, 0.3, 0.6, 1.0]) * 1e-12
+    assert measure.correction_agreement_pct(reference, reference) == 0.0
+    assert measure.correction_agreement_pct(reference, 1.2 * reference) == pytest.approx(20.0)
+    assert measure.correction_agreement_pct(1.2 * reference, reference) == pytest.approx(100 * 0.2 / 1.2)
+
+
+def test_correction_agreement_garbled_input_raises():
+    reference = np.array([0.0, 0.1, 0.3, 0.6, 1.0]) * 1e-12
+    with pytest.raises(ValueError):
+        measure.correction_agreement_pct(reference, reference[:-1])
+    with pytest.raises(ValueError):
+        measure.correction_agreement_pct(np.zeros(5), reference)
+    with pytest.raises(ValueError):
+        measure.correction_agreement_pct(reference, np.full(5, np.nan))

@@ -298,32 +298,33 @@ async def filter_case(bench):
     bench.decisions = lambda: tuple(decision)
 
     segments = [
-        # band, integ, acquisition (beta, alpha), tracking (beta, alpha), coarse, chance of early, cycles
-        (61, 1000, (100, 255), (5, 2), 512, 0.8, 6000),
-        (2, 20, (100, 255), (5, 2), 512, 0.2, 6000),
-        (32, 512, (18, 16), (5, 2), 512, 0.5, 8000),
-        (40, 300, (63, 200), (30, 120), 577, 0.55, 8000),
-        (20, 900, (46, 55), (6, 3), 300, 0.45, 8000),
-        (30, 1010, (90, 255), (20, 200), 1023, 0.6, 6000),
+        # band, integ, fraction in 1/64, acquisition (beta, alpha), tracking (beta, alpha), coarse,
+        # chance of early, cycles
+        (61, 1000, 0, (100, 255), (5, 2), 512, 0.8, 6000),
+        (2, 20, 0, (100, 255), (5, 2), 512, 0.2, 6000),
+        (32, 512, 37, (18, 16), (5, 2), 512, 0.5, 8000),
+        (40, 300, 0, (63, 200), (30, 120), 577, 0.55, 8000),
+        (20, 900, 63, (46, 55), (6, 3), 300, 0.45, 8000),
+        (30, 1010, 0, (90, 255), (20, 200), 1023, 0.6, 6000),
     ]
     mismatches = 0
     cycles_in_gear = [0, 0]
     bands = set()
     props = set()
     first_mismatch = ""
-    for band, integ, acquire, track, coarse, chance, length in segments:
+    for band, integ, fraction, acquire, track, coarse, chance, length in segments:
         decision[:] = [0, 0]
         await bench.write(CTRL, HOLD_AND_RESET)
         await bench.write(INDEX, COARSE)
         await bench.write(DATA, coarse)
         await bench.write(BAND_PRESET, band)
-        await bench.write(INTEG_PRESET, integ)
+        await bench.write(INTEG_PRESET, fraction << 10 | integ)
         await bench.write(GAIN_ACQ, acquire[1] << 8 | acquire[0])
         await bench.write(GAIN_TRACK, track[1] << 8 | track[0])
         await bench.write(CTRL, RUN)
         await bench.cycles(2)
         gains = (acquire[0], acquire[1], track[0], track[1])
-        state = model.filter_preset(band, integ)
+        state = model.filter_preset(band, integ, fraction)
         flop = 0
         applied = 0
         force = 0

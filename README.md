@@ -124,7 +124,6 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | `reset` | under 1 s | | | the last sign-off run |
 | `loop`, two-run form | 3212 s | 2691 s | 4103 s | the last sign-off run, the bench's own figure (ngspice only), with the open-loop run one cycle shorter than now; 38, 32 and 50 minutes of wall time |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions (see above) |
-| behavioural loop | 101 s | | | `python3 benches/behavioural_loop.py`, its own figure |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
 The last `.ci/run` took 4200 s of wall time and ended SIGNOFF FAIL on the ss_hot `model_agreement` row described above; its fault run, the logic bench on a copy with the band search's comparison reversed, failed as it must and passed the faults check in 256 s. The loop bench at ff_cold is the longest path: it starts when the eighth bench ahead of it has ended, 14 minutes into the spec check, and the bench then takes 50 minutes, its tracking run about 35 of them, so the spec check took 3898 s. The ngspice runs of every other bench run at niceness 5 so that the loop bench's keep their processor.

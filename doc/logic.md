@@ -52,7 +52,7 @@ Writes take effect at the rising edge of `clk_ref` with `reg_we` asserted. Bits 
 | | | [2] div_rst | 1 | drives `div_rst` |
 | | | [3] force_track | 0 | tracking gear without lock (testbenches) |
 | 1 | band preset | [5:0] | 32 | band code while stopped, loaded into the filter when written |
-| 2 | integ preset | [9:0] | 512 | integral code while stopped, loaded into the accumulator with its fraction cleared when written |
+| 2 | integ preset | [9:0] code, [15:10] fraction | 512, 0 | integral code while stopped and its fraction in 1/64 LSB, loaded into the accumulator (fraction in its top six fraction bits) when written; the sequencer loads whole codes with no fraction |
 | 3 | prop mid | [6:0] | 64 | proportional code with no decision |
 | 4 | acquisition gains | [7:0] β, [15:8] α | β 18, α 16 | gains of gear 0 |
 | 5 | tracking gains | [7:0] β, [15:8] α | β 5, α 2 | gains of gear 1 |
@@ -105,7 +105,7 @@ At each falling edge with loop_run set, the decision captured at the previous fa
 
 One band is worth a band step of `coarse` integral LSB, which depends on the corner (near 575 LSB at tt, 483 at ss_hot and 679 at ff_cold). In sequencer mode `coarse` is the running entry's measured step, and in manual mode it is the manual band step word (512 at reset). When a step would take the accumulator past 1023 + 255/256, the band is raised by one and `coarse` LSB (`coarse` · 256 in accumulator units) are taken from the accumulator. Past 0 the band is lowered by one and `coarse` LSB are added. At band 63 or band 0 the accumulator is clamped instead. The frequency stays continuous across the step when `coarse` equals the oscillator's band step.
 
-With loop_run clear the codes are held at the band preset, the integral preset and the mid code, the residue is cleared and both decision flops are cleared. The first update after loop_run is set therefore leaves the codes at their presets. A write to address 1 or 2 while the loop runs loads the band, or the accumulator with its fraction and residue cleared, at the next falling edge (manual mode only).
+With loop_run clear the codes are held at the band preset, the integral preset and the mid code, the residue is cleared and both decision flops are cleared. The first update after loop_run is set therefore leaves the codes at their presets. A write to address 1 or 2 while the loop runs loads the band, or the accumulator with the written fraction and the residue cleared, at the next falling edge (manual mode only). A preset fraction is dithered by the delta-sigma modulator once the loop runs, so a trimmed start can sit between two integral codes.
 
 ## Gears and lock
 
@@ -252,22 +252,22 @@ When lock is lost, the running ratio is searched again from band 63 as in calibr
 | | [31] | `lock_lost` |
 | | [32] | `gear` |
 
-The d_cosim instance lists its vectors most significant bit first, for example `[din25 ... din0] [dout32 ... dout0]`. The model's `delay` parameter defaults to 1 ns and must be set (the loop benches use 20 ps). The library drives every output low until its first input event, whatever the reset state, so a deck must toggle an input (the reference, or `rst_n`) before it relies on `ring_hold` or `div_rst`.
+The d_cosim instance lists its vectors most significant bit first, for example `[din25 ... din0] [dout32 ... dout0]`. The model's `delay` parameter defaults to 1 ns and must be set (the loop benches use 1 ps). The library drives every output low until its first input event, whatever the reset state, so a deck must toggle an input (the reference, or `rst_n`) before it relies on `ring_hold` or `div_rst`.
 
 `scripts/build_cosim.sh` builds `build/cosim/coptra_cosim.so` with ngspice's vlnggen script and Verilator, and fails when no library results. The stock shim of vlnggen tests output bits with `1 << i` on an int, which is undefined for bit 32. With it, `dout[32]` reads back `band[0]`, and `dout[31]` reads as `lock_lost` or `gear`. The script therefore builds with a copy of the shim widened to 64-bit shifts.
 
-## Behavioural loop
+## Settling run
 
-`benches/behavioural_loop.py` closes the loop around the library with behavioural blocks from `benches/models/`. Each block is one deck fragment on the node names of the analog top (`ref`, `fb`, `fbb`, `early`, `late`, `hold`, `drst`, `n0` to `n4`, `b0` to `b5`, `i0` to `i9`, `q0` to `q6`, `p0`), so that it can be replaced by its transistor netlist.
+The loop bench's settling run (`coptra/settling.py`) closes the loop around the library with the transistor detector behind the kit reference buffer, the kit retiming flop on `ring_hold`, and a behavioural ring and divider from `benches/models/` fitted at the corner. Each block is one deck fragment on the node names of the analog top (`ref`, `fb`, `fbb`, `early`, `late`, `hold`, `drst`, `b0` to `b5`, `i0` to `i9`, `q0` to `q6`), so that it can be replaced by its transistor netlist.
 
 | block | model |
 |---|---|
-| reference | 250 MHz pulse with 20 ps edges through 100 Ω |
-| oscillator | phase integrator at f = f0 (1 − 0.025 Δband − 50 ppm Δinteg − 5 ppm Δprop), read from the code nodes |
-| divider | four master-slave toggle stages, by 16 only, reset to all ones |
-| detector | master-slave sampler of fb − fbb at the rising reference edge |
+| reference | 250 MHz with 20 ps edges through 100 Ω, through the kit BUFx4 as in the analog top |
+| oscillator | phase integrator whose period is linear in the three codes, fitted to the loop deck's open-loop frequency, its integral and proportional steps and the coarse step (`dco_phase.sp`) |
+| divider | by 16 on the oscillator's phase, `fb` the fitted delay after every sixteenth ring edge and `fbb` the fitted lead ahead (`divider_phase.sp`) |
+| detector | `bbpd` on transistors, with the logic's kit input inverters |
 
-The bench writes the presets through the register port, releases the divider one reference cycle before the ring and sets loop_run one cycle after the ring. The ring starts 200 ppm fast with its first feedback edge 15 ps ahead of the reference. It runs 600 ns at a 5 ps maximum step.
+The run writes the presets and calibration's gains through the register port, releases the divider one reference cycle before the ring, sets loop_run on the edge after the ring leaves hold, and ends 32 judged cycles after the lock flag rises.
 
 The figures below are from a run of this logic, with the decision flops ahead of the filter, in manual mode.
 

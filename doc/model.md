@@ -19,7 +19,7 @@
 | `detector_offset` | s | flip point of the decision |
 | `detector_offset_sigma` | s | spread of the flip point over the mismatch seeds; the second case runs at the mean plus three times it |
 | `detector_noise` | s rms | Gaussian noise on every decision |
-| `metastable_window` | s | half width of the random-decision window |
+| `metastable_window` | s | half width of the random-decision window: the band about the flip point in which the detector bench's noiseless decisions do not follow the sign of the input, or the band left unresolved at the capture edge if that is wider |
 | `ring_f0`, `ring_white`, `ring_flicker` | Hz, Hz, Hz² | ring phase noise |
 
 `scripts/blocks_nominal.py` writes `tests/cases/blocks_nominal.json` for the tests. It takes the recorded tt figures (the end frequencies 1.503 and 8.309 GHz, the 58.3 ppm integral and 5.0 ppm proportional steps at the 4.0 GHz band, the 0.11 ps detector offset and the supply sensitivity of 2.64 /V implied by 168 ps of supply-induced jitter for 10 mV at 50 MHz). Every other value in the file is a stand-in, and the file's `generator` entry lists which.
@@ -146,7 +146,7 @@ A 2 µs relock at these targets thus needs a restart error within about 25 ps an
 | function | returns |
 |---|---|
 | `simulate(blocks, ratio, band, integ, gains, phase_error, cycles, noise, seed, quiet, gear, frequency_offset, coarse)` | arrays per cycle: phase_error, detector_input, decision, band, integ, prop, gear, lock, lock_lost, refresh, accumulator |
-| `local_step(ratio, f_ref, frequency, integ_lsb, prop_lsb, band, integ, gains, phase_error, cycles, offset)` | noiseless phase error per cycle after a phase step about one operating point, for the loop bench |
+| `local_step(ratio, f_ref, frequency, integ_lsb, prop_lsb, band, integ, gains, phase_error, cycles, offset)` | noiseless phase error per cycle after a phase step about one operating point, for the loop bench; `integ` may carry a fraction, rounded to the INTEG register's 1/64 LSB, and gains of zero give the frozen twin |
 | `Loop(blocks, ratio, seed, noise, start, offset)` and `Loop.advance(band, integ, prop, ring_hold, div_rst, ratio)` | feedback edge times up to the next falling edge, and (early, late) at the next rising edge, for the logic bench |
 | `calibrate(blocks, f_ref)` | code table with band, integ, gains, coarse and base per ratio, or cal_fail with the ratio and the reason |
 | `measure_coarse(blocks, ratio, band)`, `coarse_from_counts(c0, c1, c2, below)`, `gains_from_coarse(c0, c1)` | the three counts, the band step and the gains |
