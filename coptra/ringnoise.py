@@ -5,9 +5,7 @@ figure here is an estimate (Hajimiri and Lee, "A general theory of phase noise i
 electrical oscillators", IEEE Journal of Solid-State Circuits, 1998).
 """
 import os
-import resource
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -36,6 +34,7 @@ GRID = 512
 # ring subcircuit nodes as they appear in the oscillator deck
 RING_NODES = {"hold": "xdco.hold_g", "vr": "xdco.xring.vr", **{name: name for name in PHASES}}
 LOAD = "divider_in"
+BANK = "bank"
 
 NOTE = ("schematic estimate from charge kicks in transient and .noise at the cycle's bias points; "
         "the BSIM-CMG cards carry no noise parameters, so the model's default flicker and "
@@ -115,8 +114,9 @@ def bias_deck(point, bias, vdd):
     """The kicked node with its bank, divider load and the ring devices on it, held at each bias point.
 
     Every source that stands for the node carries the ac drive, so that the sum of their
-    currents gives the node capacitance. Each driver's drain has its own source, and
-    .noise reads that driver's noise as the current in it.
+    currents gives the node capacitance. Each driver's drain and the bank have their own
+    source, and .noise reads each one's noise as the current in it. Returns the deck and
+    the noise sources, drivers first and the bank last.
     """
     devices, drivers = ring_devices()
     names = sorted({node for tokens in devices for node in tokens[1:5]} - {KICKED, "vdd", "vss"})
@@ -143,17 +143,20 @@ def bias_deck(point, bias, vdd):
     levels = dco.code_lines(point)
     codes = "\n".join(f"V{name} {name} 0 {level * vdd:g}" for name, level in levels.items())
 
+    sources = [*drivers, BANK]
+    node_sources.append(f"Vd_{BANK}")
+
     control = ["set wr_singlescale"]
     for index in range(len(bias[KICKED])):
         control += [f"alter Vnode dc={bias[KICKED][index]:.6f}"]
-        control += [f"alter Vd_{name} dc={bias[KICKED][index]:.6f}" for name in drivers]
+        control += [f"alter Vd_{name} dc={bias[KICKED][index]:.6f}" for name in sources]
         control += [f"alter Vn_{name} dc={bias[RING_NODES[name]][index]:.6f}" for name in names]
         control += [f"alter Vload dc={bias[LOAD][index]:.6f}"]
         currents = " + ".join(f"i({source})" for source in node_sources)
         control += [f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
                     f"let susceptance = imag({currents})",
                     "print susceptance"]
-        for name in drivers:
+        for name in sources:
             control += [f"noise v(s_{name}) Vnode dec 1 {NOISE_SWEEP[0]:g} {NOISE_SWEEP[1]:g}",
                         "setplot previous",
                         f"wrdata noise_{index}_{name}.txt onoise_spectrum"]
@@ -168,10 +171,14 @@ Vnode node 0 dc {bias[KICKED][0]:.6f} ac 1
 {chr(10).join(lines)}
 
 * bank and divider input on the node
+* the bank has its own source, because the plate resistors and the switches are noise
+* sources that the node's source would otherwise absorb
 * the divider inverter's output is held too, because left free its operating point
 * diverged at ss_hot (amperes in the pmos, output above the supply)
 {codes}
-Xbank node 0 {" ".join(levels)} cap_bank
+Vd_{BANK} d_{BANK} 0 dc {bias[KICKED][0]:.6f} ac 1
+Hs_{BANK} s_{BANK} 0 Vd_{BANK} 1
+Xbank d_{BANK} 0 {" ".join(levels)} cap_bank
 Xdivider 0 vdd node {LOAD} INVx1_ASAP7_75t_R
 Vload {LOAD} 0 dc {bias[LOAD][0]:.6f}
 
@@ -183,7 +190,7 @@ Vload {LOAD} 0 dc {bias[LOAD][0]:.6f}
 quit
 .endc
 .end
-""", drivers
+""", sources
 
 
 def check_wave(time, waves):
@@ -293,13 +300,14 @@ def split(frequency, density):
 
 
 def combine(isf_phases, gamma, noise_phases, white, flicker, q_max, nodes=NODES):
-    """Phase-noise coefficients from the impulse sensitivity and the noise of the node's drivers.
+    """Phase-noise coefficients from the impulse sensitivity and the noise sources on the node.
 
-    white (A^2/Hz) and flicker (A^2) are [driver, bias point] arrays. Every driver is an
-    independent source whose density follows the cycle, so white noise enters through the
-    mean of gamma^2 x density, and flicker, slow against the cycle, through the square of
-    the mean of gamma x flicker amplitude, driver by driver. Every node of the ring adds the
-    same, because the pseudo-differential ring is symmetric.
+    white (A^2/Hz) and flicker (A^2) are [source, bias point] arrays. Every source (a driver
+    or the bank) is independent and its density follows the cycle, so white noise enters
+    through the mean of gamma^2 x density, and flicker, slow against the cycle, through the
+    square of the mean of gamma x flicker amplitude, source by source. Every node of the
+    ring adds the same, because the pseudo-differential ring is symmetric. white_parts and
+    flicker_parts are each source's share of ring_white and ring_flicker.
     """
     grid = (np.arange(GRID) + 0.5) / GRID
     sensitivity_grid = np.interp(grid, isf_phases, gamma, period=1.0)
@@ -322,6 +330,8 @@ def combine(isf_phases, gamma, noise_phases, white, flicker, q_max, nodes=NODES)
     return {
         "ring_white": float(scale * white_parts.sum()),
         "ring_flicker": float(scale * flicker_parts.sum()),
+        "white_parts": scale * white_parts,
+        "flicker_parts": scale * flicker_parts,
         "gamma_rms": float(np.sqrt(np.mean(sensitivity_grid**2))),
         "gamma_dc": float(np.mean(sensitivity_grid)),
         "gamma_eff_rms": float(np.sqrt(np.mean((sensitivity_grid * alpha) ** 2))),
@@ -331,14 +341,23 @@ def combine(isf_phases, gamma, noise_phases, white, flicker, q_max, nodes=NODES)
     }
 
 
-def read_noise(folder, points, drivers):
-    white = np.zeros((len(drivers), points))
+def share(result, row, offset):
+    """Part of the phase noise at offset (Hz) that one source of combine's result gives."""
+    part = result["white_parts"][row] / offset**2 + result["flicker_parts"][row] / offset**3
+    return float(part / (result["ring_white"] / offset**2 + result["ring_flicker"] / offset**3))
+
+
+def read_noise(folder, points, sources):
+    white = np.zeros((len(sources), points))
     flicker = np.zeros_like(white)
     slopes = []
-    for row, name in enumerate(drivers):
+    for row, name in enumerate(sources):
         for index in range(points):
             path = os.path.join(folder, f"noise_{index}_{name}.txt")
-            data = np.loadtxt(path, ndmin=2)
+            try:
+                data = np.loadtxt(path, ndmin=2)
+            except (OSError, ValueError) as error:
+                raise spice.SimulationError(f"{path}: noise spectrum unreadable ({error})") from error
             if data.shape[0] < 3 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
                 raise spice.SimulationError(f"{path}: garbled noise spectrum")
             white[row, index], flicker[row, index], slope = split(data[:, 0], data[:, 1] ** 2)
@@ -355,13 +374,6 @@ def read_capacitance(log, points):
     if np.any(capacitance <= 0) or np.any(np.abs(capacitance / np.median(capacitance) - 1) > 0.5):
         raise spice.SimulationError(f"node capacitance out of line: {capacitance}")
     return capacitance
-
-
-def cpu_seconds():
-    # counts every child process reaped meanwhile, including any that another thread started
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def transient(point, stop, name, kicks=(), peak=0.0):
@@ -390,7 +402,7 @@ def estimate(band, integ, prop=dco.PROP_MID, name="ringnoise"):
     (Hz^2, L = ring_flicker / df^3) and the figures behind them. One kicked node
     stands for all eight, because the pseudo-differential ring is symmetric.
     """
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     point = dco.Point(band, integ, prop)
     vdd = dco.supply()
 
@@ -403,10 +415,10 @@ def estimate(band, integ, prop=dco.PROP_MID, name="ringnoise"):
 
     # sources and node capacitance at the bias points
     folder = spice.run_folder(f"{name}/bias")
-    text, drivers = bias_deck(point, bias, vdd)
+    text, sources = bias_deck(point, bias, vdd)
     log = spice.run(text, folder, "bias")
     capacitance = read_capacitance(log, POINTS)
-    white, flicker, slope = read_noise(folder, POINTS, drivers)
+    white, flicker, slope = read_noise(folder, POINTS, sources)
     q_max = capacitance.mean() * swing
 
     # kicked and reference runs
@@ -415,9 +427,8 @@ def estimate(band, integ, prop=dco.PROP_MID, name="ringnoise"):
     kicks = first + np.arange(KICKS) * (GAP + 1 / KICKS) * period
     stop = kicks[-1] + (GAP + 0.5) * period
     peak = 2 * charge / KICK_WIDTH
-    with ThreadPoolExecutor(2) as pool:
-        reference, kicked = pool.map(lambda args: transient(point, stop, *args),
-                                     [(f"{name}/reference", kicks, 0.0), (f"{name}/kicked", kicks, peak)])
+    reference = transient(point, stop, f"{name}/reference", kicks, 0.0)
+    kicked = transient(point, stop, f"{name}/kicked", kicks, peak)
     reference_edges = edge_sets(*reference[:2], vdd)
     kicked_edges = edge_sets(*kicked[:2], vdd)
     shifts = phase_shifts(reference_edges, kicked_edges, kicks, period)
@@ -428,6 +439,7 @@ def estimate(band, integ, prop=dco.PROP_MID, name="ringnoise"):
     f0 = (len(rises[rises > start]) - 1) / np.ptp(rises[rises > start])
     ring_white, ring_flicker = result["ring_white"], result["ring_flicker"]
     level = 10 * np.log10(ring_white / 1e6**2 + ring_flicker / 1e6**3)
+    bank = sources.index(BANK)
     figures = {
         "ring_l_1mhz_dbc_hz_est": level,
         "ring_l_1mhz_white_dbc_hz_est": 10 * np.log10(ring_white / 1e6**2),
@@ -446,8 +458,10 @@ def estimate(band, integ, prop=dco.PROP_MID, name="ringnoise"):
         "kicks": len(kicks),
         "bias_points": POINTS,
         "noisy_nodes": NODES,
-        "drivers_per_node": len(drivers),
-        "cpu_s": cpu_seconds() - started,
+        "drivers_per_node": len(sources) - 1,
+        "bank_share_1mhz_pct": 100 * share(result, bank, 1e6),
+        "bank_white_share_pct": 100 * result["white_parts"][bank] / ring_white,
+        "cpu_s": spice.cpu_seconds() - started,
     }
     return {"ring_f0": float(f0), "ring_white": ring_white, "ring_flicker": ring_flicker,
             "figures": {key: float(value) for key, value in figures.items()}, "note": NOTE,

@@ -197,3 +197,64 @@ def test_reference_deck_keeps_the_kick_breakpoints(monkeypatch):
     assert reference_times == kicked_times
     assert len(reference_times) == 3 * len(kicks) + 2
     assert max(reference_levels) == 0.0 and max(kicked_levels) == 1.5e-3
+
+
+def held_bias(points=4):
+    names = {*ringnoise.RING_NODES.values(), ringnoise.LOAD}
+    return {name: np.linspace(0.1, 0.6, points) for name in names}
+
+
+def test_bank_noise_is_read_on_its_own_source(monkeypatch):
+    monkeypatch.setattr(spice, "kit_cells", lambda: "kit.sp")
+    text, sources = ringnoise.bias_deck(ringnoise.dco.Point(15, 547), held_bias(), 0.7)
+    _, drivers = ringnoise.ring_devices()
+    assert sources == [*drivers, "bank"]
+
+    bank = next(line for line in text.splitlines() if line.startswith("Xbank"))
+    assert bank.split()[1] == "d_bank"
+    assert "Vd_bank d_bank 0 dc 0.100000 ac 1" in text
+    assert "Hs_bank s_bank 0 Vd_bank 1" in text
+    sums = [line for line in text.splitlines() if line.startswith("let susceptance")]
+    assert len(sums) == 4 and all("i(Vd_bank)" in line and "i(Vnode)" in line for line in sums)
+    assert text.count("noise v(s_bank) Vnode") == 4
+    assert text.count("wrdata noise_3_bank.txt") == 1
+    assert "alter Vd_bank dc=0.600000" in text
+
+
+def write_spectra(folder, sources, points, white, flicker):
+    frequency = 10.0 ** np.arange(3, 10)
+    for row, name in enumerate(sources):
+        for index in range(points):
+            amplitude = np.sqrt(white[row] + flicker[row] / frequency)
+            np.savetxt(folder / f"noise_{index}_{name}.txt", np.column_stack([frequency, amplitude]))
+
+
+def test_noise_of_every_source_is_read(tmp_path):
+    write_spectra(tmp_path, ["nm0n", "bank"], 3, [2e-22, 6e-24], [4e-16, 1e-19])
+    white, flicker, slope = ringnoise.read_noise(str(tmp_path), 3, ["nm0n", "bank"])
+    assert white[:, 2] == pytest.approx([2e-22, 6e-24], rel=1e-3)
+    assert flicker[:, 0] == pytest.approx([4e-16, 1e-19], rel=1e-3)
+    assert slope == pytest.approx(1.0, abs=1e-3)
+
+
+def test_missing_or_garbled_bank_spectrum_fails(tmp_path):
+    write_spectra(tmp_path, ["nm0n", "bank"], 2, [2e-22, 6e-24], [4e-16, 1e-19])
+    (tmp_path / "noise_1_bank.txt").write_text("frequency onoise\n1e3 nan\n")
+    with pytest.raises(spice.SimulationError):
+        ringnoise.read_noise(str(tmp_path), 2, ["nm0n", "bank"])
+    (tmp_path / "noise_1_bank.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        ringnoise.read_noise(str(tmp_path), 2, ["nm0n", "bank"])
+
+
+def test_share_of_one_source():
+    phases = np.arange(256) / 256
+    gamma = 0.2 + np.cos(2 * np.pi * phases)
+    white = np.array([np.full(256, 3e-22), np.full(256, 1e-22)])
+    flicker = np.array([np.full(256, 1e-15), np.zeros(256)])
+    result = ringnoise.combine(phases, gamma, phases, white, flicker, 100e-15)
+    # 547.13 Hz of white from the second source against 2188.5 Hz of white and 4.0528e8 Hz^2 in all
+    assert result["white_parts"] == pytest.approx([1641.4, 547.13], rel=2e-3)
+    assert result["flicker_parts"] == pytest.approx([4.0528e8, 0.0], rel=2e-3)
+    assert ringnoise.share(result, 1, 1e6) == pytest.approx(547.13 / (2188.5 + 405.28), rel=2e-3)
+    assert ringnoise.share(result, 0, 1e6) + ringnoise.share(result, 1, 1e6) == pytest.approx(1.0)

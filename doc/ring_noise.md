@@ -4,7 +4,7 @@ The ring's phase noise is an estimate. ngspice has no periodic noise analysis an
 
 ## Bias points
 
-A settled cycle of the oscillator deck gives the node voltages at 16 evenly spaced phases, with phase zero at the rising crossing of p0. At each phase the devices whose drain is p0 (the main inverter, the cross-coupled inverter and the hold device) are held at the cycle's voltages by DC sources. The loads on p0 are held the same way: the next stages' gates, the capacitor bank at the codes and the divider inverter. An ac analysis at 1 GHz gives the node capacitance. `.noise` gives each driver's drain noise at 1 kHz, 10 kHz and 1 GHz, which is split into a white density and a 1/f coefficient. These decks use the sparse solver, because KLU breaks `.noise`.
+A settled cycle of the oscillator deck gives the node voltages at 16 evenly spaced phases, with phase zero at the rising crossing of p0. At each phase the devices whose drain is p0 (the main inverter, the cross-coupled inverter and the hold device) are held at the cycle's voltages by DC sources. The loads on p0 are held the same way. The next stages' gates and the divider inverter sit on the node's source, and the capacitor bank at the codes sits on a source of its own, because its plate resistors and switches are noise sources that the node's source would otherwise absorb. An ac analysis at 1 GHz gives the node capacitance from the sum of these currents. `.noise` gives each driver's drain noise and the bank's noise current at 1 kHz, 10 kHz and 1 GHz, each split into a white density and a 1/f coefficient. These decks use the sparse solver, because KLU breaks `.noise`.
 
 ## Impulse sensitivity
 
@@ -12,20 +12,20 @@ The impulse sensitivity function comes from 20 charge kicks in one transient. Ea
 
 ## Combination
 
-Every driver is an independent source whose density follows the cycle. With eight nodes:
+Every driver and the bank are independent sources whose density follows the cycle. With eight nodes:
 
 | part | coefficient |
 |---|---|
 | white, L = a/Δf² | a = 8 · Σ ⟨Γ²·S_w⟩ / (8π² q_max²) |
 | flicker, L = b/Δf³ | b = 8 · Σ ⟨Γ·√A_f⟩² / (8π² q_max²) |
 
-S_w is a driver's white density (A²/Hz) and A_f its flicker coefficient (density A_f/f). The mean ⟨ ⟩ is taken over the cycle and the sum over the drivers.
+S_w is a source's white density (A²/Hz) and A_f its flicker coefficient (density A_f/f). The mean ⟨ ⟩ is taken over the cycle and the sum over the sources. The estimate also reports the bank's share of L at 1 MHz (`bank_share_1mhz_pct`) and of the white part (`bank_white_share_pct`).
 
-The thermal noise of the bank switches, gate noise and the noise of the header device on the starved rail are not counted, so the white part may be optimistic by a dB or two.
+Gate noise and the noise of the header device on the starved rail are not counted, so the white part may be optimistic by a dB or two. The bank's density rises above 100 MHz, where the switches' channel noise reaches the node through the capacitors, and it is read at 1 GHz like the drivers'. Weighting it by the harmonics of Γ with its density at 4, 8 and 12 GHz gave 1.5 times as much bank noise at tt, or about 0.03 dB more at 1 MHz.
 
 ## Figures
 
-Runs of `estimate` at the 4.0 GHz band of each corner, outside sign-off, schematic netlists, default device noise:
+Runs of `estimate` at the 4.0 GHz band of each corner, outside sign-off, schematic netlists, default device noise, made before the bank had its own source in the bias deck:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -39,3 +39,5 @@ Runs of `estimate` at the 4.0 GHz band of each corner, outside sign-off, schemat
 | CPU (s) | 127 | 119 | 108 |
 
 The white part is within 0.6 dB of 7.33·kT/P·(f0/Δf)², the usual bound for inverter rings, at each corner with the oscillator's own measured power (a figure of merit of 164.5 to 166.6 dB). Kicks at a 2 ps step matched the 5 ps step within about 0.02 in Γ, a kick of half the size matched within about 0.03, and six cycles between kicks gave the same Γ as three.
+
+With the plate resistors in the banks, a run at tt at band 15 and integral code 547 (`estimate` outside sign-off, schematic netlists) gave −96.62 dBc/Hz at 1 MHz with the bank's noise counted and −96.67 dBc/Hz on the same revision with the bank on the node's source. ring_white rose from 120.9 to 123.7 Hz and ring_flicker stayed at 9.43e7 Hz². The bank gave 1.3% of L at 1 MHz and 2.3% of the white part. Its density is 5.7e-24 A²/Hz up to 10 MHz, which is 4kT/R of the resistors of the switched-on cells, and 7.4e-24 A²/Hz at 1 GHz. Its flicker part is negligible.
