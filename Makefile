@@ -4,7 +4,7 @@ CONFIG := signoff/coptra.toml
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps cosim lock test pytest signoff pending tables plots osc divider bbpd buffer loop model logic reset clean
+.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots osc divider bbpd buffer loop model logic reset clean
 
 all: lock
 
@@ -20,6 +20,11 @@ build/cosim/coptra_cosim.so: $(wildcard rtl/*.sv rtl/cosim/*.sv) scripts/build_c
 # the whole transistor loop at one corner, with its figures (over an hour of CPU)
 lock: deps cosim
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --form whole
+
+# the tracking run alone at a 1.25 ps maximum step, a test setting, to compare
+# its limit cycle with the 5 ps runs of the loop bench
+step-check: deps cosim
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --form tracking --max-step 1.25e-12
 
 # unit tests, then the whole sign-off run, then the open items
 test: deps cosim

@@ -25,6 +25,9 @@ WHOLE_CYCLES = 700
 STEP_CYCLES = 11
 TRACK_CYCLES = 25
 
+# the detector has flipped about a third of fbb's lead late on fb
+FLIP_SHARE = 0.3
+
 # Open-loop trim. The run measures the ring at the oscillator deck's code and,
 # after OPEN_CHANGE cycles, at the code that the usual offset between the decks
 # predicts, each over a window that starts SETTLE after release or the change.
@@ -146,8 +149,10 @@ def model_correction(codes, settings, operating, start_error, flip, cycles, gain
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--form", choices=("whole", "two-run"), required=True,
-                        help="the whole transistor loop from the 15 ps start, or the two-run form")
+    parser.add_argument("--form", choices=("whole", "two-run", "tracking"), required=True,
+                        help="the whole transistor loop from the 15 ps start, the two-run form, or the tracking run alone")
+    parser.add_argument("--max-step", type=float, default=loopdeck.TRANSISTOR_STEP,
+                        help="maximum time step of the transistor runs (a test setting when changed)")
     args = parser.parse_args()
 
     from coptra import cosim
@@ -159,6 +164,8 @@ def main():
     figures = {}
     record = {}
     analog = loopdeck.transistor()
+    analog.step = args.max_step
+    figures["max_step_ps"] = args.max_step * 1e12
 
     try:
         # presets, the band's ends and the proportional step in the oscillator deck
@@ -206,6 +213,10 @@ def main():
                 WHOLE_CYCLES, vdd, figures, "")
             record = {"ref": ref_edges.tolist(), "fb": fb_edges.tolist(),
                       "lock": {name: changes[name] for name in ("d_lock", "d_gear", "d_lost")}}
+        elif args.form == "tracking":
+            track_figures, _, _ = tracking(folder, analog, (band, trim), settings, placed(start, trim, loop_step), vdd,
+                                           FLIP_SHARE * start["fbb_lead"], loop_step)
+            figures.update(track_figures)
         else:
             two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_step, coarse, vdd, figures,
                     record)
@@ -236,8 +247,7 @@ def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_
     The step run and its twin go one after the other, so that three ngspice
     runs share the machine.
     """
-    # the detector has flipped about a third of fbb's lead late on fb
-    flip_guess = 0.3 * start["fbb_lead"]
+    flip_guess = FLIP_SHARE * start["fbb_lead"]
 
     # The behavioural ring runs at the preset's whole code while the loop is
     # open, so it is fitted there, along the loop deck's measured step.

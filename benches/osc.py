@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Oscillator bench: tuning range, band overlap, steps of the fine arrays and power at 4.0 GHz."""
+"""Oscillator bench: tuning range, band overlap, steps of the fine arrays, power and settling at 4.0 GHz."""
 import argparse
 import csv
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -98,15 +97,10 @@ def main():
     print(f"f_min_ghz = {fmin / 1e9:.4f}")
     print(f"f_max_ghz = {fmax / 1e9:.4f}")
 
-    # every band that reaches the output range, both integral ends, in two
-    # ngspice runs side by side
+    # every band that reaches the output range, both integral ends
     bands = list(range(BANDS)) if args.all_bands else predicted(fmax, fmin)
     window = 3.5e-9 if args.all_bands else 2.5e-9
-    halves = [bands[:len(bands) // 2], bands[len(bands) // 2:]]
-    with ThreadPoolExecutor(2) as pool:
-        parts = list(pool.map(lambda half: sweep(half, f"osc/bands_{half[0]}", window), halves))
-    table = {**parts[0][0], **parts[1][0]}
-    results = parts[0][1] + parts[1][1]
+    table, results = sweep(bands, "osc/bands", window)
     while True:
         extra = []
         first, last = min(table), max(table)
@@ -136,12 +130,19 @@ def main():
     integ_codes = sorted({512, 513} | {c for k in CARRIES for c in (2**k - 1, 2**k)})
     points = [Point(band, code), Point(band, code, 0), Point(band, code, 2**dco.PROP_BITS - 1)]
     points += [Point(band, c) for c in integ_codes]
-    with ThreadPoolExecutor(2) as pool:
-        # supply ripple, two of its periods, beside the steps
-        ripple_run = pool.submit(dco.measure, [Point(band, code)], "osc/ripple", settle=1e-9,
-                                 window=2 / RIPPLE[1], ripple=RIPPLE)
-        steps = dco.measure(points, "osc/steps", settle=1e-9, window=4e-9)
-        rippled = ripple_run.result()[0]
+    steps = dco.measure(points, "osc/steps", settle=1e-9, window=4e-9)
+
+    # supply ripple, two of its periods
+    rippled = dco.measure([Point(band, code)], "osc/ripple", settle=1e-9, window=2 / RIPPLE[1], ripple=RIPPLE)[0]
+
+    # release, then the band's lowest bit and the top integral and proportional
+    # bits switched off in turn, because an opening switch leaves its plate to settle
+    coarse, integ_bit, prop_bit = 1, 2**(dco.INTEG_BITS - 1), 2**(dco.PROP_BITS - 1)
+    start = Point(band | coarse, code | integ_bit, prop_bit)
+    changes = [Point(band & ~coarse, code | integ_bit, prop_bit),
+               Point(band & ~coarse, code & ~integ_bit, prop_bit),
+               Point(band & ~coarse, code & ~integ_bit, 0)]
+    settle = dco.settling(start, changes, "osc/settle")
     centre, prop_low, prop_high = steps[:3]
     period = {r.point.integ: 1 / r.frequency for r in steps[3:]}
 
@@ -168,6 +169,9 @@ def main():
     print(f"sij_pp_ps = {np.ptp(error) * 1e12:.2f}")
     print(f"power_mw = {centre.power * 1e3:.3f}")
     print(f"release_delay_max_ps = {max(delays) * 1e12:.1f}")
+    for event, error in zip(("release", "coarse", "integ", "prop"), settle):
+        print(f"settle_{event}_ppm = {error:.2f}")
+    print(f"settle_ppm = {max(abs(error) for error in settle):.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

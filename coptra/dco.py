@@ -1,4 +1,4 @@
-"""Oscillator runs: frequency and power of the dco at given codes, and the band search."""
+"""Oscillator runs: frequency, power and settling of the dco at given codes, and the band search."""
 import os
 import re
 import sys
@@ -11,7 +11,23 @@ from coptra import spice
 BAND_BITS, INTEG_BITS, PROP_BITS = 6, 10, 7
 INTEG_TOP = 2**INTEG_BITS - 1
 PROP_MID = 2**(PROP_BITS - 1)
-RELEASE = 0.2e-9
+# The decks start from zero charge (uic) and hold the ring for RELEASE, because the held
+# operating point with the banks' resistors failed to converge on some codes at tt and
+# ff_cold. The plates settle to the held levels within the hold.
+RELEASE = 2e-9
+PHASES = [f"p{index}" for index in range(8)]
+
+# settling after release and after code changes
+SETTLE_DELAY = 5e-9
+EARLY_WINDOW = 3e-9
+SEGMENT = 15e-9
+FINAL_WINDOW = 6e-9
+# The two halves of the final window must agree this closely (ppm), or the
+# segment is too short to give a final frequency. A settled ring still wanders
+# by about 5 ppm over 10 ns in these decks (tt after a coarse change, ss_hot
+# after release), so the halves are held to the settling row's own 10 ppm.
+FINAL_SPREAD = 10.0
+CODE_EDGE = 20e-12
 
 
 @dataclass
@@ -65,7 +81,7 @@ def deck(points, settle, window, step, ripple=None):
     for index, point in enumerate(points):
         if index:
             control += [f"alter V{name} dc={level * vdd:g}" for name, level in code_lines(point).items()]
-        control += [f"tran {step:g} {stop:g}", f"wrdata point{index}.txt v(p0) i(vsupply) v(hold)"]
+        control += [f"tran {step:g} {stop:g} 0 {step:g} uic", f"wrdata point{index}.txt v(p0) i(vsupply) v(hold)"]
 
     return f"""* dco at {len(points)} code points
 {spice.header()}
@@ -105,9 +121,12 @@ def analyse(path, point, settle, vdd):
     time = data[columns[0]]
     wave, current, hold = data[columns[1]], data[columns[2]], data[columns[3]]
 
-    edges = spice.crossings(time, wave, vdd / 2)
     released = spice.crossings(time, hold, vdd / 2, rising=False)
-    if len(released) != 1 or not len(edges):
+    if len(released) != 1:
+        raise spice.SimulationError(f"{path}: hold fell {len(released)} times")
+    edges = spice.crossings(time, wave, vdd / 2)
+    edges = edges[edges > released[0]]
+    if not len(edges):
         raise spice.SimulationError(f"{path}: no oscillation after hold was released")
     delay = edges[0] - released[0]
 
@@ -163,23 +182,113 @@ def integ_code(target, high, low):
     return INTEG_TOP * (1 / target - 1 / high) / (1 / low - 1 / high)
 
 
-def find_band(target, band=32, name="search", tries=6, **options):
-    """Band and integral code that put the target near mid-range of the integral array.
+def settle_deck(start, changes, segment=SEGMENT, step=5e-12):
+    """Oscillator deck released at the start codes, then changed to each point of changes in turn, segment apart."""
+    vdd = supply()
+    first = code_lines(start)
+    steps = [code_lines(point) for point in changes]
+    sources = []
+    for name, level in first.items():
+        points = [(0.0, level)]
+        for index, levels in enumerate(steps, 1):
+            if levels[name] != points[-1][1]:
+                at = RELEASE + index * segment
+                points += [(at, points[-1][1]), (at + CODE_EDGE, levels[name])]
+        if len(points) == 1:
+            sources.append(f"V{name} {name} 0 {level * vdd:g}")
+            continue
+        wave = " ".join(f"{time:.6e} {value * vdd:g}" for time, value in points)
+        sources.append(f"V{name} {name} 0 pwl({wave})")
+    ports = " ".join(first)
+    stop = RELEASE + (len(changes) + 1) * segment
+    probes = " ".join(f"v({name})" for name in PHASES)
 
-    Each try measures the two integral ends at one band. When the target falls outside
-    the middle half, the band moves by the offset in coarse steps, taken as half the
-    integral span. The code is then interpolated and confirmed with one more run.
+    return f"""* dco settling after release and {len(changes)} code changes
+{spice.header()}
+.include {spice.kit_cells()}
+{spice.cells()}
+{spice.level("dco.sp")}
+
+Vsupply vdd 0 {{vdd}}
+Vhold hold 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 10e-12:g} 0)
+{chr(10).join(sources)}
+Xdco vdd 0 hold p0 p1 p2 p3 p4 p5 p6 p7 {ports} dco
+
+* divider clock input and output buffer input
+Xdivider 0 vdd p0 divider_in INVx1_ASAP7_75t_R
+Cdivider divider_in 0 {{cwire}}
+Xbuffer 0 vdd p4 buffer_in INVx1_ASAP7_75t_R
+Cbuffer buffer_in 0 {{cwire}}
+
+.option method=gear klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:g} {stop:g} 0 {step:g} uic
+wrdata settle.txt {probes}
+quit
+.endc
+.end
+"""
+
+
+def window_frequency(trains, start, stop):
+    """Mean of the least-squares frequencies of every edge train over start to stop."""
+    values = []
+    for edges in trains:
+        inside = edges[(edges >= start) & (edges < stop)]
+        if len(inside) < 4:
+            raise spice.SimulationError(f"only {len(inside)} edges in {start:.3e} to {stop:.3e} s")
+        values.append(1 / np.polyfit(np.arange(len(inside)), inside, 1)[0])
+    return float(np.mean(values))
+
+
+def settle_errors(trains, events, segment=SEGMENT):
+    """Distance (ppm) of the frequency SETTLE_DELAY after each event from the final one of its segment.
+
+    The early window starts SETTLE_DELAY after the event and lasts EARLY_WINDOW. The final
+    frequency is taken over the last FINAL_WINDOW of the segment, and its two halves must
+    agree within FINAL_SPREAD.
     """
-    for _ in range(tries):
-        high, low = (r.frequency for r in measure([Point(band, 0), Point(band, INTEG_TOP)], name, **options))
-        code = integ_code(target, high, low)
-        if INTEG_TOP / 4 <= code <= 3 * INTEG_TOP / 4:
-            break
-        steps = round((code - INTEG_TOP / 2) / (INTEG_TOP / 2))
-        band = min(max(band + (steps or int(np.sign(code - INTEG_TOP / 2))), 0), 2**BAND_BITS - 1)
-    else:
-        raise spice.SimulationError(f"no band puts {target / 1e9:.3f} GHz in the middle half")
+    errors = []
+    for event in events:
+        end = event + segment
+        early = window_frequency(trains, event + SETTLE_DELAY, event + SETTLE_DELAY + EARLY_WINDOW)
+        final = window_frequency(trains, end - FINAL_WINDOW, end)
+        halves = [window_frequency(trains, end - FINAL_WINDOW, end - FINAL_WINDOW / 2),
+                  window_frequency(trains, end - FINAL_WINDOW / 2, end)]
+        drift = (halves[1] / halves[0] - 1) * 1e6
+        if abs(drift) > FINAL_SPREAD:
+            raise spice.SimulationError(f"frequency still moving {drift:.1f} ppm at the end of the segment "
+                                        f"after {event * 1e9:.1f} ns")
+        errors.append((early / final - 1) * 1e6)
+    return errors
 
-    code = int(round(code))
-    confirm = measure([Point(band, code)], name, **options)[0]
-    return band, code, confirm
+
+def settling(start, changes, name="settle", segment=SEGMENT, step=5e-12):
+    """Distance (ppm) from the final frequency SETTLE_DELAY after release and after each code change."""
+    start = start if isinstance(start, Point) else Point(*start)
+    changes = [point if isinstance(point, Point) else Point(*point) for point in changes]
+    folder = spice.run_folder(name)
+    path = os.path.join(folder, "settle.txt")
+    if os.path.exists(path):
+        os.remove(path)
+    for attempt in range(3):
+        try:
+            spice.run(settle_deck(start, changes, segment, step * 0.8**attempt), folder, os.path.basename(name))
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == 2:
+                raise
+            print(f"{name}: timestep collapsed, repeated at a {step * 0.8**(attempt + 1):g} s step", file=sys.stderr)
+    data = np.genfromtxt(path, names=True)
+    if data.size < 10:
+        raise spice.SimulationError(f"{path}: too few samples")
+    columns = data.dtype.names
+    if len(columns) != len(PHASES) + 1:
+        raise spice.SimulationError(f"{path}: expected {len(PHASES)} phases, found {columns[1:]}")
+    time = data[columns[0]]
+    vdd = supply()
+    trains = [spice.crossings(time, data[column], vdd / 2, rising) for column in columns[1:] for rising in (True, False)]
+    events = [RELEASE + index * segment for index in range(len(changes) + 1)]
+    return settle_errors(trains, events, segment)

@@ -340,3 +340,148 @@ The first transistor loop was read as a netlist and run at tt.
        falling edge, a cycle later.
      - ``bbpd`` resolution time against offset on both sides at every corner,
        held by the project's row ``detector_resolution`` (500 ps).
+
+Review of the logic, the model and the two-run loop
+---------------------------------------------------
+
+The logic, the model and the two-run loop bench were read as code, netlists
+and run logs, the logic bench was run with faults planted in a copy, and the
+model was run with its own tt parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The loop bench wrote an acquisition gear of 200 ppm and a tracking gear
+       of 25 ppm, about 40 and 10 MHz by the model, so no transistor or
+       settling run showed lock at the gains that calibration computes.
+     - high
+     - Every loop run writes the gains that calibration's arithmetic gives
+       from the band's two integral ends at the corner; the test gears are
+       gone.
+     - ``loop`` bench at every corner: ``lock_every_corner``, ``ref_spur``,
+       ``lc_jitter``, with the gains printed.
+   * - M2
+     - The settling run replaced the detector with a behavioural one without
+       offset, noise or metastability, and its divider was not fitted.
+     - high
+     - Transistor ``bbpd`` behind the kit reference buffer and the kit
+       retiming flop; ring and divider behavioural, fitted to the loop deck's
+       open-loop run at the corner (frequency, both steps, coarse step,
+       divider delay, fbb lead), checked by the run's own open-loop run.
+     - ``loop`` bench settling run at every corner; ``tests/test_settling.py``.
+   * - M3
+     - ``step_correction`` counted phase moved toward zero, drift included,
+       so an open loop with the ring 60 ppm slow passed.
+     - high
+     - A twin from the same start with loop_run clear; the correction is the
+       difference of the two trajectories toward the flip point, held to
+       0.5 to 1.5 times what the filter's own codes predict from the
+       decisions.
+     - ``step_correction`` at every corner;
+       ``test_step_correction_recorded_runs`` fails the frozen twin alone.
+   * - M4
+     - Spur and limit cycle came from nine tracking cycles after a start up
+       to 120 ppm off, with a line fitted out of the limit cycle.
+     - high
+     - 25 judged edges in the tracking gear from a fractional trim; limit
+       cycle as the peak to peak of feedback minus reference; the bench fails
+       on a drift over 2 ps or a mean period off by more than one integral
+       LSB.
+     - ``lc_jitter``, ``ref_spur`` at every corner;
+       ``test_tracking_window_refuses_a_slewing_window``.
+   * - M5
+     - The model on the step was fed a trimmed frequency predicted by a linear
+       step over up to 721 ppm.
+     - medium
+     - The step run's frequency is measured by its twin; the model is also run
+       with the model bench's own measurement of the ring at those codes.
+     - ``model_agreement`` at every corner, ``step_error_model_bench_pct``.
+   * - M6
+     - The ring slowed by 113 ppm over the 100 ns after release, spoiling the
+       trim and the tracking window.
+     - medium
+     - A held operating point leaves every open plate at 0 V and the switch
+       pumps it up over tens of ns, and a code change that opens a switch
+       leaves its plate off level; a resistor across every unit capacitor
+       holds an open plate at the node's mean level.
+     - ``osc`` project row ``bank_settling`` at every corner.
+   * - M7 to M9
+     - Top band, first integral start and failure cases of the calibration
+       logic.
+     - high, medium
+     - With the calibration logic repairs (not built yet).
+     - Listed in ``signoff/pending``.
+   * - M10
+     - The block files' metastable window underflowed (1.88e-319 s at tt, 0 at
+       ff_cold), so the model had none.
+     - medium
+     - The noiseless detector's unresolved band at capture is that small; the
+       model now takes the band in which the decision does not follow the
+       input's sign, and the detector runs fail below 1e-3 fs.
+     - ``bbpd`` bench's ``metastable_window_fs`` at every corner.
+   * - M11 to M13
+     - Relock after drift, tracking-gear damping and supply steps.
+     - high, medium
+     - With the relock work, after the specification's parts are built.
+     - Listed in ``signoff/pending``.
+   * - M14
+     - CI took 70 minutes, with 14 to 16 ngspice runs on eight cores.
+     - high
+     - The loop rows lead the limits; every bench but the loop's runs one
+       ngspice at a time; the divider judges one ratio a deck and stops at
+       its last judged edge; unused runs dropped.
+     - Wall time of the whole ``.ci/run`` and each bench's CPU in the README
+       (``ci_time`` in ``signoff/pending`` while over the aim).
+   * - M15
+     - Two threads of the divider bench raced on a kit-cell copy under /tmp,
+       and CI failed on a machine that had no copy yet.
+     - high
+     - Each run folder gets its own copy of the kit cells.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A band step in the tracking gear, preloaded by a whole-LSB coarse code
+       measured upward, swings the phase by hundreds of ps at ss_hot.
+     - high
+     - Fractional coarse steps for each direction, acquisition gear after a
+       band step (with the relock work).
+     - Listed in ``signoff/pending``.
+   * - N2
+     - Lowering the tracking integral alone narrows the loop and raises the
+       random jitter past its limit at tt.
+     - high
+     - Tracking gains set by corner from a quantity that the logic measures
+       (with the relock work).
+     - Listed in ``signoff/pending`` (``tracking_peaking``).
+   * - N3
+     - Relock after a larger drift since calibration takes 7.7 µs with a
+       fixed restart trim.
+     - high
+     - Trim refreshed in operation (with the relock work).
+     - Listed in ``signoff/pending``.
+   * - N4
+     - At calibration's gains a tracking window started after a pull needs
+       125 to 289 acquisition cycles on transistors.
+     - high
+     - Settling run on the fitted ring and divider with the transistor
+       detector; tracking run from a fractional trim.
+     - ``loop`` bench CPU at every corner in the README.

@@ -58,4 +58,8 @@ Nx6n p6 p2 vss vss nmos_rvt nfin=48 $ as nx0n
 Nx6p p6 p2 vr vdd pmos_rvt nfin=54 $ as nx0p
 Nx7n p7 p3 vss vss nmos_rvt nfin=48 $ as nx0n
 Nx7p p7 p3 vr vdd pmos_rvt nfin=54 $ as nx0p
+
+* with the banks' resistors the held operating point failed to converge at ff_cold with
+* every capacitor on, so newton starts from the held state
+.nodeset v(p0)=0.1 v(p1)=0.1 v(p2)=0.1 v(p3)=0.1 v(p4)=0.6 v(p5)=0.6 v(p6)=0.6 v(p7)=0.6
 .ends ring

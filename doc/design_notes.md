@@ -40,10 +40,14 @@ The integral trim changes all sixteen ring periods before the first divided edge
 At band 15 and integral code 431, tt, the oscillator bench's deck ran at 4.00005 GHz and the same deck with the loop's `reltol=1e-4` at 4.01332 GHz, 0.33% faster. The loop deck ran at 4.02667 GHz at the same codes, so the setting accounts for half of the 0.67% between the decks. The rest is the truncation-error tolerance: ngspice reduces `trtol` to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so the loop deck runs at trtol 1 while the oscillator deck runs at the default of 7. The oscillator deck at reltol 1e-4 and trtol 1 ran at 4.02626 GHz against the loop deck's 4.02667 GHz, and the analog top driven from sources at those settings at 4.02648 GHz, with the divider running or in reset; the buffer's load accounts for 64 ppm. The model's tuning points are therefore taken on the analog top at reltol 1e-4 and trtol 1, 48 ppm from the loop deck, and the loop's presets are still trimmed in the loop deck.
 
 ### Ring frequency drift after release
-In the oscillator deck at band 15 and integral code 545, tt, the ring slowed by 113 ppm over the first 100 ns after release, 90 ppm of it in the first 20 ns. The floating node between an open coarse switch and its capacitor moved from 0.224 V to 0.233 V over the same time. A trim measured in the first nanoseconds after release therefore leaves the loop about 100 ppm slow a few tens of cycles later, which the first runs started in lock showed (110 to 220 ppm slow through their cycles, tt and ss_hot). The open-loop run measures the frequency at its second code 11 to 18 ns after release, and the rest of the drift is left to the integral path.
+In the oscillator deck at band 15 and integral code 545, tt, the ring slowed by 113 ppm over the first 100 ns after release, and the loop deck drifted by about 200 ppm over the first 8 ns. The deck's settings were not the cause: the oscillator deck started from its operating point ran 256 ppm above its final frequency 1 to 4 ns after release at its own settings and 254 ppm at the loop deck's (reltol 1e-4, trtol 1), while the same deck started with `uic` and held for 15 ns stayed within 2 ppm from 1 to 98 ns after release. The cause is the plate between an open switch and its capacitor, whose only DC path was the switch. A held operating point leaves every open plate at 0 V, and after release the plates on p4 to p7 swing from -0.36 to 0.40 V, so the switch conducts on each negative half and pumps the plate up over tens of nanoseconds (a b4 plate on p4 averaged 0.03 V at release, 0.14 V 5 ns later and 0.20 V after 95 ns). A code change that opens a switch leaves its plate off level whatever the start: in the `uic` deck a band step from 15 to 16, which opens 15 coarse unit cells, left the ring 19.5 ppm fast 5 ns later. The loop deck changes codes from the register reset values to the presets while the ring is held, which opens switches in the same way.
+
+A resistor from each plate to vss now holds an open plate at a defined level, and the switch shorts it when it is on. Every unit cell has one (100 kohm coarse, 3 Mohm integral, 5 Mohm proportional, scaled by `rscale`), for plate time constants of 0.9, 0.64 and 0.9 ns at tt and 1.44 times these at ss_hot. The first set sat across each capacitor, which held the plate at the node's mean level but loaded the node through every switch that was on and, at ff_cold, shrank the integral span toward the slow bands from 2.81% to 1.63% of frequency, so the least band overlap fell to 20.05% against the specification's 25% (oscillator bench runs at tt and ff_cold, schematic). From plate to vss the resistor is 11 times the impedance of the integral plate's wire load at 4 GHz, and the overlap came back to 44.57% at tt and 33.85% at ff_cold. The dco decks start with `uic` and hold the ring for 2 ns, because the held operating point with the resistors failed to converge at ff_cold with every capacitor on, and the ring carries a `.nodeset` at its held state.
+
+The oscillator bench prints `settle_ppm`, the largest distance from the final frequency 5 ns after release and after the band's lowest bit, the integral MSB and the proportional MSB are switched off in turn, each code held 15 ns. The early frequency is fitted over 5 to 8 ns after each event and the final one over the last 6 ns of its code, both as the mean over all eight phases and both edges. A settled ring still wanders by about 5 ppm over 10 ns in these decks (tt after the coarse change, ss_hot after release), so the two halves of the final window are held to the row's own 10 ppm. The bench gave 1.58 ppm at tt. In the loop deck at tt the ring's frequency 1 to 8 ns after release now stays within about 10 ppm over 2 ns windows (a loop bench run with the first set of resistors).
 
 ### Integral step of the loop deck
-A trim by the oscillator deck's integral step left 97 ppm at tt, and the same trim at ss_hot left about 170 ppm, because the loop deck's step differs from the oscillator deck's by a few percent. The open-loop run writes a second integral code two cycles after release, at the code that the usual 0.65% offset between the decks predicts, and measures the loop deck's own step from the two frequencies. The second code is kept when it is within 120 ppm (tt: 57 ppm), and otherwise the code is moved by the loop deck's step (ss_hot: -721 ppm, ff_cold: 598 ppm at the second code).
+A trim by the oscillator deck's integral step left 97 ppm at tt, and the same trim at ss_hot left about 170 ppm, because the loop deck's step differs from the oscillator deck's by a few percent. The open-loop run writes a second integral code two cycles after release, at the code that the usual 0.65% offset between the decks predicts, and measures the loop deck's own step from the two frequencies. That prediction missed by 57 ppm at tt but by -721 ppm at ss_hot and 598 ppm at ff_cold, so the trim is taken from the second code along the loop deck's step, and the fraction of the trimmed code is written to the INTEG register. The twin of the step run measures the ring at the whole code next to the trim.
 
 ### Trim measured too early
 A sign-off run with the open-loop run cut to 3.5 cycles, its second code measured 7 to 14 ns after release, left the loop at ss_hot about 60 ppm slow by its own estimate and slower still once the ring had settled from release. The step run then moved 10.9 ps in its ten cycles instead of about 7, ended 3.4 ps past the flip point, and the bench had no settling time to compare the model with, so `model_agreement` had no figure at ss_hot. The integral LSB there is about 120 ppm, so the trim alone leaves up to 60 ppm either way. The second code is measured 11 to 18 ns after release again.
@@ -70,8 +74,40 @@ The first 70 ns of that run (32.5 ns with the ring held, then 37.5 ns of running
 
 The bench now writes its registers at a 1 ns reference period while the ring is held (14.5 ns of held ring before a run started in lock instead of 36.5 ns), ends the open-loop run 4.5 cycles after release instead of 6, and runs the step and the forced tracking as two transistor runs side by side, beside the behavioural settling run. At ff_cold the transistor run of the step alone, 10 cycles, took 21 minutes in a loop bench run outside sign-off that shared the machine with six other runs, so the 22.5 running cycles of the single run would have taken over 40. Every ngspice run outside the loop bench runs at niceness 5, because the loop benches are the longest path of a sign-off run and start last.
 
-### Pull onto the flip point
-The tracking run starts at zero phase error and spends a few cycles in the acquisition gear before it is forced into tracking. With four such cycles it never reached the detector's flip point at tt, which sits about 2 ps late on `fb`: the decision acts 1.5 cycles after it is taken, four cycles at 0.8 ps a cycle carried the phase short of the flip, and every decision of both runs was early. The tracking window then held a slow slew, and the bench had no flip point to compare the model against. Six cycles carry it up to about 3.6 ps at tt and ss_hot and 2.4 ps at ff_cold, where the proportional step is smaller (estimates from the acquisition gains); in the last sign-off run the flip point sat at 2.17, 2.68 and 1.99 ps.
+### Tracking window after a pull
+The tracking run of the earlier bench started at zero phase error and spent six acquisition cycles reaching the detector's flip point before it was forced into tracking, and its spur and limit cycle came from nine tracking cycles after a start that could be 120 ppm off, with a line fitted out of the limit cycle. A window that slewed 5.3 ps then read 0.00 ps. At calibration's gains a pull of that kind needs over a hundred acquisition cycles after a 120 ppm start. The tracking run now starts near the flip point from a trim with the integral fraction, in the tracking gear from its first decision, and judges 25 edges. The limit cycle is the peak to peak of feedback minus reference at the detector with nothing fitted out, and the bench fails when the window's phase drifts by more than 2 ps or its mean feedback period is off by more than one integral LSB.
+
+### Settling run on a fitted ring and divider
+The settling run keeps the transistor detector behind the kit reference buffer, with the wire loads and the logic's input inverters of the analog top, and `ring_hold` reaches the ring through the kit retiming flop clocked by the buffered reference, so the ring leaves hold on the same edge as in the transistor runs. Only the ring and the divider are behavioural (`benches/models/dco_phase.sp`, `benches/models/divider_phase.sp`). The ring is a phase integrator in ring cycles whose period is linear in the three codes. It is fitted at the corner to the loop deck's open-loop frequency at the preset codes (the integral register holds the preset's whole code there), the integral and proportional steps per LSB and the coarse step in integral LSB. The divider is a function of that phase. `fb` rises the fitted delay after every sixteenth ring edge and is high for half of the ratio, and `fbb` is its complement, the fitted lead ahead on both edges. Both have 15 ps edges (20 to 80%). A 20 fF capacitor on each gives ngspice charge to control its step on, and it loads nothing, because ideal sources drive both nodes. The ring's `p0` is a sine that drives nothing and only marks the ring edges for the open-loop run. The open-loop run must give back the fitted frequency within 5 ppm and the divider delay and `fbb` lead within 0.5 ps, or the run fails.
+
+The deck holds 67 transistors: the detector (33), the reference buffer (4), the retiming flop (24) and three INVx1. The flop is about a third of the device evaluations, and it was kept so that the release timing matches the transistor runs.
+
+Runs with the test fit values below (not yet the loop bench's), calibration's gains (β 4, α 21 in acquisition, β 1, α 2 in tracking), band 15, integral preset 480.25 and a start 15 ps early on `fb`, on a machine shared with five other workers (load average 7 to 8):
+
+| figure | tt | ff_cold |
+|---|---|---|
+| fitted frequency at the whole code | 4.0003 GHz | 4.0002 GHz |
+| integral, proportional step | 58.3, 5.0 ppm | 42, 3.6 ppm |
+| coarse step | 575 LSB | 679 LSB |
+| divider delay, `fbb` lead | 92, 7.4 ps | 70, 5.5 ps |
+| start phase error | −15.66 ps | −15.38 ps |
+| lock flag after the start | 2044 ns | 2504 ns |
+| running cycles | 544.5 | 659.5 |
+| worst judged phase error | 2.65 ps | 1.49 ps |
+| mean of the 32 judged cycles | 2.49 ps | 1.17 ps |
+| largest overshoot | +18.6 ps (cycle 95) | +15.9 ps (cycle 105) |
+| CPU time, both ngspice runs | 1640 s | 1883 s |
+
+Both runs start about 60 and 40 ppm fast with the fraction, so the phase first runs further early, crosses zero after about 50 cycles, overshoots and rings for about 300 cycles before it settles late on `fb`, near the detector's flip point, which `fbb`'s lead moves late. At a 10 ps maximum step the run at tt took 798 s and locked at 1932 ns, but it settled 1.96 ps late against 2.49, so the run keeps the 5 ps step of the transistor deck.
+
+### Hold glitches stop the phase ring
+The first phase ring scaled its speed by the share of supply below its hold input, and its pull toward the held phase grew with the phase. The retiming flop's output moves by about 2 mV at every clock edge, and once the phase had reached 25 cycles the pull outran the drive, so the phase ran backwards for a few ps at every reference edge and the open-loop ring read 6570 ppm slow. The ring now runs or holds on a tanh of the hold input that switches within about 30 mV of half supply.
+
+### Step correction against the filter's own codes
+The first check of the step run took each decision as β proportional LSB for one cycle plus α/256 integral LSB from then on. At tt the correction against the twin read 0.60 of that prediction, with an integral step of 91 ppm from two adjacent codes measured 10 ns apart after release, and 0.78 with the loop deck's step of 59 ppm over the open run's span of codes. The integral path reaches the ring through the first-order delta-sigma modulator, which holds the whole code until the fraction carries, five decisions after the start at α = 21, so the integral acted later than a continuous accumulation. The prediction now runs the decisions through the model's filter, which is bit-exact with the RTL, and counts the codes that it applies; the same run then read 0.90 (development runs of the loop bench at tt, schematic).
+
+### Cost of the loop bench at calibration's gains
+At calibration's gains the loop bench at tt took 6136 CPU s and 61 minutes of wall time with a separate open-loop check of the two whole codes around the trim, and 5347 CPU s and 51 minutes without it, on a machine shared with five other workers (development runs, schematic). The tracking run, 25 judged edges after 14 ns of held ring, took 38 minutes of that, the step run and its twin about 17 minutes each, and the settling run 907 CPU s. The check run is dropped, because the twin measures the ring at the step's whole code from its mean feedback period and the trim lies within half an integral LSB of it.
 
 ## Blocks
 
@@ -90,11 +126,18 @@ A plain StrongARM sampled the feedback about 9.6 ps after the reference crossed 
 ### Divider operating point and reset buffer
 The operating point failed with two or more divider instances in one deck, so the divider bench starts with `uic` and ramps the supply, reset and clock from 0 V together. One reset buffer shared by seven dividers stalled trap, so each instance has its own. The nine-transistor TSPC flop inverts, so the Johnson counter's taps alternate in polarity and the eight-state tap needs an inverter.
 
+### Divider bench cost
+The divider deck's cost is set by the number of time points and the number of devices, and seven dividers in one deck took about as many points as one. At tt and 5.0 GHz, run to 38 input cycles after the clock starts, the seven-divider deck took 403 CPU s for 7151 points, and the same deck with the ratio-18 divider alone took 50 s for 6033 points. At 0.9 GHz the ratio-18 divider alone took 75 s for 11870 points. These runs shared the machine with six to eight other processes. Every ratio in the seven-divider deck also ran as long as ratio 18 needed, and a separate run at 4.0 GHz measured a power figure that no row or document used.
+
+The bench now runs one divider a deck, one deck at a time, and drops the power run. Each run ends two input cycles after the second divided edge is due (START plus 2N + 1 input cycles), which covers the divider's delay and a reset state one count later. A run fails when its log shows an abort, when its last time point falls short of the stop time written in the deck, or when the second divided edge is missing.
+
+Run this way, the bench took 1281 CPU s at tt and 1363 at ff_cold (1601 and 1715 s of wall time, the two corners side by side on a machine with a load of about eight), against 1754 and 1948 CPU s in the last sign-off run. Both ended with no wrong ratio, a reset spread of 0 cycles and the first divided edge 17 input cycles after the clock starts for ratio 18 (schematic). Duty ran from 49.53 to 53.76% at tt and from 49.67 to 53.79% at ff_cold, and the feedback latency was at most 86.3 and 64.6 ps.
+
 ### Buffer bench input
 With a fixed source edge and a fixed 250 fF node, the buffer's figures at 3.0 GHz came out equal to those at 4.5 GHz. The bench now scales the ring-node load and the source edge with the period. The first transition measure paired 20% and 80% crossings by index, across cycles; each 80% crossing is now paired with the last 20% crossing before it.
 
 ### Behavioural loop gains
-With the placeholder gains (β 18, α 16) the behavioural loop did not lock within 600 ns from 15 ps and 200 ppm. The loop benches write β 40 and α 48 for acquisition until the model sets per-ratio gains.
+With the placeholder gains (β 18, α 16) the behavioural loop did not lock within 600 ns from 15 ps and 200 ppm. The loop benches then wrote an acquisition gear of 200 ppm, about 40 MHz in the model, which showed lock in a test setting only. Every loop run now writes the gains that calibration's arithmetic gives from the band's two integral ends at the corner (β 4, α 21 and β 1, α 2 at tt), and the behavioural loop with its own detector was removed.
 
 ### Detector regeneration
 Near its flip point the detector resolved early decisions slowly, because the inverter in front of the late side's input device turned that device fully off after the reference edge, and that side of the latch had no path to the tail. An always-on one-fin device between the two stack nodes keeps both sides conducting, as in the improved sense-amplifier flip-flop. It moved the flip point from +0.11 to −1.46 ps at tt, because the late side's head start kept discharging through it, and lvt input buffers brought it back. Gating the short from a delayed reference left the flip at −1.26 ps and loaded the reference, so it was dropped. The slowest decision 50 fs or more from the flip point now crosses mid-supply within 55 ps at every corner, against about 2 ns before.
@@ -106,10 +149,15 @@ At ff_cold a separate sweep disagreed with the bisection by 50 to 200 fs, and th
 With two-fin input buffers the buffers' trip spread was 0.42 of the 0.51 ps spread of the flip point at tt. Four-fin buffers were taken, but six seeds fix the spread only to about 30%, so the seeds do not show that they reduce it, and the larger gates slowed the feedback edge from 11.3 to 13.1 ps.
 
 ### Detector noise bias
-A `.noise` run biased at fb = fbb = vdd/2 left the buffer outputs at 0.105 V and the pair off, which read as 21 mV of noise. The buffers are biased at their trip point instead. The metastable window extrapolated to the capture edge underflows a float, so its logarithm is printed too.
+A `.noise` run biased at fb = fbb = vdd/2 left the buffer outputs at 0.105 V and the pair off, which read as 21 mV of noise. The buffers are biased at their trip point instead.
 
 ### Ring-noise bias points
 With the divider inverter's output left free, the operating point at one of the 16 bias points at ss_hot diverged (about 1e4 A in its pmos, the output above the supply) and ngspice printed no error; only a negative node capacitance showed it. The divider input node is held at each bias point like the others, and node capacitances more than 50% from their median fail the run. The runner cannot see a diverged `.op`, `.ac` or `.noise` solution that prints no error line, so bias-point decks check their own results. A kick that landed while p0 sat near half supply added a crossing pair at ff_cold, so edges are paired by nearest time, and every edge must still match within a quarter period. The instant voltage step of a 4 fs kick sees only 97 of the node's 211 fF at tt, because the bank capacitors sit behind switches with picosecond time constants, so the node capacitance comes from an ac analysis.
+
+### Detector metastable window
+The model bench wrote a metastable window of 1.88e-319 s at tt and 0 at ff_cold. It was the band about the flip point that the resolution-time fit, t = t0 − τ·ln d, leaves unresolved at the capture edge 2 ns after the sampling edge, and neither the form of the fit nor its constants were at fault. In the bbpd bench at tt the fit gives τ = 2.59 ps and t0 = 50 ps at 1 fs, and the bench measured 50.6 and 52.7 ps at 1 fs on the two sides, so a decision is still open at capture only within exp(−(2000 − 50)/2.59) fs, about 1e-327 fs, of the flip point (1e-526 fs at ff_cold, with τ = 1.62 ps). That is below the smallest float. The setup time of the capture flop moves it by about three decades and a τ twice as long at the balance point by about 160, and with 76 fs of input noise a decision falls inside it about once in 1e329 cycles. No decision is therefore unresolved at capture, and the bench prints only the logarithm (`unresolved_log10_fs`).
+
+The model needs instead the band in which the noiseless detector's decision is not set by the sign of its input. The bench takes it from the bisection after both presets and the sweep toward each flip point, from the last early decision below every other outcome to the first late decision above every other outcome, so it holds the flip point's dependence on the cycles before and the last bracket of the search (0.98 fs). The model receives the wider of that band and the unresolved band, formed from their logarithms. At tt no sample near the flip point followed its preset, and the window is half the last bracket, 0.49 fs, which is an upper bound rather than a measured width. At ff_cold the sweep samples 50, 20, 5 and 1 fs past the late side's flip point kept the early decision of their preset, and the window is 39.6 fs. The detector noise (76 fs at tt and 54 fs at ff_cold, estimates with the simulator's default device noise) is drawn separately in the model and is larger than both. The model's detector runs now bisect the flip point after both presets, as the bbpd bench does, in place of the bisection after early presets alone. The bbpd bench and the model's detector runs fail on a window below 1e-3 fs, the resolution to which the sources place the feedback edges, and on one wider than the time to capture. The figures are from `benches/bbpd.py` at tt (234 CPU s) and ff_cold (380 CPU s) and from `detector.for_model` at tt (window 0.49 fs, 125 CPU s), all on the schematic netlist on a busy machine.
 
 ### Tuning points
 Proportional steps measured right after a band change ranged from 0.5 to 10.7 ppm, because the ring was still settling, and a change of the integral code's upper bits left one ring period about 1.8% long. The tuning deck waits 0.45 ns after such a change, measures the integral point first, and takes the proportional step from symmetric points (prop 0, 127, 0) that cancel a steady drift. The analog top without XSPICE stalled at the retiming flop's first clock edge at trtol 7 and runs at trtol 1, as the loop deck does.
@@ -120,7 +168,7 @@ The first divided edge after a restart lands 266 ps late at tt (348 ps at ss_hot
 ## Measurements
 
 ### Tone against the line fit
-A reference tone over M periods projects onto a ramp, so a straight line fitted alone reads the tone low by 6/(πM)². The spur measurement fits the line and the tone together. The limit-cycle figure keeps the line fit alone and reads a slow pattern up to about 1.5/P high over P periods of it, which errs on the safe side.
+A reference tone over M periods projects onto a ramp, so a straight line fitted alone reads the tone low by 6/(πM)². The spur measurement fits the line and the tone together. The limit-cycle figure fits nothing out: it is the peak to peak of feedback minus reference at the detector, and a window that slews is refused by its own check.
 
 ## Logic and model
 
@@ -141,3 +189,14 @@ The model's feedback-edge count skipped the first half cycle, so the 1 ms noisy 
 
 ### Icarus and unknown values
 Icarus 13 reported `$isunknown` true on a concatenation of nets that had no X bits. The reset test assigns the outputs to a variable first.
+
+### Model bench on one core
+The model bench ran two ngspice processes at a time (the detector runs beside the tuning decks, the two tuning decks, the two restarts, the drift runs, and the kicked and reference runs of the ring noise), while sign-off counts every bench as one core. The runs now go one after the other. The tuning points are still split over two decks, so every point keeps its place after release, and at tt the block file's tuning points and steps came out the same as the stored typical parameters to within 3e-14. No run was dropped, because each one feeds the block file or a printed figure.
+
+Running in series does not lower the CPU time. At tt the bench took 1484 CPU s and 32 minutes of wall time (`SIGNOFF_CORNER=tt python3 benches/model.py`, on a machine with a load average of about 8 from other runs). The two tuning decks took 17.4 of those minutes, the restarts 5.6, the drift runs 2.0, the detector 2.3, the ring noise 3.7 (178 CPU s) and the model 0.75. A run of this length at ff_cold, with its ngspice runs yielding to the loop bench's, can come near the bench's 40-minute limit.
+
+### Steps at ratio 16 for the loop bench
+`blocks.step_parameters(name, band, integ)` runs the model bench's four step points at one band, with the 128-code integral span centred on the given code, on the analog top with the model bench's settings, windows and settling times. At tt, band 15 and integral code 546, it gave 3.99943 GHz, 58.42 ppm an integral LSB and 5.18 ppm a proportional LSB, with 16 × f_ref at code 543.6. The run covers 5.2 ns of analog top and took 105 CPU s with about six other ngspice processes on the machine. The divider is held in reset, as in every tuning run, so the run gives neither the detector offset nor the fb skew. A restart run into ratio 16 would give the skew for about 150 to 180 CPU s, and the detector's runs take about 140 s. The loop bench already measures the fbb lead in its open-loop run and the flip point from its own decisions.
+
+### Lock code outside the measured span
+In the model bench at tt the band prediction placed the ratio-16 points at integral codes 341 and 469 of band 15, and the lock code came out at 547. That is 78 codes beyond the measured span and across the integral array's major carry at 512, and the bench accepts any lock code inside the integral range. Measured about code 546 (span 482 to 610), the lock came out at 543.6, 3.4 codes (about 200 ppm) lower, with an integral step 1.1% larger and a proportional step 3.8% larger than the bench's 57.79 and 4.99 ppm. A second pass for every ratio whose lock code falls outside its span would remove the extrapolation at the cost of one more deck. That has not been tried.
