@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from coptra import blocks, dco, loopdeck, measure, model, settling, spice  # noqa: E402
+from coptra import blocks, cosim, dco, loopdeck, measure, model, settling, spice  # noqa: E402
 from coptra.loopdeck import CTRL_FORCE_TRACK, CTRL_RUN, F_TARGET, RATIO, T_REF  # noqa: E402
 
 # start of the settling runs and size of the step of the runs started in lock
@@ -155,7 +155,6 @@ def main():
                         help="maximum time step of the transistor runs (a test setting when changed)")
     args = parser.parse_args()
 
-    from coptra import cosim
     cosim.ensure_library()
     spice.NICENESS = 0
     folder = spice.run_folder("loop")

@@ -83,7 +83,12 @@ def deck(points, settle, window, step, ripple=None):
             control += [f"alter V{name} dc={level * vdd:g}" for name, level in code_lines(point).items()]
         control += [f"tran {step:g} {stop:g} 0 {step:g} uic", f"wrdata point{index}.txt v(p0) i(vsupply) v(hold)"]
 
-    return f"""* dco at {len(points)} code points
+    return oscillator_deck(f"dco at {len(points)} code points", supply_source, sources, ports, control)
+
+
+def oscillator_deck(title, supply_source, sources, ports, control):
+    """The dco with its next-stage loads, the code sources and the control lines."""
+    return f"""* {title}
 {spice.header()}
 .include {spice.kit_cells()}
 {spice.cells()}
@@ -203,33 +208,9 @@ def settle_deck(start, changes, segment=SEGMENT, step=5e-12):
     stop = RELEASE + (len(changes) + 1) * segment
     probes = " ".join(f"v({name})" for name in PHASES)
 
-    return f"""* dco settling after release and {len(changes)} code changes
-{spice.header()}
-.include {spice.kit_cells()}
-{spice.cells()}
-{spice.level("dco.sp")}
-
-Vsupply vdd 0 {{vdd}}
-Vhold hold 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 10e-12:g} 0)
-{chr(10).join(sources)}
-Xdco vdd 0 hold p0 p1 p2 p3 p4 p5 p6 p7 {ports} dco
-
-* divider clock input and output buffer input
-Xdivider 0 vdd p0 divider_in INVx1_ASAP7_75t_R
-Cdivider divider_in 0 {{cwire}}
-Xbuffer 0 vdd p4 buffer_in INVx1_ASAP7_75t_R
-Cbuffer buffer_in 0 {{cwire}}
-
-.option method=gear klu
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:g} {stop:g} 0 {step:g} uic
-wrdata settle.txt {probes}
-quit
-.endc
-.end
-"""
+    control = [f"tran {step:g} {stop:g} 0 {step:g} uic", f"wrdata settle.txt {probes}"]
+    return oscillator_deck(f"dco settling after release and {len(changes)} code changes", "{vdd}",
+                           "\n".join(sources), ports, control)
 
 
 def window_frequency(trains, start, stop):

@@ -1030,10 +1030,20 @@ def _delta_sigma(t_ref, integ_lsb, frequency):
     return (t_ref * integ_lsb) ** 2 * np.cos(np.pi * frequency * t_ref) ** 2 * t_ref / 6
 
 
-def limit_cycle(blocks, ratio, band, integ, gains, gear, cycles=2048):
-    """rms of the noiseless phase error about its mean once settled (s)."""
+def limit_cycle(blocks, ratio, band, integ, gains, gear, cycles=8192):
+    """rms of the noiseless phase error about its mean once settled (s).
+
+    The tracking gear takes a few thousand cycles to take up the table
+    entry's whole-code frequency error at the largest integral LSB (ss_hot,
+    ratio 12), so the run is long, and a tail whose two halves differ by more
+    than half is refused as unsettled.
+    """
     run = simulate(blocks, ratio, band, integ, gains, blocks.detector_offset, cycles, gear=gear)
     tail = run["phase_error"][cycles // 2:]
+    halves = np.std(tail[:tail.size // 2]), np.std(tail[tail.size // 2:])
+    if max(halves) > 1.5 * min(halves) + 1e-15:
+        raise ValueError(f"ratio {ratio}, gear {gear}: noiseless loop not settled in {cycles} cycles "
+                         f"(rms {halves[0] * 1e12:.3f} then {halves[1] * 1e12:.3f} ps)")
     return float(np.std(tail))
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of the transistor loop: phase error at the detector against time.
+"""Lock transient of the loop bench's settling run, or of the whole transistor loop, at the detector.
 
 Reads the loop.json that benches/loop.py leaves in its run folder and writes
 doc/img/lock_tt.png.
@@ -25,8 +25,8 @@ def main():
 
     with open(args.run) as handle:
         run = json.load(handle)
-    ref = np.array(run["edges"]["ref"])
-    fb = np.array(run["edges"]["fb"])
+    ref = np.array(run["ref"])
+    fb = np.array(run["fb"])
     nearest = fb[np.clip(np.searchsorted(fb, ref), 0, len(fb) - 1)]
     before = fb[np.clip(np.searchsorted(fb, ref) - 1, 0, len(fb) - 1)]
     error = np.where(np.abs(before - ref) < np.abs(nearest - ref), before - ref, nearest - ref)
@@ -40,7 +40,9 @@ def main():
     axis.axhspan(-10, 10, color="0.9", zorder=0, label="±10 ps")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("feedback minus reference at the detector (ps)")
-    axis.set_title("Transistor loop at tt, 4.0 GHz, filter in Verilator")
+    titles = {"two-run": "Settling run at tt: transistor detector, fitted ring and divider, calibration's gains",
+              "whole": "Whole transistor loop at tt, calibration's gains"}
+    axis.set_title(titles[run["form"]], fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right")
     figure.tight_layout()

@@ -18,6 +18,9 @@ TICK_DELAY = 1e-12
 CTRL = 0
 BAND_PRESET = 1
 INTEG_PRESET = 2
+# filter steps between the write that sets loop_run and the first compared cycle:
+# the write's own falling edge and those of the two cycles after it
+IDLE_STEPS = 3
 GAIN_ACQ = 4
 GAIN_TRACK = 5
 RATIO = 6
@@ -325,6 +328,10 @@ async def filter_case(bench):
         await bench.cycles(2)
         gains = (acquire[0], acquire[1], track[0], track[1])
         state = model.filter_preset(band, integ, fraction)
+        # the filter has run without a decision since the write that set loop_run,
+        # which moves only the delta-sigma residue of a preset fraction
+        for _ in range(IDLE_STEPS):
+            state = model.filter_step(state, 0, gains, 0, coarse)
         flop = 0
         applied = 0
         force = 0

@@ -14,7 +14,16 @@ Coptra is the clock source of a DDR PHY: a 4.0 GHz bang-bang digital PLL on ASAP
 
 The logic calibrates itself. After reset the sequencer searches the bands upward from the lowest at each of the seven ratios, measures the coarse step and the integral step from feedback-edge counts, computes both gears' gains from them, locks, and stores band, integral code, gains and coarse step in the code table. A ratio change restarts the ring from the stored entry, releasing the divider one reference cycle before the ring, and the running entry's drift is passed on to the other entries while locked. `doc/logic.md` is the logic's reference, `doc/model.md` the model's and `doc/ring_noise.md` describes the ring's phase-noise estimate.
 
-The transistor loop is proven at every corner in the specification's two-run form, because the whole transistor loop takes one to two and a half CPU hours a corner on this project's machine. The settling run from preset codes and a 15 ps phase error uses the behavioural oscillator and divider fitted at that corner. Two runs of the whole transistor loop, started in lock, go side by side: one takes a 4 ps phase step in the acquisition gear, which the model then repeats, and the other is carried onto the detector's flip point in six acquisition cycles and then runs in forced tracking for the spur, limit-cycle and power figures. The whole transistor loop from the 15 ps start is `make lock`, and its runs are recorded below. The duty-cycle corrector, the clock gate, the doubled wire-load rerun and the logic's OpenROAD flow are not built yet, and the relock time misses the specification. `signoff/pending` lists every part and row that is still open.
+Every loop run writes the gains that calibration's arithmetic gives at its corner: the bench measures the ratio-16 band's two integral ends in the oscillator deck, turns them into calibration's feedback-edge counts and takes β and α from the same rounding as `gain_calc` (β 4, α 21 in acquisition and β 1, α 2 in tracking at tt). The lock quiet count keeps its reset value of 64. The transistor loop is shown at every corner in the specification's two-run form, because at these gains the lock flag rises 400 to 650 reference cycles after a 15 ps start, over two CPU hours a corner on the whole transistor loop. The loop deck is trimmed in an open-loop run at two integral codes, and the trim keeps its fraction in the INTEG register, so that the delta-sigma modulator puts the start within a few ppm. Three transistor runs started in lock then go beside the settling run:
+
+| run | what it shows |
+|---|---|
+| step | a 4 ps phase step in the acquisition gear for ten cycles, beside its twin |
+| twin | the same start with loop_run clear, so that the correction is the difference of the two trajectories; its mean feedback period measures the ring at the step's code |
+| tracking | 25 judged edges in the tracking gear from the fractional trim, for the spur, the limit cycle (peak to peak of feedback minus reference at the detector) and power; it fails on a drift over 2 ps or a mean period off by more than one integral LSB |
+| settling | the transistor detector behind the kit reference buffer and the kit retiming flop, with the ring and divider behavioural and fitted to the loop deck's open-loop run at the corner, from the preset codes and a 15 ps phase error until 32 judged cycles after the lock flag rises |
+
+The tracking run forces the tracking gear from its first decision through the control register's force bit, a test setting, because the lock detector's quiet count would take 64 more cycles. The duty-cycle corrector, the clock gate, the doubled wire-load rerun and the logic's OpenROAD flow are not built yet, and the relock time misses the specification. `signoff/pending` lists every part and row that is still open.
 
 ## Results
 
@@ -56,7 +65,7 @@ Calibration's gain targets (20 ppm and 4.7 ppm a cycle in acquisition, 6 ppm and
 
 ### Whole transistor loop
 
-`make lock` runs the whole transistor loop with the logic in Verilator from the trimmed preset codes and a 15 ps phase error, with the lock quiet count written to 32, and ends 32 reference cycles after the lock flag rises. These runs were made outside CI on the schematic netlists of earlier revisions: tt and ss_hot before the open-loop trim took its present form, and ff_cold on the revision before this one (commit 1d9488e), before the detector, the retiming flop, the divider's reset and the decision flop changed. None has been rerun on this revision.
+`make lock` runs the whole transistor loop with the logic in Verilator from the trimmed preset codes and a 15 ps phase error, at calibration's gains and the reset quiet count of 64, and ends 32 reference cycles after the lock flag rises. It has not been run at calibration's gains, where it needs about 500 running cycles, over two CPU hours a corner. The runs below were made outside CI on the schematic netlists of earlier revisions, in a test setting: an acquisition gear of 200 ppm (β 40, α 48), a tracking gear of 25 ppm and a lock quiet count of 32. At tt and ss_hot they preceded the open-loop trim's present form, and at ff_cold they ran on a revision before the detector, the retiming flop, the divider's reset, the decision flop and the capacitor banks' plate resistors changed.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -69,20 +78,16 @@ Calibration's gain targets (20 ppm and 4.7 ppm a cycle in acquisition, 6 ppm and
 | core power, tracking gear | 3.81 mW | 2.35 mW | 6.22 mW |
 | CPU time | 5991 s | 5181 s | 9282 s |
 
-The lock transient at tt is in `doc/img/lock_tt.png` (`scripts/plot_lock.py`, from the run's `loop.json`).
-
-![Lock transient at tt](doc/img/lock_tt.png)
-
 ## Set-up
 
 On a fresh machine of this project's kind, from the repository root:
 
 ```
-make lock    # the whole transistor loop at typical from the 15 ps start (one to two CPU hours)
+make lock    # the whole transistor loop at typical from the 15 ps start (several CPU hours at calibration's gains)
 make test    # unit tests, then the whole sign-off run, then the open items
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic` and `make reset` run one bench.
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic` and `make reset` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step.
 
 ## Tools
 
@@ -102,16 +107,16 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 |---|---|
 | `spice/` | one hand-written subcircuit per block: `ring`, `cap_bank`, `divider`, `bbpd`, `clkbuf`; `dco.sp` and `coptra_analog.sp` are the levels above |
 | `rtl/` | control logic; `rtl/cosim/` holds the d_cosim wrapper |
-| `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`, `model`, `logic`, `reset`), the behavioural loop and its bench models |
-| `coptra/` | ngspice runner, oscillator runs, block measurements for the model, ring noise, detector runs, the loop model, the d_cosim library and the loop measurements |
-| `tests/` | unit tests; `tests/cases/` holds the model parameters written by the project, `tests/cocotb/` the logic bench's cases, `tests/faults/` the planted logic fault |
+| `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`, `model`, `logic`, `reset`); `benches/models/` holds the settling run's fitted ring and divider |
+| `coptra/` | ngspice runner and kit-cell copy, oscillator runs, block measurements for the model, ring noise, detector runs, the loop model, the d_cosim library, the loop deck, the settling run and the loop measurements |
+| `tests/` | unit tests; `tests/cases/` holds the model parameters and a recorded step run written by the project (`scripts/blocks_nominal.py`, `scripts/step_case.py`), `tests/cocotb/` the logic bench's cases, `tests/faults/` the planted logic fault |
 | `tables/` | sizing tables from `scripts/sizing_tables.py` (generated, see `doc/sizing_tables.md`) |
 | `doc/` | design review, design notes, logic, model and ring-noise references, plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 
 ## Bench CPU time
 
-CPU time of one run of each bench, ngspice included, on this project's machine (8 cores, 2.0 GHz Xeon). CPU time per simulated nanosecond rises by up to half when the machine is full, so figures taken on a busy machine say so.
+CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
