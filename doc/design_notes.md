@@ -109,6 +109,9 @@ The first check of the step run took each decision as β proportional LSB for on
 ### Cost of the loop bench at calibration's gains
 At calibration's gains the loop bench at tt took 6136 CPU s and 61 minutes of wall time with a separate open-loop check of the two whole codes around the trim, and 5347 CPU s and 51 minutes without it, on a machine shared with five other workers (development runs, schematic). The tracking run, 25 judged edges after 14 ns of held ring, took 38 minutes of that, the step run and its twin about 17 minutes each, and the settling run 907 CPU s. The check run is dropped, because the twin measures the ring at the step's whole code from its mean feedback period and the trim lies within half an integral LSB of it.
 
+### Niced benches behind the loop benches
+In the sign-off run at commit 7181684 the three loop benches started first, each with three ngspice runs at niceness 0, so nine runs shared eight cores for about an hour with the model and oscillator benches' runs at niceness 5. The oscillator bench at tt, 15.5 minutes alone, was stopped at its 45-minute limit after printing only its range, and the model bench at ff_cold at its 55-minute limit. The limits of the niced benches now cover the loop benches' hour as well as their own run (90 minutes for the oscillator and model benches, 60 for the divider bench).
+
 ## Blocks
 
 ### Ring drive
@@ -200,3 +203,10 @@ Running in series does not lower the CPU time. At tt the bench took 1484 CPU s a
 
 ### Lock code outside the measured span
 In the model bench at tt the band prediction placed the ratio-16 points at integral codes 341 and 469 of band 15, and the lock code came out at 547. That is 78 codes beyond the measured span and across the integral array's major carry at 512, and the bench accepts any lock code inside the integral range. Measured about code 546 (span 482 to 610), the lock came out at 543.6, 3.4 codes (about 200 ppm) lower, with an integral step 1.1% larger and a proportional step 3.8% larger than the bench's 57.79 and 4.99 ppm. A second pass for every ratio whose lock code falls outside its span would remove the extrapolation at the cost of one more deck. That has not been tried.
+
+### Limit cycle before the tracking gear settled
+With the block parameters of a sign-off run at ss_hot the model's random jitter read 7.11 ps, against 1.88 ps a run earlier, all of it at ratio 12. The fixed point of K_BB there took the noiseless limit cycle as 14.5 ps: it was the rms of the second half of a 2048-cycle run of the tracking gear from the table entry, and at ratio 12 the tracking gear was still taking up the entry's whole-code frequency error (47 ps peak to peak over the last 1024 cycles). Run for 8192 cycles, the tail is a 0.126 ps limit cycle and the random jitter at ss_hot is 2.06 ps. The measurement now runs 8192 cycles and refuses a tail whose two halves differ by more than half.
+
+### Preset fraction in the logic bench
+The filter case of the logic bench steps its model from the preset at the first compared cycle. With a fraction in the integral preset, the delta-sigma residue moves in the cycles between the write that sets loop_run and that cycle, and 3916 of the 42000 cycles differed from the RTL. The model now takes three steps without a decision first, the write's own falling edge and those of the two cycles after it, and the case passes with every cycle equal.
+
