@@ -27,7 +27,7 @@ The tracking run forces the tracking gear from its first decision through the co
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit 7181684 in a clean clone beside a copy of the shared documents, with an empty HOME and no kit-cell copy left anywhere) ended SIGNOFF FAIL after 73 minutes of wall time on this project's 8-core machine: the spec check took 4065 s and the faults check 254 s. It failed on three things that were mended afterwards. The oscillator bench at tt and the model bench at ff_cold were stopped at their limits of 45 and 55 minutes, because they run at niceness 5 and the loop benches' nine ngspice runs held the cores for their first hour; the limits are now 90 minutes. The logic bench failed its filter case, because the case's new preset fraction moves the delta-sigma residue in the three idle cycles after loop_run is set, which the bench's model did not step (3916 of 42000 cycles differed); with those steps the bench passed all its cases outside sign-off (failures 0, 44 listed misses), and the planted band-search fault, which the faults check could not judge while the bench failed without it, is caught again in a copy (see below). The model's random jitter at ss_hot read 7.11 ps, because its noiseless limit cycle at ratio 12 was taken from a run of 2048 cycles that the tracking gear had not settled in; taken once settled, the model on the same block file gives 2.06 ps (in parentheses below). The tt oscillator figures come from a run of the same revision outside sign-off (932 CPU s), and the model's ff_cold figures from the same. No whole `.ci/run` has been made since these changes. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 7181684 in a clean clone beside a copy of the shared documents, with an empty HOME and no kit-cell copy left anywhere) ended SIGNOFF FAIL after 73 minutes of wall time on this project's 8-core machine: the spec check took 4065 s and the faults check 254 s. Each of its failures outside `signoff/pending` was mended afterwards, as follows. The oscillator bench at tt and the model bench at ff_cold were stopped at their limits of 45 and 55 minutes, because they run at niceness 5 and the loop benches' nine ngspice runs held the cores for their first hour; the limits are now 90 minutes. The logic bench failed its filter case, because the case's new preset fraction moves the delta-sigma residue in the three idle cycles after loop_run is set, which the bench's model did not step (3916 of 42000 cycles differed); with those steps the bench passed all its cases outside sign-off (failures 0, 44 listed misses), and the planted band-search fault, which the faults check could not judge while the bench failed without it, is caught again in a copy (see below). The model's random jitter at ss_hot read 7.11 ps, because its noiseless limit cycle at ratio 12 was taken from a run of 2048 cycles that the tracking gear had not settled in; taken once settled, the model on the same block file gives 2.06 ps (in parentheses below). The tt oscillator figures come from a run of the same revision outside sign-off (932 CPU s), and the model's ff_cold figures from another (1289 CPU s). No whole `.ci/run` has been made since these changes. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -42,11 +42,11 @@ The last sign-off run (`.ci/run` at commit 7181684 in a clean clone beside a cop
 | wrong detector decisions, ≥ 2 ps, six mismatch seeds | 0 | 0 | 0 | 0 | `bbpd`, schematic |
 | slowest decision 50 fs or more from the flip point (project row) | ≤ 500 ps | 44.0 | 54.8 | 32.0 | `bbpd`, schematic |
 | buffer 20 to 80% edge at 20 fF, 4.5 GHz | ≤ 25 ps | 10.2 | 15.8 | 7.0 | `buffer`, schematic |
-| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.59 | 7.11 (2.06) | none | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
-| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 74.5 | inf | none | `model`; not met, listed in `signoff/pending` |
-| acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.7 | 9.7 | none | `model` |
-| tracking bandwidth, worst ratio | ≤ 4 MHz | 2.59 | 2.59 | none | `model` |
-| losses of lock in 1 ms of noisy tracking, every ratio (project figure) | 0 | 0 | 0 | none | `model` |
+| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.59 | 7.11 (2.06) | 1.08 | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
+| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 74.5 | no relock | no relock | `model`; not met, listed in `signoff/pending`; at ss_hot the pair 14 to 12 and at ff_cold 12 to 14 never came within 10 ps in 25,000 cycles |
+| acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.7 | 9.7 | 17.8 | `model` |
+| tracking bandwidth, worst ratio | ≤ 4 MHz | 2.59 | 2.59 | 3.34 | `model` |
+| losses of lock in 1 ms of noisy tracking, every ratio (project figure) | 0 | 0 | 0 | 0 | `model` |
 | lock from 15 ps, settling run | locked | 1 | 1 | 1 | `loop`, settling run: transistor detector, ring and divider behavioural and fitted at the corner, logic in Verilator |
 | feedback edges a cycle, runs started in lock (project row, count of wrong cycles) | 0 | 0 | 0 | 0 | `loop`, schematic, step, twin and tracking runs |
 | step correction against the frozen twin, share of the decisions' prediction (project row) | 0.5 to 1.5 | 0.97 | 0.98 | 0.94 | `loop`, schematic, step run and twin |
@@ -58,7 +58,7 @@ The last sign-off run (`.ci/run` at commit 7181684 in a clean clone beside a cop
 
 Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.04, 10.6 and 2.19 ppm. The settling runs set the lock flag 1860, 1884 and 1936 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.33, 2.96 and 1.89 ps, and took 2100, 1869 and 1175 CPU s. The trim put the tracking runs' start 1.5, 1.0 and 0.1 ppm from 4.0 GHz, and their windows drifted by 0.25, 0.22 and 0.09 ps, with mean feedback periods 0.04, 0.02 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.21, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.18 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.20 and 1.41 ps. With the model bench's own measurement of the ring at the step's codes, the model differed from the step's correction by 9.3, 117 and 7.0%: at ss_hot that measurement put the ring 681 ppm slow of the loop deck, which carries the model's phase through the flip point within a few cycles.
 
-The tracking run of the same revision at tt, at a 1.25 ps maximum step instead of 5 ps (`make step-check`, outside sign-off, on the revision before the plate resistors moved to vss, 2443 CPU s), gave a limit cycle of 0.68 ps against 0.54 ps from the loop bench at 5 ps on that revision, within the 0.5 ps that the plan allows.
+The tracking run at tt at a 1.25 ps maximum step instead of 5 ps (`make step-check`, outside sign-off, 2443 CPU s) gave a limit cycle of 0.68 ps against 0.54 ps from the loop bench at 5 ps, both on the revision before the plate resistors moved to vss, so the 5 ps step reads the limit cycle 0.14 ps low, inside the 0.5 ps that the check allows.
 
 The lock transient of the settling run at tt is below (`scripts/plot_lock.py` on that run's `loop.json`).
 
@@ -122,7 +122,7 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | `loop`, two-run form | 5799 s | 4900 s | 7230 s | the last sign-off run, the bench's own figure (ngspice only), settling runs 2100, 1869 and 1175 s of it; 50, 41 and 62 minutes of wall time |
-| `model` | 1189 s | 1065 s | MODEL_FF_CPU | the last sign-off run, the bench's own figure (ngspice and the model), 48 and 45 minutes of wall time; ff_cold stopped there at 55 minutes, its figure from the run outside sign-off |
+| `model` | 1189 s | 1065 s | 1289 s | the last sign-off run, the bench's own figure (ngspice and the model), 48 and 45 minutes of wall time; ff_cold stopped there at 55 minutes, its figure from the run outside sign-off |
 | `osc` | 932 s | 1014 s | 1332 s | the last sign-off run, the bench's own figure, 44 minutes of wall time at ss_hot; tt stopped there at 45 minutes, its figure from the run outside sign-off (16 minutes of wall time) |
 | `divider` | 913 s | 848 s | 972 s | the last sign-off run, the bench's own figure, one divider a deck |
 | `bbpd` | 179 s | 183 s | 316 s | the last sign-off run, the bench's own figure |
