@@ -1,7 +1,6 @@
 """The loop's settling run: behavioural oscillator and divider fitted at the corner, transistor detector."""
 import math
 import os
-import resource
 import sys
 
 from coptra import cosim, dco, loopdeck, spice
@@ -77,11 +76,6 @@ def analog(codes, fit):
                            {"ref": "v(ref_g)", "osc": "v(p0)"}, 1, ("v(early)", "v(late)", "v(fbb)"))
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def check_open_loop(start, values):
     """Measured ring frequency, divider delay and fbb lead of the open-loop run against the fit."""
     frequency = start["frequencies"][0]
@@ -113,9 +107,6 @@ def settling_run(folder, codes, settings, fit, vdd, figures):
                    settling_divider_delay_ps=values["divider_delay"] * 1e12,
                    settling_fbb_lead_ps=values["fbb_lead"] * 1e12)
 
-    # cpu_s counts every child process reaped meanwhile, so it holds only
-    # while no other thread of the bench finishes a run
-    cpu_start = children_cpu()
     try:
         start = loopdeck.open_loop(folder, "settling_open", view, codes, settings, vdd, windows=OPEN_WINDOWS)
         for key, error in check_open_loop(start, values).items():
@@ -125,7 +116,8 @@ def settling_run(folder, codes, settings, fit, vdd, figures):
                                                              PHASE_ERROR, RUNNING_CYCLES, vdd, figures,
                                                              "settling_")
     finally:
-        figures["settling_cpu_s"] = children_cpu() - cpu_start
+        figures["settling_cpu_s"] = sum(spice.RUN_CPU.get(os.path.join(folder, name + ".sp"), 0.0)
+                                        for name in ("settling_open", "settling"))
     if not figures["settling_locked"]:
         reason = ("the lock flag never rose" if "settling_lock_time_ns" not in figures
                   else "judged edges outside 10 ps or the flag fell")

@@ -129,6 +129,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+# CPU seconds of each finished run, by the path of its deck
+RUN_CPU = {}
+
+
+def run_cpu(folder, name):
+    """CPU seconds, user and system, of the last finished run of the deck name in folder."""
+    return RUN_CPU[os.path.join(folder, name + ".sp")]
+
+
 # The loop bench's transistor runs are the longest path of a sign-off run, so
 # every other ngspice run yields the processor to them; that bench sets 0.
 NICENESS = 5
@@ -150,9 +159,20 @@ def run(deck, folder, name="deck", stops=False):
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {OSDI}\n")
-    result = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", name + ".sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # the run's own CPU time comes from waiting on it directly, because the
+    # totals of reaped children mix the runs of a bench's threads
+    streams = [os.path.join(folder, name + suffix) for suffix in (".stdout", ".stderr")]
+    with open(streams[0], "w") as stdout, open(streams[1], "w") as stderr:
+        process = subprocess.Popen(["nice", "-n", str(NICENESS), "ngspice", "-b", name + ".sp"], cwd=folder,
+                                   stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    RUN_CPU[path] = usage.ru_utime + usage.ru_stime
+    log = ""
+    for stream in streams:
+        with open(stream) as handle:
+            log += handle.read()
+        os.remove(stream)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
     # gmin stepping prints "singular matrix" on its way and recovers, so only
@@ -165,8 +185,8 @@ def run(deck, folder, name="deck", stops=False):
         halted = [line for line in bad if re.match(r"^\s*(tran )?simulation interrupted\s*$", line)]
         if len(halted) <= 2 * met:
             bad = [line for line in bad if line not in halted]
-    if result.returncode != 0 or bad or not re.search(r"ngspice(-\d+)? done", log):
-        raise SimulationError(f"{path}: ngspice failed (exit {result.returncode}): {bad[:3]}")
+    if process.returncode != 0 or bad or not re.search(r"ngspice(-\d+)? done", log):
+        raise SimulationError(f"{path}: ngspice failed (exit {process.returncode}): {bad[:3]}")
     return log
 
 

@@ -56,7 +56,7 @@ The last sign-off run (`.ci/run` at commit 7181684 in a clean clone beside a cop
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.04, 10.6 and 2.19 ppm. The settling runs set the lock flag 1860, 1884 and 1936 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.33, 2.96 and 1.89 ps, and took 2100, 1869 and 1175 CPU s. The trim put the tracking runs' start 1.5, 1.0 and 0.1 ppm from 4.0 GHz, and their windows drifted by 0.25, 0.22 and 0.09 ps, with mean feedback periods 0.04, 0.02 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.21, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.18 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.20 and 1.41 ps. With the model bench's own measurement of the ring at the step's codes, the model differed from the step's correction by 9.3, 117 and 7.0%: at ss_hot that measurement put the ring 681 ppm slow of the loop deck, which carries the model's phase through the flip point within a few cycles.
+Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.04, 10.6 and 2.19 ppm. The settling runs set the lock flag 1860, 1884 and 1936 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.33, 2.96 and 1.89 ps. The settling run at ff_cold took 1175 CPU s. At tt and ss_hot the bench's figure (2100 and 1869 s) also counted the step run, which ended while the settling run went on, because it was taken from the totals of the bench's finished children; the settling run alone took 907 s at tt in a development run, and the runner now takes each ngspice run's own CPU time. The trim put the tracking runs' start 1.5, 1.0 and 0.1 ppm from 4.0 GHz, and their windows drifted by 0.25, 0.22 and 0.09 ps, with mean feedback periods 0.04, 0.02 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.21, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.18 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.20 and 1.41 ps. With the model bench's own measurement of the ring at the step's codes, the model differed from the step's correction by 9.3, 117 and 7.0%: at ss_hot that measurement put the ring 681 ppm slow of the loop deck, which carries the model's phase through the flip point within a few cycles.
 
 The tracking run at tt at a 1.25 ps maximum step instead of 5 ps (`make step-check`, outside sign-off, 2443 CPU s) gave a limit cycle of 0.68 ps against 0.54 ps from the loop bench at 5 ps, both on the revision before the plate resistors moved to vss, so the 5 ps step reads the limit cycle 0.14 ps low, inside the 0.5 ps that the check allows.
 
@@ -121,7 +121,7 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 5799 s | 4900 s | 7230 s | the last sign-off run, the bench's own figure (ngspice only), settling runs 2100, 1869 and 1175 s of it; 50, 41 and 62 minutes of wall time |
+| `loop`, two-run form | 5799 s | 4900 s | 7230 s | the last sign-off run, the bench's own figure (ngspice only), the settling run 1175 s of it at ff_cold; 50, 41 and 62 minutes of wall time |
 | `model` | 1189 s | 1065 s | 1289 s | the last sign-off run, the bench's own figure (ngspice and the model), 48 and 45 minutes of wall time; ff_cold stopped there at 55 minutes, its figure from the run outside sign-off |
 | `osc` | 932 s | 1014 s | 1332 s | the last sign-off run, the bench's own figure, 44 minutes of wall time at ss_hot; tt stopped there at 45 minutes, its figure from the run outside sign-off (16 minutes of wall time) |
 | `divider` | 913 s | 848 s | 972 s | the last sign-off run, the bench's own figure, one divider a deck |

@@ -210,3 +210,6 @@ With the block parameters of a sign-off run at ss_hot the model's random jitter 
 ### Preset fraction in the logic bench
 The filter case of the logic bench steps its model from the preset at the first compared cycle. With a fraction in the integral preset, the delta-sigma residue moves in the cycles between the write that sets loop_run and that cycle, and 3916 of the 42000 cycles differed from the RTL. The model now takes three steps without a decision first, the write's own falling edge and those of the two cycles after it, and the case passes with every cycle equal.
 
+### CPU time of one run among a bench's threads
+The settling run took its CPU time from the totals of the bench's finished children, which also took in the step run when that ended first, so the sign-off run at commit 7181684 printed 2100 CPU s for the settling run at tt against 907 s in a development run. The runner now waits on each ngspice run itself and keeps that run's own user and system time.
+
