@@ -1,4 +1,4 @@
-"""Oscillator runs: frequency, power and settling of the dco at given codes, and the band search."""
+"""Oscillator runs: frequency, power and settling of the dco at given codes."""
 import os
 import re
 import sys
@@ -148,6 +148,22 @@ def analyse(path, point, settle, vdd):
     return Result(point, 1 / period, power, delay, len(edges) - 1, edges)
 
 
+def run_stepped(make_deck, folder, name, step):
+    """Run the deck that make_deck(step) gives, again at 0.8 and 0.64 of the step if the timestep collapses.
+
+    The model can return a bad value at one bias, and the timestep then
+    collapses; a smaller step moves the time points off it.
+    """
+    for attempt in range(3):
+        try:
+            spice.run(make_deck(step * 0.8**attempt), folder, os.path.basename(name))
+            return
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == 2:
+                raise
+            print(f"{name}: timestep collapsed, repeated at a {step * 0.8**(attempt + 1):g} s step", file=sys.stderr)
+
+
 def measure(points, name="dco", settle=1.5e-9, window=3e-9, step=5e-12, ripple=None):
     """Frequency (Hz), power (W) and restart delay at each code point, one ngspice run.
 
@@ -160,16 +176,7 @@ def measure(points, name="dco", settle=1.5e-9, window=3e-9, step=5e-12, ripple=N
     for stale in os.listdir(folder):
         if stale.startswith("point") and stale.endswith(".txt"):
             os.remove(os.path.join(folder, stale))
-    # the model can return a bad value at one bias, and the timestep then collapses; a run
-    # that stalls so is repeated at a slightly smaller step, which moves the time points
-    for attempt in range(3):
-        try:
-            spice.run(deck(points, settle, window, step * 0.8**attempt, ripple), folder, os.path.basename(name))
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == 2:
-                raise
-            print(f"{name}: timestep collapsed, repeated at a {step * 0.8**(attempt + 1):g} s step", file=sys.stderr)
+    run_stepped(lambda attempt_step: deck(points, settle, window, attempt_step, ripple), folder, name, step)
     vdd = supply()
     return [analyse(os.path.join(folder, f"point{index}.txt"), point, settle, vdd)
             for index, point in enumerate(points)]
@@ -254,14 +261,7 @@ def settling(start, changes, name="settle", segment=SEGMENT, step=5e-12):
     path = os.path.join(folder, "settle.txt")
     if os.path.exists(path):
         os.remove(path)
-    for attempt in range(3):
-        try:
-            spice.run(settle_deck(start, changes, segment, step * 0.8**attempt), folder, os.path.basename(name))
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == 2:
-                raise
-            print(f"{name}: timestep collapsed, repeated at a {step * 0.8**(attempt + 1):g} s step", file=sys.stderr)
+    run_stepped(lambda attempt_step: settle_deck(start, changes, segment, attempt_step), folder, name, step)
     data = np.genfromtxt(path, names=True)
     if data.size < 10:
         raise spice.SimulationError(f"{path}: too few samples")
