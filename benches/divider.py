@@ -43,11 +43,12 @@ def instance(index, ratio):
     return lines
 
 
-def clock_source(frequency, hold_high, stop):
+def clock_source(frequency, hold_high, stop, inner=()):
     """Clock before the kit inverter, so the divider sees a rising edge at START.
 
     Every source ramps up with the supply, because uic starts every node at
-    0 V and a step into the kit cells' parasitic networks stalls trap.
+    0 V and a step into the kit cells' parasitic networks stalls trap. Each
+    edge also gets a point on the ramp at every fraction in inner.
     """
     period = 1e-9 / frequency
     edge = 0.1 * period
@@ -56,7 +57,11 @@ def clock_source(frequency, hold_high, stop):
     t = START - period / 2 if hold_high else START
     high = not hold_high
     while t < stop:
-        points += [(f"{t:g}", "{vdd}" if high else "0"), (f"{t + edge:g}", "0" if high else "{vdd}")]
+        points.append((f"{t:g}", "{vdd}" if high else "0"))
+        for fraction in inner:
+            share = 1 - fraction if high else fraction
+            points.append((f"{t + fraction * edge:g}", f"{{{share:g}*vdd}}"))
+        points.append((f"{t + edge:g}", "0" if high else "{vdd}"))
         high = not high
         t += period / 2
     text = " ".join(f"{time} {value}" for time, value in points)
@@ -68,12 +73,27 @@ def clock_source(frequency, hold_high, stop):
 # lack, and trap resolves every edge.
 OPTIONS = ".option method=trap chgtol=1e-18 klu"
 
+# The quick form, with chgtol at 1e-17 and a step of period/50 on long clock
+# ramps, takes about 40% fewer time points. Its longer steps stalled trap where
+# the detector regenerates at power-up and where the kit inverter switches
+# halfway along a long ramp, so points on the waveform itself, after the supply
+# ramp and along a long clock ramp, restart the step there. A run that stalls
+# anyway is repeated in the safe form.
+QUICK_OPTIONS = ".option method=trap chgtol=1e-17 klu"
+SUPPLY_POINTS = (55e-12, 60e-12, 65e-12, 70e-12, 80e-12)
+RAMP_POINTS = (0.3, 0.45, 0.6, 0.75)
+LONG_RAMP = 50e-12
 
-def deck(frequency, ratios, hold_high, stop):
-    source, period = clock_source(frequency, hold_high, stop)
+
+def deck(frequency, ratios, hold_high, stop, quick=False):
+    long_ramp = quick and 0.1e-9 / frequency > LONG_RAMP
+    source, period = clock_source(frequency, hold_high, stop, RAMP_POINTS if long_ramp else ())
     title = f"* divider by {', '.join(map(str, ratios))} at {frequency:g} GHz"
+    supply = f"0 0 {RAMP:g} {{vdd}}"
+    if quick:
+        supply += "".join(f" {time:g} {{vdd}}" for time in SUPPLY_POINTS)
     body = [title, spice.header(), f".include {spice.kit_cells()}", spice.cells(),
-            f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+            f"vdd vdd 0 pwl({supply})",
             f"vrst rst_in 0 pwl(0 0 {RAMP:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 20e-12:g} 0)",
             "xhigh 0 vdd vdd high BUFx2_ASAP7_75t_R",
             "xlow 0 vdd 0 low BUFx2_ASAP7_75t_R"]
@@ -82,10 +102,10 @@ def deck(frequency, ratios, hold_high, stop):
     for index, ratio in enumerate(ratios):
         body += instance(index, ratio)
     probes = " ".join(f"v(clk{i}) v(fb{i})" for i in range(len(ratios)))
-    # cap the step at 5 ps: at 0.9 GHz a step of 10 ps or more stalls trap in the
-    # kit cells' parasitic networks at the reset and clock edges
-    step = min(period / 50, 5e-12)
-    body += [OPTIONS, ".control", f"tran {step:g} {stop:g} 0 {step:g} uic",
+    # cap the step at 5 ps: at 0.9 GHz a step of 10 ps or more stalls trap at the
+    # reset and clock edges, unless the ramp points restart it there
+    step = period / 50 if long_ramp else min(period / 50, 5e-12)
+    body += [QUICK_OPTIONS if quick else OPTIONS, ".control", f"tran {step:g} {stop:g} 0 {step:g} uic",
              f"wrdata waves.txt {probes}", "quit", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
@@ -135,12 +155,23 @@ def check_end(time, columns, stop, count):
         raise spice.SimulationError(f"run ended at {1e9 * time[-1]:.3f} ns of {1e9 * stop:.3f} ns")
 
 
+def run_quick(make_deck, folder):
+    """Run the quick form of a deck, and the safe form if the quick one stalls."""
+    try:
+        spice.run(make_deck(True), folder, "divider")
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"# {os.path.basename(folder)}: quick form stalled, repeated in the safe form", file=sys.stderr)
+        spice.run(make_deck(False), folder, "safe")
+
+
 def ratio_run(frequency, ratio, hold_high):
     period = 1e-9 / frequency
     # the deck prints the stop time to six digits, and the run is held to that
     stop = float(f"{stop_time(ratio, period):g}")
     folder = spice.run_folder(f"divider_{frequency:g}ghz_n{ratio}")
-    spice.run(deck(frequency, [ratio], hold_high, stop), folder, "divider")
+    run_quick(lambda quick: deck(frequency, [ratio], hold_high, stop, quick), folder)
     time, columns = spice.read_table(os.path.join(folder, "waves.txt"))
     check_end(time, columns, stop, 1)
     try:

@@ -101,10 +101,10 @@ def started_in_lock(folder, name, analog, codes, settings, start, vdd, phase_err
     return waves, changes, ref_edges, fb_edges, errors, counts, figures
 
 
-def step_pair(folder, analog, codes, settings, start, vdd):
-    """The 4 ps step in the acquisition gear, then its twin from the same start with the filter frozen."""
-    return [started_in_lock(folder, name, analog, codes, settings, start, vdd, STEP_ERROR, control, STEP_CYCLES)
-            for name, control in (("step", CTRL_RUN), ("twin", 0))]
+def step_run(folder, analog, codes, settings, start, vdd, frozen=False):
+    """The 4 ps step in the acquisition gear, or its twin from the same start with the filter frozen."""
+    name, control = ("twin", 0) if frozen else ("step", CTRL_RUN)
+    return started_in_lock(folder, name, analog, codes, settings, start, vdd, STEP_ERROR, control, STEP_CYCLES)
 
 
 def tracking(folder, analog, codes, settings, start, vdd, phase_error, integ_lsb):
@@ -241,10 +241,10 @@ def filter_codes(decisions, band, integ, settings):
 
 
 def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_step, coarse, vdd, figures, record):
-    """The tracking run and the step pair side by side with the settling run.
+    """The tracking run, the step run and its twin side by side with the settling run.
 
-    The step run and its twin go one after the other, so that three ngspice
-    runs share the machine.
+    The four ngspice runs go at once, because the loop bench at ff_cold is
+    the longest path of the sign-off run.
     """
     flip_guess = FLIP_SHARE * start["fbb_lead"]
 
@@ -256,13 +256,14 @@ def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_
            "prop_lsb": prop_step, "coarse": coarse, "divider_delay": start["divider_delay"],
            "fbb_lead": start["fbb_lead"]}
 
-    with ThreadPoolExecutor(2) as pool:
-        steps = pool.submit(step_pair, folder, analog, (band, whole), settings, placed(start, whole, loop_step), vdd)
+    with ThreadPoolExecutor(3) as pool:
         track = pool.submit(tracking, folder, analog, (band, trim), settings, placed(start, trim, loop_step), vdd,
                             flip_guess, loop_step)
+        steps = [pool.submit(step_run, folder, analog, (band, whole), settings, placed(start, whole, loop_step), vdd,
+                             frozen) for frozen in (False, True)]
         changes, ref_edges, fb_edges = settling.settling_run(folder, (band, trim), settings, fit, vdd, figures)
         bench = blocks.step_parameters("loop_model_bench", band, whole)
-        (step, twin), (track_figures, track_errors, track_decisions) = steps.result(), track.result()
+        (step, twin), (track_figures, track_errors, track_decisions) = [run.result() for run in steps], track.result()
     figures.update(track_figures)
     figures["locked"] = figures["settling_locked"]
     record.update(ref=ref_edges.tolist(), fb=fb_edges.tolist(),

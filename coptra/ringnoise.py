@@ -25,6 +25,9 @@ KICK_WIDTH = 4e-15
 KICK_SHARE = 0.02
 # kicked runs at a 2 ps step gave the same sensitivity within 0.02, at 2.5 times the cost
 STEP = 5e-12
+# these decks start from the held operating point, unlike the oscillator bench's, which start
+# from zero charge, so nothing moves before the release and the hold can be short
+RELEASE = 0.2e-9
 SETTLE = 1e-9
 CYCLE_WINDOW = 1e-9
 CAPACITANCE_FREQUENCY = 1e9
@@ -66,7 +69,7 @@ def deck(point, stop, kicks=(), peak=0.0, step=STEP):
 {spice.level("dco.sp")}
 
 Vsupply vdd 0 {{vdd}}
-Vhold hold 0 pwl(0 {{vdd}} {dco.RELEASE:g} {{vdd}} {dco.RELEASE + 10e-12:g} 0)
+Vhold hold 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 10e-12:g} 0)
 {sources}
 Xdco vdd 0 hold p0 p1 p2 p3 p4 p5 p6 p7 {ports} dco
 
@@ -407,7 +410,7 @@ def estimate(band, integ, prop=dco.PROP_MID, name="ringnoise"):
     vdd = dco.supply()
 
     # settled cycle
-    start = dco.RELEASE + SETTLE
+    start = RELEASE + SETTLE
     time, waves, current = transient(point, start + CYCLE_WINDOW, f"{name}/cycle")
     period, noise_phases, bias, swing = cycle(time, waves, vdd, start)
     rises = spice.crossings(time, waves[KICKED], vdd / 2)

@@ -115,6 +115,17 @@ def _write_kit_cells(folder):
         os.replace(partial, path)
 
 
+def _write_spiceinit(folder):
+    # Threads of one bench share a folder, and an ngspice run starting while
+    # another thread truncates the file would start without the OSDI models.
+    with _kit_lock:
+        path = os.path.join(folder, ".spiceinit")
+        partial = path + ".partial"
+        with open(partial, "w") as handle:
+            handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+        os.replace(partial, path)
+
+
 def run_folder(name):
     base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "runs", corner_name())
     folder = os.path.join(base, name)
@@ -157,8 +168,7 @@ def run(deck, folder, name="deck", stops=False):
         _write_kit_cells(folder)
     with open(path, "w") as handle:
         handle.write(deck)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {OSDI}\n")
+    _write_spiceinit(folder)
     # the run's own CPU time comes from waiting on it directly, because the
     # totals of reaped children mix the runs of a bench's threads
     streams = [os.path.join(folder, name + suffix) for suffix in (".stdout", ".stderr")]

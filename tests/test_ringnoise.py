@@ -199,6 +199,13 @@ def test_reference_deck_keeps_the_kick_breakpoints(monkeypatch):
     assert max(reference_levels) == 0.0 and max(kicked_levels) == 1.5e-3
 
 
+def test_deck_starts_from_the_held_operating_point(monkeypatch):
+    monkeypatch.setattr(spice, "kit_cells", lambda: "kit.sp")
+    text = ringnoise.deck(ringnoise.dco.Point(15, 431), 3e-9)
+    assert "Vhold hold 0 pwl(0 {vdd} 2e-10 {vdd} 2.1e-10 0)" in text
+    assert "tran 5e-12 3.000000e-09\n" in text
+
+
 def held_bias(points=4):
     names = {*ringnoise.RING_NODES.values(), ringnoise.LOAD}
     return {name: np.linspace(0.1, 0.6, points) for name in names}

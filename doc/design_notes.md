@@ -136,6 +136,8 @@ The bench now runs one divider a deck, one deck at a time, and drops the power r
 
 Run this way, the bench took 1281 CPU s at tt and 1363 at ff_cold (1601 and 1715 s of wall time, the two corners side by side on a machine with a load of about eight), against 1754 and 1948 CPU s in the last sign-off run. Both ended with no wrong ratio, a reset spread of 0 cycles and the first divided edge 17 input cycles after the clock starts for ratio 18 (schematic). Duty ran from 49.53 to 53.76% at tt and from 49.67 to 53.79% at ff_cold, and the feedback latency was at most 86.3 and 64.6 ps.
 
+The divider decks then spent most of their points on the clock edges, where chgtol at 1e-18 holds the step near 0.5 to 1 ps, and at 0.9 GHz on the 5 ps cap between edges. Each deck now runs first in a quick form: chgtol at 1e-17, points on the supply just after its ramp and, at 0.9 GHz, points along each clock ramp with a step of a fiftieth of the period. The added points lie on the unchanged waveforms and restart the step where the detector regenerates at power-up and where the kit inverter switches halfway along a long ramp, the two places where longer steps stalled trap in trial decks. A quick run that stalls is repeated in the safe form and says so on stderr. At ff_cold the bench took 362 CPU s against 654 s before (`SIGNOFF_CORNER=ff_cold python3 benches/divider.py`, both on this revision), with 41% fewer time points and every count and duty figure unchanged; the latency moved by at most 0.63 ps, and against runs with a 1 to 2 ps step the quick form reads it up to about 0.4 ps late. At tt and ss_hot the quick form took 338 and 272 CPU s, and its figures matched the last sign-off run's within 0.01 duty points and 0.5 ps of latency.
+
 ### Buffer bench input
 With a fixed source edge and a fixed 250 fF node, the buffer's figures at 3.0 GHz came out equal to those at 4.5 GHz. The bench now scales the ring-node load and the source edge with the period. The first transition measure paired 20% and 80% crossings by index, across cycles; each 80% crossing is now paired with the last 20% crossing before it.
 
@@ -212,4 +214,16 @@ The filter case of the logic bench steps its model from the preset at the first 
 
 ### CPU time of one run among a bench's threads
 The settling run took its CPU time from the totals of the bench's finished children, which also took in the step run when that ended first, so the sign-off run at commit 7181684 printed 2100 CPU s for the settling run at tt against 907 s in a development run. The runner now waits on each ngspice run itself and keeps that run's own user and system time.
+
+
+### Start-up file shared by a bench's threads
+Every ngspice run rewrote `.spiceinit` in its run folder in place, and the loop bench starts up to four runs in one folder. A run starting while another thread had just truncated the file would have read no OSDI line and failed on its first kit device. No run failed this way, and the fault was found in the runner's code when the step run and its twin were moved onto threads of their own. The file is now written beside its place and renamed over it under the lock that guards the kit-cell copy.
+
+### Step run and twin on their own threads
+The step run and its twin went one after the other beside the tracking run, so at ff_cold the pair took as long as the tracking run (27 and 21 minutes against 47 in the sign-off run at commit 7181684). They now run side by side, and the loop bench at ff_cold took 39 minutes of wall time and 5236 CPU s on a machine where three other benches ran one ngspice each (`SIGNOFF_CORNER=ff_cold python3 benches/loop.py --form two-run`), with every printed figure equal to that sign-off run's. The tracking run is now the bench's longest path, 32 of the 39 minutes.
+
+### Model bench cost
+At ff_cold the model bench took 973 CPU s (`SIGNOFF_CORNER=ff_cold python3 benches/model.py`, with other benches on the machine), 55% of it in the two tuning decks. Their cost follows the ring periods simulated, and none of that time is idle: the windows hold one to two periods, single periods 0.75 to 1 ns after a band change still differ from their point's mean by 20 to 200 ppm, and cutting the proportional windows from 3.1 to 2.2 periods moved the proportional step by up to 5.5% on the same waveforms. Leaving trtol at its default halved the points of a drift deck but moved the frequency by 0.2%, about 75 integral codes. So the bench keeps its runs. The ring-noise decks, which start from the held operating point, now release the ring at 0.2 ns instead of 2 ns, because no probed node moved by more than 1 nV over the longer hold; their figures moved by 0.02%.
+
+Two weaknesses of the bench were seen on the way and are not mended. The detector's noise figure moves by about a third with whether the resolution deck's 2 ps attempt stalls and is repeated at 1 ps, which a small change anywhere in that deck can decide (0.0352 against 0.0228 ps at ff_cold when the detector runs started at 0.5 ns instead of 2.5 ns). The drift runs are timed 0.4 to 1.2 ns after release, while the ring still speeds up by 0.06% a period at tt and 0.28% at ss_hot, and at tt the supply-offset run has four edges in its window against three in the nominal run, so the supply sensitivity reads 256.5 %/V where three edges in each give 251.0 %/V.
 
