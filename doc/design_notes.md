@@ -227,3 +227,6 @@ At ff_cold the model bench took 973 CPU s (`SIGNOFF_CORNER=ff_cold python3 bench
 
 Two weaknesses of the bench were seen on the way and are not mended. The detector's noise figure moves by about a third with whether the resolution deck's 2 ps attempt stalls and is repeated at 1 ps, which a small change anywhere in that deck can decide (0.0352 against 0.0228 ps at ff_cold when the detector runs started at 0.5 ns instead of 2.5 ns). The drift runs are timed 0.4 to 1.2 ns after release, while the ring still speeds up by 0.06% a period at tt and 0.28% at ss_hot, and at tt the supply-offset run has four edges in its window against three in the nominal run, so the supply sensitivity reads 256.5 %/V where three edges in each give 251.0 %/V.
 
+
+### Oscillator bench cost
+The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled run at tt, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold.
