@@ -436,9 +436,11 @@ model was run with its own tt parameters.
      - high
      - The loop rows lead the limits; every bench but the loop's runs one
        ngspice at a time; the divider judges one ratio a deck and stops at
-       its last judged edge; unused runs dropped.
-     - Wall time of the whole ``.ci/run`` and each bench's CPU in the README
-       (``ci_time`` in ``signoff/pending`` while over the aim).
+       its last judged edge, in a quick form; the oscillator's band ends come
+       from one stepped run; the step run and its twin go side by side;
+       unused runs dropped.
+     - ``.ci/run`` at commit 91117f5 took 48 minutes, each bench's CPU in the
+       README (``ci_time`` in ``signoff/pending`` while over the aim).
    * - M15
      - Two threads of the divider bench raced on a kit-cell copy under /tmp,
        and CI failed on a machine that had no copy yet.

@@ -27,23 +27,23 @@ The tracking run forces the tracking gear from its first decision through the co
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit 7181684 in a clean clone beside a copy of the shared documents, with an empty HOME and no kit-cell copy left anywhere) ended SIGNOFF FAIL after 73 minutes of wall time on this project's 8-core machine: the spec check took 4065 s and the faults check 254 s. Each of its failures outside `signoff/pending` was mended afterwards, as follows. The oscillator bench at tt and the model bench at ff_cold were stopped at their limits of 45 and 55 minutes, because they run at niceness 5 and the loop benches' nine ngspice runs held the cores for their first hour; the limits are now 90 minutes. The logic bench failed its filter case, because the case's new preset fraction moves the delta-sigma residue in the three idle cycles after loop_run is set, which the bench's model did not step (3916 of 42000 cycles differed); with those steps the bench passed all its cases outside sign-off (failures 0, 44 listed misses), and the planted band-search fault, which the faults check could not judge while the bench failed without it, is caught again in a copy (see below). The model's random jitter at ss_hot read 7.11 ps, because its noiseless limit cycle at ratio 12 was taken from a run of 2048 cycles that the tracking gear had not settled in; taken once settled, the model on the same block file gives 2.06 ps (in parentheses below). The tt oscillator figures come from a run of the same revision outside sign-off (932 CPU s), and the model's ff_cold figures from another (1289 CPU s). No whole `.ci/run` has been made since these changes. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 91117f5 in a clean clone beside a copy of the shared documents, with an empty HOME and no kit-cell copy left anywhere) ended SIGNOFF OPEN after 48 minutes of wall time on this project's 8-core machine: the unit tests passed (318, with 3 expected failures), the spec check took 2680 s with 24 of its 30 items met, and the faults check 178 s with its one item met. The six spec items that did not pass are listed in `signoff/pending`: power (the corrector is not built), relock (not met), duty and the three flow rows (not built). Every figure below is from that run. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest frequency, lowest band | ≤ 3.0 GHz | 1.503 | 0.850 | 2.744 | `osc`, schematic; tt outside sign-off |
-| highest frequency, highest band | ≥ 4.5 GHz | 8.419 | 5.597 | 12.681 | `osc`, schematic; tt outside sign-off |
-| 3.0 to 4.5 GHz not covered | 0 MHz | 0 | 0 | 0 | `osc`, schematic; tt outside sign-off |
-| least band overlap in 3.0 to 4.5 GHz | ≥ 25% | 44.6 | 52.9 | 33.9 | `osc`, schematic; tt outside sign-off |
-| frequency 5 ns after release or a bit change, from its final value (project row) | ≤ 10 ppm | 1.58 | 5.34 | 1.47 | `osc`, schematic; tt from a run outside sign-off (see below) |
-| supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 174 | 179 | 153 | `osc`, schematic; tt outside sign-off, free-running oscillator; not met |
+| lowest frequency, lowest band | ≤ 3.0 GHz | 1.503 | 0.850 | 2.744 | `osc`, schematic |
+| highest frequency, highest band | ≥ 4.5 GHz | 8.419 | 5.597 | 12.683 | `osc`, schematic |
+| 3.0 to 4.5 GHz not covered | 0 MHz | 0 | 0 | 0 | `osc`, schematic |
+| least band overlap in 3.0 to 4.5 GHz | ≥ 25% | 44.6 | 52.9 | 33.9 | `osc`, schematic |
+| frequency 5 ns after release or a bit change, from its final value (project row) | ≤ 10 ppm | 0.87 | 0.68 | 1.47 | `osc`, schematic |
+| supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 174 | 179 | 153 | `osc`, schematic, free-running oscillator; not met |
 | wrong divide ratios, 0.9 to 5.0 GHz | 0 | 0 | 0 | 0 | `divider`, schematic |
 | restart count less the ratio, spread over ratios and inputs (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
 | wrong detector decisions, ≥ 2 ps, six mismatch seeds | 0 | 0 | 0 | 0 | `bbpd`, schematic |
 | slowest decision 50 fs or more from the flip point (project row) | ≤ 500 ps | 44.0 | 54.8 | 32.0 | `bbpd`, schematic |
 | buffer 20 to 80% edge at 20 fF, 4.5 GHz | ≤ 25 ps | 10.2 | 15.8 | 7.0 | `buffer`, schematic |
-| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.59 | 7.11 (2.06) | 1.08 | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
-| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 74.5 | no relock | no relock | `model`; not met, listed in `signoff/pending`; at ss_hot the pair 14 to 12 and at ff_cold 12 to 14 never came within 10 ps in 25,000 cycles |
+| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.59 | 2.06 | 1.08 | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
+| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 74.5 | no relock | no relock | `model`; not met, listed in `signoff/pending`; at ss_hot and ff_cold at least one pair never came within 10 ps in 25,000 cycles (14 to 12 and 12 to 14 in the runs before) |
 | acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.7 | 9.7 | 17.8 | `model` |
 | tracking bandwidth, worst ratio | ≤ 4 MHz | 2.59 | 2.59 | 3.34 | `model` |
 | losses of lock in 1 ms of noisy tracking, every ratio (project figure) | 0 | 0 | 0 | 0 | `model` |
@@ -56,7 +56,7 @@ The last sign-off run (`.ci/run` at commit 7181684 in a clean clone beside a cop
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.04, 10.6 and 2.19 ppm. The settling runs set the lock flag 1860, 1884 and 1936 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.33, 2.96 and 1.89 ps. The settling run at ff_cold took 1175 CPU s. At tt and ss_hot the bench's figure (2100 and 1869 s) also counted the step run, which ended while the settling run went on, because it was taken from the totals of the bench's finished children; the settling run alone took 907 s at tt in a development run, and the runner now takes each ngspice run's own CPU time. The trim put the tracking runs' start 1.5, 1.0 and 0.1 ppm from 4.0 GHz, and their windows drifted by 0.25, 0.22 and 0.09 ps, with mean feedback periods 0.04, 0.02 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.21, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.18 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.20 and 1.41 ps. With the model bench's own measurement of the ring at the step's codes, the model differed from the step's correction by 9.3, 117 and 7.0%: at ss_hot that measurement put the ring 681 ppm slow of the loop deck, which carries the model's phase through the flip point within a few cycles.
+Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.04, 10.6 and 2.19 ppm. The settling runs set the lock flag 1860, 1884 and 1936 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.33, 2.96 and 1.89 ps. The settling runs took 813, 747 and 854 CPU s, each run's own figure. The trim put the tracking runs' start 1.5, 1.0 and 0.1 ppm from 4.0 GHz, and their windows drifted by 0.25, 0.22 and 0.09 ps, with mean feedback periods 0.04, 0.02 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.21, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.18 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.20 and 1.41 ps. With the model bench's own measurement of the ring at the step's codes, the model differed from the step's correction by 9.3, 117 and 7.0%: at ss_hot that measurement put the ring 681 ppm slow of the loop deck, which carries the model's phase through the flip point within a few cycles.
 
 The tracking run at tt at a 1.25 ps maximum step instead of 5 ps (`make step-check`, outside sign-off, 2443 CPU s) gave a limit cycle of 0.68 ps against 0.54 ps from the loop bench at 5 ps, both on the revision before the plate resistors moved to vss, so the 5 ps step reads the limit cycle 0.14 ps low, inside the 0.5 ps that the check allows.
 
@@ -121,16 +121,16 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 5799 s | 4900 s | 7230 s | the last sign-off run, the bench's own figure (ngspice only), the settling run 1175 s of it at ff_cold; 50, 41 and 62 minutes of wall time |
-| `model` | 1189 s | 1065 s | 1289 s | the last sign-off run, the bench's own figure (ngspice and the model), 48 and 45 minutes of wall time; ff_cold stopped there at 55 minutes, its figure from the run outside sign-off |
-| `osc` | 932 s | 1014 s | 1332 s | the last sign-off run, the bench's own figure, 44 minutes of wall time at ss_hot; tt stopped there at 45 minutes, its figure from the run outside sign-off (16 minutes of wall time) |
-| `divider` | 913 s | 848 s | 972 s | the last sign-off run, the bench's own figure, one divider a deck |
-| `bbpd` | 179 s | 183 s | 316 s | the last sign-off run, the bench's own figure |
-| `buffer` | 11 s | 11 s | 11 s | the last sign-off run, the bench's own figure |
-| `logic` | 373 s | | | the last sign-off run, the bench's own figure; 368 s for the run outside sign-off with the idle steps |
+| `loop`, two-run form | 4198 s | 3578 s | 5198 s | the last sign-off run, the bench's own figure (ngspice only), the settling runs 813, 747 and 854 s of it; 37, 32 and 44 minutes of wall time |
+| `model` | 824 s | 731 s | 1034 s | the last sign-off run, the bench's own figure (ngspice and the model); 34, 32 and 38 minutes of wall time |
+| `osc` | 452 s | 424 s | 537 s | the last sign-off run, the bench's own figure; 20, 15 and 20 minutes of wall time |
+| `divider` | 409 s | 329 s | 405 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
+| `bbpd` | 144 s | 126 s | 191 s | the last sign-off run, the bench's own figure |
+| `buffer` | 8 s | 8 s | 8 s | the last sign-off run, the bench's own figure |
+| `logic` | 247 s | | | the last sign-off run, the bench's own figure |
 | `reset` | under 1 s | | | the last sign-off run |
 | tracking run at a 1.25 ps step, `make step-check` | 2443 s | | | outside sign-off, the revision before the plate resistors moved to vss |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` took 73 minutes of wall time and ended SIGNOFF FAIL, on the two stopped benches and the logic bench's filter case described above, and on the faults check, which could not judge the planted band-search fault while the logic bench failed without it. The loop benches start first, each with up to three ngspice runs at niceness 0 (the tracking run, the step run followed by its twin, and the settling run), so for their first hour the other benches' runs, at niceness 5, got little of the machine. The loop bench at ff_cold is the longest path at 62 minutes, its tracking run about 48 of them. On the logic bench's copy with the band search's comparison reversed, run outside sign-off after the idle steps were added, calibration ended in cal_fail at ratio 12 and band 63 and the bench reported 5 failures, so the fault is caught.
+The last `.ci/run` took 48 minutes of wall time (2886 s). The loop benches start first, each with up to four ngspice runs at niceness 0 (the tracking run, the step run and its twin side by side, and the settling run), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The loop bench at ff_cold is the longest path at 44 minutes: its open-loop trim took 10 of them and its tracking run 35, the last 9 alone on the machine once every other bench had ended. Its tracking run is 128 ns of the whole transistor loop and cannot be shorter while it judges 25 edges in the tracking gear. On the logic bench's copy with the band search's comparison reversed, run outside sign-off after the idle steps were added, calibration ended in cal_fail at ratio 12 and band 63 and the bench reported 5 failures, so the fault is caught.
