@@ -110,7 +110,7 @@ The first check of the step run took each decision as β proportional LSB for on
 At calibration's gains the loop bench at tt took 6136 CPU s and 61 minutes of wall time with a separate open-loop check of the two whole codes around the trim, and 5347 CPU s and 51 minutes without it, on a machine shared with five other workers (development runs, schematic). The tracking run, 25 judged edges after 14 ns of held ring, took 38 minutes of that, the step run and its twin about 17 minutes each, and the settling run 907 CPU s. The check run is dropped, because the twin measures the ring at the step's whole code from its mean feedback period and the trim lies within half an integral LSB of it.
 
 ### Niced benches behind the loop benches
-In the sign-off run at commit 7181684 the three loop benches started first, each with three ngspice runs at niceness 0, so nine runs shared eight cores for about an hour with the model and oscillator benches' runs at niceness 5. The oscillator bench at tt, 15.5 minutes alone, was stopped at its 45-minute limit after printing only its range, and the model bench at ff_cold at its 55-minute limit. The limits of the niced benches now cover the loop benches' hour as well as their own run (90 minutes for the oscillator and model benches, 60 for the divider bench).
+In the sign-off run at commit 7181684 the three loop benches started first, each with three ngspice runs at niceness 0, so nine runs shared eight cores for about an hour with the model and oscillator benches' runs at niceness 5. The oscillator bench at tt, 15.5 minutes alone, was stopped at its 45-minute limit after printing only its range, and the model bench at ff_cold at its 55-minute limit. The limits of the niced benches were then raised to cover the loop benches' hour as well as their own run (90 minutes for the oscillator and model benches, 60 for the divider bench), and after the sign-off run at commit 91117f5, where the loop benches took 44 minutes at most, they were set from that run's wall times.
 
 ## Blocks
 
@@ -136,7 +136,7 @@ The bench now runs one divider a deck, one deck at a time, and drops the power r
 
 Run this way, the bench took 1281 CPU s at tt and 1363 at ff_cold (1601 and 1715 s of wall time, the two corners side by side on a machine with a load of about eight), against 1754 and 1948 CPU s in the last sign-off run. Both ended with no wrong ratio, a reset spread of 0 cycles and the first divided edge 17 input cycles after the clock starts for ratio 18 (schematic). Duty ran from 49.53 to 53.76% at tt and from 49.67 to 53.79% at ff_cold, and the feedback latency was at most 86.3 and 64.6 ps.
 
-The divider decks then spent most of their points on the clock edges, where chgtol at 1e-18 holds the step near 0.5 to 1 ps, and at 0.9 GHz on the 5 ps cap between edges. Each deck now runs first in a quick form: chgtol at 1e-17, points on the supply just after its ramp and, at 0.9 GHz, points along each clock ramp with a step of a fiftieth of the period. The added points lie on the unchanged waveforms and restart the step where the detector regenerates at power-up and where the kit inverter switches halfway along a long ramp, the two places where longer steps stalled trap in trial decks. A quick run that stalls is repeated in the safe form and says so on stderr. At ff_cold the bench took 362 CPU s against 654 s before (`SIGNOFF_CORNER=ff_cold python3 benches/divider.py`, both on this revision), with 41% fewer time points and every count and duty figure unchanged; the latency moved by at most 0.63 ps, and against runs with a 1 to 2 ps step the quick form reads it up to about 0.4 ps late. At tt and ss_hot the quick form took 338 and 272 CPU s, and its figures matched the last sign-off run's within 0.01 duty points and 0.5 ps of latency.
+The divider decks then spent most of their points on the clock edges, where chgtol at 1e-18 holds the step near 0.5 to 1 ps, and at 0.9 GHz on the 5 ps cap between edges. Each deck now runs first in a quick form: chgtol at 1e-17, points on the supply just after its ramp and, at 0.9 GHz, points along each clock ramp with a step of a fiftieth of the period. The added points lie on the unchanged waveforms and restart the step where the detector regenerates at power-up and where the kit inverter switches halfway along a long ramp, the two places where longer steps stalled trap in trial decks. A quick run that stalls is repeated in the safe form and says so on stderr. At ff_cold the bench took 362 CPU s against 654 s before (`SIGNOFF_CORNER=ff_cold python3 benches/divider.py` outside sign-off, on commit 9da6dbc with and without the quick form), with 41% fewer time points and every count and duty figure unchanged; the latency moved by at most 0.63 ps, and against runs with a 1 to 2 ps step the quick form reads it up to about 0.4 ps late. At tt and ss_hot the quick form took 338 and 272 CPU s in the same kind of run, and its figures matched those of the sign-off run at commit 7181684 within 0.01 duty points and 0.5 ps of latency. In the sign-off run at commit 91117f5 the bench took 409, 329 and 405 CPU s.
 
 ### Buffer bench input
 With a fixed source edge and a fixed 250 fF node, the buffer's figures at 3.0 GHz came out equal to those at 4.5 GHz. The bench now scales the ring-node load and the source edge with the period. The first transition measure paired 20% and 80% crossings by index, across cycles; each 80% crossing is now paired with the last 20% crossing before it.
@@ -229,4 +229,4 @@ Two weaknesses of the bench were seen on the way and are not mended. The detecto
 
 
 ### Oscillator bench cost
-The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled run at tt, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold.
+The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled probe run at tt outside sign-off, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck outside sign-off, before the longer wait after the integral's full scale, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold. In the sign-off run at commit 91117f5 it took 452, 424 and 537 CPU s.
