@@ -230,3 +230,6 @@ Two weaknesses of the bench were seen on the way and are not mended. The detecto
 
 ### Oscillator bench cost
 The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled probe run at tt outside sign-off, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck outside sign-off, before the longer wait after the integral's full scale, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold. In the sign-off run at commit 91117f5 it took 452, 424 and 537 CPU s.
+
+### Longer step in the settling run
+The settling run's fitted ring drives nothing at the ring's own rate, so its steps sit at the 5 ps maximum between edges, and a longer maximum step was tried to shorten it (the first 400 ns of the sign-off run's settling decks at commit 7181684, run alone). At tt a 10 ps step took 71 CPU s against 119 s, moved the buffered reference edges by up to 0.28 ps and the feedback edges by up to 0.15 ps, and changed no decision in 104 cycles. At ff_cold the same step aborted 72 ps into the run with the timestep too small, after singular-matrix warnings at the retiming flop's internal node, and `rshunt` at 1e12 did not help; at 20 ps tt aborted the same way. At 7 ps ff_cold ran through in 120 against 143 CPU s, but its feedback edges drifted away from the 5 ps run's by up to 2 ps over the first 100 cycles while every decision still had the same sign, so the phase integration itself depends on the step at the ppm level. The settling run keeps the 5 ps step.
