@@ -4,7 +4,7 @@ CONFIG := signoff/coptra.toml
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots osc divider bbpd buffer loop model logic reset clean
+.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults osc divider bbpd buffer loop model logic reset clean
 
 all: lock
 
@@ -43,6 +43,10 @@ osc divider bbpd buffer loop model: deps cosim
 
 logic reset: deps
 	$(SIGNOFF) sim $(CONFIG) $@
+
+# the logic bench in copies with a deliberate band-search bug each (not in sign-off)
+logic-faults: deps
+	$(PYTHON) scripts/logic_faults.py
 
 tables: deps
 	$(PYTHON) scripts/sizing_tables.py

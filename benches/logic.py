@@ -10,8 +10,8 @@ COCOTB = os.path.join(ROOT, "tests", "cocotb")
 BLOCKS = [os.path.join(ROOT, "tests", "cases", "blocks_tt.json"),
           os.path.join(ROOT, "tests", "cases", "blocks_nominal.json")]
 
-CASES = ["filter", "unreachable_high", "unreachable_low", "calibration", "relock", "drift_switch", "drift",
-         "frequency_step"]
+CASES = ["filter", "unreachable_high", "unreachable_low", "top_band", "first_search", "calibration", "relock",
+         "drift_switch", "drift", "frequency_step"]
 
 
 def blocks_file():

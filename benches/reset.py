@@ -55,7 +55,8 @@ def testbench(port_list):
     lines = ["`timescale 1ns / 1ps", "", "module reset_tb;", ""]
     for _, width, name in port_list:
         lines.append(f"    logic [{width - 1}:0] {name};" if width > 1 else f"    logic {name};")
-    lines += ["", f"    {TOP} dut (.*);", "", "    integer unknown;", "    integer address;", "    integer index;", ""]
+    lines += ["", f"    {TOP} dut (.*);", "", "    integer unknown;", "    integer unknown_in_reset;",
+              "    integer address;", "    integer index;", ""]
 
     # known inputs throughout, the feedback clock running beside the reference
     lines.append("    initial begin")
@@ -65,6 +66,7 @@ def testbench(port_list):
     lines += [
         "        rst_n = 1'b0;",
         "        unknown = 0;",
+        "        unknown_in_reset = 0;",
         "    end",
         "",
         "    always #2 clk_ref = ~clk_ref;",
@@ -80,22 +82,32 @@ def testbench(port_list):
         "                unknown = unknown + 1;",
         "    endtask",
         "",
-        "    initial begin",
-        f"        repeat ({RESET_CYCLES}) @(posedge clk_ref);",
-        "        #1 rst_n = 1'b1;",
-        f"        repeat ({SETTLE_CYCLES}) @(posedge clk_ref);",
-        "        #1;",
     ]
+    rdata_width = next(width for _, width, name in port_list if name == "reg_rdata")
+    # every output, and the read data at every address, after each reference edge
+    # of reset and once reset has been released
+    lines += ["    task sample;"]
     for direction, width, name in port_list:
         if direction == "output" and name != "reg_rdata":
             lines.append(f"        count({name}, {width});")
-    rdata_width = next(width for _, width, name in port_list if name == "reg_rdata")
     lines += [
         f"        for (address = 0; address < {ADDRESSES}; address++) begin",
         "            reg_addr = address;",
         "            #0.1;",
         f"            count(reg_rdata, {rdata_width});",
         "        end",
+        "        reg_addr = '0;",
+        "    endtask",
+        "",
+        "    initial begin",
+        f"        repeat ({RESET_CYCLES}) begin",
+        "            @(posedge clk_ref);",
+        "            #0.5 sample();",
+        "        end",
+        "        unknown_in_reset = unknown;",
+        "        rst_n = 1'b1;",
+        f"        repeat ({SETTLE_CYCLES}) @(posedge clk_ref);",
+        "        #1 sample();",
         "",
         "        // words behind the data register, one index at a time",
         f"        for (index = 0; index < {INDEXES}; index++) begin",
@@ -109,6 +121,7 @@ def testbench(port_list):
         "            #0.1;",
         f"            count(reg_rdata, {rdata_width});",
         "        end",
+        '        $display("unknown_in_reset = %0d", unknown_in_reset);',
         '        $display("unknown_outputs = %0d", unknown);',
         "        $finish;",
         "    end",
@@ -118,8 +131,12 @@ def testbench(port_list):
     return "\n".join(lines) + "\n"
 
 
-def unknown_outputs(root, folder):
-    """Compile the RTL under root with a reset testbench and return the unknown output bits."""
+def unknown_outputs(root, folder, split=False):
+    """Compile the RTL under root with a reset testbench and return the unknown output bits.
+
+    The count sums the samples during reset and after it; with split the part
+    during reset is returned as well.
+    """
     os.makedirs(folder, exist_ok=True)
     files = sources(root)
     top_file = os.path.join(root, "rtl", f"{TOP}.sv")
@@ -140,15 +157,18 @@ def unknown_outputs(root, folder):
     with open(os.path.join(folder, "reset.log"), "w") as handle:
         handle.write(ran.stdout + ran.stderr)
     values = re.findall(r"^unknown_outputs = (\d+)$", ran.stdout, re.M)
-    if ran.returncode != 0 or len(values) != 1:
+    during = re.findall(r"^unknown_in_reset = (\d+)$", ran.stdout, re.M)
+    if ran.returncode != 0 or len(values) != 1 or len(during) != 1:
         sys.stderr.write(ran.stdout + ran.stderr)
         raise SystemExit("reset run gave no count")
-    return int(values[0])
+    return (int(values[0]), int(during[0])) if split else int(values[0])
 
 
 def main():
     folder = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "runs"), "reset")
-    print(f"unknown_outputs = {unknown_outputs(ROOT, folder)}")
+    total, during = unknown_outputs(ROOT, folder, split=True)
+    print(f"unknown_in_reset = {during}")
+    print(f"unknown_outputs = {total}")
 
 
 if __name__ == "__main__":

@@ -725,9 +725,13 @@ def gains_from_counts(step, count):
     return _gains(step, 512 * count)
 
 
-def integ_start(step, count):
-    """Integral code that puts the ring on the count's target, 512 + 512 (count - WINDOW) / step."""
-    offset = _rounded(512 * abs(count - WINDOW), step)
+def integ_start(step, count, coarse):
+    """Integral code that puts the ring on the count's target, 512 + coarse (count - WINDOW) / step.
+
+    coarse is the band step in integral LSB measured in the same search, so the
+    count's distance from the target, a fraction of a band step, becomes LSB.
+    """
+    offset = _rounded(coarse * abs(count - WINDOW), step)
     code = 512 + offset if count >= WINDOW else 512 - offset
     return min(max(code, 1), INTEG_TOP)
 
@@ -764,7 +768,7 @@ def calibrate(blocks, f_ref=None, limit=ACQUIRE_LIMIT):
         if measured.failure:
             table.cal_fail, table.failed_ratio, table.failure = True, ratio, measured.failure
             return table
-        start = integ_start(search.step, search.counts[search.band])
+        start = integ_start(search.step, search.counts[search.band], measured.coarse)
         run = _restart(blocks, ratio, search.band, start, measured.gains, limit, f_ref=f_ref,
                        coarse=measured.coarse)
         locked = np.nonzero(run[NAMES.index("lock")])[0]
@@ -889,7 +893,7 @@ def run_sequenced(blocks, table, ratio, u0, cycles, noise=False, seed=1, run_sta
         if extend:
             cycles += gap
         band = search.band
-        integ = integ_start(search.step, search.counts[search.band])
+        integ = integ_start(search.step, search.counts[search.band], measured.coarse)
         pieces.append(_open(gap, band, integ))
         done += gap
         if search.cal_fail or measured.failure:

@@ -412,12 +412,38 @@ model was run with its own tt parameters.
        leaves its plate off level; a resistor across every unit capacitor
        holds an open plate at the node's mean level.
      - ``osc`` project row ``bank_settling`` at every corner.
-   * - M7 to M9
-     - Top band, first integral start and failure cases of the calibration
-       logic.
-     - high, medium
-     - With the calibration logic repairs (not built yet).
-     - Listed in ``signoff/pending``.
+   * - M7
+     - ``band_search`` choosing band 63 from band 62's count measured its band
+       step at band 64, which wraps to band 0, so a reference half a band
+       inside the range ended in ``cal_fail``.
+     - high
+     - Band 63's step is measured against band 62 however band 63 was chosen.
+     - Logic bench case ``top_band``: band 63 at 0.995 of the target, chosen
+       from band 62's count, its counts against the model's, the ratio stored.
+   * - M8
+     - ``gain_calc`` divided the integral start with the previous band step,
+       512 after reset, so the first search started up to 84 LSB off at
+       ff_cold, and the model did the same.
+     - medium
+     - The integral start takes the band step measured in the same search,
+       in the RTL and in the model.
+     - ``tests/test_logic_units.py`` runs the logic reference's worked example
+       through ``gain_calc`` from reset, ``tests/test_model.py`` through the
+       model; logic bench case ``first_search``.
+   * - M9
+     - Both unreachable-reference cases passed with the search's failure rules
+       deleted and with the planted fault, because ``cal_fail`` still came
+       from the acquisition limit; the calibration case compared capacitance
+       only.
+     - medium
+     - ``cal_fail`` within the search's budget of 5 + 64 (W + 9) cycles and a
+       margin of 3, with no acquisition released; stored bands compared
+       exactly with the model's and each integral start within half a band
+       step of mid-code; the filter case's gear taken from the writes it
+       drives; the reset test samples every output during reset too.
+     - Logic bench; ``make logic-faults`` runs the bench in copies with the
+       planted fault and with the failure rules deleted, and both are caught
+       by the two unreachable cases (see the design notes).
    * - M10
      - The block files' metastable window underflowed (1.88e-319 s at tt, 0 at
        ff_cold), so the model had none.

@@ -149,7 +149,9 @@ module band_search (
                                     search_step  <= step_kept;
                                     chosen_band  <= choice;
                                     chosen_count <= keep_this ? count : previous_count;
-                                    below        <= 1'b0;
+                                    // band 63 has no band above it, so its step is
+                                    // measured against band 62 however it was chosen
+                                    below        <= choice == 6'd63;
                                     band         <= choice;
                                     integ        <= '0;
                                     phase        <= LOW;

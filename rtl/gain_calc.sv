@@ -80,6 +80,30 @@ module gain_calc (
 
     assign failed = span <= 0 || step <= 0 || count_neighbour == '0 || count_high == '0;
 
+    // clamps
+    logic [9:0] coarse_clamped;
+    logic [7:0] beta_clamped;
+    logic [7:0] alpha_clamped;
+    logic [9:0] integ_clamped;
+
+    always_comb begin
+        if (quotient > 11'd1023)
+            coarse_clamped = 10'd1023;
+        else if (quotient < 11'(COARSE_LOW))
+            coarse_clamped = COARSE_LOW;
+        else
+            coarse_clamped = 10'(quotient);
+
+        // a zero gain would open its path, so the smallest code is one
+        beta_clamped  = quotient > 11'd63 ? 8'd63 : quotient == 11'd0 ? 8'd1 : 8'(quotient);
+        alpha_clamped = quotient > 11'd255 ? 8'd255 : quotient == 11'd0 ? 8'd1 : 8'(quotient);
+
+        if (fast)
+            integ_clamped = quotient > 11'd511 ? 10'd1023 : INTEG_MID + 10'(quotient);
+        else
+            integ_clamped = quotient > 11'd511 ? 10'd1 : INTEG_MID - 10'(quotient);
+    end
+
     // operands of the item loaded next
     item_t            load_item;
     logic [15:0]      target;
@@ -128,8 +152,10 @@ module gain_calc (
                 denominator   = WIDTH'(span_magnitude) * WIDTH'(1000000);
                 quotient_bits = 4'd9;
             end
+            // the integral start is loaded at the edge that stores the band
+            // step, so it takes the step just measured, not the stored one
             default: begin
-                numerator     = WIDTH'(coarse) * WIDTH'(offset_magnitude);
+                numerator     = WIDTH'(coarse_clamped) * WIDTH'(offset_magnitude);
                 denominator   = WIDTH'(search_step);
                 quotient_bits = 4'd10;
             end
@@ -143,30 +169,6 @@ module gain_calc (
 
     logic [WIDTH:0] difference;
     assign difference = {1'b0, remainder} - {1'b0, trial};
-
-    // clamps
-    logic [9:0] coarse_clamped;
-    logic [7:0] beta_clamped;
-    logic [7:0] alpha_clamped;
-    logic [9:0] integ_clamped;
-
-    always_comb begin
-        if (quotient > 11'd1023)
-            coarse_clamped = 10'd1023;
-        else if (quotient < 11'(COARSE_LOW))
-            coarse_clamped = COARSE_LOW;
-        else
-            coarse_clamped = 10'(quotient);
-
-        // a zero gain would open its path, so the smallest code is one
-        beta_clamped  = quotient > 11'd63 ? 8'd63 : quotient == 11'd0 ? 8'd1 : 8'(quotient);
-        alpha_clamped = quotient > 11'd255 ? 8'd255 : quotient == 11'd0 ? 8'd1 : 8'(quotient);
-
-        if (fast)
-            integ_clamped = quotient > 11'd511 ? 10'd1023 : INTEG_MID + 10'(quotient);
-        else
-            integ_clamped = quotient > 11'd511 ? 10'd1 : INTEG_MID - 10'(quotient);
-    end
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin

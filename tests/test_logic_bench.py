@@ -49,7 +49,23 @@ def test_reset_counts_known_unknowns(tmp_path):
     assign lock = 1'bz;
     assign reg_rdata = (reg_addr == 4'd5) ? {12'd0, state, 1'b0} : 16'd0;
 """)
-    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run")) == 3
+    # three bits at each of the four samples during reset and the one after it
+    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run"), split=True) == (15, 12)
+
+
+def test_reset_counts_unknowns_during_reset(tmp_path):
+    # lock is set only once reset is released, so it is unknown during reset and 1 after
+    write_top(tmp_path, """
+    logic set;
+    always_ff @(posedge clk_ref)
+        if (rst_n) set <= 1'b1;
+    assign band = 3'd0;
+    assign lock = set;
+    assign reg_rdata = 16'd0;
+""")
+    total, during = reset.unknown_outputs(str(tmp_path), str(tmp_path / "run"), split=True)
+    # one sample after each of the four edges of reset
+    assert (total, during) == (4, 4)
 
 
 def test_reset_clean_top_counts_zero(tmp_path):
@@ -73,7 +89,8 @@ def test_reset_reads_every_word_behind_the_index(tmp_path):
     assign band = 3'd0;
     assign lock = 1'b0;
 """)
-    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run")) == 80
+    # sixteen bits at address 15 in each of the five samples, and in each of the four words after reset
+    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run"), split=True) == (144, 64)
 
 
 def test_reset_fails_on_unparsed_port(tmp_path):
@@ -163,11 +180,12 @@ def test_phase_error_against_nearest_reference_edge():
 
 def test_codes_follow_the_wrapper_order():
     lc = cases()
-    word = 37 | 700 << 6 | 99 << 16 | 14 << 23 | 1 << 28 | 0 << 29 | 1 << 30 | 0 << 31 | 1 << 32 | 0 << 33 | 1 << 34
+    word = (37 | 700 << 6 | 99 << 16 | 14 << 23 | 1 << 28 | 0 << 29 | 1 << 30 | 0 << 31 | 1 << 32 | 0 << 33
+            | 1 << 34 | 1 << 35)
     codes = lc.Codes(word)
     assert (codes.band, codes.integ, codes.prop, codes.ratio) == (37, 700, 99, 14)
     assert (codes.ring_hold, codes.div_rst, codes.lock, codes.lock_lost) == (1, 0, 1, 0)
-    assert (codes.gear, codes.cal_done, codes.cal_fail) == (1, 0, 1)
+    assert (codes.gear, codes.cal_done, codes.cal_fail, codes.loop_run) == (1, 0, 1, 1)
 
 
 def test_switch_order_covers_every_pair_once():
@@ -189,3 +207,20 @@ def test_unreachable_references_lie_beyond_the_bands():
     assert (1 + slow) / ring.period(0, 512) == pytest.approx(0.85 * target)
     assert (1 + fast) / ring.period(63, 512) == pytest.approx(1.15 * target)
     assert slow < 0 < fast
+
+
+def test_top_band_case_chooses_band_63_from_band_62():
+    # band 63 half a band inside the range: it misses the target, band 62 reaches it
+    lc = cases()
+    for name in ("blocks_tt.json", "blocks_nominal.json"):
+        blocks = lc.model.Blocks.from_json(os.path.join(ROOT, "tests", "cases", name))
+        drift = lc.unreachable_drift(blocks, 63, lc.TOP_BAND_MARGIN)
+        search = lc.model.band_search(blocks, 12, drift=drift)
+        assert not search.cal_fail and search.band == 63
+        assert search.counts[63] < lc.model.WINDOW <= search.counts[62]
+
+
+def test_search_budget_counts_every_band():
+    lc = cases()
+    assert lc.search_budget(128) == 5 + 64 * (128 + 9)
+    assert lc.search_budget(1024) == 5 + 64 * 1033

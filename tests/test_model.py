@@ -316,13 +316,27 @@ def test_gains_from_coarse_counts():
     assert model.gains_from_coarse(8400, 8399)[0][:2] == (63, 255)
 
 
-def test_gains_and_start_from_search():
-    # W 1024, C 1030, S 26 as in the logic reference
+def test_gains_from_search_counts():
+    # W 1024, C 1030, S 26, one band taken as 512 LSB
     gains, lsb = model.gains_from_counts(26, 1030)
     assert gains == (5, 24, 1, 2) == expected_gains(lsb)
-    assert model.integ_start(26, 1030) == 630
-    assert model.integ_start(26, 1018) == 394
-    assert model.integ_start(2, 1300) == 1023 and model.integ_start(2, 700) == 1
+
+
+def test_integ_start_takes_the_measured_step():
+    # C - W = 6 counts of a 26-count band step is 6/26 of a band, in the band's own LSB
+    assert model.integ_start(26, 1030, 512) == 630
+    assert model.integ_start(26, 1030, 575) == 645
+    assert model.integ_start(26, 1018, 679) == 355
+    assert model.integ_start(2, 1300, 512) == 1023 and model.integ_start(2, 700, 512) == 1
+
+
+def test_worked_example_of_the_logic_reference():
+    # Loop logic, section "Gains and integral start": c0 8305, c1 7832, c2 8031, C 1008, S 34,
+    # reset targets
+    assert model.coarse_from_counts(8305, 7832, 8031) == 578
+    gains, _ = model.gains_from_coarse(8305, 7832)
+    assert gains == (4, 21, 1, 2)
+    assert model.integ_start(34, 1008, 578) == 240
 
 
 def test_gains_clamp():

@@ -31,7 +31,10 @@ INDEX = 14
 DATA = 15
 
 # words behind the index
+LAST_COUNT = 4
+LAST_STEP = 5
 COARSE = 7
+LAST_LOW = 9
 ENTRY_BASE = 16
 
 RUN, FORCE_TRACK = 1, 8
@@ -60,7 +63,7 @@ BLOCKS = os.environ.get("LOGIC_BLOCKS", "")
 
 class Codes:
     __slots__ = ("band", "integ", "prop", "ratio", "ring_hold", "div_rst", "lock", "lock_lost", "gear",
-                 "cal_done", "cal_fail")
+                 "cal_done", "cal_fail", "loop_run")
 
     def __init__(self, word):
         self.band = word & 0x3F
@@ -74,6 +77,7 @@ class Codes:
         self.gear = (word >> 32) & 1
         self.cal_done = (word >> 33) & 1
         self.cal_fail = (word >> 34) & 1
+        self.loop_run = (word >> 35) & 1
 
 
 def phase_error(edge):
@@ -238,14 +242,55 @@ async def start(dut):
 
 # helpers for the calibrated loop
 
-async def calibrate(bench, window=None):
-    """Start calibration with the model attached; return the cycles to cal_done or cal_fail, or None."""
+async def start_calibration(bench, window=None):
     if bench.loop is None:
         bench.attach(16)
     if window is not None:
         await bench.write(WINDOW, window)
     await bench.write(CALIBRATION, 1)
-    return await bench.cycles(CALIBRATION_LIMIT, until=lambda codes: codes.cal_done or codes.cal_fail)
+
+
+async def calibrate(bench, window=None, limit=CALIBRATION_LIMIT):
+    """Start calibration with the model attached; return the cycles to cal_done or cal_fail, or None."""
+    await start_calibration(bench, window)
+    return await bench.cycles(limit, until=lambda codes: codes.cal_done or codes.cal_fail)
+
+
+def released_with_run(codes):
+    """The acquisition's release: the ring out of hold with the filter running."""
+    return codes.loop_run and not codes.ring_hold
+
+
+def watch_acquisitions(bench):
+    """A list that collects (ratio, band, integ) at each cycle on which an acquisition is released."""
+    starts = []
+    previous = [0]
+
+    def watch(codes):
+        running = released_with_run(codes)
+        if running and not previous[0]:
+            starts.append((codes.ratio, codes.band, codes.integ))
+        previous[0] = running
+
+    bench.watchers.append(watch)
+    return starts
+
+
+async def last_search(bench):
+    """The words of the last search: count at the chosen band, band step, c0, c1 and c2."""
+    words = {}
+    for name, index in (("count", LAST_COUNT), ("step", LAST_STEP), ("c0", LAST_LOW), ("c1", LAST_LOW + 1),
+                        ("c2", LAST_LOW + 2)):
+        words[name] = await bench.read_word(index)
+    return words
+
+
+def expected_start(words, band):
+    """The integral start from a search's own counts, with the band step measured in that search."""
+    coarse = model.coarse_from_counts(words["c0"], words["c1"], words["c2"], band == model.BAND_TOP)
+    if coarse is None:
+        return None, None
+    return model.integ_start(words["step"], words["count"], coarse), coarse
 
 
 def euler_tour(first):
@@ -353,26 +398,31 @@ async def filter_case(bench):
                 decision[:] = [1, 0] if rng.random() < chance else [0, 1]
             await bench.cycle()
             codes = bench.codes
-            state = model.filter_step(state, flop, gains, codes.gear, coarse)
+            # the write's rising edge sets force_track before the falling edge at which the
+            # filter steps, so this cycle's step is already in the written gear; with no
+            # feedback edges lock is never declared, so the gear is force_track alone
+            gear = force
+            state = model.filter_step(state, flop, gains, gear, coarse)
             flop = applied
             applied = decision[0] - decision[1]
-            cycles_in_gear[codes.gear] += 1
+            cycles_in_gear[gear] += 1
             bands.add(codes.band)
             props.add(codes.prop)
-            expected = (state[0], state[3], state[4])
-            if expected != (codes.band, codes.integ, codes.prop):
+            expected = (state[0], state[3], state[4], gear)
+            if expected != (codes.band, codes.integ, codes.prop, codes.gear):
                 mismatches += 1
                 if not first_mismatch:
                     first_mismatch = (f", first at cycle {bench.cycle_count}: RTL band {codes.band} integ "
-                                      f"{codes.integ} prop {codes.prop}, model {expected[0]} {expected[1]} "
-                                      f"{expected[2]}")
+                                      f"{codes.integ} prop {codes.prop} gear {codes.gear}, model {expected[0]} "
+                                      f"{expected[1]} {expected[2]} gear {gear}")
                 state = (codes.band, state[1], state[2], codes.integ, codes.prop)
         bench.dut.reg_we.value = 0
     bench.decisions = None
     total = sum(segment[-1] for segment in segments)
     ends = {0, model.BAND_TOP} <= bands and {0, model.PROP_TOP} <= props
     passed = mismatches == 0 and min(cycles_in_gear) > 1000 and ends
-    record("filter", passed, f"{mismatches} of {total} cycles differ from the model's filter, "
+    record("filter", passed, f"{mismatches} of {total} cycles differ from the model's filter or from the "
+                             f"driven gear, "
                              f"{cycles_in_gear[0]} in acquisition and {cycles_in_gear[1]} in tracking, "
                              f"bands {min(bands)} to {max(bands)}, prop {min(props)} to {max(props)}"
                              + first_mismatch)
@@ -385,19 +435,88 @@ def unreachable_drift(blocks, band, margin):
     return margin * ratio * blocks.f_ref / frequency - 1
 
 
+def search_budget(window):
+    """Reference cycles of a search through all 64 bands, from the restart that begins it."""
+    return model.SEARCH_START + 64 * (window + model.SETTLE + 1)
+
+
+# cycles counted from the write of the start bit beyond the search's budget: the
+# restart begins one edge after the write, and after the last count two flops,
+# the search's done and the sequencer's cal_fail, take one edge each
+FAIL_MARGIN = 3
+
+
 async def unreachable_case(bench, name, band, margin, window):
+    """A reference outside the bands: cal_fail within the search's own budget, and no acquisition."""
     drift = unreachable_drift(bench.blocks, band, margin)
     bench.attach(16).drift = drift
-    cycles = await calibrate(bench, window)
+    length = window or model.WINDOW
+    limit = search_budget(length) + FAIL_MARGIN
+    starts = watch_acquisitions(bench)
+    cycles = await calibrate(bench, window, limit)
     codes = bench.codes
     status = await bench.read(STATUS)
-    open_loop = await bench.cycles(200, until=lambda c: c.lock or not (c.ring_hold or c.div_rst))
+    # the loop must stay open after the verdict
+    await bench.cycles(200)
+    bench.watchers.pop()
     passed = (cycles is not None and codes.cal_fail and not codes.cal_done and status & STATUS_CAL_FAIL
-              and not status & STATUS_CAL_DONE and open_loop is None)
-    ending = f"ended after {cycles} cycles" if cycles is not None else "no verdict within the limit"
-    record(name, passed, f"ring scaled by {1 + drift:.2f}, window {window or model.WINDOW}, {ending}, "
-                         f"cal_fail read back {int(bool(status & STATUS_CAL_FAIL))}, "
-                         f"loop {'open' if open_loop is None else 'closed'} 200 cycles later")
+              and not status & STATUS_CAL_DONE and not starts and bench.codes.ring_hold and bench.codes.div_rst
+              and not bench.codes.loop_run)
+    ending = (f"cal_fail after {cycles} cycles" if cycles is not None
+              else f"no cal_fail within {limit} cycles")
+    record(name, passed, f"ring scaled by {1 + drift:.2f}, window {length}, {ending} against the search's "
+                         f"budget of {search_budget(length)} and a margin of {FAIL_MARGIN}, cal_fail read "
+                         f"back {int(bool(status & STATUS_CAL_FAIL))}, {len(starts)} acquisitions released, "
+                         f"ring {'held' if bench.codes.ring_hold else 'released'} and loop_run "
+                         f"{bench.codes.loop_run} 200 cycles after")
+
+
+# band 63 reads this fraction of the first ratio's target, so that band 62 reaches
+# it and band 63, half a band inside the range, is the nearer
+TOP_BAND_MARGIN = 0.995
+
+
+async def top_band_case(bench):
+    """Band 63 chosen from band 62's count, its band step measured against band 62, and the ratio stored."""
+    ratio = RATIOS[0]
+    drift = unreachable_drift(bench.blocks, model.BAND_TOP, TOP_BAND_MARGIN)
+    search = model.band_search(bench.blocks, ratio, drift=drift)
+    measured = model.measure_coarse(bench.blocks, ratio, search.band, drift=drift)
+    if search.band != model.BAND_TOP or search.counts[model.BAND_TOP] >= model.WINDOW or search.cal_fail:
+        record("top_band", False, f"the model's search does not choose band 63 from band 62's count at this "
+                                  f"drift: band {search.band}, counts {search.counts}")
+        return
+    bench.attach(16).drift = drift
+    starts = watch_acquisitions(bench)
+    await start_calibration(bench)
+    first = await bench.cycles(search_budget(model.WINDOW) + 3 * (model.COARSE_WINDOW + model.SETTLE + 1)
+                               + model.GAIN_CYCLES + model.HOLD_CYCLES + FAIL_MARGIN,
+                               until=lambda codes: released_with_run(codes) or codes.cal_fail)
+    if first is None or bench.codes.cal_fail:
+        bench.watchers.pop()
+        record("top_band", False, f"no acquisition released at ratio {ratio}: "
+                                  + ("cal_fail" if first is not None else "none within the search's time"))
+        return
+    words = await last_search(bench)
+    start, coarse = expected_start(words, model.BAND_TOP)
+    stored = await bench.cycles(REACQUIRE_LIMIT, until=lambda codes: codes.cal_fail or codes.ratio != ratio)
+    bench.watchers.pop()
+    entry = await bench.read_word(ENTRY_BASE)
+    model_counts = (search.counts[model.BAND_TOP], search.step) + measured.counts
+    counts = (words["count"], words["step"], words["c0"], words["c1"], words["c2"])
+    counts_near = all(abs(a - b) <= 1 for a, b in zip(counts, model_counts))
+    _, band, integ = starts[0]
+    passed = (band == model.BAND_TOP and integ == start and counts_near and stored is not None
+              and not bench.codes.cal_fail and entry >> 10 in (model.BAND_TOP, model.BAND_TOP - 1))
+    record("top_band", passed,
+           f"band 63 at {search.counts[model.BAND_TOP]} of {model.WINDOW} in the model, acquisition released at "
+           f"band {band} integ {integ} ("
+           + (f"expected {start} from the band step {coarse}" if start is not None
+              else "its counts give no band step against band 62")
+           + "), counts C, S, c0, c1, c2 "
+           f"{counts} against the model's {model_counts}, "
+           + (f"ratio {ratio} stored at band {entry >> 10} integ {entry & 0x3FF}" if stored is not None
+              and not bench.codes.cal_fail else "cal_fail" if stored is not None else "not stored in time"))
 
 
 # the RTL's counts can differ from the model's by one with the phase at which a
@@ -414,9 +533,38 @@ def coarse_tolerance(coarse):
     return 1 + math.ceil(0.01 * coarse)
 
 
+async def first_search_case(bench, reference):
+    """The first search after reset: its integral start takes the band step that it measured itself."""
+    ratio = RATIOS[0]
+    first = await bench.cycles(CALIBRATION_LIMIT, until=lambda codes: released_with_run(codes) or codes.cal_fail)
+    if first is None or bench.codes.cal_fail:
+        record("first_search", False, f"no acquisition released at ratio {ratio}")
+        return
+    band, integ = bench.codes.band, bench.codes.integ
+    words = await last_search(bench)
+    start, coarse = expected_start(words, band)
+    search = model.band_search(bench.blocks, ratio)
+    model_entry = reference.entries.get(ratio)
+    model_coarse = model_entry.coarse if model_entry else None
+    model_start = model.integ_start(search.step, search.counts[search.band], model_coarse or 512)
+    # one count of the band step moves the start by coarse / S
+    near = model_coarse is not None and abs(integ - model_start) <= coarse / words["step"] + 1
+    passed = band == search.band and integ == start and near and coarse != model.COARSE_RESET
+    record("first_search", passed,
+           f"ratio {ratio} released at band {band} integ {integ} after {first} cycles; from its own counts "
+           f"C {words['count']}, S {words['step']} and the band step {coarse} just measured the start is "
+           f"{start}; the model's search gives band {search.band} integ {model_start}")
+
+
 async def calibration_case(bench):
     reference = model.calibrate(bench.blocks)
-    cycles = await calibrate(bench)
+    starts = watch_acquisitions(bench)
+    await start_calibration(bench)
+    begin = bench.cycle_count
+    await first_search_case(bench, reference)
+    ended = await bench.cycles(CALIBRATION_LIMIT, until=lambda codes: codes.cal_done or codes.cal_fail)
+    cycles = None if ended is None else bench.cycle_count - begin
+    bench.watchers.pop()
     codes = bench.codes
     if cycles is None:
         record("calibration", False, f"neither cal_done nor cal_fail within {CALIBRATION_LIMIT} cycles "
@@ -428,6 +576,7 @@ async def calibration_case(bench):
     table = await bench.entries()
     worst = 0
     detail = []
+    bands_differ = 0
     for ratio in RATIOS:
         band, integ, gains, coarse = table[ratio]
         if ratio not in reference.entries:
@@ -435,16 +584,27 @@ async def calibration_case(bench):
                           f"failed at ratio {reference.failed_ratio}")
             continue
         entry = reference.entries[ratio]
-        model_coarse = getattr(entry, "coarse", 512)
+        model_coarse = entry.coarse
         difference = model_coarse * (band - entry.band) + integ - entry.integ
         worst = max(worst, abs(difference))
         gains_near = all(abs(gain - other) <= gain_tolerance(other) for gain, other in zip(gains, entry.gains))
         coarse_near = abs(coarse - model_coarse) <= coarse_tolerance(model_coarse)
-        if abs(difference) > CAPACITANCE_TOLERANCE or not gains_near or not coarse_near:
-            detail.append(f"ratio {ratio}: RTL band {band} integ {integ} gains {gains} coarse {coarse}, model "
-                          f"band {entry.band} integ {entry.integ} gains {tuple(entry.gains)} coarse {model_coarse}")
-    record("calibration", not detail, f"cal_done after {cycles} cycles, stored codes within {worst} LSB of "
-                                      f"the model's calibration (tolerance {CAPACITANCE_TOLERANCE})"
+        # the middle-half rule keeps the target within half a band step of the chosen
+        # band's count, so the integral start lies within half the band step of mid-code
+        bands_differ += band != entry.band
+        released = [(b, i) for r, b, i in starts if r == ratio]
+        middle = bool(released) and abs(released[0][1] - 512) <= (coarse + 1) // 2
+        if (band != entry.band or abs(difference) > CAPACITANCE_TOLERANCE or not gains_near or not coarse_near
+                or not middle):
+            detail.append(f"ratio {ratio}: RTL band {band} integ {integ} gains {gains} coarse {coarse} "
+                          f"started at {released[0] if released else 'no release'}, model band {entry.band} "
+                          f"integ {entry.integ} gains {tuple(entry.gains)} coarse {model_coarse}")
+    spread = [abs(i - 512) for r, b, i in starts[:len(RATIOS)]]
+    record("calibration", not detail, f"cal_done after {cycles} cycles, {bands_differ} of {len(RATIOS)} stored "
+                                      f"bands differ from the model's, "
+                                      f"stored codes within {worst} LSB of the model's calibration (tolerance "
+                                      f"{CAPACITANCE_TOLERANCE}), integral starts within {max(spread, default=0)} "
+                                      f"LSB of mid-code, half a band step allowed"
                                       + ("; " + "; ".join(detail) if detail else ""))
     return True
 
@@ -556,6 +716,12 @@ async def reference_above_highest_band(dut):
 async def reference_below_lowest_band(dut):
     bench = await start(dut)
     await guarded("unreachable_low", unreachable_case, bench, "unreachable_low", model.BAND_TOP, 1.15, None)
+
+
+@cocotb.test()
+async def reference_in_top_band(dut):
+    bench = await start(dut)
+    await guarded("top_band", top_band_case, bench)
 
 
 @cocotb.test()

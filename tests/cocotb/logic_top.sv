@@ -11,7 +11,7 @@ module logic_top (
     // delays in ps from the tick
     input  logic [117:0] stimulus,
     output logic [15:0]  reg_rdata,
-    output logic [34:0]  codes,
+    output logic [35:0]  codes,
     output logic         tick
 );
 
@@ -40,7 +40,10 @@ module logic_top (
     initial tick = 1'b0;
     always @(negedge clk_ref) #0.001 tick = ~tick;
 
-    assign codes = {cal_fail, cal_done, gear, lock_lost, lock, div_rst, ring_hold, ratio, prop, integ, band};
+    // loop_run is internal to the top, read here so that a case can tell an
+    // acquisition from a count with the ring released
+    assign codes = {dut.loop_run, cal_fail, cal_done, gear, lock_lost, lock, div_rst, ring_hold, ratio, prop,
+                    integ, band};
 
     // detector outputs
     always @(posedge clk_ref) #0.02 {late, early} = stimulus[2:1];

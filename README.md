@@ -88,7 +88,7 @@ make lock    # the whole transistor loop at typical from the 15 ps start (severa
 make test    # unit tests, then the whole sign-off run, then the open items
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic` and `make reset` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step.
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic` and `make reset` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step. `make logic-faults` runs the logic bench in three copies of the project, each with one deliberate band-search bug (`tests/faults/`), and fails unless each bug is caught by the cases that must catch it: the reversed comparison and the deleted failure rules by both unreachable-reference cases, the inverted middle-half rule by the calibration case.
 
 ## Tools
 
@@ -110,7 +110,7 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 | `rtl/` | control logic; `rtl/cosim/` holds the d_cosim wrapper |
 | `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`, `model`, `logic`, `reset`); `benches/models/` holds the settling run's fitted ring and divider |
 | `coptra/` | ngspice runner and kit-cell copy, oscillator runs, block measurements for the model, ring noise, detector runs, the loop model, the d_cosim library, the loop deck, the settling run and the loop measurements |
-| `tests/` | unit tests; `tests/cases/` holds the model parameters and a recorded step run written by the project (`scripts/blocks_nominal.py`, `scripts/step_case.py`), `tests/cocotb/` the logic bench's cases, `tests/faults/` the planted logic fault |
+| `tests/` | unit tests; `tests/cases/` holds the model parameters and a recorded step run written by the project (`scripts/blocks_nominal.py`, `scripts/step_case.py`), `tests/cocotb/` the logic bench's cases, `tests/rtl/` a unit bench of the gain divider, `tests/faults/` the planted logic fault of sign-off and the deliberate bugs of `make logic-faults` |
 | `tables/` | sizing tables from `scripts/sizing_tables.py` (generated, see `doc/sizing_tables.md`) |
 | `doc/` | design review, design notes, logic, model and ring-noise references, plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |

@@ -143,7 +143,7 @@ The search starts at band 63 (every coarse capacitor on, the lowest frequency) w
 
 The search stops at the first band whose count reaches the target (count ≥ window). Of that band and the one before it, the band whose count lies nearer the target is kept. A tie keeps the band that reached the target. The band step in counts S is the count of the band that reached the target less the count of the band before it, and the count C at the chosen band is kept for the integral start.
 
-Band 63 has no band before it. When band 63 already reaches the target, band 62 is counted as well, only for the step, which is then the count of band 62 less that of band 63.
+Band 63 has no band before it. When band 63 already reaches the target, band 62 is counted as well, only for the step, which is then the count of band 62 less that of band 63. Band 63 can also be chosen from band 62's count, when band 62 reaches the target and band 63, just short of it, is the nearer. Either way there is no band 64, so the band step of band 63 is measured against band 62 (see below).
 
 The search fails, and `cal_fail` is asserted, in two cases:
 
@@ -152,7 +152,7 @@ The search fails, and `cal_fail` is asserted, in two cases:
 | band 63 reaches the target | 2 (count₆₃ − window) > S, or S ≤ 0 | reference below the lowest band |
 | band 0 counts short of the target | 2 (window − count₀) > S, or S ≤ 0 | reference above the highest band |
 
-After a failure the loop stays open with the ring held, `div_rst` asserted and loop_run clear, until the start bit or the stop bit is written.
+After a failure the loop stays open with the ring held, `div_rst` asserted and loop_run clear, until the start bit or the stop bit is written. No acquisition is started. A search that fails at band 0 has counted all 64 bands and ends within its budget of 5 + 64 (W + 9) cycles from the restart. `cal_fail` is raised two edges after the last count, one for the search's done flag and one for the sequencer's flag. The logic bench counts from the write of the start bit, one edge before the restart, and sees `cal_fail` 8776 cycles after that write with W = 128, which is the budget of 8773 and 3 more. A search that fails at band 63 ends after two bands.
 
 ### Band step
 
@@ -162,7 +162,7 @@ After the search has chosen band b, the filter stays held and three counts are t
 |---|---|---|
 | c0 | b | 0 |
 | c1 | b | 1023 |
-| c2 | b + 1, or b − 1 when b is 63 | 0 |
+| c2 | b + 1, or b − 1 when b is 63, however band 63 was chosen | 0 |
 
 The period, not the frequency, is close to linear in the switched capacitance, so the band step is compared with the integral span in reciprocal counts. A ratio of the counts themselves would read about 2.5% high.
 
@@ -180,7 +180,7 @@ The integral LSB of the ratio is 2 (c0 − c1) / (1023 (c0 + c1)) in fractional 
 | α, each gear | round(α_target · 1023 (c0 + c1) · 2 / (10⁶ · (c0 − c1))) | 255 |
 | integral start | 512 + round(coarse · (C − W) / S), rounded on the magnitude of C − W | 1 to 1023 |
 
-W is the window, and coarse is the band step measured in the same search. Each quotient n / d is rounded as floor((2n + d) / 2d) exactly in integers, which gives the same result for any common factor of n and d. A restoring divider computes the four gains while c2 is counted, and the band step and the integral start after it. For example, c0 = 8305, c1 = 7832, c2 = 8031, C = 1008 and S = 34 with the reset targets give a band step of 578, β 18 and α 22 in acquisition, β 5 and α 2 in tracking, and an integral start of 240.
+W is the window, and coarse is the band step measured in the same search, which the divider computes just before the integral start, so the first search after reset does not use the reset value of 512. Each quotient n / d is rounded as floor((2n + d) / 2d) exactly in integers, which gives the same result for any common factor of n and d. A restoring divider computes the four gains while c2 is counted, and the band step and the integral start after it. For example, c0 = 8305, c1 = 7832, c2 = 8031, C = 1008 and S = 34 with the reset targets give a band step of 578, β 4 and α 21 in acquisition, β 1 and α 2 in tracking, and an integral start of 512 − round(578 · 16 / 34) = 240. A unit test runs this example through `gain_calc` from reset and through the model.
 
 The reset targets are 20 ppm and 4.7 ppm a cycle (300/64) in acquisition and 6 ppm and 0.45 ppm a cycle (29/64) in tracking. The model chose them so that both gears stay inside the specification's bandwidths, 20 MHz and 4 MHz, at every corner with the measured detector and ring noise (see the model's reference). Both gains are at least one code, so a target that rounds below one LSB still leaves its path working. The targets are read while c2 is counted, so they must be written before calibration is started or before a band search after loss of lock.
 

@@ -58,7 +58,7 @@ The lock detector follows `lock_detect`. The feedback edges are counted between 
 
 ## Calibration and code table
 
-`band_search` starts at band 63 with integ 512 and prop 64, settles 8 cycles at each band and counts feedback edges over WINDOW = 1024 cycles. It stops at the first band whose count reaches 1024 and keeps that band or the one before it, whichever count is nearer 1024. cal_fail is set when band 63 already counts more than half a coarse step S (the difference of the last two counts) above the target, when band 0 counts more than half a step short, or when the step is not positive.
+`band_search` starts at band 63 with integ 512 and prop 64, settles 8 cycles at each band and counts feedback edges over WINDOW = 1024 cycles. It stops at the first band whose count reaches 1024 and keeps that band or the one before it, whichever count is nearer 1024 (a tie keeps the band that reached it). cal_fail is set when band 63 already counts more than half a coarse step S (the difference of the last two counts) above the target, when band 0 counts more than half a step short, or when the step is not positive.
 
 `measure_coarse` then counts over COARSE_WINDOW = 8192 cycles, after 8 settling cycles each, at three codes of the chosen band b: c0 at integ 0, c1 at integ 1023 and c2 at band b + 1 with integ 0 (band b − 1 when b is 63). Because the period, not the frequency, is close to linear in the switched capacitance, the band step is found from reciprocal counts,
 
@@ -70,11 +70,11 @@ The integral LSB is L = (c0 − c1)/(1023·c_mid) with c_mid = (c0 + c1)/2. The 
 
 β = round(β_target·10⁻⁶·256/(L·PROP_RATIO)), α = round(α_target·4·10⁻⁶/L),
 
-each rounded as floor((2n + d)/2d) on exact integers, with β clamped to 63 and α to 255. The targets are 20 and 6 ppm for β and 300 and 29 (in 1/64 ppm a cycle) for α (see Gain targets), and PROP_RATIO is 22 (in 1/256). The integral start code is the RTL's, 512 ± round(512·|C − 1024|/S) clamped to 1 to 1023, where C is the count at the chosen band. It takes one band as 512 LSB, so it can start the ring up to (coarse − 512)/(2·coarse) of a band off, about 1900 ppm at the typical step. `calibrate` restarts the ring at the chosen band with the start code, runs the acquisition gear until lock (at most 400 000 cycles, beyond which it reports the ratio as failed), and stores the band, the accumulator's whole part, the gains and coarse. The stored band and integ are also kept as the entry's base, C_base = coarse·band + integ.
+each rounded as floor((2n + d)/2d) on exact integers, with β clamped to 63 and α to 255. The targets are 20 and 6 ppm for β and 300 and 29 (in 1/64 ppm a cycle) for α (see Gain targets), and PROP_RATIO is 22 (in 1/256). The integral start code is the RTL's, 512 ± round(coarse·|C − 1024|/S) clamped to 1 to 1023, where C is the count at the chosen band and coarse the band step measured in the same search, so the start lies within half a band step of mid-code. An earlier form took one band as 512 LSB, as the RTL then did with its reset band step, and started the ring up to (coarse − 512)/(2·coarse) of a band off, about 1900 ppm at the typical step and up to 84 LSB at ff_cold. `calibrate` restarts the ring at the chosen band with the start code, runs the acquisition gear until lock (at most 400 000 cycles, beyond which it reports the ratio as failed), and stores the band, the accumulator's whole part, the gains and coarse. The stored band and integ are also kept as the entry's base, C_base = coarse·band + integ.
 
 `refresh_table` applies the refresh every 256 locked cycles. The running entry takes the live band and accumulator whole part, and delta = coarse_run·band + (accumulator >> 8) − C_base,run. Every other entry e is set to its base shifted by sign(delta)·((|delta|·N_run·RECIP[N_e] + 32768) >> 16), with RECIP[N] = round(65536/N). The shift is added to the base integ, and when the sum leaves 0 to 1023 the band moves by the fewest steps of the entry's own coarse that bring it back, after which band and integ are clamped. Each refresh starts again from the base, so a slow drift seen as many small deltas keeps its N_run/N_e scaling.
 
-A loss of lock is followed by a new search at the running ratio, as in the sequencer. `run_sequenced` stops the core at the loss, takes the band search and the three coarse counts at the drift of that moment, and restarts the ring at the new band with the start code and the new gains. The cycles in between are kept with the loop open and an infinite phase error. They are 5 before the search, every counted band at WINDOW + 9 cycles, 3·(COARSE_WINDOW + 9) for the coarse counts, 60 for the gains and 6 to the release (about 76 000 cycles, or 0.3 ms, in all). The entry keeps its calibrated coarse and base, and the new gains are written at the next lock, which is also refreshed.
+A loss of lock is followed by a new search at the running ratio, as in the sequencer. `run_sequenced` stops the core at the loss, takes the band search and the three coarse counts at the drift of that moment, and restarts the ring at the new band with the start code, from the band step just measured, and the new gains. The cycles in between are kept with the loop open and an infinite phase error. They are 5 before the search, every counted band at WINDOW + 9 cycles, 3·(COARSE_WINDOW + 9) for the coarse counts, 60 for the gains and 6 to the release (about 76 000 cycles, or 0.3 ms, in all). The entry keeps its calibrated coarse and base, and the new gains are written at the next lock, which is also refreshed.
 
 ## Relock
 
