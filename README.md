@@ -133,4 +133,4 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` took 48 minutes of wall time (2886 s). The loop benches start first, each with up to four ngspice runs at niceness 0 (the tracking run, the step run and its twin side by side, and the settling run), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The loop bench at ff_cold is the longest path at 44 minutes: its open-loop trim took 10 of them and its tracking run 35, the last 9 alone on the machine once every other bench had ended. Its tracking run is 128 ns of the whole transistor loop and cannot be shorter while it judges 25 edges in the tracking gear. No bench reached its limit in that run. The limits in `signoff/coptra.toml` have since been set to about one and a half times the longest wall time of each bench in it: loop 65, model 55, oscillator 30 and divider 25 minutes. On the logic bench's copy with the band search's comparison reversed, run outside sign-off after the idle steps were added, calibration ended in cal_fail at ratio 12 and band 63 and the bench reported 5 failures, so the fault is caught.
+The last `.ci/run` took 48 minutes of wall time (2886 s). The loop benches start first, each with up to four ngspice runs at niceness 0 (the tracking run, the step run and its twin side by side, and the settling run), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The loop bench at ff_cold is the longest path at 44 minutes: its open-loop trim took 10 of them and its tracking run 35, the last 9 alone on the machine once every other bench had ended. Its tracking run is 128 ns of the whole transistor loop and cannot be shorter while it judges 25 edges in the tracking gear. No bench reached its limit in that run. The limits in `signoff/coptra.toml` have since been set to about one and a half times the longest wall time of each bench in it: loop 65, model 55, oscillator 30 and divider 25 minutes. `make logic-faults` at commit c26a0e5, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
