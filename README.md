@@ -27,7 +27,7 @@ The tracking run forces the tracking gear from its first decision through the co
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit 91117f5 in a clean clone beside a copy of the shared documents, with an empty HOME and no kit-cell copy left anywhere) ended SIGNOFF OPEN after 48 minutes of wall time on this project's 8-core machine: the unit tests passed (318, with 3 expected failures), the spec check took 2680 s with 24 of its 30 items met, and the faults check 178 s with its one item met. The six spec items that did not pass are listed in `signoff/pending`: power (the corrector is not built), relock (not met), duty and the three flow rows (not built). Every figure below is from that run. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 5571726 in a clean clone beside a copy of the shared documents, with an empty HOME and no kit-cell copy left anywhere) ended SIGNOFF OPEN after 54 minutes of wall time on this project's 8-core machine: the unit tests passed (324, with 3 expected failures), the spec check took 3125 s with 24 of its 30 items met, and the faults check 79 s with its one item met. The six spec items that did not pass are listed in `signoff/pending`: power (the corrector is not built), relock (not met), duty and the three flow rows (not built). Every figure below is from that run. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -121,16 +121,17 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 4198 s | 3578 s | 5198 s | the last sign-off run, the bench's own figure (ngspice only), the settling runs 813, 747 and 854 s of it; 37, 32 and 44 minutes of wall time |
-| `model` | 824 s | 731 s | 1034 s | the last sign-off run, the bench's own figure (ngspice and the model); 34, 32 and 38 minutes of wall time |
-| `osc` | 452 s | 424 s | 537 s | the last sign-off run, the bench's own figure; 20, 15 and 20 minutes of wall time |
-| `divider` | 409 s | 329 s | 405 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
-| `bbpd` | 144 s | 126 s | 191 s | the last sign-off run, the bench's own figure |
-| `buffer` | 8 s | 8 s | 8 s | the last sign-off run, the bench's own figure |
-| `logic` | 247 s | | | the last sign-off run, the bench's own figure |
+| `loop`, two-run form | 4706 s | 3954 s | 5902 s | the last sign-off run, the bench's own figure (ngspice only), the settling runs 858, 809 and 918 s of it; 43, 36 and 51 minutes of wall time |
+| `model` | 963 s | 850 s | 1214 s | the last sign-off run, the bench's own figure (ngspice and the model); 38, 36 and 43 minutes of wall time |
+| `osc` | 514 s | 470 s | 628 s | the last sign-off run, the bench's own figure; 20, 16 and 24 minutes of wall time |
+| `divider` | 500 s | 420 s | 477 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
+| `bbpd` | 156 s | 158 s | 221 s | the last sign-off run, the bench's own figure |
+| `buffer` | 8 s | 11 s | 9 s | the last sign-off run, the bench's own figure |
+| `logic` | 259 s | | | the last sign-off run, the bench's own figure |
+| `make logic-faults`, three copies | 77, 287 and 285 s | | | outside sign-off at commit c26a0e5, each copy's logic bench figure |
 | `reset` | under 1 s | | | the last sign-off run |
 | tracking run at a 1.25 ps step, `make step-check` | 2443 s | | | outside sign-off, the revision before the plate resistors moved to vss |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` took 48 minutes of wall time (2886 s). The loop benches start first, each with up to four ngspice runs at niceness 0 (the tracking run, the step run and its twin side by side, and the settling run), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The loop bench at ff_cold is the longest path at 44 minutes: its open-loop trim took 10 of them and its tracking run 35, the last 9 alone on the machine once every other bench had ended. Its tracking run is 128 ns of the whole transistor loop and cannot be shorter while it judges 25 edges in the tracking gear. No bench reached its limit in that run. The limits in `signoff/coptra.toml` have since been set to about one and a half times the longest wall time of each bench in it: loop 65, model 55, oscillator 30 and divider 25 minutes. `make logic-faults` at commit c26a0e5, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
+The last `.ci/run` took 54 minutes of wall time (3236 s). The loop benches start first, each with up to four ngspice runs at niceness 0 (the tracking run, the step run and its twin side by side, and the settling run), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The loop bench at ff_cold is the longest path at 51 minutes: its open-loop trim took 9 of them and its tracking run 41, the last 6 alone on the machine once every other bench had ended. Its tracking run is 128 ns of the whole transistor loop and cannot be shorter while it judges 25 edges in the tracking gear. Against the run at commit 91117f5 (48 minutes), every transistor bench gave the same figures and took 7 to 31% more CPU time, with no change to any deck, so the shared host ran slower in this run. No bench reached its limit: loop 65, model 55, oscillator 30 and divider 25 minutes in `signoff/coptra.toml`. `make logic-faults` at commit c26a0e5, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
