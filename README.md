@@ -53,6 +53,8 @@ The last sign-off run (`.ci/run` at commit 5571726 in a clean clone beside a cop
 | model against transistors on the step's correction | ≤ 20% | 9.1 | 9.7 | 5.9 | `loop`, step run and twin against the model on the same edges, the loop's own parameters |
 | reference spur, tracking gear | ≤ −35 dBc | −100.0 | −81.5 | −97.2 | `loop`, schematic, tracking run, 25 judged edges |
 | limit-cycle jitter, tracking gear | ≤ 6 ps | 0.40 | 0.50 | 0.19 | `loop`, schematic, tracking run, 25 judged edges |
+| failed checks of the logic bench, unreachable references included | 0 | 0 | | | `logic`, the RTL in Icarus under cocotb around the model with the typical parameters, run once; its 44 listed misses are relock times over 2 µs, judged by the model's relock row |
+| unknown output bits during and after reset | 0 | 0 | | | `reset`, the RTL in Icarus, run once |
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
