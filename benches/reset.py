@@ -131,11 +131,10 @@ def testbench(port_list):
     return "\n".join(lines) + "\n"
 
 
-def unknown_outputs(root, folder, split=False):
-    """Compile the RTL under root with a reset testbench and return the unknown output bits.
+def unknown_outputs(root, folder):
+    """Compile the RTL under root with a reset testbench; return the unknown output bits, and those during reset.
 
-    The count sums the samples during reset and after it; with split the part
-    during reset is returned as well.
+    The first count sums the samples during reset and after it.
     """
     os.makedirs(folder, exist_ok=True)
     files = sources(root)
@@ -161,12 +160,12 @@ def unknown_outputs(root, folder, split=False):
     if ran.returncode != 0 or len(values) != 1 or len(during) != 1:
         sys.stderr.write(ran.stdout + ran.stderr)
         raise SystemExit("reset run gave no count")
-    return (int(values[0]), int(during[0])) if split else int(values[0])
+    return int(values[0]), int(during[0])
 
 
 def main():
     folder = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "runs"), "reset")
-    total, during = unknown_outputs(ROOT, folder, split=True)
+    total, during = unknown_outputs(ROOT, folder)
     print(f"unknown_in_reset = {during}")
     print(f"unknown_outputs = {total}")
 

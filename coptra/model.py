@@ -720,11 +720,6 @@ def gains_from_coarse(c0, c1):
     return _gains(2 * (c0 - c1), INTEG_TOP * (c0 + c1))
 
 
-def gains_from_counts(step, count):
-    """Gains from the band search alone, with one band taken as 512 integral LSB."""
-    return _gains(step, 512 * count)
-
-
 def integ_start(step, count, coarse):
     """Integral code that puts the ring on the count's target, 512 + coarse (count - WINDOW) / step.
 

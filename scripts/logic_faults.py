@@ -7,8 +7,8 @@ configuration carries its own logic fault. Each copy and its run lie in
 build/runs/logic_faults/<bug>/.
 """
 import concurrent.futures
+import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -20,7 +20,6 @@ BUGS = {
     "band_search_no_failure_rules": ("unreachable_high", "unreachable_low"),
     "band_search_middle_half_inverted": ("calibration",),
 }
-CASE = re.compile(r"^(pass|FAIL|MISS)  ([\w:-]+): ")
 
 
 def copy_project(folder):
@@ -49,13 +48,14 @@ def run(bug):
                            env={**os.environ, "SIGNOFF_DIR": os.path.join(base, "run")})
     with open(os.path.join(base, "bench.log"), "w") as log:
         log.write(bench.stdout + bench.stderr)
-    verdicts = {}
-    for line in bench.stdout.splitlines():
-        match = CASE.match(line)
-        if match:
-            verdicts[match.group(2)] = match.group(1)
-    if not verdicts:
-        return bug, None, f"the bench printed no cases (exit {bench.returncode}, see {base}/bench.log)"
+    # the cases as the bench records them; a listed case is a known miss, never a catch
+    results = os.path.join(base, "run", "logic", "results.json")
+    if not os.path.isfile(results):
+        return bug, None, f"the bench recorded no cases (exit {bench.returncode}, see {base}/bench.log)"
+    with open(results) as handle:
+        cases = json.load(handle)["cases"]
+    verdicts = {case["name"]: "pass" if case["passed"] else "MISS" if case.get("listed") else "FAIL"
+                for case in cases}
     return bug, verdicts, ""
 
 

@@ -50,7 +50,7 @@ def test_reset_counts_known_unknowns(tmp_path):
     assign reg_rdata = (reg_addr == 4'd5) ? {12'd0, state, 1'b0} : 16'd0;
 """)
     # three bits at each of the four samples during reset and the one after it
-    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run"), split=True) == (15, 12)
+    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run")) == (15, 12)
 
 
 def test_reset_counts_unknowns_during_reset(tmp_path):
@@ -63,7 +63,7 @@ def test_reset_counts_unknowns_during_reset(tmp_path):
     assign lock = set;
     assign reg_rdata = 16'd0;
 """)
-    total, during = reset.unknown_outputs(str(tmp_path), str(tmp_path / "run"), split=True)
+    total, during = reset.unknown_outputs(str(tmp_path), str(tmp_path / "run"))
     # one sample after each of the four edges of reset
     assert (total, during) == (4, 4)
 
@@ -74,7 +74,7 @@ def test_reset_clean_top_counts_zero(tmp_path):
     assign lock = 1'b0;
     assign reg_rdata = {12'd0, reg_addr};
 """)
-    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run")) == 0
+    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run")) == (0, 0)
 
 
 def test_reset_reads_every_word_behind_the_index(tmp_path):
@@ -90,7 +90,7 @@ def test_reset_reads_every_word_behind_the_index(tmp_path):
     assign lock = 1'b0;
 """)
     # sixteen bits at address 15 in each of the five samples, and in each of the four words after reset
-    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run"), split=True) == (144, 64)
+    assert reset.unknown_outputs(str(tmp_path), str(tmp_path / "run")) == (144, 64)
 
 
 def test_reset_fails_on_unparsed_port(tmp_path):

@@ -302,24 +302,12 @@ def expected_gains(lsb):
     return tuple(gains)
 
 
-def test_gains_from_counts():
-    gains, lsb = model.gains_from_counts(34, 1024)
-    assert lsb == pytest.approx(34 / (512 * 1024))
-    assert gains == (4, 19, 1, 2) == expected_gains(lsb)
-
-
 def test_gains_from_coarse_counts():
     # 8192-cycle counts 1023 LSB apart at about 58 ppm a LSB
     gains, lsb = model.gains_from_coarse(8400, 7912)
     assert lsb == pytest.approx(488 / (1023 * 8156))
     assert gains == expected_gains(lsb) == (4, 21, 1, 2)
     assert model.gains_from_coarse(8400, 8399)[0][:2] == (63, 255)
-
-
-def test_gains_from_search_counts():
-    # W 1024, C 1030, S 26, one band taken as 512 LSB
-    gains, lsb = model.gains_from_counts(26, 1030)
-    assert gains == (5, 24, 1, 2) == expected_gains(lsb)
 
 
 def test_integ_start_takes_the_measured_step():
@@ -337,11 +325,6 @@ def test_worked_example_of_the_logic_reference():
     gains, _ = model.gains_from_coarse(8305, 7832)
     assert gains == (4, 21, 1, 2)
     assert model.integ_start(34, 1008, 578) == 240
-
-
-def test_gains_clamp():
-    gains, _ = model.gains_from_counts(1, 1024)
-    assert gains[0] == 63 and gains[1] == 255
 
 
 @pytest.mark.parametrize("f_ref", [80e6, 600e6])

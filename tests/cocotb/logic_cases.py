@@ -543,17 +543,21 @@ async def first_search_case(bench, reference):
     band, integ = bench.codes.band, bench.codes.integ
     words = await last_search(bench)
     start, coarse = expected_start(words, band)
+    if ratio not in reference.entries:
+        record("first_search", False, f"the model's calibration failed at ratio {reference.failed_ratio}")
+        return
     search = model.band_search(bench.blocks, ratio)
-    model_entry = reference.entries.get(ratio)
-    model_coarse = model_entry.coarse if model_entry else None
-    model_start = model.integ_start(search.step, search.counts[search.band], model_coarse or 512)
+    model_start = model.integ_start(search.step, search.counts[search.band], reference.entries[ratio].coarse)
     # one count of the band step moves the start by coarse / S
-    near = model_coarse is not None and abs(integ - model_start) <= coarse / words["step"] + 1
-    passed = band == search.band and integ == start and near and coarse != model.COARSE_RESET
+    near = start is not None and abs(integ - model_start) <= coarse / words["step"] + 1
+    # with a measured step equal to the reset value the case could not tell the two apart
+    telling = coarse != model.COARSE_RESET
+    passed = band == search.band and integ == start and near and telling
     record("first_search", passed,
            f"ratio {ratio} released at band {band} integ {integ} after {first} cycles; from its own counts "
            f"C {words['count']}, S {words['step']} and the band step {coarse} just measured the start is "
-           f"{start}; the model's search gives band {search.band} integ {model_start}")
+           f"{start}; the model's search gives band {search.band} integ {model_start}"
+           + ("" if telling else "; the measured step equals the reset value, so the case cannot tell them apart"))
 
 
 async def calibration_case(bench):

@@ -2,13 +2,25 @@
 
 // The worked example of the logic reference, section "Gains and integral
 // start", through gain_calc from reset: the three band-step counts, the
-// search's count and step, the reset targets. Prints each result once done.
+// search's count and step, the reset targets. Prints the results once done.
 module gain_calc_tb;
 
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic        finish = 1'b0;
+    logic [18:0] chosen_count = 19'd1008;
+    logic [18:0] search_step = 19'd34;
+    logic [15:0] window = 16'd1024;
+    logic [18:0] count_low = 19'd8305;
+    logic [18:0] count_high = 19'd7832;
+    logic [18:0] count_neighbour = 19'd8031;
+    logic        below = 1'b0;
+    logic [15:0] beta_acq_target = 16'd20;
+    logic [15:0] alpha_acq_target = 16'd300;
+    logic [15:0] beta_track_target = 16'd6;
+    logic [15:0] alpha_track_target = 16'd29;
+    logic [11:0] prop_ratio = 12'd22;
     logic        failed;
     logic        done;
     logic [9:0]  coarse;
@@ -18,32 +30,7 @@ module gain_calc_tb;
     logic [7:0]  alpha_track;
     logic [9:0]  integ_start;
 
-    gain_calc dut (
-        .clk_ref            (clk_ref),
-        .rst_n              (rst_n),
-        .start              (start),
-        .finish             (finish),
-        .chosen_count       (19'd1008),
-        .search_step        (19'd34),
-        .window             (16'd1024),
-        .count_low          (19'd8305),
-        .count_high         (19'd7832),
-        .count_neighbour    (19'd8031),
-        .below              (1'b0),
-        .beta_acq_target    (16'd20),
-        .alpha_acq_target   (16'd300),
-        .beta_track_target  (16'd6),
-        .alpha_track_target (16'd29),
-        .prop_ratio         (12'd22),
-        .failed             (failed),
-        .done               (done),
-        .coarse             (coarse),
-        .beta_acq           (beta_acq),
-        .alpha_acq          (alpha_acq),
-        .beta_track         (beta_track),
-        .alpha_track        (alpha_track),
-        .integ_start        (integ_start)
-    );
+    gain_calc dut (.*);
 
     always #2 clk_ref = ~clk_ref;
 
@@ -61,13 +48,9 @@ module gain_calc_tb;
             begin
                 @(posedge done);
                 @(negedge clk_ref);
-                $display("failed = %0d", failed);
-                $display("coarse = %0d", coarse);
-                $display("beta_acq = %0d", beta_acq);
-                $display("alpha_acq = %0d", alpha_acq);
-                $display("beta_track = %0d", beta_track);
-                $display("alpha_track = %0d", alpha_track);
-                $display("integ_start = %0d", integ_start);
+                $display("failed = %0d\ncoarse = %0d\nbeta_acq = %0d\nalpha_acq = %0d\nbeta_track = %0d",
+                         failed, coarse, beta_acq, alpha_acq, beta_track);
+                $display("alpha_track = %0d\ninteg_start = %0d", alpha_track, integ_start);
             end
             begin
                 repeat (400) @(posedge clk_ref);

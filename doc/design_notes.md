@@ -184,7 +184,7 @@ Acquisition started at integral code 512 leaves the ring up to half a coarse ste
 The filter and the code table took one band as 512 integral LSB. The integral unit's step is close to (ci·cscale)²/cp, because the wire load at each unit's inner node dominates its off capacitance, while the coarse unit's step is close to cb·cscale, so the coarse step in integral LSBs follows 1/cscale (about 575 at tt, 483 at ss_hot and 679 at ff_cold). A band change then left about 3600 ppm of error at tt, and relocks that changed band failed in the model. Calibration measures the coarse step at each ratio with three long counts, and the filter and the table use it. The plain count ratio read 2.5% high, because the period, not the frequency, is linear in capacitance, so the coarse step is taken from reciprocal counts.
 
 ### Band 63 chosen from band 62's count
-The band search measured the band step of its chosen band against the band above it, except when band 63 had reached the target by itself. When band 62 reached the target and band 63, just short of it, was the nearer, the step was counted at band 64, which wraps to band 0, the step came out negative and calibration ended in cal_fail with the reference half a band inside the range. Band 63's step is now measured against band 62 however band 63 was chosen. The logic bench's `top_band` case puts band 63 at 0.995 of the first ratio's target with the typical parameters: the search chose band 63 from band 62's count, its counts C, S, c0, c1 and c2 came within one of the model's, and ratio 12 was stored at band 63 (logic bench run outside sign-off on this revision).
+The band search measured the band step of its chosen band against the band above it, except when band 63 had reached the target by itself. When band 62 reached the target and band 63, just short of it, was the nearer, the step was counted at band 64, which wraps to band 0, the step came out negative and calibration ended in cal_fail with the reference half a band inside the range. Band 63's step is now measured against band 62 however band 63 was chosen. The logic bench's `top_band` case puts band 63 at 0.995 of the first ratio's target with the typical parameters: the search chose band 63 from band 62's count, its counts C, S, c0, c1 and c2 came within one of the model's, and ratio 12 was stored at band 63 (logic bench in the sign-off run at commit 5571726).
 
 ### Integral start from the reset band step
 The integral start was divided at the edge that stores the band step, from the band-step register, so it took the previous search's step, 512 after reset, and the model took 512 at every ratio. At ff_cold, where the step is about 679 LSB, the first search started up to 84 LSB off. The start now takes the step measured in the same search, in the RTL and in the model. In the model, on the block files of the sign-off run at commit 759aca0, the cycles from release to lock in calibration fell from up to 19 129 to 5 072 at tt, from 96 696 at ratio 12 to 18 574 at ss_hot, and from up to 51 628 to 6 295 at ff_cold; the stored entries moved by at most one LSB and the printed rows by under 4%.

@@ -152,7 +152,7 @@ The search fails, and `cal_fail` is asserted, in two cases:
 | band 63 reaches the target | 2 (count₆₃ − window) > S, or S ≤ 0 | reference below the lowest band |
 | band 0 counts short of the target | 2 (window − count₀) > S, or S ≤ 0 | reference above the highest band |
 
-After a failure the loop stays open with the ring held, `div_rst` asserted and loop_run clear, until the start bit or the stop bit is written. No acquisition is started. A search that fails at band 0 has counted all 64 bands and ends within its budget of 5 + 64 (W + 9) cycles from the restart. `cal_fail` is raised two edges after the last count, one for the search's done flag and one for the sequencer's flag. The logic bench counts from the write of the start bit, one edge before the restart, and sees `cal_fail` 8776 cycles after that write with W = 128, which is the budget of 8773 and 3 more. A search that fails at band 63 ends after two bands.
+After a failure the loop stays open with the ring held, `div_rst` asserted and loop_run clear, until the start bit or the stop bit is written. No acquisition is started. A search that fails at band 0 has counted all 64 bands and ends within its budget of 5 + 64 (W + 9) cycles from the restart. `cal_fail` is raised two edges after the last count, one for the search's done flag and one for the sequencer's flag. The logic bench counts from the write of the start bit, one edge before the restart. In the sign-off run at commit 5571726 it saw `cal_fail` 8776 cycles after that write with W = 128, which is the budget of 8773 and 3 more. A search that fails at band 63 ends after two bands.
 
 ### Band step
 

@@ -70,7 +70,7 @@ The integral LSB is L = (c0 − c1)/(1023·c_mid) with c_mid = (c0 + c1)/2. The 
 
 β = round(β_target·10⁻⁶·256/(L·PROP_RATIO)), α = round(α_target·4·10⁻⁶/L),
 
-each rounded as floor((2n + d)/2d) on exact integers, with β clamped to 63 and α to 255. The targets are 20 and 6 ppm for β and 300 and 29 (in 1/64 ppm a cycle) for α (see Gain targets), and PROP_RATIO is 22 (in 1/256). The integral start code is the RTL's, 512 ± round(coarse·|C − 1024|/S) clamped to 1 to 1023, where C is the count at the chosen band and coarse the band step measured in the same search, so the start lies within half a band step of mid-code. An earlier form took one band as 512 LSB, as the RTL then did with its reset band step, and started the ring up to (coarse − 512)/(2·coarse) of a band off, about 1900 ppm at the typical step and up to 84 LSB at ff_cold. `calibrate` restarts the ring at the chosen band with the start code, runs the acquisition gear until lock (at most 400 000 cycles, beyond which it reports the ratio as failed), and stores the band, the accumulator's whole part, the gains and coarse. The stored band and integ are also kept as the entry's base, C_base = coarse·band + integ.
+each rounded as floor((2n + d)/2d) on exact integers, with β clamped to 63 and α to 255. The targets are 20 and 6 ppm for β and 300 and 29 (in 1/64 ppm a cycle) for α (see Gain targets), and PROP_RATIO is 22 (in 1/256). The integral start code is the RTL's, 512 ± round(coarse·|C − 1024|/S) clamped to 1 to 1023, where C is the count at the chosen band and coarse the band step measured in the same search, so the start lies within half a band step of mid-code. An earlier form took one band as 512 LSB, as the RTL then did with its reset band step, and started the ring up to (coarse − 512)/(2·coarse) of a band off, about 1900 ppm at the typical step, and the design review found the first search up to 84 LSB off at ff_cold. `calibrate` restarts the ring at the chosen band with the start code, runs the acquisition gear until lock (at most 400 000 cycles, beyond which it reports the ratio as failed), and stores the band, the accumulator's whole part, the gains and coarse. The stored band and integ are also kept as the entry's base, C_base = coarse·band + integ.
 
 `refresh_table` applies the refresh every 256 locked cycles. The running entry takes the live band and accumulator whole part, and delta = coarse_run·band + (accumulator >> 8) − C_base,run. Every other entry e is set to its base shifted by sign(delta)·((|delta|·N_run·RECIP[N_e] + 32768) >> 16), with RECIP[N] = round(65536/N). The shift is added to the base integ, and when the sum leaves 0 to 1023 the band moves by the fewest steps of the entry's own coarse that bring it back, after which band and integ are clamped. Each refresh starts again from the base, so a slow drift seen as many small deltas keeps its N_run/N_e scaling.
 
