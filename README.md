@@ -130,10 +130,10 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | `bbpd` | 156 s | 158 s | 221 s | the last sign-off run, the bench's own figure |
 | `buffer` | 8 s | 11 s | 9 s | the last sign-off run, the bench's own figure |
 | `logic` | 259 s | | | the last sign-off run, the bench's own figure |
-| `make logic-faults`, three copies | 77, 287 and 285 s | | | outside sign-off at commit c26a0e5, each copy's logic bench figure |
+| `make logic-faults`, three copies | 101, 347 and 343 s | | | outside sign-off at commit cda8132, each copy's logic bench figure, the three side by side |
 | `reset` | under 1 s | | | the last sign-off run |
 | tracking run at a 1.25 ps step, `make step-check` | 2443 s | | | outside sign-off, the revision before the plate resistors moved to vss |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` took 54 minutes of wall time (3236 s). The loop benches start first, each with up to four ngspice runs at niceness 0 (the tracking run, the step run and its twin side by side, and the settling run), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The loop bench at ff_cold is the longest path at 51 minutes: its open-loop trim took 9 of them and its tracking run 41, the last 6 alone on the machine once every other bench had ended. Its tracking run is 128 ns of the whole transistor loop and cannot be shorter while it judges 25 edges in the tracking gear. Against the run at commit 91117f5 (48 minutes), every transistor bench gave the same figures and took 7 to 31% more CPU time, with no change to any deck, so the shared host ran slower in this run. No bench reached its limit: loop 65, model 55, oscillator 30 and divider 25 minutes in `signoff/coptra.toml`. `make logic-faults` at commit c26a0e5, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
+The last `.ci/run` took 54 minutes of wall time (3236 s). The loop benches start first, each with up to four ngspice runs at niceness 0 (the tracking run, the step run and its twin side by side, and the settling run), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The loop bench at ff_cold is the longest path at 51 minutes: its open-loop trim took 9 of them and its tracking run 41, the last 6 alone on the machine once every other bench had ended. Its tracking run is 128 ns of the whole transistor loop and cannot be shorter while it judges 25 edges in the tracking gear. Against the run at commit 91117f5 (48 minutes), every transistor bench gave the same figures and took 7 to 31% more CPU time, with no change to any deck, so the shared host ran slower in this run. No bench reached its limit: loop 65, model 55, oscillator 30 and divider 25 minutes in `signoff/coptra.toml`. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).

@@ -190,7 +190,7 @@ The band search measured the band step of its chosen band against the band above
 The integral start was divided at the edge that stores the band step, from the band-step register, so it took the previous search's step, 512 after reset, and the model took 512 at every ratio. At ff_cold, where the step is about 679 LSB, the first search started up to 84 LSB off. The start now takes the step measured in the same search, in the RTL and in the model. In the model, on the block files of the sign-off run at commit 759aca0, the cycles from release to lock in calibration fell from up to 19 129 to 5 072 at tt, from 96 696 at ratio 12 to 18 574 at ss_hot, and from up to 51 628 to 6 295 at ff_cold; the stored entries moved by at most one LSB and the printed rows by under 4%.
 
 ### Failure cases that could not fail
-Both unreachable-reference cases of the logic bench passed with the search's failure rules deleted and with the planted fault, because the acquisition that followed a wrong search still ended in cal_fail after 400 000 cycles. The calibration case compared capacitance only, which the acquisition makes equal whichever band the search keeps. The unreachable cases now want cal_fail within the search's budget of 5 + 64 (W + 9) cycles and 3 more, with no acquisition released and the loop open after. The calibration case wants each stored band equal to the model's and each integral start within half a band step of mid-code, the filter case takes its gear from its own writes, and the reset test samples every output during reset as well as after it. `make logic-faults` runs the logic bench in copies with three deliberate bugs. Run at commit c26a0e5, outside sign-off:
+Both unreachable-reference cases of the logic bench passed with the search's failure rules deleted and with the planted fault, because the acquisition that followed a wrong search still ended in cal_fail after 400 000 cycles. The calibration case compared capacitance only, which the acquisition makes equal whichever band the search keeps. The unreachable cases now want cal_fail within the search's budget of 5 + 64 (W + 9) cycles and 3 more, with no acquisition released and the loop open after. The calibration case wants each stored band equal to the model's and each integral start within half a band step of mid-code, the filter case takes its gear from its own writes, and the reset test samples every output during reset as well as after it. `make logic-faults` runs the logic bench in copies with three deliberate bugs. Run outside sign-off at commit c26a0e5 and again at cda8132, with the same cases failing in both:
 
 | bug in the copy | cases that failed |
 |---|---|
@@ -198,7 +198,7 @@ Both unreachable-reference cases of the logic bench passed with the search's fai
 | the search's two failure rules deleted | unreachable_high, unreachable_low (no cal_fail within the budget; in the low case an acquisition was released) |
 | the middle-half rule inverted | top_band, first_search, calibration (3 of 7 stored bands differ from the model's, integral starts up to 511 LSB from mid-code) |
 
-The three copies took 77, 287 and 285 CPU s.
+At cda8132 the three copies took 101, 347 and 343 CPU s, run side by side on a shared machine (77, 287 and 285 s at c26a0e5).
 
 ### Code-table refresh
 The refresh rounded each shift on its own, so slow drift moved every other entry by one LSB at each refresh and lost the N_running/N_entry scaling (ratio 12 moved 312 LSB instead of 416). Each entry keeps its calibrated base and takes the shift of the total change since calibration.
