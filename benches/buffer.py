@@ -32,7 +32,7 @@ def deck():
             f"vbuf{name} sup{name} 0 {{vdd}}",
             f"xbuf{name} sup{name} 0 in{name} out{name} clkbuf",
             f"Ctree{name} out{name} 0 20f",
-            f"Cwire{name} out{name} 0 {{cwire}}",
+            f"Cwire{name} out{name} 0 {{cwire*wire_factor}}",
         ]
     vectors = " ".join(f"v(in{name}) v(out{name}) i(vbuf{name})" for name in RATES)
     # start from zero without an operating point: gmin stepping reports a singular

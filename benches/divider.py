@@ -32,13 +32,13 @@ def instance(index, ratio):
     levels = " ".join("high" if level else "low" for level in bits(ratio))
     lines = [
         f"xclk{index} 0 vdd pulse clk{index} INVx2_ASAP7_75t_R",
-        f"cc{index} clk{index} 0 {{cwire}}",
+        f"cc{index} clk{index} 0 {{cwire*wire_factor}}",
         f"xrst{index} 0 vdd rst_in rst{index} BUFx2_ASAP7_75t_R",
-        f"cr{index} rst{index} 0 {{cwire}}",
+        f"cr{index} rst{index} 0 {{cwire*wire_factor}}",
         f"xdiv{index} vdd 0 clk{index} rst{index} {levels} fb{index} fbb{index} divider",
         f"xpd{index} vdd 0 0 fb{index} fbb{index} early{index} late{index} bbpd",
-        f"cfp{index} fb{index} 0 {{cwire}}",
-        f"cfn{index} fbb{index} 0 {{cwire}}",
+        f"cfp{index} fb{index} 0 {{cwire*wire_factor}}",
+        f"cfn{index} fbb{index} 0 {{cwire*wire_factor}}",
     ]
     return lines
 
@@ -97,7 +97,7 @@ def deck(frequency, ratios, hold_high, stop, quick=False):
             f"vrst rst_in 0 pwl(0 0 {RAMP:g} {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 20e-12:g} 0)",
             "xhigh 0 vdd vdd high BUFx2_ASAP7_75t_R",
             "xlow 0 vdd 0 low BUFx2_ASAP7_75t_R"]
-    body += [f"c{net} {net} 0 {{cwire}}" for net in ("high", "low")]
+    body += [f"c{net} {net} 0 {{cwire*wire_factor}}" for net in ("high", "low")]
     body.append(source)
     for index, ratio in enumerate(ratios):
         body += instance(index, ratio)

@@ -17,7 +17,23 @@ PROP_MID = 2**(PROP_BITS - 1)
 RELEASE = 2e-9
 PHASES = [f"p{index}" for index in range(8)]
 
-# settling after release and after code changes
+# Settling of the banks. An opened or closed switch leaves its plate to settle
+# through the plate resistor, and the ring follows it, so the wait after
+# release or a code change grows with the capacitance switched: SETTLE_BASE,
+# and SETTLE_DOUBLING more for each doubling of the capacitance switched,
+# counted in coarse LSB (release counts as the whole bank). With the window
+# opened there the ring was within 5 ppm of its frequency 25 ns later at tt,
+# ss_hot and ff_cold, after release at either end of the range, after a band
+# change that switched 63 coarse LSB and after full-scale integral changes.
+SETTLE_BASE = 1.5e-9
+SETTLE_DOUBLING = 0.5e-9
+WINDOW_TIME = 2e-9
+MIN_PERIODS = 4
+# one proportional LSB is about an eleventh of an integral LSB
+PROP_SHARE = 1 / 11
+COARSE_INTEG = 512
+
+# bank_settling: the frequency SETTLE_DELAY after an event against the end of its segment
 SETTLE_DELAY = 5e-9
 EARLY_WINDOW = 3e-9
 SEGMENT = 15e-9
@@ -64,6 +80,118 @@ def code_lines(point):
     return levels
 
 
+def switched(before, after):
+    """Capacitance switched from code point before to after, in coarse LSB; before None is release."""
+    if before is None:
+        return 2**BAND_BITS - 1 + (INTEG_TOP + PROP_SHARE * (2**PROP_BITS - 1)) / COARSE_INTEG
+    return ((before.band ^ after.band)
+            + ((before.integ ^ after.integ) + PROP_SHARE * (before.prop ^ after.prop)) / COARSE_INTEG)
+
+
+def settle_time(before, after):
+    """Wait after release (before None) or a change from before to after, before a timing window opens."""
+    return SETTLE_BASE + SETTLE_DOUBLING * np.log2(1 + switched(before, after))
+
+
+def edge_times(time, wave, level, rising=True):
+    """Times at which wave crosses level, from a cubic through two samples either side.
+
+    Linear interpolation between 5 ps samples leaves an error that beats with
+    the ring period and reads as a few ppm in a 1 ns window. Where the
+    simulator cut its step the samples are uneven, and the linear crossing is kept.
+    """
+    linear = spice.crossings(time, wave, level, rising)
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    if len(index) != len(linear):
+        raise spice.SimulationError("edge count differs between interpolations")
+    inner = (index >= 1) & (index + 2 < len(time))
+    near = index[inner]
+    times = np.stack([time[near + k] for k in (-1, 0, 1, 2)], axis=1)
+    values = np.stack([wave[near + k] for k in (-1, 0, 1, 2)], axis=1) - level
+
+    def cubic(at):
+        total = 0.0
+        for j in range(4):
+            term = values[:, j]
+            for m in range(4):
+                if m != j:
+                    term = term * (at - times[:, m]) / (times[:, j] - times[:, m])
+            total = total + term
+        return total
+
+    low, high = times[:, 1].copy(), times[:, 2].copy()
+    at_low = values[:, 1]
+    for _ in range(30):
+        middle = (low + high) / 2
+        at_middle = cubic(middle)
+        same = np.sign(at_middle) == np.sign(at_low)
+        low, at_low = np.where(same, middle, low), np.where(same, at_middle, at_low)
+        high = np.where(same, high, middle)
+
+    spacing = np.diff(times, axis=1)
+    even = spacing.min(axis=1) > 0.5 * spacing.max(axis=1)
+    edges = linear.copy()
+    edges[np.nonzero(inner)[0][even]] = ((low + high) / 2)[even]
+    return edges
+
+
+def edge_trains(time, waves, vdd):
+    """Rising and falling edge trains of each phase wave, the first wave's rising edges first."""
+    return [edge_times(time, wave, vdd / 2, rising) for wave in waves for rising in (True, False)]
+
+
+@dataclass
+class Window:
+    frequency: float
+    start: float
+    stop: float
+    periods: int
+
+
+def timed(trains, opens, periods, closes=None):
+    """Frequency over the window that opens at opens and holds periods periods of the first train.
+
+    The window runs from the first edge of the first train at or after
+    opens to the edge periods later, so runs that are compared hold the same
+    number of edges. One slope is fitted to the edges of every train inside
+    it, each train with its own offset. A window that would reach past closes
+    (the next code change) fails.
+    """
+    first = trains[0][trains[0] >= opens]
+    if len(first) <= periods:
+        raise spice.SimulationError(f"{len(first)} edges after {opens * 1e9:.3f} ns, a window of {periods} periods needs "
+                                    f"{periods + 1}")
+    start, stop = first[0], first[periods]
+    if closes is not None and stop > closes:
+        raise spice.SimulationError(f"window of {periods} periods from {start * 1e9:.3f} ns ends at {stop * 1e9:.3f} ns, "
+                                    f"after the change at {closes * 1e9:.3f} ns")
+    slope = weight = 0.0
+    for edges in trains:
+        inside = edges[(edges >= start - 1e-15) & (edges <= stop + 1e-15)]
+        if len(inside) < 2:
+            raise spice.SimulationError(f"only {len(inside)} edges of a train in {start:.4e} to {stop:.4e} s")
+        index = np.arange(len(inside)) - (len(inside) - 1) / 2
+        slope += index @ (inside - inside.mean())
+        weight += index @ index
+    return Window(weight / slope, start, stop, periods)
+
+
+def window_periods(frequency):
+    """Periods in a timing window at an expected frequency: at least WINDOW_TIME and MIN_PERIODS.
+
+    Edge times from 5 ps samples are good to a small fraction of a
+    picosecond, which over less than about 2 ns reads as more than 10 ppm
+    (a 0.5 ns window at 8.4 GHz read 114 ppm off at tt).
+    """
+    return max(MIN_PERIODS, int(np.ceil(WINDOW_TIME * frequency)))
+
+
+def window_length(periods, frequency):
+    """Time to leave for a window of periods periods at an expected frequency, with a margin for the guess."""
+    return 1.1 * (periods + 1) / frequency
+
+
 def deck(points, settle, window, step, ripple=None):
     """One deck that runs every code point in turn, altering the code sources between runs.
 
@@ -101,9 +229,9 @@ Xdco vdd 0 hold p0 p1 p2 p3 p4 p5 p6 p7 {ports} dco
 
 * divider clock input and output buffer input
 Xdivider 0 vdd p0 divider_in INVx1_ASAP7_75t_R
-Cdivider divider_in 0 {{cwire}}
+Cdivider divider_in 0 {{cwire*wire_factor}}
 Xbuffer 0 vdd p4 buffer_in INVx1_ASAP7_75t_R
-Cbuffer buffer_in 0 {{cwire}}
+Cbuffer buffer_in 0 {{cwire*wire_factor}}
 
 * trap stalls here with the timestep collapsing at the starved rail on some code points,
 * so the dco decks integrate with gear

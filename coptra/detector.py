@@ -288,25 +288,25 @@ Vdet vdet 0 {{vdd}}
 * reference
 Vrefsrc refsrc 0 PULSE({{vdd}} 0 {FIRST - SOURCE_EDGE / 2}p {SOURCE_EDGE}p {SOURCE_EDGE}p {high_time - SOURCE_EDGE}p {period}p)
 Xrefdrv 0 vdd refsrc ref INVx1_ASAP7_75t_R
-Cref ref 0 {{cwire}}
+Cref ref 0 {{cwire*wire_factor}}
 
 * feedback pair
 Vfbsrc fbsrc 0 PWL({pwl(inverted, True)})
 Vfbbsrc fbbsrc 0 PWL({pwl(edges, False)})
 Xfbdrv 0 vdd fbsrc fb INVx1_ASAP7_75t_R
 Xfbbdrv 0 vdd fbbsrc fbb INVx1_ASAP7_75t_R
-Cfb fb 0 {{{FB_LOAD} + cwire}}
-Cfbb fbb 0 {{{FB_LOAD} + cwire}}
+Cfb fb 0 {{{FB_LOAD} + cwire*wire_factor}}
+Cfbb fbb 0 {{{FB_LOAD} + cwire*wire_factor}}
 
 Xdut vdet 0 ref fb fbb early late {CELL}
 
 * logic inputs
 Xearly 0 vdd early early_logic INVx1_ASAP7_75t_R
 Xlate 0 vdd late late_logic INVx1_ASAP7_75t_R
-Cearly early 0 {{cwire}}
-Clate late 0 {{cwire}}
-Cearlylogic early_logic 0 {{cwire}}
-Clatelogic late_logic 0 {{cwire}}
+Cearly early 0 {{cwire*wire_factor}}
+Clate late 0 {{cwire*wire_factor}}
+Cearlylogic early_logic 0 {{cwire*wire_factor}}
+Clatelogic late_logic 0 {{cwire*wire_factor}}
 
 .ic v(early)={vdd:g} v(late)=0
 .option method=trap reltol=1e-4
@@ -537,8 +537,8 @@ def noise_deck(inputs, analysis, netlist=None):
 Vdd vdd 0 {{vdd}}
 Vref ref 0 {{vdd}}
 {inputs}
-Cfb fb 0 {{{FB_LOAD} + cwire}}
-Cfbb fbb 0 {{{FB_LOAD} + cwire}}
+Cfb fb 0 {{{FB_LOAD} + cwire*wire_factor}}
+Cfbb fbb 0 {{{FB_LOAD} + cwire*wire_factor}}
 Xdut vdd 0 ref fb fbb early late {CELL}
 Xearly 0 vdd early early_logic INVx1_ASAP7_75t_R
 Xlate 0 vdd late late_logic INVx1_ASAP7_75t_R

@@ -1,7 +1,7 @@
 """ngspice copies of the ASAP7 standard cells that the analog blocks use.
 
 The copies come from the kit's schematic netlist (CDL), with the port order of
-its SPICE netlist so that both read alike, a wire load of {cwire} on every
+its SPICE netlist so that both read alike, a wire load of {cwire*wire_factor} on every
 net but the supplies, and devices renamed to start with N as ngspice needs for OSDI
 models. The kit's extracted netlist was dropped for these cells because its
 parasitic networks tripled the equations of the loop run. Pins carry the wire
@@ -66,7 +66,7 @@ def write_cell(name, ports, devices):
         lines.append(" ".join(["N" + fields[0][1:]] + fields[1:6] + params))
         nets += [net for net in fields[1:5] if net not in SUPPLIES and net not in nets]
     for index, net in enumerate(nets):
-        lines.append(f"Cw{index} {net} VSS {{cwire}}")
+        lines.append(f"Cw{index} {net} VSS {{cwire*wire_factor}}")
     lines.append(f".ends {name}")
     return lines
 

@@ -75,9 +75,9 @@ Xdco vdd 0 hold p0 p1 p2 p3 p4 p5 p6 p7 {ports} dco
 
 * divider clock input and output buffer input
 Xdivider 0 vdd p0 divider_in INVx1_ASAP7_75t_R
-Cdivider divider_in 0 {{cwire}}
+Cdivider divider_in 0 {{cwire*wire_factor}}
 Xbuffer 0 vdd p4 buffer_in INVx1_ASAP7_75t_R
-Cbuffer buffer_in 0 {{cwire}}
+Cbuffer buffer_in 0 {{cwire*wire_factor}}
 
 * charge kicks
 Ikick 0 {KICKED} pwl({" ".join(shape)})

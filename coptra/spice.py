@@ -68,8 +68,17 @@ def header():
     models = os.path.join(PDK_ROOT, "asap7", "models", "ngspice", MODELS[c["process"]])
     lines = [f"* {c['name']}", f".include {models}", ".option seed=1", f".temp {c['temp']:g}",
              f".param vdd={c['vdd']:g}", f".param cscale={c['cscale']:g}",
-             f".param rscale={c['rscale']:g}", f".param cwire={c['cwire']:g}"]
+             f".param rscale={c['rscale']:g}", f".param cwire={c['cwire']:g}",
+             f".include {wire_include()}"]
     return "\n".join(lines) + "\n"
+
+
+def wire_include():
+    """The wire-load setting outside signoff: COPTRA_WIRE names signoff/wire_NAME.sp, nominal by default."""
+    path = os.path.join(ROOT, "signoff", f"wire_{os.environ.get('COPTRA_WIRE', 'nominal')}.sp")
+    if not os.path.exists(path):
+        raise SimulationError(f"no wire-load setting {path}")
+    return path
 
 
 def cells():

@@ -54,17 +54,17 @@ Nnll late early stack_l vss nmos_rvt nfin=2
 Nnle stack_l dec_l vss vss nmos_rvt nfin=2
 
 * wire load
-Che high_e vss {cwire}
-Chl high_l vss {cwire}
-Ctail tail vss {cwire}
-Cfe fall_e vss {cwire}
-Cfl fall_l vss {cwire}
-Cse set_e vss {cwire}
-Csl set_l vss {cwire}
-Cke stack_e vss {cwire}
-Ckl stack_l vss {cwire}
-Cde1 dec_e1 vss {cwire}
-Cdl1 dec_l1 vss {cwire}
-Cde dec_e vss {cwire}
-Cdl dec_l vss {cwire}
+Che high_e vss {cwire*wire_factor}
+Chl high_l vss {cwire*wire_factor}
+Ctail tail vss {cwire*wire_factor}
+Cfe fall_e vss {cwire*wire_factor}
+Cfl fall_l vss {cwire*wire_factor}
+Cse set_e vss {cwire*wire_factor}
+Csl set_l vss {cwire*wire_factor}
+Cke stack_e vss {cwire*wire_factor}
+Ckl stack_l vss {cwire*wire_factor}
+Cde1 dec_e1 vss {cwire*wire_factor}
+Cdl1 dec_l1 vss {cwire*wire_factor}
+Cde dec_e vss {cwire*wire_factor}
+Cdl dec_l vss {cwire*wire_factor}
 .ends bbpd

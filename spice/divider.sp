@@ -134,61 +134,61 @@ Nfbp fb fbb vdd vdd pmos_rvt nfin=2 $ one detector input
 Nfbn fb fbb vss vss nmos_rvt nfin=2
 
 * wire load
-Cw01 clkb vss {cwire}
-Cw02 rstb vss {cwire}
-Cw03 enb vss {cwire}
-Cw04 en1 vss {cwire}
-Cw05 ck1 vss {cwire}
-Cw06 ck vss {cwire}
-Cw07 a1 vss {cwire}
-Cw08 a2 vss {cwire}
-Cw09 xa vss {cwire}
-Cw10 ya vss {cwire}
-Cw11 a3 vss {cwire}
-Cw12 a vss {cwire}
-Cw13 a4 vss {cwire}
-Cw14 b1 vss {cwire}
-Cw15 b2 vss {cwire}
-Cw16 xb vss {cwire}
-Cw17 yb vss {cwire}
-Cw18 b3 vss {cwire}
-Cw19 b vss {cwire}
-Cw20 b4 vss {cwire}
-Cw21 ab vss {cwire}
-Cw22 cks vss {cwire}
-Cw23 j01 vss {cwire}
-Cw24 j02 vss {cwire}
-Cw25 j03 vss {cwire}
-Cw26 j04 vss {cwire}
-Cw27 x0 vss {cwire}
-Cw28 y0 vss {cwire}
-Cw29 j05 vss {cwire}
-Cw30 q0 vss {cwire}
-Cw31 j06 vss {cwire}
-Cw32 j11 vss {cwire}
-Cw33 x1 vss {cwire}
-Cw34 y1 vss {cwire}
-Cw35 j12 vss {cwire}
-Cw36 q1 vss {cwire}
-Cw37 j13 vss {cwire}
-Cw38 j21 vss {cwire}
-Cw39 x2 vss {cwire}
-Cw40 y2 vss {cwire}
-Cw41 j22 vss {cwire}
-Cw42 q2 vss {cwire}
-Cw43 j23 vss {cwire}
-Cw44 j31 vss {cwire}
-Cw45 x3 vss {cwire}
-Cw46 y3 vss {cwire}
-Cw47 j32 vss {cwire}
-Cw48 q3 vss {cwire}
-Cw49 j33 vss {cwire}
-Cw50 q3b vss {cwire}
-Cw51 mcb vss {cwire}
-Cw52 m1 vss {cwire}
-Cw53 m2 vss {cwire}
-Cw54 m3 vss {cwire}
-Cw55 m4 vss {cwire}
-Cw56 m5 vss {cwire}
-Cw57 m6 vss {cwire}
+Cw01 clkb vss {cwire*wire_factor}
+Cw02 rstb vss {cwire*wire_factor}
+Cw03 enb vss {cwire*wire_factor}
+Cw04 en1 vss {cwire*wire_factor}
+Cw05 ck1 vss {cwire*wire_factor}
+Cw06 ck vss {cwire*wire_factor}
+Cw07 a1 vss {cwire*wire_factor}
+Cw08 a2 vss {cwire*wire_factor}
+Cw09 xa vss {cwire*wire_factor}
+Cw10 ya vss {cwire*wire_factor}
+Cw11 a3 vss {cwire*wire_factor}
+Cw12 a vss {cwire*wire_factor}
+Cw13 a4 vss {cwire*wire_factor}
+Cw14 b1 vss {cwire*wire_factor}
+Cw15 b2 vss {cwire*wire_factor}
+Cw16 xb vss {cwire*wire_factor}
+Cw17 yb vss {cwire*wire_factor}
+Cw18 b3 vss {cwire*wire_factor}
+Cw19 b vss {cwire*wire_factor}
+Cw20 b4 vss {cwire*wire_factor}
+Cw21 ab vss {cwire*wire_factor}
+Cw22 cks vss {cwire*wire_factor}
+Cw23 j01 vss {cwire*wire_factor}
+Cw24 j02 vss {cwire*wire_factor}
+Cw25 j03 vss {cwire*wire_factor}
+Cw26 j04 vss {cwire*wire_factor}
+Cw27 x0 vss {cwire*wire_factor}
+Cw28 y0 vss {cwire*wire_factor}
+Cw29 j05 vss {cwire*wire_factor}
+Cw30 q0 vss {cwire*wire_factor}
+Cw31 j06 vss {cwire*wire_factor}
+Cw32 j11 vss {cwire*wire_factor}
+Cw33 x1 vss {cwire*wire_factor}
+Cw34 y1 vss {cwire*wire_factor}
+Cw35 j12 vss {cwire*wire_factor}
+Cw36 q1 vss {cwire*wire_factor}
+Cw37 j13 vss {cwire*wire_factor}
+Cw38 j21 vss {cwire*wire_factor}
+Cw39 x2 vss {cwire*wire_factor}
+Cw40 y2 vss {cwire*wire_factor}
+Cw41 j22 vss {cwire*wire_factor}
+Cw42 q2 vss {cwire*wire_factor}
+Cw43 j23 vss {cwire*wire_factor}
+Cw44 j31 vss {cwire*wire_factor}
+Cw45 x3 vss {cwire*wire_factor}
+Cw46 y3 vss {cwire*wire_factor}
+Cw47 j32 vss {cwire*wire_factor}
+Cw48 q3 vss {cwire*wire_factor}
+Cw49 j33 vss {cwire*wire_factor}
+Cw50 q3b vss {cwire*wire_factor}
+Cw51 mcb vss {cwire*wire_factor}
+Cw52 m1 vss {cwire*wire_factor}
+Cw53 m2 vss {cwire*wire_factor}
+Cw54 m3 vss {cwire*wire_factor}
+Cw55 m4 vss {cwire*wire_factor}
+Cw56 m5 vss {cwire*wire_factor}
+Cw57 m6 vss {cwire*wire_factor}
 .ends divider

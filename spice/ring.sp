@@ -4,13 +4,13 @@
 
 * header starve
 Nhead vr vss vdd vdd pmos_rvt nfin=1600 $ 5.3 mA mean ring current drops 28 mV at 4 GHz
-Cvr vr vss {cwire}
+Cvr vr vss {cwire*wire_factor}
 Cdecap vr vss {1p*cscale} $ supplies the edge currents of the ring locally
 
 * hold inverse
 Nhbn holdb hold vss vss nmos_rvt nfin=32 $ drives the 1920 fins of the p-side hold gates
 Nhbp holdb hold vdd vdd pmos_rvt nfin=36 $ pmos gives 31 uA a fin against 35 uA for nmos
-Chb holdb vss {cwire}
+Chb holdb vss {cwire*wire_factor}
 
 * hold pulls p0..p3 low and p4..p7 high, the differential state of a frozen edge
 * only the p0/p4 pair fights its main inverter, and the other six pulls keep the node loads equal

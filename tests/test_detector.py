@@ -11,7 +11,7 @@ Nx a b vss vss nmos_rvt nfin=2
 Nine fall_e high_e tail vss nmos_lvt nfin=8      $ input pair
 Npe set_e set_l vdd vdd pmos_lvt nfin=4
 Nshort fall_e vdd fall_l vss nmos_lvt nfin=1
-Cse set_e vss {cwire}
+Cse set_e vss {cwire*wire_factor}
 .ends bbpd
 """
 

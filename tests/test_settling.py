@@ -48,7 +48,7 @@ def test_transistor_detector_behind_kit_buffer():
     assert instance(text, "Xbbpd").split()[1:] == ["vdd", "0", "ref_g", "fb", "fbb", "early", "late", "bbpd"]
     assert ".subckt bbpd vdd vss ref fb fbb early late" in text
     for node in ("ref_g", "early", "late", "fb", "fbb"):
-        assert re.search(rf"^C\w+ {node} 0 {{cwire}}$", text, re.M), node
+        assert re.search(rf"^C\w+ {node} 0 {{cwire\*wire_factor}}$", text, re.M), node
     assert instance(text, "Xearly").split()[-1] == "INVx1_ASAP7_75t_R"
     assert instance(text, "Xlate").split()[-1] == "INVx1_ASAP7_75t_R"
 
