@@ -4,7 +4,7 @@ CONFIG := signoff/coptra.toml
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults osc divider bbpd buffer loop model logic reset clean
+.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults osc divider bbpd buffer loop model logic reset wire2 crossings clean
 
 all: lock
 
@@ -55,6 +55,17 @@ plots: deps
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
 	$(PYTHON) scripts/plot_noise.py tests/cases/blocks_tt.json
+
+# the whole sign-off again with every wire load doubled, compared with a
+# nominal run (NOMINAL=folder, build/signoff/coptra-nominal by default)
+NOMINAL ?= build/signoff/coptra-nominal
+wire2: deps cosim
+	$(PYTHON) scripts/wire2.py --nominal $(NOMINAL)
+
+# the block benches at the four crossings the corners leave out (not in
+# sign-off); ONLY=buffer and CROSSING=ss_cold narrow the run
+crossings: deps cosim
+	$(PYTHON) scripts/crossings.py $(if $(ONLY),--only $(ONLY)) $(if $(CROSSING),--crossing $(CROSSING))
 
 clean:
 	rm -rf build

@@ -30,10 +30,11 @@ FLIP_SHARE = 0.3
 
 # Open-loop trim. The run measures the ring at the oscillator deck's code and,
 # after OPEN_CHANGE cycles, at the code that the usual offset between the decks
-# predicts, each over a window that starts SETTLE after release or the change.
+# predicts, each over OPEN_PERIODS ring periods from the oscillator runs' wait
+# after release or the change.
 OPEN_CHANGE = 2
 OPEN_CYCLES = 5
-SETTLE = 5e-9
+OPEN_PERIODS = 20
 LOOP_DECK_OFFSET = 0.0065
 
 
@@ -59,9 +60,11 @@ def presets():
 def open_pair(folder, name, analog, band, first, second, settings, vdd):
     """Open-loop run at integral code first, then second: both frequencies, first divided edge and delays."""
     change = OPEN_CHANGE * T_REF + T_REF / 2
+    before, after = dco.Point(band, first), dco.Point(band, second)
+    windows = [(dco.settle_time(None, before), OPEN_PERIODS),
+               (change + dco.settle_time(before, after), OPEN_PERIODS)]
     result = loopdeck.open_loop(folder, name, analog, (band, first), settings, vdd,
-                                changes=[(OPEN_CHANGE, second)],
-                                windows=[(SETTLE, change), (change + SETTLE, None)], cycles=OPEN_CYCLES)
+                                changes=[(OPEN_CHANGE, second)], windows=windows, cycles=OPEN_CYCLES)
     result["codes"] = (first, second)
     return result
 
@@ -262,7 +265,7 @@ def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_
         steps = [pool.submit(step_run, folder, analog, (band, whole), settings, placed(start, whole, loop_step), vdd,
                              frozen) for frozen in (False, True)]
         changes, ref_edges, fb_edges = settling.settling_run(folder, (band, trim), settings, fit, vdd, figures)
-        bench = blocks.step_parameters("loop_model_bench", band, whole)
+        ring = model_bench_ring()
         (step, twin), (track_figures, track_errors, track_decisions) = [run.result() for run in steps], track.result()
     figures.update(track_figures)
     figures["locked"] = figures["settling_locked"]
@@ -301,20 +304,32 @@ def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_
     record.update(step_errors=step_errors.tolist(), twin_errors=twin_errors.tolist(), codes=codes.tolist(),
                   flip=flip, prop_lsb=prop_step, integ_lsb=loop_step)
 
-    # the model on the same edges, with the loop's measured parameters
+    # The model on the same edges with the model bench's parameters at this
+    # corner, as every other model row uses them, and with the loop's own
+    # measurement of the ring. Both take the flip point from the transistor
+    # runs' decisions, because the detector bench drives fb and fbb from
+    # matched sources.
+    bench = model.operating_point(ring, band, whole)
     operating = {"frequency": step_frequency, "integ_lsb": loop_step, "prop_lsb": prop_step}
-    running, frozen = model_correction((band, whole), settings, operating, step_errors[0], flip, STEP_CYCLES)
-    figures["step_error_pct"] = measure.correction_agreement_pct(step_errors - twin_errors, running - frozen)
-    figures["model_drift_ps"] = float(np.max(np.abs(frozen - twin_errors)) * 1e12)
-
-    # the same with the model bench's own measurement of the ring at these codes
-    running, frozen = model_correction((band, whole), settings, bench, step_errors[0], flip, STEP_CYCLES)
-    figures["step_error_model_bench_pct"] = measure.correction_agreement_pct(step_errors - twin_errors,
-                                                                             running - frozen)
-    figures.update(model_bench_start_error_ppm=(bench["frequency"] / F_TARGET - 1) * 1e6,
+    for key, parameters in (("step_error_pct", bench), ("step_error_loop_pct", operating)):
+        running, frozen = model_correction((band, whole), settings, parameters, step_errors[0], flip, STEP_CYCLES)
+        figures[key] = measure.correction_agreement_pct(step_errors - twin_errors, running - frozen)
+        if key == "step_error_pct":
+            figures["model_drift_ps"] = float(np.max(np.abs(frozen - twin_errors)) * 1e12)
+    offset = bench["frequency"] / step_frequency - 1
+    figures.update(model_ring_offset_ppm=offset * 1e6, model_ring_offset_lsb=abs(offset) / loop_step,
                    model_bench_integ_step_ppm=bench["integ_lsb"] * 1e6,
                    model_bench_prop_step_ppm=bench["prop_lsb"] * 1e6)
 
+
+def model_bench_ring():
+    """The model's ring at ratio 16 from the tuning points and steps that the model bench measures at this corner.
+
+    The measurement is the model bench's own code, run again in this
+    bench's folder, because benches share no results.
+    """
+    tuning, steps = blocks.tuning("loop_model")
+    return model.oscillator(model.Tuning(spice.corner_name(), tuning, steps), RATIO)
 
 if __name__ == "__main__":
     main()

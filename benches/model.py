@@ -25,6 +25,12 @@ def measure(figures):
         figures[f"band_{ratio}"] = steps[ratio]["band"]
         figures[f"integ_{ratio}"] = steps[ratio]["integ"]
 
+    spread, against = blocks.integ_step_spread(steps)
+    figures["integ_step_spread_pct"] = spread * 100
+    for ratio, value in sorted(against.items()):
+        figures[f"integ_step_fs_{ratio}"] = steps[ratio]["integ_lsb"] / (ratio * blocks.F_REF) * 1e15
+        figures[f"integ_step_vs_neighbours_pct_{ratio}"] = value * 100
+
     codes = {ratio: (entry["band"], entry["integ"]) for ratio, entry in steps.items()}
     restarts = {(first, second): blocks.restart_run(f"model/restart_{first}_{second}", first, second, codes)
                 for first, second in CHANGES}

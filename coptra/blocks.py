@@ -17,18 +17,9 @@ STEP = 5e-12
 RATIOS = range(12, 19)
 PROP_TOP = 2**dco.PROP_BITS - 1
 
-# Settling after a change of the proportional code, and after a change of band or of the
-# integral code's upper bits, whose larger switches leave the period off by about 0.5% for
-# 0.4 ns. A change of band also leaves about 0.02% for a few nanoseconds more, so the first
-# step point after it waits longer.
-SETTLE = 0.1e-9
-BAND_SETTLE = 0.45e-9
-FIRST_SETTLE = 0.8e-9
-
-# Windows hold three ring edges at the proportional points and two at the band ends and the
-# integral point, whose step of 128 codes is large enough to time from one period.
-STEP_PERIODS = 3.1
-SHORT_PERIODS = 2.4
+# The tuning runs hold the ring as long as the oscillator decks do, whose plates settle to the
+# held codes within the hold, so the wait rule's release case applies to them.
+TUNING_EDGE = dco.RELEASE
 
 # room after N ring periods for the first divided edge of a restart
 RESTART_SPAN = 0.7e-9
@@ -40,7 +31,8 @@ LOGIC_DELAY = 2e-12
 # The same option here keeps the ring's simulated period equal to the loop deck's.
 OPTIONS = spice.OPTIONS + ".option trtol=1\n"
 
-PROBES = {"p0": "v(xana.p0)", "ref": "v(xana.ref_g)", "pin": "v(ref)", "fb": "v(fb)", "fbb": "v(fbb)",
+PHASE_PROBES = {phase: f"v(xana.{phase})" for phase in dco.PHASES}
+PROBES = {**PHASE_PROBES, "ref": "v(xana.ref_g)", "pin": "v(ref)", "fb": "v(fb)", "fbb": "v(fbb)",
           "hold": "v(xana.hold_r)"}
 
 
@@ -155,14 +147,6 @@ def crossings(time, wave, vdd, rising=True):
     return found
 
 
-def frequency(edges, start, stop, least=4):
-    """Least-squares frequency of the rising edges inside [start, stop]."""
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < least:
-        raise spice.SimulationError(f"{len(inside)} ring edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return 1 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
-
-
 def released_at(time, waves, vdd, after, name):
     """Fall of the retimed hold after the given time; exactly one is expected in the first quarter cycle."""
     falls = crossings(time, waves["hold"], vdd, rising=False)
@@ -173,32 +157,51 @@ def released_at(time, waves, vdd, after, name):
     return falls[0]
 
 
-def tuning_run(points, name, windows, settles=None, lead=0.3e-9, supply_offset=0.0, temperature_offset=0.0):
+def tuning_schedule(points, periods, frequencies, release=TUNING_EDGE):
+    """Code changes, window openings and window ends of a tuning run.
+
+    The first point's codes hold from time 0 and its wait counts from release.
+    Each later point's codes change where the window before it ends, and its
+    wait counts from the end of the change's edge. A window ends its length
+    for the expected frequency after it opens.
+    """
+    if not len(points) == len(periods) == len(frequencies) or not len(points):
+        raise ValueError("one window length and one expected frequency a point")
+    changes, opens, closes = [], [], []
+    time, before = release, None
+    for point, count, expected in zip(points, periods, frequencies):
+        point = dco.Point(*point)
+        changes.append(time)
+        wait = dco.settle_time(before, point) + (EDGE if before is not None else 0.0)
+        opens.append(time + wait)
+        closes.append(time + wait + dco.window_length(count, expected))
+        time, before = closes[-1], point
+    return changes, opens, closes
+
+
+def phase_trains(time, waves, vdd):
+    return dco.edge_trains(time, [waves[phase] for phase in dco.PHASES], vdd)
+
+
+def tuning_run(points, name, periods, frequencies, supply_offset=0.0, temperature_offset=0.0):
     """Ring frequency at each (band, integ, prop), visited in turn after one release.
 
-    The divider stays in reset, where its clock input loads p0 as it does when
-    running, and the reference stops after the edge that releases the ring.
+    Each point holds its count of periods once the wait after release or
+    after its change has passed. The divider stays in reset, where its
+    clock input loads p0 as it does when running, and the reference stops
+    after the edge that releases the ring.
     """
-    settles = np.full(len(points), SETTLE) if settles is None else np.asarray(settles, dtype=float)
-    if not len(windows) == len(settles) == len(points):
-        raise ValueError("one window and one settling time a point")
+    changes, opens, closes = tuning_schedule(points, periods, frequencies)
     levels = [code_levels(band, integ, prop, 16) for band, integ, prop in points]
-    dwell = settles + np.asarray(windows, dtype=float)
-    starts = FIRST_EDGE + lead + np.concatenate(([0.0], np.cumsum(dwell)[:-1]))
     sequence = [(0.0, {**levels[0], "hold": 0, "drst": 1})]
-    sequence += [(start, level) for start, level in zip(starts[1:], levels[1:])]
-    stop = starts[-1] + dwell[-1]
-    time, waves = simulate(name, schedule(sequence), [FIRST_EDGE], stop,
+    sequence += [(change, level) for change, level in zip(changes[1:], levels[1:])]
+    time, waves = simulate(name, schedule(sequence), [TUNING_EDGE], closes[-1],
                            supply_offset=supply_offset, temperature_offset=temperature_offset)
     vdd = dco.supply()
-    released_at(time, waves, vdd, FIRST_EDGE, name)
-    edges = crossings(time, waves["p0"], vdd)
-    return [frequency(edges, start + settle, start + length, least=2)
-            for start, settle, length in zip(starts, settles, dwell)]
-
-
-def window(frequency_hz, periods=STEP_PERIODS):
-    return periods / frequency_hz
+    release = released_at(time, waves, vdd, TUNING_EDGE, name)
+    opens[0] = release + dco.settle_time(None, dco.Point(*points[0]))
+    trains = phase_trains(time, waves, vdd)
+    return [dco.timed(trains, start, count, stop).frequency for start, count, stop in zip(opens, periods, closes)]
 
 
 def predict(survey, ratio, per_band=512):
@@ -222,10 +225,8 @@ def predict(survey, ratio, per_band=512):
 def step_points(band, integ, span=128):
     """The integral code span above the base, then the base with the proportional array low, high and low.
 
-    The ring is still settling from the change of band during the first
-    point, which the integral span is large enough to ignore, and the
-    proportional step is taken against the mean of the points either side of
-    it, which removes a steady drift.
+    The proportional step is taken against the mean of the points either
+    side of it, which removes a steady drift.
     """
     base = min(max(integ - span // 2, 0), dco.INTEG_TOP - span)
     return [(band, base + span, 0), (band, base, 0), (band, base, PROP_TOP), (band, base, 0)]
@@ -261,22 +262,21 @@ def first_divided(fb_edges, release, ratio, period):
     return later[0]
 
 
-def restart_figures(release, p0_edges, fb_edges, fbb_falls, ratio, settle=0.3e-9):
+def restart_figures(release, p0_edges, fb_edges, fbb_falls, ratio, period):
     """Restart delay, divider delay and the lead of fbb at the first divided edge after release.
 
     release is the reference edge, at its pin, that clocks the release through
-    the retiming flop. The ring period is fitted to the p0 edges between
-    settle after release and the first divided edge.
+    the retiming flop. The restart delay is the first divided edge's distance
+    from release plus ratio periods of the settled ring, because the model
+    runs its ring at the settled period from the restart on.
     """
     running = p0_edges[p0_edges > release]
     if len(running) < ratio:
         raise spice.SimulationError(f"{len(running)} ring edges after release, {ratio} needed")
+    if not period > 0:
+        raise ValueError(f"ring period {period} s")
     rough = np.median(np.diff(running[:ratio]))
     edge = first_divided(fb_edges, release, ratio, rough)
-    fitted = running[(running > release + settle) & (running < edge)]
-    if len(fitted) < ratio // 2:
-        raise spice.SimulationError(f"{len(fitted)} ring edges to fit the period after release")
-    period = np.polyfit(np.arange(len(fitted)), fitted, 1)[0]
     before = running[running < edge]
     if not len(before) or fbb_falls is None or not len(fbb_falls):
         raise spice.SimulationError("no ring edge or fbb edge to time the divided edge from")
@@ -285,6 +285,12 @@ def restart_figures(release, p0_edges, fb_edges, fbb_falls, ratio, settle=0.3e-9
         raise spice.SimulationError(f"fbb edge {lead * 1e12:.1f} ps from the fb edge")
     return {"restart_delay": edge - (release + ratio * period), "divider_delay": edge - before[-1],
             "fb_skew": lead, "period": period, "edge": edge}
+
+
+def settled_window(trains, released, point, expected):
+    """The ring's window of dco.window_periods periods once the wait after release has passed."""
+    opens = released + dco.settle_time(None, dco.Point(*point))
+    return dco.timed(trains, opens, dco.window_periods(expected))
 
 
 def worst_restart(results):
@@ -301,7 +307,9 @@ def restart_run(name, start, target, codes):
     codes maps ratio to (band, integ). The ring starts held, as after the
     change, and the logic lines move just after the reference edges: the new
     codes and ratio with div_rst released on one edge, ring_hold released on
-    the next, and the retiming flop releases the ring on the edge after.
+    the next, and the retiming flop releases the ring on the edge after. The
+    run goes on past the first divided edge until the ring has settled and
+    held a window, whose period the restart delay is taken against.
     """
     edges = FIRST_EDGE + T_REF * np.arange(4)
     first = code_levels(*codes[start], dco.PROP_MID, start)
@@ -310,34 +318,46 @@ def restart_run(name, start, target, codes):
                 (edges[0] + LOGIC_DELAY, {**second, "drst": 0}),
                 (edges[1] + LOGIC_DELAY, {"hold": 0})]
     release = edges[2]
-    stop = release + T_REF + RESTART_SPAN
+    point = (*codes[target], dco.PROP_MID)
+    expected = target * F_REF
+    settled = (release + dco.settle_time(None, dco.Point(*point))
+               + dco.window_length(dco.window_periods(expected), expected))
+    stop = max(release + T_REF + RESTART_SPAN, settled)
     time, waves = simulate(name, schedule(sequence), edges[edges < stop], stop)
     vdd = dco.supply()
-    released_at(time, waves, vdd, release, name)
+    released = released_at(time, waves, vdd, release, name)
     pins = crossings(time, waves["pin"], vdd)
     pin = pins[np.argmin(np.abs(pins - release))]
     if abs(pin - release) > T_REF / 8:
         raise spice.SimulationError(f"{name}: no reference edge at the pin near {release * 1e9:.1f} ns")
-    p0 = crossings(time, waves["p0"], vdd)
+    trains = phase_trains(time, waves, vdd)
+    window = settled_window(trains, released, point, expected)
     fb = crossings(time, waves["fb"], vdd)
     fbb = crossings(time, waves["fbb"], vdd, rising=False)
-    return restart_figures(pin, p0, fb, fbb, target)
+    return restart_figures(pin, trains[0], fb, fbb, target, 1 / window.frequency)
 
 
 def survey(name, bands=(0, 20)):
     """Two bands at integ 512 on the oscillator deck, for the band prediction only."""
-    results = dco.measure([dco.Point(band, 512) for band in bands], name, settle=0.4e-9, window=2.0e-9)
+    results = dco.measure([dco.Point(band, 512) for band in bands], name)
     return [(band, result.frequency) for band, result in zip(bands, results)]
 
 
+def job_length(job):
+    """Simulated time of a job's points run alone after release, to balance the decks."""
+    points, periods, frequencies = job
+    _, _, closes = tuning_schedule(points, periods, frequencies, release=0.0)
+    return closes[-1]
+
+
 def split(jobs):
-    """Jobs of (points, windows, settling times) shared over two decks of about equal simulated time.
+    """Jobs of (points, periods, expected frequencies) shared over two decks of about equal simulated time.
 
     Returns each deck's jobs in the order they are run.
     """
     decks = [[], []]
-    for job in sorted(jobs, key=lambda job: -sum(job[1]) - sum(job[2])):
-        min(decks, key=lambda deck: sum(sum(j[1]) + sum(j[2]) for j in deck)).append(job)
+    for job in sorted(jobs, key=lambda job: -job_length(job)):
+        min(decks, key=lambda deck: sum(job_length(j) for j in deck)).append(job)
     return [deck for deck in decks if deck]
 
 
@@ -345,20 +365,25 @@ def run_jobs(name, jobs):
     """Frequencies of every job's points, each job's list in its own order.
 
     The jobs go into two decks run one after the other rather than one long
-    deck, so that the later points are not read further into the ring's slow
-    drift after release.
+    deck, which keeps each raw file and each run's length to about half.
     """
     found = {}
     for index, deck in enumerate(split(jobs)):
         points = [point for job in deck for point in job[0]]
-        windows = [value for job in deck for value in job[1]]
-        settles = [value for job in deck for value in job[2]]
-        values = tuning_run(points, f"{name}_{index}", windows, settles)
+        periods = [value for job in deck for value in job[1]]
+        frequencies = [value for job in deck for value in job[2]]
+        values = tuning_run(points, f"{name}_{index}", periods, frequencies)
         start = 0
         for job in deck:
             found[id(job)] = values[start:start + len(job[0])]
             start += len(job[0])
     return [found[id(job)] for job in jobs]
+
+
+def step_job(ratio, points):
+    """The step points of one ratio, every window of the same number of periods at N x f_ref."""
+    expected = ratio * F_REF
+    return points, [dco.window_periods(expected)] * len(points), [expected] * len(points)
 
 
 def tuning(name, ratios=RATIOS, passes=2):
@@ -372,15 +397,13 @@ def tuning(name, ratios=RATIOS, passes=2):
     (band_a, f_a), (band_b, f_b) = found
     band_period = (1 / f_b - 1 / f_a) / (band_b - band_a)
     codes = {ratio: predict(found, ratio) for ratio in ratios}
-    anchors = [([(0, 512, dco.PROP_MID)], [window(f_a, SHORT_PERIODS)], [BAND_SETTLE]),
-               ([(63, 512, dco.PROP_MID)], [window(1 / (1 / f_a + 63 * band_period), SHORT_PERIODS)],
-                [BAND_SETTLE])]
+    ends = [(0, f_a), (63, 1 / (1 / f_a + 63 * band_period))]
+    anchors = [([(band, 512, dco.PROP_MID)], [dco.window_periods(expected)], [expected]) for band, expected in ends]
 
     points, steps = [], {}
     for attempt in range(passes):
         chosen = {ratio: step_points(*codes[ratio]) for ratio in codes}
-        jobs = [(chosen[ratio], [window(ratio * F_REF, SHORT_PERIODS)] + [window(ratio * F_REF)] * 3,
-                 [FIRST_SETTLE, BAND_SETTLE, SETTLE, SETTLE]) for ratio in chosen]
+        jobs = [step_job(ratio, chosen[ratio]) for ratio in chosen]
         values = run_jobs(f"{name}/tuning{attempt}", jobs + anchors)
         for job, found_values in zip(jobs + anchors, values):
             points += [[*point, value] for point, value in zip(job[0], found_values)]
@@ -408,6 +431,27 @@ def tuning(name, ratios=RATIOS, passes=2):
     return sorted(points), steps
 
 
+def integ_step_spread(steps, f_ref=F_REF):
+    """Spread of the integral step in time over the calibrated bands, and each ratio's step against its neighbours.
+
+    The step in time is integ_lsb times the period at the ratio's lock codes.
+    Returns (max - min) / mean and, for each ratio, its step over the mean of
+    the steps at the ratios either side, less one (one side at the ends).
+    """
+    ratios = sorted(steps)
+    if len(ratios) < 2:
+        raise ValueError(f"integral steps at {len(ratios)} ratios, two at least are needed")
+    times = np.array([steps[ratio]["integ_lsb"] / (ratio * f_ref) for ratio in ratios])
+    if not np.all(times > 0):
+        raise ValueError(f"integral steps {times} s are not all positive")
+    spread = (times.max() - times.min()) / times.mean()
+    against = {}
+    for index, ratio in enumerate(ratios):
+        neighbours = np.concatenate((times[max(index - 1, 0):index], times[index + 1:index + 2]))
+        against[ratio] = times[index] / neighbours.mean() - 1
+    return float(spread), against
+
+
 def step_parameters(name, band, integ):
     """The ring at ratio 16 about one band and integral code, measured as the model bench measures every ratio.
 
@@ -419,9 +463,8 @@ def step_parameters(name, band, integ):
     """
     code_levels(band, integ, dco.PROP_MID, 16)
     target = 16 * F_REF
-    points = step_points(band, integ)
-    frequencies = tuning_run(points, name, [window(target, SHORT_PERIODS)] + [window(target)] * 3,
-                             [FIRST_SETTLE, BAND_SETTLE, SETTLE, SETTLE])
+    points, periods, expected = step_job(16, step_points(band, integ))
+    frequencies = tuning_run(points, name, periods, expected)
     found = steps_at(target, points, frequencies)
     period = found["centre_period"] + (integ - points[1][1]) * found["integ_period"]
     return {"frequency": 1 / period, "integ_lsb": found["integ_period"] / period,
@@ -430,10 +473,13 @@ def step_parameters(name, band, integ):
 
 
 def sensitivities(name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0):
-    """Fractional frequency change per volt of supply and per kelvin, from three runs alike but for the change."""
+    """Fractional frequency change per volt of supply and per kelvin, from three runs alike but for the change.
+
+    Every run holds the same number of periods after the same wait.
+    """
     cases = [{}, {"supply_offset": supply_step}, {"temperature_offset": temperature_step}]
-    length = [window(frequency_hz)]
-    runs = [tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{index}", length, **case)[0]
+    periods = [dco.window_periods(frequency_hz)]
+    runs = [tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{index}", periods, [frequency_hz], **case)[0]
             for index, case in enumerate(cases)]
     nominal, supply, temperature = runs
     return {"supply_sensitivity": sensitivity(nominal, supply, supply_step),

@@ -29,6 +29,10 @@ SETTLE_BASE = 1.5e-9
 SETTLE_DOUBLING = 0.5e-9
 WINDOW_TIME = 2e-9
 MIN_PERIODS = 4
+# A run released afresh with no expected frequency is long enough for a
+# window at LOWEST, below the slowest code at every corner (0.85 GHz at
+# ss_hot), and its window holds the periods of the frequency it reads.
+LOWEST = 0.8e9
 # one proportional LSB is about an eleventh of an integral LSB
 PROP_SHARE = 1 / 11
 COARSE_INTEG = 512
@@ -192,26 +196,77 @@ def window_length(periods, frequency):
     return 1.1 * (periods + 1) / frequency
 
 
-def deck(points, settle, window, step, ripple=None):
-    """One deck that runs every code point in turn, altering the code sources between runs.
+@dataclass
+class Slot:
+    point: Point
+    event: float
+    opens: float
+    periods: int
+    closes: float
 
-    ripple is (amplitude, frequency) of a sine on the supply.
+
+def schedule(points, frequencies, hold=None, periods=None):
+    """Release, code changes and window of each point of a run released once and stepped through the codes.
+
+    Each window opens settle_time after its event (release or the change to
+    its point) and holds window_periods of the expected frequency, or the
+    given periods. The next change waits window_length for it, and hold more
+    where a point is given a hold.
     """
-    vdd = supply()
-    supply_source = f"sin({{vdd}} {ripple[0]:g} {ripple[1]:g})" if ripple else "{vdd}"
-    stop = RELEASE + settle + window
-    first = code_lines(points[0])
-    names = list(first)
-    sources = "\n".join(f"V{name} {name} 0 {first[name] * vdd:g}" for name in names)
-    ports = " ".join(names)
+    hold = hold or [0.0] * len(points)
+    periods = periods or [None] * len(points)
+    slots, event, before = [], RELEASE, None
+    for point, frequency, extra, count in zip(points, frequencies, hold, periods, strict=True):
+        count = count or window_periods(frequency)
+        opens = event + settle_time(before, point)
+        closes = opens + extra + window_length(count, frequency)
+        slots.append(Slot(point, event, opens, count, closes))
+        event, before = closes, point
+    return slots
 
+
+def probes():
+    return " ".join(f"v({phase})" for phase in PHASES) + " i(vsupply) v(hold)"
+
+
+def supply_line(ripple):
+    """The supply source, with a sine of ripple (amplitude, frequency) on it."""
+    return f"sin({{vdd}} {ripple[0]:g} {ripple[1]:g})" if ripple else "{vdd}"
+
+
+def stepped_deck(points, changes, stop, step, ripple=None):
+    """The dco released at the first point and moved to each later point at its change time."""
+    vdd = supply()
+    levels = [code_lines(point) for point in points]
+    if len(changes) != len(points) - 1 or list(changes) != sorted(changes) or (changes and changes[0] <= RELEASE):
+        raise ValueError(f"{len(points)} points need {len(points) - 1} rising change times after release")
+    sources = []
+    for name, level in levels[0].items():
+        wave = [(0.0, level)]
+        for at, later in zip(changes, levels[1:]):
+            if later[name] != wave[-1][1]:
+                wave += [(at, wave[-1][1]), (at + CODE_EDGE, later[name])]
+        if len(wave) == 1:
+            sources.append(f"V{name} {name} 0 {level * vdd:g}")
+            continue
+        text = " ".join(f"{time:.6e} {value * vdd:g}" for time, value in wave)
+        sources.append(f"V{name} {name} 0 pwl({text})")
+    control = [f"tran {step:g} {stop:g} 0 {step:g} uic", f"wrdata sequence.txt {probes()}"]
+    return oscillator_deck(f"dco stepped through {len(points)} code points", supply_line(ripple),
+                           "\n".join(sources), " ".join(levels[0]), control)
+
+
+def release_deck(points, stops, step):
+    """The dco released afresh at each point and run to its stop time, the code sources altered between runs."""
+    vdd = supply()
+    first = code_lines(points[0])
+    sources = "\n".join(f"V{name} {name} 0 {level * vdd:g}" for name, level in first.items())
     control = []
-    for index, point in enumerate(points):
+    for index, (point, stop) in enumerate(zip(points, stops, strict=True)):
         if index:
             control += [f"alter V{name} dc={level * vdd:g}" for name, level in code_lines(point).items()]
-        control += [f"tran {step:g} {stop:g} 0 {step:g} uic", f"wrdata point{index}.txt v(p0) i(vsupply) v(hold)"]
-
-    return oscillator_deck(f"dco at {len(points)} code points", supply_source, sources, ports, control)
+        control += [f"tran {step:g} {stop:g} 0 {step:g} uic", f"wrdata point{index}.txt {probes()}"]
+    return oscillator_deck(f"dco released at {len(points)} code points", "{vdd}", sources, " ".join(first), control)
 
 
 def oscillator_deck(title, supply_source, sources, ports, control):
@@ -246,34 +301,49 @@ quit
 """
 
 
-def analyse(path, point, settle, vdd):
-    data = np.genfromtxt(path, names=True)
-    if data.size < 10:
-        raise spice.SimulationError(f"{path}: too few samples")
-    columns = data.dtype.names
-    time = data[columns[0]]
-    wave, current, hold = data[columns[1]], data[columns[2]], data[columns[3]]
+@dataclass
+class Trace:
+    time: np.ndarray
+    trains: list
+    current: np.ndarray
+    release_delay: float
 
+
+def read_run(path, vdd):
+    """Edge trains of the phases, supply current and release delay of one written run."""
+    data = np.genfromtxt(path, names=True)
+    columns = data.dtype.names
+    if data.size < 10 or len(columns) != len(PHASES) + 3:
+        raise spice.SimulationError(f"{path}: expected {len(PHASES) + 2} vectors, found {columns[1:]}")
+    time, current, hold = data[columns[0]], data[columns[-2]], data[columns[-1]]
+    trains = edge_trains(time, [data[column] for column in columns[1:-2]], vdd)
     released = spice.crossings(time, hold, vdd / 2, rising=False)
     if len(released) != 1:
         raise spice.SimulationError(f"{path}: hold fell {len(released)} times")
-    edges = spice.crossings(time, wave, vdd / 2)
-    edges = edges[edges > released[0]]
-    if not len(edges):
+    running = trains[0][trains[0] > released[0]]
+    if not len(running):
         raise spice.SimulationError(f"{path}: no oscillation after hold was released")
-    delay = edges[0] - released[0]
+    return Trace(time, trains, current, running[0] - released[0])
 
-    edges = edges[edges > RELEASE + settle]
-    if len(edges) < 4:
-        raise spice.SimulationError(f"{path}: only {len(edges)} edges after settling")
 
-    # least-squares period over every settled edge
-    index = np.arange(len(edges))
-    period = np.polyfit(index, edges, 1)[0]
+def rough_frequency(trains, opens):
+    """Frequency from the median of the first periods after opens, to size a window whose frequency was not known."""
+    edges = trains[0][trains[0] >= opens][:9]
+    if len(edges) < 3:
+        raise spice.SimulationError(f"{len(edges)} edges after {opens * 1e9:.3f} ns")
+    return 1 / np.median(np.diff(edges))
 
-    span = (time >= edges[0]) & (time <= edges[-1])
-    power = -np.trapezoid(current[span], time[span]) / (edges[-1] - edges[0]) * vdd
-    return Result(point, 1 / period, power, delay, len(edges) - 1, edges)
+
+def reading(trace, point, opens, periods, closes, vdd):
+    """Frequency and power over the window that opens at opens, the power over its whole periods of p0."""
+    periods = periods or window_periods(rough_frequency(trace.trains, opens))
+    window = timed(trace.trains, opens, periods, closes)
+    time, current = trace.time, trace.current
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    drawn = np.interp(window.stop, time, charge) - np.interp(window.start, time, charge)
+    power = -drawn / (window.stop - window.start) * vdd
+    edges = trace.trains[0][(trace.trains[0] >= window.start) & (trace.trains[0] <= window.stop)]
+    return Result(point, window.frequency, power, trace.release_delay, periods, edges)
 
 
 def run_stepped(make_deck, folder, name, step):
@@ -292,26 +362,45 @@ def run_stepped(make_deck, folder, name, step):
             print(f"{name}: timestep collapsed, repeated at a {step * 0.8**(attempt + 1):g} s step", file=sys.stderr)
 
 
-def measure(points, name="dco", settle=1.5e-9, window=3e-9, step=5e-12, ripple=None):
-    """Frequency (Hz), power (W) and restart delay at each code point, one ngspice run.
+def clear(folder, pattern):
+    for stale in os.listdir(folder):
+        if re.fullmatch(pattern, stale):
+            os.remove(os.path.join(folder, stale))
 
-    The frequency is the least-squares slope of the p0 rising edges after settling. At the
-    5 ps step, a 4 ns window at 4 GHz resolves about 0.1 ppm: single integral LSBs of 53 ppm
-    measured over 7 ns agreed within 0.05 ppm.
+
+def stepped(points, name, frequencies, hold=None, periods=None, ripple=None, step=5e-12):
+    """Slots and trace of one run released at the first point and stepped through the rest on the schedule."""
+    slots = schedule(points, frequencies, hold, periods)
+    folder = spice.run_folder(name)
+    clear(folder, r"sequence\.txt")
+    changes = [slot.event for slot in slots[1:]]
+    run_stepped(lambda attempt: stepped_deck(points, changes, slots[-1].closes, attempt, ripple), folder, name, step)
+    return slots, read_run(os.path.join(folder, "sequence.txt"), supply())
+
+
+def readings(slots, trace):
+    vdd = supply()
+    return [reading(trace, slot.point, slot.opens, slot.periods, slot.closes, vdd) for slot in slots]
+
+
+def measure(points, name="dco", expected=None, step=5e-12):
+    """Frequency (Hz), power (W) and release delay at each code point, each released afresh, one ngspice run.
+
+    Each window opens settle_time after release and holds window_periods of
+    the expected frequency, or of the frequency read at its start.
     """
     points = [point if isinstance(point, Point) else Point(*point) for point in points]
+    expected = [expected] * len(points) if np.isscalar(expected) or expected is None else list(expected)
     folder = spice.run_folder(name)
-    for stale in os.listdir(folder):
-        if stale.startswith("point") and stale.endswith(".txt"):
-            os.remove(os.path.join(folder, stale))
-    run_stepped(lambda attempt_step: deck(points, settle, window, attempt_step, ripple), folder, name, step)
+    clear(folder, r"point\d+\.txt")
+    opens = [RELEASE + settle_time(None, point) for point in points]
+    periods = [frequency and window_periods(frequency) for frequency in expected]
+    stops = [start + window_length(count or window_periods(LOWEST), frequency or LOWEST)
+             for start, count, frequency in zip(opens, periods, expected, strict=True)]
+    run_stepped(lambda attempt: release_deck(points, stops, attempt), folder, name, step)
     vdd = supply()
-    return [analyse(os.path.join(folder, f"point{index}.txt"), point, settle, vdd)
-            for index, point in enumerate(points)]
-
-
-def frequency(band, integ, prop=PROP_MID, **options):
-    return measure([Point(band, integ, prop)], **options)[0].frequency
+    return [reading(read_run(os.path.join(folder, f"point{index}.txt"), vdd), point, start, count, stop, vdd)
+            for index, (point, start, count, stop) in enumerate(zip(points, opens, periods, stops))]
 
 
 def integ_code(target, high, low):
@@ -322,41 +411,12 @@ def integ_code(target, high, low):
     return INTEG_TOP * (1 / target - 1 / high) / (1 / low - 1 / high)
 
 
-def settle_deck(start, changes, segment=SEGMENT, step=5e-12):
-    """Oscillator deck released at the start codes, then changed to each point of changes in turn, segment apart."""
-    vdd = supply()
-    first = code_lines(start)
-    steps = [code_lines(point) for point in changes]
-    sources = []
-    for name, level in first.items():
-        points = [(0.0, level)]
-        for index, levels in enumerate(steps, 1):
-            if levels[name] != points[-1][1]:
-                at = RELEASE + index * segment
-                points += [(at, points[-1][1]), (at + CODE_EDGE, levels[name])]
-        if len(points) == 1:
-            sources.append(f"V{name} {name} 0 {level * vdd:g}")
-            continue
-        wave = " ".join(f"{time:.6e} {value * vdd:g}" for time, value in points)
-        sources.append(f"V{name} {name} 0 pwl({wave})")
-    ports = " ".join(first)
-    stop = RELEASE + (len(changes) + 1) * segment
-    probes = " ".join(f"v({name})" for name in PHASES)
-
-    control = [f"tran {step:g} {stop:g} 0 {step:g} uic", f"wrdata settle.txt {probes}"]
-    return oscillator_deck(f"dco settling after release and {len(changes)} code changes", "{vdd}",
-                           "\n".join(sources), ports, control)
-
-
 def window_frequency(trains, start, stop):
-    """Mean of the least-squares frequencies of every edge train over start to stop."""
-    values = []
-    for edges in trains:
-        inside = edges[(edges >= start) & (edges < stop)]
-        if len(inside) < 4:
-            raise spice.SimulationError(f"only {len(inside)} edges in {start:.3e} to {stop:.3e} s")
-        values.append(1 / np.polyfit(np.arange(len(inside)), inside, 1)[0])
-    return float(np.mean(values))
+    """Frequency over the whole periods of the first train from start to stop."""
+    count = np.count_nonzero((trains[0] >= start) & (trains[0] < stop)) - 1
+    if count < 3:
+        raise spice.SimulationError(f"only {count + 1} edges in {start:.3e} to {stop:.3e} s")
+    return timed(trains, start, count, stop).frequency
 
 
 def settle_errors(trains, events, segment=SEGMENT):
@@ -383,21 +443,10 @@ def settle_errors(trains, events, segment=SEGMENT):
 
 def settling(start, changes, name="settle", segment=SEGMENT, step=5e-12):
     """Distance (ppm) from the final frequency SETTLE_DELAY after release and after each code change."""
-    start = start if isinstance(start, Point) else Point(*start)
-    changes = [point if isinstance(point, Point) else Point(*point) for point in changes]
+    points = [point if isinstance(point, Point) else Point(*point) for point in [start, *changes]]
+    events = [RELEASE + index * segment for index in range(len(points))]
     folder = spice.run_folder(name)
-    path = os.path.join(folder, "settle.txt")
-    if os.path.exists(path):
-        os.remove(path)
-    run_stepped(lambda attempt_step: settle_deck(start, changes, segment, attempt_step), folder, name, step)
-    data = np.genfromtxt(path, names=True)
-    if data.size < 10:
-        raise spice.SimulationError(f"{path}: too few samples")
-    columns = data.dtype.names
-    if len(columns) != len(PHASES) + 1:
-        raise spice.SimulationError(f"{path}: expected {len(PHASES)} phases, found {columns[1:]}")
-    time = data[columns[0]]
-    vdd = supply()
-    trains = [spice.crossings(time, data[column], vdd / 2, rising) for column in columns[1:] for rising in (True, False)]
-    events = [RELEASE + index * segment for index in range(len(changes) + 1)]
-    return settle_errors(trains, events, segment)
+    clear(folder, r"sequence\.txt")
+    run_stepped(lambda attempt: stepped_deck(points, events[1:], events[-1] + segment, attempt), folder, name, step)
+    trace = read_run(os.path.join(folder, "sequence.txt"), supply())
+    return settle_errors(trace.trains, events, segment)

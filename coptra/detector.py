@@ -14,7 +14,11 @@ from coptra import spice
 PERIOD = 4000.0
 FIRST = 2500.0
 SOURCE_EDGE = 20.0
-MAX_STEP = 2.0
+# one maximum step for every detector deck. At 2 ps, trap and gear stalled at ref ("timestep too
+# small") after some reference edges at ff_cold, and a retry at a finer step would tie the figures
+# to the runs that stalled. From 1 to 0.5 ps the detector noise moved by 0.3% (the model bench's
+# detector runs at ff_cold, schematic).
+MAX_STEP = 1.0
 FB_LOAD = "1.2f"
 CELL = "bbpd"
 
@@ -267,7 +271,7 @@ def pwl(edges, start_high):
     return " ".join(f"{time:.6f}p {{{value}*vdd}}" for time, value in points)
 
 
-def deck(cycles, netlist=None, period=PERIOD, max_step=MAX_STEP):
+def deck(cycles, netlist=None, period=PERIOD):
     high_time = period / 2
     edges = []
     for index, (offset, _) in enumerate(cycles):
@@ -310,7 +314,7 @@ Clatelogic late_logic 0 {{cwire*wire_factor}}
 
 .ic v(early)={vdd:g} v(late)=0
 .option method=trap reltol=1e-4
-.tran 1p {stop:.1f}p 0 {max_step}p
+.tran 1p {stop:.1f}p 0 {MAX_STEP:g}p
 .control
 run
 wrdata waves.txt v(ref) v(fb) v(fbb) v(early) v(late) i(vdet)
@@ -333,14 +337,7 @@ def edge_time(time, wave, vdd, rising=True):
 def simulate(name, cycles, netlist=None, period=PERIOD):
     """Decision, clock-to-output, resolution time and feedback offset of every sample cycle, and the power."""
     folder = spice.run_folder(os.path.join("bbpd", name))
-    try:
-        spice.run(deck(cycles, netlist, period), folder)
-    except spice.SimulationError as error:
-        # ngspice can stop with "timestep too small" at a source corner that falls a few ps
-        # before the reference edge; the same deck then passes with a smaller maximum step
-        if "too small" not in str(error):
-            raise
-        spice.run(deck(cycles, netlist, period, MAX_STEP / 2), folder)
+    spice.run(deck(cycles, netlist, period), folder)
     time, data = spice.read_table(os.path.join(folder, "waves.txt"))
     time = time * 1e12
     ref, fb, fbb, early, late, current = data.T

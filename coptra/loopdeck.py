@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from coptra import cosim, measure, model, spice
+from coptra import cosim, dco, measure, model, spice
 
 T_REF = 4e-9
 RATIO = 16
@@ -255,13 +255,6 @@ def level_wave(changes, name, stop, vdd):
     return np.array(times), np.array(levels)
 
 
-def frequency_between(edges, start, stop):
-    inside = edges[(edges > start) & (edges < stop)]
-    if len(inside) < 16:
-        raise spice.SimulationError(f"{len(inside)} oscillator edges to measure a frequency on")
-    return 1 / np.polyfit(np.arange(len(inside)), inside, 1)[0]
-
-
 def placement(start, phase_error, release, analog):
     """Reference shift and the index of the first edge that meets a divided edge at phase_error.
 
@@ -345,14 +338,14 @@ def settle(folder, name, analog, codes, settings, start, phase_error, running_cy
     return waves, changes, ref_edges, fb_edges, run_end
 
 
-def open_loop(folder, name, analog, codes, settings, vdd, changes=(), windows=((2e-9, None),), cycles=4.5):
+def open_loop(folder, name, analog, codes, settings, vdd, changes=(), windows=((2e-9, 64),), cycles=4.5):
     """The released oscillator with the loop open: frequencies, first divided edge and reference delay.
 
     changes holds (reference cycles after the ring leaves hold, integral
     preset) writes; a write takes effect at the falling reference edge after
-    its rising edge. windows holds (start, stop) in seconds after the ring
-    leaves hold, stop None for the run's end, and a frequency is measured
-    over each. The run ends cycles after the ring leaves hold.
+    its rising edge. windows holds (opens, periods): a window opens that long
+    after the ring leaves hold and holds that many ring periods, read by the
+    oscillator runs' one reader. The run ends cycles after the ring leaves hold.
     """
     extra = [(analog.retime + after, "integ", integ_word(code)) for after, code in changes]
     plan = Plan(analog, extra=extra)
@@ -366,9 +359,16 @@ def open_loop(folder, name, analog, codes, settings, vdd, changes=(), windows=((
     running = osc[osc > edges[release] - T_REF / 2]
     if not len(running) or not 0 <= running[0] - released < T_REF / 8:
         raise spice.SimulationError(f"{name}: the ring did not leave hold at reference edge {release + analog.retime}")
+    trains = dco.edge_trains(time, [waves[analog.probes["osc"]]], vdd)
+    closes = sorted(edges[release + analog.retime + after] + T_REF / 2 for after, _ in changes) + [stop]
+    timed = []
+    for opens, periods in windows:
+        opens = released + opens
+        window = dco.timed(trains, opens, periods, closes=min(close for close in closes if close > opens))
+        timed.append(window)
     result = {"release": release, "released": released, "osc_edges": osc[osc >= released],
-              "frequencies": [frequency_between(osc, released + begin, stop if end is None else released + end)
-                              for begin, end in windows]}
+              "frequencies": [window.frequency for window in timed],
+              "windows": [(window.start - released, window.stop - released) for window in timed]}
     # the first divided edge comes about a reference period after release
     fb_edges = measure.edges(time, waves["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > released + T_REF / 2]

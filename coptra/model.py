@@ -198,6 +198,18 @@ class Blocks:
 
 # oscillator
 
+@dataclasses.dataclass
+class Tuning:
+    """The oscillator's part of the model parameters, for a ring without the other blocks."""
+    corner: str
+    tuning: list
+    steps: dict
+
+    def __post_init__(self):
+        self.tuning = _tuning(self.tuning)
+        self.steps = _steps(self.steps)
+
+
 def _features(band, integ, prop, prop_ratio, with_integ):
     x = (512.0 * np.asarray(band) + np.asarray(integ) + prop_ratio * (np.asarray(prop) - PROP_MID)) / 32768.0
     columns = [np.ones_like(x), x, x * x, x * x * x]
@@ -241,19 +253,43 @@ class Oscillator:
                            band, integ, prop)
 
 
+def measured_period(blocks, ratio, reference):
+    """Period at the ratio's lock codes from the tuning points of its own band and its measured steps."""
+    step = blocks.steps[ratio]
+    points = np.array([point for point in blocks.tuning if point[0] == step["band"]], dtype=float)
+    if not len(points):
+        raise ValueError(f"tuning: no point at band {step['band']}, the band of ratio {ratio}")
+    _, integ, prop, frequency = points.T
+    local = (1 / frequency - step["integ_lsb"] * reference * (integ - step["integ"])
+             - step["prop_lsb"] * reference * (prop - PROP_MID))
+    return float(np.mean(local))
+
+
 def oscillator(blocks, ratio):
-    """Ring period at one ratio: the fitted curve across bands, the measured steps about the lock codes."""
+    """Ring period at one ratio: the fitted curve across bands, placed on the period measured at the lock codes.
+
+    The curve misses single points by up to about 200 ppm, several integral
+    LSB, so at each ratio it is moved to the period that the tuning points of
+    the ratio's own band give there, and the measured steps are taken about it.
+    """
     if ratio not in blocks.steps:
         raise KeyError(f"no measured steps at ratio {ratio} (corner {blocks.corner})")
     step = blocks.steps[ratio]
     curve = tuning_fit(blocks)
     bands = np.arange(BAND_TOP + 1)
-    band_period = curve(bands, np.full(bands.size, step["integ"]))
-    reference = float(curve(step["band"], step["integ"]))
+    fitted = float(curve(step["band"], step["integ"]))
+    reference = measured_period(blocks, ratio, fitted)
+    band_period = curve(bands, np.full(bands.size, step["integ"])) + reference - fitted
     if np.any(band_period <= 0) or np.any(np.diff(band_period) <= 0):
         raise ValueError("tuning: fitted period is not positive and rising with the band")
     return Oscillator(ratio, band_period.astype(np.float64), step["integ_lsb"] * reference,
                       step["prop_lsb"] * reference, step["integ"])
+
+
+def operating_point(ring, band, integ, prop=PROP_MID):
+    """Frequency and the fractional steps of one integral and one proportional LSB at the given codes."""
+    period = float(ring.period(band, integ, prop))
+    return {"frequency": 1 / period, "integ_lsb": ring.integ_step / period, "prop_lsb": ring.prop_step / period}
 
 
 @njit(cache=False)

@@ -12,9 +12,10 @@ PHASE_ERROR = -15e-12
 RUNNING_CYCLES = 700
 EDGE_RISE = 15e-12
 
-# open-loop frequency window in seconds after the ring leaves hold, inside
-# the 4.5 reference cycles that the run lasts
-OPEN_WINDOWS = ((2e-9, 17e-9),)
+# open-loop window: opens 2 ns after the ring leaves hold and holds 60
+# periods, inside the 4.5 reference cycles that the run lasts (the
+# behavioural ring has no bank plates to settle)
+OPEN_WINDOWS = ((2e-9, 60),)
 
 # how closely the open-loop run must give back the fit
 FREQUENCY_PPM = 5

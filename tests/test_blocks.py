@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coptra import blocks, spice
+from coptra import blocks, dco, spice
 
 F_REF = 250e6
 
@@ -50,18 +50,7 @@ def test_corner_header_moves_the_temperature(monkeypatch):
         blocks.corner_header(10.0)
 
 
-# frequency and sensitivity
-
-def test_frequency_of_a_known_edge_train():
-    edges = 1e-9 + np.arange(40) / 4.0e9
-    assert blocks.frequency(edges, 2e-9, 4e-9) == pytest.approx(4.0e9, rel=1e-9)
-
-
-def test_frequency_fails_on_too_few_edges():
-    edges = 1e-9 + np.arange(3) / 4.0e9
-    with pytest.raises(spice.SimulationError):
-        blocks.frequency(edges, 0.0, 2e-9)
-
+# sensitivity
 
 def test_sensitivity_sign_and_scale():
     assert blocks.sensitivity(4.0e9, 4.02e9, 5e-3) == pytest.approx(1.0)
@@ -123,32 +112,148 @@ def test_steps_at_refuse_swapped_or_missing_frequencies():
 
 
 def test_split_balances_two_decks():
-    jobs = [([(k, 0, 0)], [length], [0.0]) for k, length in enumerate((3.0, 2.0, 1.0, 1.0, 1.0))]
+    jobs = [([(k, 0, 0)] * count, [8] * count, [4e9] * count) for k, count in enumerate((3, 2, 1, 1, 1))]
     decks = blocks.split(jobs)
-    assert sorted(sum(sum(job[1]) for job in deck) for deck in decks) == [4.0, 4.0]
+    lengths = sorted(sum(blocks.job_length(job) for job in deck) for deck in decks)
+    assert lengths[1] - lengths[0] < blocks.job_length(jobs[-1])
     assert sorted(job[0][0][0] for deck in decks for job in deck) == list(range(5))
 
 
 def test_run_jobs_returns_each_job_its_own_values(monkeypatch):
     decks = []
 
-    def fake_run(points, name, windows, settles):
+    def fake_run(points, name, periods, frequencies):
         decks.append(name)
+        assert len(points) == len(periods) == len(frequencies)
         return [1e9 * (100 * point[0] + point[1]) for point in points]
 
     monkeypatch.setattr(blocks, "tuning_run", fake_run)
-    jobs = [([(1, 5, 0), (1, 6, 0)], [2.0, 2.0], [0.0, 0.0]), ([(2, 7, 0)], [1.0], [0.0]),
-            ([(3, 8, 0), (3, 8, 0)], [1.0, 1.0], [0.0, 0.0])]
+    jobs = [([(1, 5, 0), (1, 6, 0)], [8, 8], [4e9, 4e9]), ([(2, 7, 0)], [8], [4e9]),
+            ([(3, 8, 0), (3, 8, 0)], [8, 8], [4e9, 4e9])]
     values = blocks.run_jobs("test", jobs)
     assert values == [[105e9, 106e9], [207e9], [308e9, 308e9]]
     assert decks == ["test_0", "test_1"]
 
 
+def test_step_job_holds_one_window_length_for_every_point():
+    points, periods, frequencies = blocks.step_job(15, blocks.step_points(20, 500))
+    assert periods == [dco.window_periods(3.75e9)] * 4
+    assert frequencies == [3.75e9] * 4
+
+
+# integral step over the bands
+
+def test_integ_step_spread_of_known_steps():
+    times = {12: 20e-15, 13: 20e-15, 14: 18e-15, 15: 20e-15}
+    steps = {ratio: {"integ_lsb": time * ratio * F_REF} for ratio, time in times.items()}
+    spread, against = blocks.integ_step_spread(steps)
+    assert spread == pytest.approx(2 / 19.5)
+    assert against[14] == pytest.approx(-0.1)
+    assert against[13] == pytest.approx(20 / 19 - 1)
+    assert against[12] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_integ_step_spread_refuses_too_few_or_negative_steps():
+    with pytest.raises(ValueError):
+        blocks.integ_step_spread({16: {"integ_lsb": 5e-5}})
+    with pytest.raises(ValueError):
+        blocks.integ_step_spread({15: {"integ_lsb": 5e-5}, 16: {"integ_lsb": -5e-5}})
+
+
+# tuning run on a synthetic ring
+
+RING_ERROR = 0.01
+UNSETTLED = 1.4e-9
+
+
+def ring_waves(time, released, changes, frequencies, late=None):
+    """Eight phases of a ring that runs RING_ERROR slow for UNSETTLED after release and after each change."""
+    rate = np.zeros_like(time)
+    for index, (change, frequency) in enumerate(zip(changes, frequencies)):
+        rate[time >= change] = frequency
+        rate[(time >= change) & (time < change + UNSETTLED)] = frequency * (1 - RING_ERROR)
+    rate[time < released] = 0.0
+    if late is not None:
+        rate[time >= late[0]] = late[1]
+    phase = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
+    return {f"p{k}": 0.35 - 0.3 * np.cos(2 * np.pi * phase - k * np.pi / 4) for k in range(8)}
+
+
+def falling(time, at):
+    return np.interp(time, [0.0, at, at + 10e-12, time[-1]], [0.7, 0.7, 0.0, 0.0])
+
+
+def ring_frequency(point):
+    return 1 / linear_period(*point, base=130e-12)
+
+
+@pytest.fixture
+def synthetic_tuning(monkeypatch):
+    calls = {}
+    monkeypatch.setattr(dco, "supply", lambda: 0.7)
+
+    def fake_simulate(name, lines, edges, stop, **options):
+        points, periods, expected = calls["job"]
+        changes, _, closes = blocks.tuning_schedule(points, periods, expected)
+        assert stop == closes[-1] and list(edges) == [blocks.TUNING_EDGE]
+        for name_, changes_ in lines.items():
+            assert all(later[0] > earlier[0] for earlier, later in zip(changes_, changes_[1:]))
+        time = np.arange(0.0, stop, 1e-12)
+        released = blocks.TUNING_EDGE + 30e-12
+        # the next point's ring starts at its change, so a window past it is read off
+        waves = ring_waves(time, released, [released] + list(changes[1:]), [ring_frequency(p) for p in points])
+        waves["hold"] = falling(time, released)
+        calls["stop"] = stop
+        return time, waves
+
+    monkeypatch.setattr(blocks, "simulate", fake_simulate)
+    return calls
+
+
+def test_tuning_schedule_opens_after_the_wait_and_closes_before_the_next_change():
+    points, periods, expected = blocks.step_job(16, blocks.step_points(15, 500))
+    points = [(20, 512, 64)] + points
+    periods, expected = [6] + periods, [3.2e9] + expected
+    changes, opens, closes = blocks.tuning_schedule(points, periods, expected)
+    assert changes[0] == blocks.TUNING_EDGE
+    assert opens[0] - changes[0] == pytest.approx(dco.settle_time(None, dco.Point(*points[0])))
+    for index in range(1, len(points)):
+        wait = dco.settle_time(dco.Point(*points[index - 1]), dco.Point(*points[index]))
+        assert opens[index] >= changes[index] + wait
+        assert closes[index - 1] <= changes[index]
+    for start, stop, count, frequency in zip(opens, closes, periods, expected):
+        assert stop - start >= count / frequency
+    assert dco.settle_time(dco.Point(15, 564, 0), dco.Point(15, 436, 0)) > 1.5e-9
+
+
+def test_tuning_schedule_refuses_mismatched_lists():
+    with pytest.raises(ValueError):
+        blocks.tuning_schedule([(15, 500, 0)], [8, 8], [4e9])
+    with pytest.raises(ValueError):
+        blocks.tuning_schedule([], [], [])
+
+
+def test_tuning_run_reads_each_point_once_settled(synthetic_tuning):
+    points, periods, expected = blocks.step_job(16, blocks.step_points(15, 500))
+    synthetic_tuning["job"] = (points, periods, expected)
+    found = blocks.tuning_run(points, "test", periods, expected)
+    assert found == pytest.approx([ring_frequency(point) for point in points], rel=1e-7)
+
+
+def test_tuning_run_fails_on_a_window_past_the_next_change(synthetic_tuning):
+    points, periods, expected = blocks.step_job(16, blocks.step_points(15, 500))
+    expected = [frequency * 1.25 for frequency in expected]
+    synthetic_tuning["job"] = (points, periods, expected)
+    # a ring 20% slower than expected cannot hold its periods before the next change
+    with pytest.raises(spice.SimulationError):
+        blocks.tuning_run(points, "test", periods, expected)
+
+
 # steps for the loop bench
 
 def fake_tuning_run(drift=0.0):
-    def run(points, name, windows, settles):
-        assert len(points) == len(windows) == len(settles) == 4
+    def run(points, name, periods, frequencies):
+        assert len(points) == 4 and periods == [dco.window_periods(4e9)] * 4 and frequencies == [4e9] * 4
         return [1 / (linear_period(*point) + drift * k) for k, point in enumerate(points)]
     return run
 
@@ -202,7 +307,7 @@ def restart_edges(ratio=16, period=250e-12, release=20e-9, start=120e-12, divide
 
 def test_restart_figures_of_known_edges():
     p0, fb, fbb = restart_edges()
-    found = blocks.restart_figures(20e-9, p0, fb, fbb, 16)
+    found = blocks.restart_figures(20e-9, p0, fb, fbb, 16, 250e-12)
     assert found["restart_delay"] == pytest.approx(120e-12 + 40e-12 + 90e-12, abs=1e-15)
     assert found["divider_delay"] == pytest.approx(90e-12, abs=1e-15)
     assert found["fb_skew"] == pytest.approx(5e-12, abs=1e-15)
@@ -211,18 +316,51 @@ def test_restart_figures_of_known_edges():
 
 def test_restart_figures_skip_the_edge_out_of_reset():
     p0, fb, fbb = restart_edges(ratio=12, period=333e-12)
-    found = blocks.restart_figures(20e-9, p0, fb, fbb, 12)
+    found = blocks.restart_figures(20e-9, p0, fb, fbb, 12, 333e-12)
     assert found["edge"] == pytest.approx(fb[1])
 
 
 def test_restart_figures_fail_without_a_divided_edge():
     p0, fb, fbb = restart_edges()
     with pytest.raises(spice.SimulationError):
-        blocks.restart_figures(20e-9, p0, fb[:1], fbb, 16)
+        blocks.restart_figures(20e-9, p0, fb[:1], fbb, 16, 250e-12)
     with pytest.raises(spice.SimulationError):
-        blocks.restart_figures(20e-9, p0, fb, np.array([]), 16)
+        blocks.restart_figures(20e-9, p0, fb, np.array([]), 16, 250e-12)
     with pytest.raises(spice.SimulationError):
-        blocks.restart_figures(20e-9, p0[:8], fb, fbb, 16)
+        blocks.restart_figures(20e-9, p0[:8], fb, fbb, 16, 250e-12)
+    with pytest.raises(ValueError):
+        blocks.restart_figures(20e-9, p0, fb, fbb, 16, float("nan"))
+
+
+def test_restart_run_takes_the_period_from_the_settled_window(monkeypatch):
+    codes = {12: (30, 500), 16: (15, 500)}
+    settled = 1 / ring_frequency((15, 500, 64))
+    monkeypatch.setattr(dco, "supply", lambda: 0.7)
+    seen = {}
+
+    def fake_simulate(name, lines, edges, stop, **options):
+        seen["stop"] = stop
+        time = np.arange(0.0, stop, 1e-12)
+        pin = blocks.FIRST_EDGE + 2 * blocks.T_REF
+        released = pin + 40e-12
+        # the ring runs slow until UNSETTLED after release, then at its settled period
+        waves = ring_waves(time, released, [released], [1 / settled])
+        rising = blocks.crossings(time, waves["p0"], 0.7)
+        fb_edges = rising[16:len(rising):16] + 60e-12
+        fb = np.zeros_like(time)
+        for edge in fb_edges:
+            fb = np.where((time >= edge) & (time < edge + 2e-9), 0.7, fb)
+        waves["fb"], waves["fbb"] = fb, 0.7 - np.roll(fb, -5)
+        waves["hold"] = falling(time, released)
+        waves["pin"] = np.where((time > pin) & (time < pin + 2e-9), 0.7, 0.0)
+        return time, waves
+
+    monkeypatch.setattr(blocks, "simulate", fake_simulate)
+    found = blocks.restart_run("test", 12, 16, codes)
+    assert found["period"] == pytest.approx(settled, rel=1e-7)
+    pin = blocks.FIRST_EDGE + 2 * blocks.T_REF
+    assert found["restart_delay"] == pytest.approx(found["edge"] - pin - 16 * settled, abs=1e-12)
+    assert seen["stop"] > pin + dco.settle_time(None, dco.Point(15, 500)) + 8 * settled
 
 
 @pytest.mark.parametrize("order", [1, -1])

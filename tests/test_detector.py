@@ -93,6 +93,30 @@ def test_wrong_count_judges_the_measured_sign():
     assert detector.wrong_count(results[::-1]) == 2
 
 
+# deck and run
+
+def test_deck_has_one_step_setting():
+    cycles, _ = detector.resolution_sequence(0.5)
+    lines = detector.deck(cycles, netlist=NETLIST, period=1000.0).splitlines()
+    stop = detector.FIRST + len(cycles) * 1000.0 - 125.0
+    assert [line for line in lines if line.lower().startswith(".tran")] == [f".tran 1p {stop:.1f}p 0 1p"]
+    assert [line for line in lines if "method=" in line] == [".option method=trap reltol=1e-4"]
+
+
+def test_stalled_run_fails_without_a_second_attempt(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def stall(deck, folder, name="deck", stops=False):
+        decks.append(deck)
+        raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(spice, "run", stall)
+    with pytest.raises(spice.SimulationError):
+        detector.simulate("stall", detector.schedule([(0.0, True)]), netlist=NETLIST)
+    assert len(decks) == 1
+
+
 # worst resolution time
 
 @pytest.mark.parametrize("order", [1, -1])

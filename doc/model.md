@@ -28,9 +28,9 @@
 
 The tuning points are fitted as the period against the equivalent code x = 512·band + integ + ρ·(prop − 64), where ρ is the median ratio of the proportional to the integral step. The fit is a cubic in x plus terms in integ and integ·x, which take up the difference between one coarse step and 512 integral LSB. At ratio N, with the measured lock codes (b_N, i_N) and fractional steps L_I and L_P, the period is
 
-T(b, i, p) = T_fit(b, i_N) + L_I·T_N·(i − i_N) + L_P·T_N·(p − 64),   T_N = T_fit(b_N, i_N),
+T(b, i, p) = T_fit(b, i_N) + (T_N − T_fit(b_N, i_N)) + L_I·T_N·(i − i_N) + L_P·T_N·(p − 64),
 
-so the fitted curve sets the coarse steps and the measured steps replace its local slope. A fractional drift y of the ring frequency divides every period by 1 + y.
+where T_N is the period that the tuning points of band b_N give at (i_N, 64), each point taken back to those codes along the measured steps and the results averaged. The fitted curve sets the coarse steps, the curve is moved onto the period measured at the ratio's own band, and the measured steps replace its local slope. The cubic misses single points by up to about 200 ppm (several integral LSB, `tests/cases/blocks_tt.json`), which the loop cannot take up within the few cycles of a step, so the ring at the lock codes must be the measured one. A fractional drift y of the ring frequency divides every period by 1 + y.
 
 ## Divider and detector
 
