@@ -265,7 +265,7 @@ def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_
         steps = [pool.submit(step_run, folder, analog, (band, whole), settings, placed(start, whole, loop_step), vdd,
                              frozen) for frozen in (False, True)]
         changes, ref_edges, fb_edges = settling.settling_run(folder, (band, trim), settings, fit, vdd, figures)
-        ring = model_bench_ring()
+        ring, entry = model_bench_ring()
         (step, twin), (track_figures, track_errors, track_decisions) = [run.result() for run in steps], track.result()
     figures.update(track_figures)
     figures["locked"] = figures["settling_locked"]
@@ -318,6 +318,7 @@ def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_
             figures["model_drift_ps"] = float(np.max(np.abs(frozen - twin_errors)) * 1e12)
     offset = bench["frequency"] / step_frequency - 1
     figures.update(model_ring_offset_ppm=offset * 1e6, model_ring_offset_lsb=abs(offset) / loop_step,
+                   model_bench_band=entry["band"], model_bench_integ=entry["integ"],
                    model_bench_integ_step_ppm=bench["integ_lsb"] * 1e6,
                    model_bench_prop_step_ppm=bench["prop_lsb"] * 1e6)
 
@@ -329,7 +330,7 @@ def model_bench_ring():
     bench's folder, because benches share no results.
     """
     tuning, steps = blocks.tuning("loop_model")
-    return model.oscillator(model.Tuning(spice.corner_name(), tuning, steps), RATIO)
+    return model.oscillator(model.Tuning(spice.corner_name(), tuning, steps), RATIO), steps[RATIO]
 
 if __name__ == "__main__":
     main()

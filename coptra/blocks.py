@@ -380,6 +380,10 @@ def run_jobs(name, jobs):
     return [found[id(job)] for job in jobs]
 
 
+# lock codes this far outside the measured span are measured again about the lock
+SPAN_MARGIN = 16
+
+
 def step_job(ratio, points):
     """The step points of one ratio, every window of the same number of periods at N x f_ref."""
     expected = ratio * F_REF
@@ -389,9 +393,12 @@ def step_job(ratio, points):
 def tuning(name, ratios=RATIOS, passes=2):
     """Tuning points and the steps at each ratio, on the analog top.
 
-    The first pass measures at the predicted band; a ratio whose lock code
+    The first pass measures at the predicted codes. A ratio whose lock code
     falls outside the integral range is measured again one pass later at the
-    band that the measured steps point to.
+    band that the measured steps point to, and one whose lock code falls more
+    than SPAN_MARGIN codes outside the span it was measured over is measured
+    again about that code, because the step is not linear across the
+    integral array's carries.
     """
     found = survey(f"{name}/survey")
     (band_a, f_a), (band_b, f_b) = found
@@ -413,6 +420,11 @@ def tuning(name, ratios=RATIOS, passes=2):
         for ratio, found_values in zip(chosen, values):
             found_steps = steps_at(ratio * F_REF, chosen[ratio], found_values)
             lock = found_steps["lock"]
+            (_, upper, _), (_, base, _) = chosen[ratio][:2]
+            measured = base - SPAN_MARGIN <= lock <= upper + SPAN_MARGIN
+            if 0 <= lock <= dco.INTEG_TOP and not measured and attempt < passes - 1:
+                again[ratio] = (found_steps["band"], int(min(max(round(lock), 64), dco.INTEG_TOP - 64)))
+                continue
             if 0 <= lock <= dco.INTEG_TOP:
                 steps[ratio] = {"band": found_steps["band"], "integ": int(round(lock)),
                                 "integ_lsb": found_steps["integ_lsb"], "prop_lsb": found_steps["prop_lsb"]}
@@ -450,26 +462,6 @@ def integ_step_spread(steps, f_ref=F_REF):
         neighbours = np.concatenate((times[max(index - 1, 0):index], times[index + 1:index + 2]))
         against[ratio] = times[index] / neighbours.mean() - 1
     return float(spread), against
-
-
-def step_parameters(name, band, integ):
-    """The ring at ratio 16 about one band and integral code, measured as the model bench measures every ratio.
-
-    Returns frequency (Hz, at integ with the proportional array at its mid
-    code), integ_lsb and prop_lsb (fractional frequency change of one LSB
-    there), lock (the fractional integral code of 16 x f_ref) and the four
-    step points as [band, integ, prop, frequency_hz]. The divider stays in
-    reset, so the run gives neither the detector offset nor the fb skew.
-    """
-    code_levels(band, integ, dco.PROP_MID, 16)
-    target = 16 * F_REF
-    points, periods, expected = step_job(16, step_points(band, integ))
-    frequencies = tuning_run(points, name, periods, expected)
-    found = steps_at(target, points, frequencies)
-    period = found["centre_period"] + (integ - points[1][1]) * found["integ_period"]
-    return {"frequency": 1 / period, "integ_lsb": found["integ_period"] / period,
-            "prop_lsb": found["prop_period"] / period, "lock": found["lock"],
-            "tuning": [[*point, float(value)] for point, value in zip(points, frequencies)]}
 
 
 def sensitivities(name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0):

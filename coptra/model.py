@@ -61,6 +61,8 @@ FLICKER_OCTAVES = 17
 
 GEAR_AUTO = -1
 FIT_TOLERANCE = 0.01
+# tuning points that place the ring at a ratio's lock codes, in integral codes
+ANCHOR_SPAN = 80
 
 
 # model parameters
@@ -254,11 +256,18 @@ class Oscillator:
 
 
 def measured_period(blocks, ratio, reference):
-    """Period at the ratio's lock codes from the tuning points of its own band and its measured steps."""
+    """Period at the ratio's lock codes from the nearest tuning points of its own band and its measured steps.
+
+    The points taken are those within ANCHOR_SPAN integral codes of the
+    band's point nearest the lock code, so that a span measured far from
+    the lock code in an earlier pass is left out.
+    """
     step = blocks.steps[ratio]
     points = np.array([point for point in blocks.tuning if point[0] == step["band"]], dtype=float)
     if not len(points):
         raise ValueError(f"tuning: no point at band {step['band']}, the band of ratio {ratio}")
+    distance = np.abs(points[:, 1] - step["integ"])
+    points = points[distance <= distance.min() + ANCHOR_SPAN]
     _, integ, prop, frequency = points.T
     local = (1 / frequency - step["integ_lsb"] * reference * (integ - step["integ"])
              - step["prop_lsb"] * reference * (prop - PROP_MID))

@@ -249,46 +249,23 @@ def test_tuning_run_fails_on_a_window_past_the_next_change(synthetic_tuning):
         blocks.tuning_run(points, "test", periods, expected)
 
 
-# steps for the loop bench
+def test_tuning_measures_again_about_a_lock_code_outside_its_span(monkeypatch):
+    decks = []
 
-def fake_tuning_run(drift=0.0):
-    def run(points, name, periods, frequencies):
-        assert len(points) == 4 and periods == [dco.window_periods(4e9)] * 4 and frequencies == [4e9] * 4
-        return [1 / (linear_period(*point) + drift * k) for k, point in enumerate(points)]
-    return run
+    def fake_run(points, name, periods, frequencies):
+        decks.append(name)
+        return [1 / linear_period(*point) for point in points]
 
-
-def test_step_parameters_of_a_known_ring(monkeypatch):
-    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run())
-    found = blocks.step_parameters("test", 15, 530)
-    period = linear_period(15, 530, 64)
-    assert found["frequency"] == pytest.approx(1 / period, rel=1e-9)
-    assert found["integ_lsb"] == pytest.approx(14e-15 / period, rel=1e-9)
-    assert found["prop_lsb"] == pytest.approx(1.25e-15 / period, rel=1e-9)
-    assert found["lock"] == pytest.approx((1 / (16 * F_REF) - linear_period(15, 0, 64)) / 14e-15, rel=1e-9)
-    assert [point[:3] for point in found["tuning"]] == [[15, 594, 0], [15, 466, 0], [15, 466, 127], [15, 466, 0]]
-
-
-def test_step_parameters_near_the_end_of_the_array(monkeypatch):
-    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run())
-    found = blocks.step_parameters("test", 15, 1010)
-    assert found["frequency"] == pytest.approx(1 / linear_period(15, 1010, 64), rel=1e-9)
-
-
-def test_step_parameters_remove_a_steady_drift(monkeypatch):
-    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run(drift=0.05e-12))
-    found = blocks.step_parameters("test", 15, 530)
-    assert found["prop_lsb"] == pytest.approx(1.25e-15 / linear_period(15, 530, 64), rel=1e-3)
-
-
-def test_step_parameters_refuse_bad_codes_and_runs(monkeypatch):
-    monkeypatch.setattr(blocks, "tuning_run", fake_tuning_run())
-    for band, integ in ((64, 500), (15, 1024), (15, -1), (15, 500.0)):
-        with pytest.raises(ValueError):
-            blocks.step_parameters("test", band, integ)
-    monkeypatch.setattr(blocks, "tuning_run", lambda points, *args: [4.0e9, 4.1e9, 4.1e9, 4.1e9])
-    with pytest.raises(ValueError):
-        blocks.step_parameters("test", 15, 530)
+    # the survey reads the ring 1% fast, so the first span lies about 180 codes from the lock
+    survey = [(0, 1.01 / linear_period(0, 512, 64)), (20, 1.01 / linear_period(20, 512, 64))]
+    monkeypatch.setattr(blocks, "survey", lambda name: survey)
+    monkeypatch.setattr(blocks, "tuning_run", fake_run)
+    points, steps = blocks.tuning("test", ratios=[16])
+    lock = (1 / (16 * F_REF) - linear_period(steps[16]["band"], 0, 64)) / 14e-15
+    assert steps[16]["integ"] == round(lock)
+    assert [name for name in decks if name.startswith("test/tuning1")], decks
+    spans = sorted(abs(point[1] - lock) for point in points if point[0] == steps[16]["band"] and point[2] == 127)
+    assert spans[0] <= 65 and spans[-1] > 64 + blocks.SPAN_MARGIN
 
 
 # restart
