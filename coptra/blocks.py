@@ -338,9 +338,15 @@ def restart_run(name, start, target, codes):
 
 
 def survey(name, bands=(0, 20)):
-    """Two bands at integ 512 on the oscillator deck, for the band prediction only."""
-    results = dco.measure([dco.Point(band, 512) for band in bands], name)
-    return [(band, result.frequency) for band, result in zip(bands, results)]
+    """Two bands at integ 512 on the analog top, for the band prediction only.
+
+    The oscillator deck runs about 0.65% fast of the analog top, 50 to 250
+    integral codes, so it only sets the windows' expected frequencies.
+    """
+    rough = [result.frequency for result in dco.measure([dco.Point(band, 512) for band in bands], f"{name}/rough")]
+    points = [(band, 512, dco.PROP_MID) for band in bands]
+    values = tuning_run(points, f"{name}/top", [dco.window_periods(value) for value in rough], rough)
+    return list(zip(bands, values))
 
 
 def job_length(job):

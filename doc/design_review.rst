@@ -513,3 +513,64 @@ Review of the revised plan
      - Settling run on the fitted ring and divider with the transistor
        detector; tracking run from a fractional trim.
      - ``loop`` bench CPU at every corner in the README.
+
+Third review: the loop at calibration's gains
+---------------------------------------------
+
+The loop, the model and the logic were read as code, decks and run logs, with
+the loop's raw waveforms read edge by edge, and the model was run with the
+block files of two revisions. P5 to P7 go with the relock work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ``model_agreement`` compared the transistors with the model fed from
+       the loop deck's own measurement, so it checked the model's equations
+       but not the parameters that every model row uses; with the model
+       bench's parameters the step's correction differed by 9.3, 117 and
+       7.0% at tt, ss_hot and ff_cold.
+     - high
+     - The row's figure is the model on the step run's edges with the model
+       bench's tuning points and steps, measured by the model bench's own code
+       in the loop bench's folder; the comparison with the loop's own
+       parameters is printed beside it (``step_error_loop_pct``). The model's
+       ring at a ratio is placed on the period measured at that ratio's lock
+       codes, and a ratio whose lock code falls outside the span measured about
+       it is measured again about that code.
+     - ``model_agreement`` and the project row ``model_ring_offset`` at every
+       corner.
+   * - P2
+     - The model bench timed the ring 0.1 to 0.8 ns after release or a code
+       change while the bank plates settle for nanoseconds, so its ring sat
+       161 to 681 ppm slow of the loop deck and its integral step spread 6.9%
+       over the calibrated bands at tt.
+     - high
+     - One wait rule and one edge reader in ``coptra/dco.py`` for every
+       oscillator deck (the oscillator bench, the model bench's tuning,
+       restart and drift runs, the loop bench's open-loop trim): the wait grows
+       with the capacitance switched, and each window holds a set number of
+       periods and at least 2 ns.
+     - Project row ``osc_settled`` (the window that the rule opens against the
+       same window 100 ns later) at every corner; the model bench's
+       ``integ_step_spread_pct``.
+   * - P3
+     - The refresh scales every other entry by N_run / N_e, exact only if an
+       integral LSB is the same time step in every band; relock rose to
+       74.5 µs at tt and never ended at ss_hot and ff_cold.
+     - high
+     - With the relock work. The spread of the step that it exposed came from
+       P2's timing and is gone (see the design notes).
+     - ``relock`` at every corner, listed in ``signoff/pending``.
+   * - P4
+     - ``tests/cases/blocks_tt.json`` still held the underflowed metastable
+       window that its generator no longer writes.
+     - low
+     - Every generated case file is written again by its generator after P2.
+     - The model tests on the regenerated files.

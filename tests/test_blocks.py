@@ -249,6 +249,27 @@ def test_tuning_run_fails_on_a_window_past_the_next_change(synthetic_tuning):
         blocks.tuning_run(points, "test", periods, expected)
 
 
+def test_survey_reads_the_analog_top_at_the_oscillator_deck_s_frequencies(monkeypatch):
+    class Rough:
+        def __init__(self, point):
+            self.frequency = 1.0065 / linear_period(point.band, point.integ, point.prop)
+
+    runs = []
+
+    def fake_run(points, name, periods, frequencies):
+        runs.append((points, periods, frequencies))
+        return [1 / linear_period(*point) for point in points]
+
+    monkeypatch.setattr(blocks.dco, "measure", lambda points, name: [Rough(point) for point in points])
+    monkeypatch.setattr(blocks, "tuning_run", fake_run)
+    found = blocks.survey("test")
+    assert found == [(0, pytest.approx(1 / linear_period(0, 512, 64))), (20, pytest.approx(1 / linear_period(20, 512, 64)))]
+    (points, periods, frequencies), = runs
+    assert points == [(0, 512, 64), (20, 512, 64)]
+    assert frequencies == [pytest.approx(1.0065 / linear_period(band, 512, 64)) for band in (0, 20)]
+    assert periods == [dco.window_periods(frequency) for frequency in frequencies]
+
+
 def test_tuning_measures_again_about_a_lock_code_outside_its_span(monkeypatch):
     decks = []
 
