@@ -23,7 +23,11 @@ Every loop run writes the gains that calibration's arithmetic gives at its corne
 | tracking | 25 judged edges in the tracking gear from the fractional trim, for the spur, the limit cycle (peak to peak of feedback minus reference at the detector) and power; it fails on a drift over 2 ps or a mean period off by more than one integral LSB |
 | settling | the transistor detector behind the kit reference buffer and the kit retiming flop, with the ring and divider behavioural and fitted to the loop deck's open-loop run at the corner, from the preset codes and a 15 ps phase error until 32 judged cycles after the lock flag rises |
 
-The tracking run forces the tracking gear from its first decision through the control register's force bit, a test setting, because the lock detector's quiet count would take 64 more cycles. The duty-cycle corrector, the clock gate, the doubled wire-load rerun and the logic's OpenROAD flow are not built yet, and the relock time misses the specification. `signoff/pending` lists every part and row that is still open.
+The tracking run forces the tracking gear from its first decision through the control register's force bit, a test setting, because the lock detector's quiet count would take 64 more cycles. The model is compared with the step run on the same edges with the parameters that the model bench measures at that corner (the bench runs the model bench's tuning runs again in its own folder, because benches share no results), and with the loop's own measurement of the ring beside it as a project figure.
+
+Every oscillator deck that gives a figure, in the oscillator, model and loop benches, waits after release or a code change by one rule that grows with the capacitance switched, and is read by one edge reader over a set number of ring periods (`coptra/dco.py`, design note "Bank settling rule"). Every wire load is the corner's `cwire` times `wire_factor`, which `signoff/wire_nominal.sp` sets to 1 and `signoff/wire_double.sp` to 2, chosen by the configuration's `wire` variable.
+
+The duty-cycle corrector, the clock gate and the logic's OpenROAD flow are not built yet, the doubled wire-load rerun has not been run, and the relock time misses the specification. `signoff/pending` lists every part and row that is still open.
 
 ## Results
 
@@ -90,7 +94,7 @@ make lock    # the whole transistor loop at typical from the 15 ps start (severa
 make test    # unit tests, then the whole sign-off run, then the open items
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic` and `make reset` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step. `make logic-faults` runs the logic bench in three copies of the project, each with one deliberate band-search bug (`tests/faults/`), and fails unless each bug is caught by the cases that must catch it: the reversed comparison and the deleted failure rules by both unreachable-reference cases, the inverted middle-half rule by the calibration case.
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, which runs the sign-off on the nominal wire loads. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic` and `make reset` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step. `make wire2` runs the whole sign-off again with every wire load doubled (`signoff run signoff/coptra.toml -D wire=double`, about an hour on 8 cores, left out of CI) and prints each row's figure with nominal and doubled wire beside the change and whether the row is still met, from a nominal run's folder (`NOMINAL=`, `build/signoff/coptra-nominal` by default); before the table it prints the proportional step with both settings, which the wire load sets, as a check that the doubling reached every deck. `make crossings` runs the buffer, detector, divider and oscillator benches and the model bench's restart runs at the four crossings of the specification's ranges that the corners leave out, outside CI, and prints one table (`build/crossings.md`). `make logic-faults` runs the logic bench in three copies of the project, each with one deliberate band-search bug (`tests/faults/`), and fails unless each bug is caught by the cases that must catch it: the reversed comparison and the deleted failure rules by both unreachable-reference cases, the inverted middle-half rule by the calibration case.
 
 ## Tools
 

@@ -165,10 +165,26 @@ The model bench wrote a metastable window of 1.88e-319 s at tt and 0 at ff_cold.
 The model needs instead the band in which the noiseless detector's decision is not set by the sign of its input. The bench takes it from the bisection after both presets and the sweep toward each flip point, from the last early decision below every other outcome to the first late decision above every other outcome, so it holds the flip point's dependence on the cycles before and the last bracket of the search (0.98 fs). The model receives the wider of that band and the unresolved band, formed from their logarithms. At tt no sample near the flip point followed its preset, and the window is half the last bracket, 0.49 fs, which is an upper bound rather than a measured width. At ff_cold the sweep samples 50, 20, 5 and 1 fs past the late side's flip point kept the early decision of their preset, and the window is 39.6 fs. The detector noise (76 fs at tt and 54 fs at ff_cold, estimates with the simulator's default device noise) is drawn separately in the model and is larger than both. The model's detector runs now bisect the flip point after both presets, as the bbpd bench does, in place of the bisection after early presets alone. The bbpd bench and the model's detector runs fail on a window below 1e-3 fs, the resolution to which the sources place the feedback edges, and on one wider than the time to capture. The figures are from `benches/bbpd.py` at tt (234 CPU s) and ff_cold (380 CPU s) and from `detector.for_model` at tt (window 0.49 fs, 125 CPU s), all on the schematic netlist on a busy machine.
 
 ### Tuning points
-Proportional steps measured right after a band change ranged from 0.5 to 10.7 ppm, because the ring was still settling, and a change of the integral code's upper bits left one ring period about 1.8% long. The tuning deck waits 0.45 ns after such a change, measures the integral point first, and takes the proportional step from symmetric points (prop 0, 127, 0) that cancel a steady drift. The analog top without XSPICE stalled at the retiming flop's first clock edge at trtol 7 and runs at trtol 1, as the loop deck does.
+The model bench's band survey reads bands 0 and 20 at integral code 512 on the analog top. It read them on the oscillator deck before, which runs about 0.65% fast of the analog top (50 to 250 integral codes over the corners), so at tt the first span of step points lay about 100 codes from the lock code at every ratio. The oscillator deck now only sets the windows' expected frequencies, and at tt the survey on the analog top predicted the band of every ratio and its code within 78 codes of the lock codes of a model bench run at tt before it (survey run at commit d63d9ab, outside sign-off). A ratio whose lock code falls more than 16 codes outside the 128-code span it was measured over is measured again about that code, because the integral step is not linear across the array's carries. At tt the ratio-16 lock code 646, 102 codes beyond its span, put the model's ring 30.4 ppm (0.51 integral LSB) fast of the loop deck at the step run's codes (loop bench, signoff sim at commit b68eae0), and measured about that code the same ring sat 12.5 ppm slow (0.21 LSB, tuning runs at commit cf69ad9 outside sign-off, against the same loop run). Proportional steps come from symmetric points (prop 0, 127, 0) that cancel a steady drift. The analog top without XSPICE stalled at the retiming flop's first clock edge at trtol 7 and runs at trtol 1, as the loop deck does. The divider stays in reset in these runs: with it running at ratio 16 the ring read 1.9 ppm slower at tt (band 15, code 645) and 0.8 ppm slower at ss_hot (band 4, code 438).
 
 ### Restart delay
 The first divided edge after a restart lands 266 ps late at tt (348 ps at ss_hot, 211 ps at ff_cold): 18 ps of reference buffer, 32 ps of flop, 71 to 78 ps to the first rise of p0, a first ring period 39 to 54 ps long, and 90 to 93 ps from p0 to the feedback. The plan holds it under 100 ps.
+
+### Bank settling rule
+Every oscillator deck that gives a figure waits by one rule before its timing window opens and is read by one reader, both in `coptra/dco.py`. The wait after release or a code change is 1.5 ns and 0.5 ns more for each doubling of the capacitance switched, counted in coarse LSB from the weights of the bits that change, with release counted as the whole bank: 1.5 ns after a proportional change, 2.3 ns after the integral's full scale, 4.5 ns after release or a change from band 31 to 32. A window holds a set number of ring periods, so that runs that are compared hold the same number of edges, and lasts at least 2 ns, because the cubic edge times carry errors of a small fraction of a picosecond, which a 0.5 ns window at 8.4 GHz read as 114 ppm at tt.
+
+The rule came from one stepped oscillator run a corner at commit 531db20, outside sign-off, released at the fastest code and then moved to the slowest code, band 31, band 32, integral code 0, integral code 1023 and proportional code 0, each held 30 ns. A window opened by the rule read within 4 ppm of the same window 14 ns later at tt, ss_hot and ff_cold, where 2 ns windows opened 1 ns after release at the fastest code read 127, 345 and 612 ppm off. An opening switch disturbs the ring far more than a closing one (after the integral's full scale opened, the ring read 0.9 ppm off 1 ns later at tt), but the rule counts both. In the oscillator bench at ss_hot (signoff sim at commit b68eae0) the window that the rule opens read within 1.01 ppm of the same number of periods 100 ns later, after release at the fastest code, a change to the slowest code, a change from band 31 to 32 and a full-scale integral change that opened every switch (`osc_settled_ppm`). In the same run the fastest code read 5.5975 GHz both in its window and 100 ns later, so the 5.676 GHz that the third review reports for a settled ring at ss_hot comes from a deck outside the project that differs from this one, not from settling.
+
+The oscillator bench's extremes, band sweep, steps, ripple run and settling row, the model bench's survey, tuning, restart and drift runs and the loop bench's open-loop trim all follow the rule. The restart runs keep the first divided edge, which times the restart itself, and take the ring period that the restart delay is measured against from a settled window after it, because the model runs its ring at the settled period; at ss_hot ratio 18 that period is 222.25 ps against 222.48 ps from the edges before the first divided edge, and the restart delays moved by 1 to 4 ps. The drift runs hold the same number of periods, and the supply sensitivity at tt reads 250.6 %/V, where the former runs, with four edges against three, read 256.5 (model bench runs at tt and ss_hot during the work of commit b68eae0).
+
+### Integral step across the bands
+Timed on the settled ring, the integral step in time (the fractional step times the period at each ratio's lock codes) spreads 0.74% over the seven calibrated bands at tt, 14.68 to 14.79 fs, with every ratio within 0.28% of its neighbours. The 6.9% spread and the low band 15 that the third review found came from the early timing. At ss_hot the spread is 3.55%, with no single band out of line: the step falls smoothly from 30.37 fs at band 9 (ratio 12) to 29.31 fs at band 2 (ratio 18), faster toward the top, so ratio 18 reads 2.0% below ratio 17. The cause of that trend has not been analysed. (Model bench runs at tt and ss_hot during the work of commit b68eae0, `integ_step_spread_pct`.)
+
+### Detector deck step
+The model bench's detector noise moved by about a third with whether the resolution deck's 2 ps attempt stalled and was repeated at 1 ps. At ff_cold 9 of the 22 detector decks stalled at 2 ps ("timestep too small", 10 to 15 ps after a reference edge), and gear at 2 ps stalled the same way. Every detector deck now runs once at a 1 ps maximum step with trap, which ran through at tt, ss_hot and ff_cold, and a stall fails the run. Against a 0.5 ps step at ff_cold the noise moved by 0.3% (0.03018 against 0.03010 ps), the regeneration time constant by 1.5% and the offset sigma by 4%, so the figures are the circuit's. The 2 ps resolution deck had given a time constant of 2.28 ps against 2.54 ps, and so a noise 16% higher. The detector runs took 80, 101 and 93 CPU s at tt, ss_hot and ff_cold (`detector.for_model` outside sign-off), and the bbpd bench's rows held at all three corners (slowest decision 43.5, 58.7 and 32.9 ps). The metastable window is 0.488 fs at every corner, half the last bracket of the flip-point search, an upper bound as before.
+
+### Detector sign at the slow cold crossing
+At slow transistors, -40 °C and 0.665 V (`make crossings`), the bbpd bench gave one wrong decision. Mismatch seed 4 flips 2.49 ps late, past the 2 ps that `detector_sign` judges, on a mean offset of 1.11 ps and an offset sigma of 0.89 ps over the six seeds (1.19 and 0.86 ps in a second run, the same decision). At the three corners and the other three crossings every decision was right, with mean offsets of -0.59 to 0.15 ps. The detector is not mended yet, and the case stands in `signoff/pending`.
 
 ## Measurements
 
@@ -217,11 +233,8 @@ The model bench ran two ngspice processes at a time (the detector runs beside th
 
 Running in series does not lower the CPU time. At tt the bench took 1484 CPU s and 32 minutes of wall time (`SIGNOFF_CORNER=tt python3 benches/model.py`, on a machine with a load average of about 8 from other runs). The two tuning decks took 17.4 of those minutes, the restarts 5.6, the drift runs 2.0, the detector 2.3, the ring noise 3.7 (178 CPU s) and the model 0.75. A run of this length at ff_cold, with its ngspice runs yielding to the loop bench's, can come near the bench's 40-minute limit.
 
-### Steps at ratio 16 for the loop bench
-`blocks.step_parameters(name, band, integ)` runs the model bench's four step points at one band, with the 128-code integral span centred on the given code, on the analog top with the model bench's settings, windows and settling times. At tt, band 15 and integral code 546, it gave 3.99943 GHz, 58.42 ppm an integral LSB and 5.18 ppm a proportional LSB, with 16 × f_ref at code 543.6. The run covers 5.2 ns of analog top and took 105 CPU s with about six other ngspice processes on the machine. The divider is held in reset, as in every tuning run, so the run gives neither the detector offset nor the fb skew. A restart run into ratio 16 would give the skew for about 150 to 180 CPU s, and the detector's runs take about 140 s. The loop bench already measures the fbb lead in its open-loop run and the flip point from its own decisions.
-
-### Lock code outside the measured span
-In the model bench at tt the band prediction placed the ratio-16 points at integral codes 341 and 469 of band 15, and the lock code came out at 547. That is 78 codes beyond the measured span and across the integral array's major carry at 512, and the bench accepts any lock code inside the integral range. Measured about code 546 (span 482 to 610), the lock came out at 543.6, 3.4 codes (about 200 ppm) lower, with an integral step 1.1% larger and a proportional step 3.8% larger than the bench's 57.79 and 4.99 ppm. A second pass for every ratio whose lock code falls outside its span would remove the extrapolation at the cost of one more deck. That has not been tried.
+### Model bench's ring in the loop bench
+The loop bench compares the transistor step run with the model fed from the model bench's parameters, the ones that every other model row uses. Benches share no results, so the loop bench runs the model bench's survey and tuning runs again in its own folder and builds the model's ring at ratio 16 from them. The model places its fitted curve on the period measured at each ratio's lock codes (the model reference, "Oscillator"), because the cubic misses single points by up to about 200 ppm, and at tt the curve alone put the ring 39 ppm fast at the step run's codes. Both comparisons take the flip point from the transistor runs' decisions. At tt (signoff sim at commit b68eae0) the row read 7.58% with the model bench's parameters and 9.02% with the loop's own, and the model's ring sat 0.51 integral LSB fast of the twin's, before the tuning runs measured again about the lock code. The tuning runs add about 900 CPU s at tt to the bench's main thread, which runs beside the tracking run and ends before it.
 
 ### Limit cycle before the tracking gear settled
 With the block parameters of a sign-off run at ss_hot the model's random jitter read 7.11 ps, against 1.88 ps a run earlier, all of it at ratio 12. The fixed point of K_BB there took the noiseless limit cycle as 14.5 ps: it was the rms of the second half of a 2048-cycle run of the tracking gear from the table entry, and at ratio 12 the tracking gear was still taking up the entry's whole-code frequency error (47 ps peak to peak over the last 1024 cycles). Run for 8192 cycles, the tail is a 0.126 ps limit cycle and the random jitter at ss_hot is 2.06 ps. The measurement now runs 8192 cycles and refuses a tail whose two halves differ by more than half.
@@ -242,11 +255,10 @@ The step run and its twin went one after the other beside the tracking run, so a
 ### Model bench cost
 At ff_cold the model bench took 973 CPU s (`SIGNOFF_CORNER=ff_cold python3 benches/model.py`, with other benches on the machine), 55% of it in the two tuning decks. Their cost follows the ring periods simulated, and none of that time is idle: the windows hold one to two periods, single periods 0.75 to 1 ns after a band change still differ from their point's mean by 20 to 200 ppm, and cutting the proportional windows from 3.1 to 2.2 periods moved the proportional step by up to 5.5% on the same waveforms. Leaving trtol at its default halved the points of a drift deck but moved the frequency by 0.2%, about 75 integral codes. So the bench keeps its runs. The ring-noise decks, which start from the held operating point, now release the ring at 0.2 ns instead of 2 ns, because no probed node moved by more than 1 nV over the longer hold; their figures moved by 0.02%.
 
-Two weaknesses of the bench were seen on the way and are not mended. The detector's noise figure moves by about a third with whether the resolution deck's 2 ps attempt stalls and is repeated at 1 ps, which a small change anywhere in that deck can decide (0.0352 against 0.0228 ps at ff_cold when the detector runs started at 0.5 ns instead of 2.5 ns). The drift runs are timed 0.4 to 1.2 ns after release, while the ring still speeds up by 0.06% a period at tt and 0.28% at ss_hot, and at tt the supply-offset run has four edges in its window against three in the nominal run, so the supply sensitivity reads 256.5 %/V where three edges in each give 251.0 %/V.
-
+Two weaknesses of the bench were seen on the way and have since been mended: the detector's noise figure moved by about a third with whether the resolution deck's 2 ps attempt stalled and was repeated at 1 ps (see Detector deck step), and the drift runs were timed 0.4 to 1.2 ns after release with different edge counts in the runs compared (see Bank settling rule).
 
 ### Oscillator bench cost
-The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled probe run at tt outside sign-off, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck outside sign-off, before the longer wait after the integral's full scale, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold. In the sign-off run at commit 91117f5 it took 452, 424 and 537 CPU s.
+The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled probe run at tt outside sign-off, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck outside sign-off, before the longer wait after the integral's full scale, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold. In the sign-off run at commit 91117f5 it took 452, 424 and 537 CPU s. The waits and windows are now those of the bank settling rule, and the bench took 851 CPU s at ss_hot alone (signoff sim at commit b68eae0), about half of it in the settled check's 474 ns run.
 
 ### Longer step in the settling run
 The settling run's fitted ring drives nothing at the ring's own rate, so its steps sit at the 5 ps maximum between edges, and a longer maximum step was tried to shorten it (the first 400 ns of the sign-off run's settling decks at commit 7181684, run alone). At tt a 10 ps step took 71 CPU s against 119 s, moved the buffered reference edges by up to 0.28 ps and the feedback edges by up to 0.15 ps, and changed no decision in 104 cycles. At ff_cold the same step aborted 72 ps into the run with the timestep too small, after singular-matrix warnings at the retiming flop's internal node, and `rshunt` at 1e12 did not help; at 20 ps tt aborted the same way. At 7 ps ff_cold ran through in 120 against 143 CPU s, but its feedback edges drifted away from the 5 ps run's by up to 2 ps over the first 100 cycles while every decision still had the same sign, so the phase integration itself depends on the step at the ppm level. The settling run keeps the 5 ps step.
