@@ -544,8 +544,9 @@ block files of two revisions. P5 to P7 go with the relock work.
        ring at a ratio is placed on the period measured at that ratio's lock
        codes, and a ratio whose lock code falls outside the span measured about
        it is measured again about that code.
-     - ``model_agreement`` and the project row ``model_ring_offset`` at every
-       corner.
+     - ``model_agreement`` at every corner; the loop bench's
+       ``model_ring_offset_lsb``, listed in ``signoff/pending`` while it misses
+       at ff_cold.
    * - P2
      - The model bench timed the ring 0.1 to 0.8 ns after release or a code
        change while the bank plates settle for nanoseconds, so its ring sat

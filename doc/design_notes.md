@@ -178,7 +178,7 @@ The rule came from one stepped oscillator run a corner at commit 531db20, outsid
 The oscillator bench's extremes, band sweep, steps, ripple run and settling row, the model bench's survey, tuning, restart and drift runs and the loop bench's open-loop trim all follow the rule. The restart runs keep the first divided edge, which times the restart itself, and take the ring period that the restart delay is measured against from a settled window after it, because the model runs its ring at the settled period; at ss_hot ratio 18 that period is 222.25 ps against 222.48 ps from the edges before the first divided edge, and the restart delays moved by 1 to 4 ps. The drift runs hold the same number of periods, and the supply sensitivity at tt reads 250.6 %/V, where the former runs, with four edges against three, read 256.5 (model bench runs at tt and ss_hot during the work of commit b68eae0).
 
 ### Integral step across the bands
-Timed on the settled ring, the integral step in time (the fractional step times the period at each ratio's lock codes) spreads 0.74% over the seven calibrated bands at tt, 14.68 to 14.79 fs, with every ratio within 0.28% of its neighbours. The 6.9% spread and the low band 15 that the third review found came from the early timing. At ss_hot the spread is 3.55%, with no single band out of line: the step falls smoothly from 30.37 fs at band 9 (ratio 12) to 29.31 fs at band 2 (ratio 18), faster toward the top, so ratio 18 reads 2.0% below ratio 17. The cause of that trend has not been analysed. (Model bench runs at tt and ss_hot during the work of commit b68eae0, `integ_step_spread_pct`.)
+Timed on the settled ring, the integral step in time (the fractional step times the period at each ratio's lock codes) spreads 0.74% over the seven calibrated bands at tt, 14.68 to 14.79 fs, with every ratio within 0.28% of its neighbours. The 6.9% spread and the low band 15 that the third review found came from the early timing. At ss_hot the spread is 3.55%, with no single band out of line: the step falls smoothly from 30.37 fs at band 9 (ratio 12) to 29.31 fs at band 2 (ratio 18), faster toward the top, so ratio 18 reads 2.0% below ratio 17. The cause of that trend has not been analysed. (Model bench runs at tt and ss_hot during the work of commit b68eae0, `integ_step_spread_pct`.) In the sign-off run at commit d480b8b the spread read 1.06, 3.46 and 0.93% at tt, ss_hot and ff_cold.
 
 ### Detector deck step
 The model bench's detector noise moved by about a third with whether the resolution deck's 2 ps attempt stalled and was repeated at 1 ps. At ff_cold 9 of the 22 detector decks stalled at 2 ps ("timestep too small", 10 to 15 ps after a reference edge), and gear at 2 ps stalled the same way. Every detector deck now runs once at a 1 ps maximum step with trap, which ran through at tt, ss_hot and ff_cold, and a stall fails the run. Against a 0.5 ps step at ff_cold the noise moved by 0.3% (0.03018 against 0.03010 ps), the regeneration time constant by 1.5% and the offset sigma by 4%, so the figures are the circuit's. The 2 ps resolution deck had given a time constant of 2.28 ps against 2.54 ps, and so a noise 16% higher. The detector runs took 80, 101 and 93 CPU s at tt, ss_hot and ff_cold (`detector.for_model` outside sign-off), and the bbpd bench's rows held at all three corners (slowest decision 43.5, 58.7 and 32.9 ps). The metastable window is 0.488 fs at every corner, half the last bracket of the flip-point search, an upper bound as before.
@@ -234,7 +234,7 @@ The model bench ran two ngspice processes at a time (the detector runs beside th
 Running in series does not lower the CPU time. At tt the bench took 1484 CPU s and 32 minutes of wall time (`SIGNOFF_CORNER=tt python3 benches/model.py`, on a machine with a load average of about 8 from other runs). The two tuning decks took 17.4 of those minutes, the restarts 5.6, the drift runs 2.0, the detector 2.3, the ring noise 3.7 (178 CPU s) and the model 0.75. A run of this length at ff_cold, with its ngspice runs yielding to the loop bench's, can come near the bench's 40-minute limit.
 
 ### Model bench's ring in the loop bench
-The loop bench compares the transistor step run with the model fed from the model bench's parameters, the ones that every other model row uses. Benches share no results, so the loop bench runs the model bench's survey and tuning runs again in its own folder and builds the model's ring at ratio 16 from them. The model places its fitted curve on the period measured at each ratio's lock codes (the model reference, "Oscillator"), because the cubic misses single points by up to about 200 ppm, and at tt the curve alone put the ring 39 ppm fast at the step run's codes. Both comparisons take the flip point from the transistor runs' decisions. At tt (signoff sim at commit b68eae0) the row read 7.58% with the model bench's parameters and 9.02% with the loop's own, and the model's ring sat 0.51 integral LSB fast of the twin's, before the tuning runs measured again about the lock code. The tuning runs add about 900 CPU s at tt to the bench's main thread, which runs beside the tracking run and ends before it.
+The loop bench compares the transistor step run with the model fed from the model bench's parameters, the ones that every other model row uses. Benches share no results, so the loop bench runs the model bench's survey and tuning runs again in its own folder and builds the model's ring at ratio 16 from them. The model places its fitted curve on the period measured at each ratio's lock codes (the model reference, "Oscillator"), because the cubic misses single points by up to about 200 ppm, and at tt the curve alone put the ring 39 ppm fast at the step run's codes. Both comparisons take the flip point from the transistor runs' decisions. At tt (signoff sim at commit b68eae0) the row read 7.58% with the model bench's parameters and 9.02% with the loop's own, and the model's ring sat 0.51 integral LSB fast of the twin's, before the tuning runs measured again about the lock code. In the sign-off run at commit d480b8b the row read 8.1, 9.0 and 5.7% at tt, ss_hot and ff_cold, and the ring sat 0.19, 0.06 and 1.81 integral LSB from the twin's. At ff_cold the model bench chose band 39 for ratio 16 and the step runs at band 38, so the ring there came from the fitted curve. The tuning runs run in the bench's main thread after the settling run, beside the tracking run, and the bench at ff_cold took 65 minutes of wall time.
 
 ### Limit cycle before the tracking gear settled
 With the block parameters of a sign-off run at ss_hot the model's random jitter read 7.11 ps, against 1.88 ps a run earlier, all of it at ratio 12. The fixed point of K_BB there took the noiseless limit cycle as 14.5 ps: it was the rms of the second half of a 2048-cycle run of the tracking gear from the table entry, and at ratio 12 the tracking gear was still taking up the entry's whole-code frequency error (47 ps peak to peak over the last 1024 cycles). Run for 8192 cycles, the tail is a 0.126 ps limit cycle and the random jitter at ss_hot is 2.06 ps. The measurement now runs 8192 cycles and refuses a tail whose two halves differ by more than half.

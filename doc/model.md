@@ -30,7 +30,7 @@ The tuning points are fitted as the period against the equivalent code x = 512·
 
 T(b, i, p) = T_fit(b, i_N) + (T_N − T_fit(b_N, i_N)) + L_I·T_N·(i − i_N) + L_P·T_N·(p − 64),
 
-where T_N is the period that the tuning points of band b_N give at (i_N, 64), each point taken back to those codes along the measured steps and the results averaged. The fitted curve sets the coarse steps, the curve is moved onto the period measured at the ratio's own band, and the measured steps replace its local slope. The cubic misses single points by up to about 200 ppm (several integral LSB, `tests/cases/blocks_tt.json`), which the loop cannot take up within the few cycles of a step, so the ring at the lock codes must be the measured one. A fractional drift y of the ring frequency divides every period by 1 + y.
+where T_N is the period that the tuning points of band b_N nearest i_N give at (i_N, 64), each point taken back to those codes along the measured steps and the results averaged (the points within 80 codes of the one nearest i_N, so that a span measured far from the lock code in an earlier pass is left out). The fitted curve sets the coarse steps, the curve is moved onto the period measured at the ratio's own band, and the measured steps replace its local slope. The cubic misses single points by up to 217 ppm in `tests/cases/blocks_tt.json` (several integral LSB), which the loop cannot take up within the few cycles of a step, so the ring at the lock codes must be the measured one. At a band that no ratio was measured at, the ring still comes from the curve. A fractional drift y of the ring frequency divides every period by 1 + y.
 
 ## Divider and detector
 
