@@ -22,9 +22,10 @@ PHASES = [f"p{index}" for index in range(8)]
 # release or a code change grows with the capacitance switched: SETTLE_BASE,
 # and SETTLE_DOUBLING more for each doubling of the capacitance switched,
 # counted in coarse LSB (release counts as the whole bank). With the window
-# opened there the ring was within 5 ppm of its frequency 25 ns later at tt,
-# ss_hot and ff_cold, after release at either end of the range, after a band
-# change that switched 63 coarse LSB and after full-scale integral changes.
+# opened there the ring read within 4 ppm of the same window 14 ns later at
+# tt, ss_hot and ff_cold, after release at the fastest code, a change to the
+# slowest code, a band change that switched 63 coarse LSB and full-scale
+# integral changes (stepped runs at commit 531db20, design notes).
 SETTLE_BASE = 1.5e-9
 SETTLE_DOUBLING = 0.5e-9
 WINDOW_TIME = 2e-9
