@@ -246,8 +246,8 @@ def filter_codes(decisions, band, integ, settings):
 def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_step, coarse, vdd, figures, record):
     """The tracking run, the step run and its twin side by side with the settling run.
 
-    The four ngspice runs go at once, because the loop bench at ff_cold is
-    the longest path of the sign-off run.
+    The four ngspice runs and the model bench's tuning runs go at once,
+    because the loop bench at ff_cold is the longest path of the sign-off run.
     """
     flip_guess = FLIP_SHARE * start["fbb_lead"]
 
@@ -259,13 +259,16 @@ def two_run(folder, analog, band, trim, whole, settings, start, loop_step, prop_
            "prop_lsb": prop_step, "coarse": coarse, "divider_delay": start["divider_delay"],
            "fbb_lead": start["fbb_lead"]}
 
-    with ThreadPoolExecutor(3) as pool:
+    # The model bench's tuning runs go beside them from the start: one deck
+    # at a time, and the longest chain of the bench at ff_cold.
+    with ThreadPoolExecutor(4) as pool:
+        bench_ring = pool.submit(model_bench_ring)
         track = pool.submit(tracking, folder, analog, (band, trim), settings, placed(start, trim, loop_step), vdd,
                             flip_guess, loop_step)
         steps = [pool.submit(step_run, folder, analog, (band, whole), settings, placed(start, whole, loop_step), vdd,
                              frozen) for frozen in (False, True)]
         changes, ref_edges, fb_edges = settling.settling_run(folder, (band, trim), settings, fit, vdd, figures)
-        ring, entry = model_bench_ring()
+        ring, entry = bench_ring.result()
         (step, twin), (track_figures, track_errors, track_decisions) = [run.result() for run in steps], track.result()
     figures.update(track_figures)
     figures["locked"] = figures["settling_locked"]

@@ -94,6 +94,9 @@ def main():
         for ratio, entry in sorted(table.entries.items()):
             figures[f"cal_band_{ratio}"] = entry.band
             figures[f"cal_integ_{ratio}"] = entry.integ
+        # ratios whose steps were measured in a band other than the one calibration picks
+        figures["measured_band_misses"] = sum(entry.band != parameters.steps[ratio]["band"]
+                                              for ratio, entry in table.entries.items())
         figures.update({name: value for name, value in rows.items() if not isinstance(value, str)})
     finally:
         figures["cpu_s"] = spice.cpu_seconds()

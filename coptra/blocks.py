@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from coptra import dco, spice
+from coptra import dco, model, spice
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -183,17 +183,25 @@ def phase_trains(time, waves, vdd):
     return dco.edge_trains(time, [waves[phase] for phase in dco.PHASES], vdd)
 
 
+def divider_ratio(frequency):
+    """The ratio nearest the frequency over f_ref, within the product's ratios, at which the divider counts."""
+    return int(min(max(round(frequency / F_REF), RATIOS.start), RATIOS.stop - 1))
+
+
 def tuning_run(points, name, periods, frequencies, supply_offset=0.0, temperature_offset=0.0):
     """Ring frequency at each (band, integ, prop), visited in turn after one release.
 
     Each point holds its count of periods once the wait after release or
-    after its change has passed. The divider stays in reset, where its
-    clock input loads p0 as it does when running, and the reference stops
-    after the edge that releases the ring.
+    after its change has passed. The divider leaves reset while the ring is
+    held and counts at the ratio nearest each point's expected frequency, as
+    in the running loop; held in reset instead, it left the ring 0.5 ppm
+    faster at ff_cold, band 38, integral code 859. The reference stops after
+    the edge that releases the ring.
     """
     changes, opens, closes = tuning_schedule(points, periods, frequencies)
-    levels = [code_levels(band, integ, prop, 16) for band, integ, prop in points]
-    sequence = [(0.0, {**levels[0], "hold": 0, "drst": 1})]
+    levels = [code_levels(band, integ, prop, divider_ratio(expected))
+              for (band, integ, prop), expected in zip(points, frequencies)]
+    sequence = [(0.0, {**levels[0], "hold": 0, "drst": 1}), (TUNING_EDGE / 2, {"drst": 0})]
     sequence += [(change, level) for change, level in zip(changes[1:], levels[1:])]
     time, waves = simulate(name, schedule(sequence), [TUNING_EDGE], closes[-1],
                            supply_offset=supply_offset, temperature_offset=temperature_offset)
@@ -396,15 +404,36 @@ def step_job(ratio, points):
     return points, [dco.window_periods(expected)] * len(points), [expected] * len(points)
 
 
-def tuning(name, ratios=RATIOS, passes=2):
+def searched_bands(points, steps, ratios):
+    """The band that the product's band search picks at each ratio, on the model's ring from these points."""
+    measured = model.Tuning("tuning", points, steps)
+    return {ratio: model.band_search(measured, ratio, F_REF).band for ratio in ratios}
+
+
+def code_at(points, steps, ratio, band):
+    """The integral code at which the model's ring from these points runs at N x f_ref in the given band."""
+    ring = model.oscillator(model.Tuning("tuning", points, steps), ratio)
+    code = ring.integ_ref + (1 / (ratio * F_REF) - ring.band_period[band]) / ring.integ_step
+    return int(min(max(round(code), 64), dco.INTEG_TOP - 64))
+
+
+def tuning(name, ratios=RATIOS, passes=3):
     """Tuning points and the steps at each ratio, on the analog top.
 
-    The first pass measures at the predicted codes. A ratio whose lock code
-    falls outside the integral range is measured again one pass later at the
-    band that the measured steps point to, and one whose lock code falls more
-    than SPAN_MARGIN codes outside the span it was measured over is measured
-    again about that code, because the step is not linear across the
-    integral array's carries.
+    The first pass measures at the predicted codes. A later pass measures
+    again, at most passes - 1 times, each ratio whose steps do not yet stand
+    where the loop runs:
+    - a lock code outside the integral range, at the band that the measured
+      steps point to;
+    - a band other than the one that the product's band search picks on the
+      model's ring from the points so far, at that band, because the model's
+      ring at a ratio is placed on the period measured at its lock codes and
+      the loop runs in the searched band;
+    - a lock code more than SPAN_MARGIN codes outside the span it was
+      measured over, about that code, because the step is not linear across
+      the integral array's carries.
+    The last pass keeps what it measures; a ratio left off the searched band
+    shows in the model bench's band figures.
     """
     found = survey(f"{name}/survey")
     (band_a, f_a), (band_b, f_b) = found
@@ -415,6 +444,7 @@ def tuning(name, ratios=RATIOS, passes=2):
 
     points, steps = [], {}
     for attempt in range(passes):
+        last = attempt == passes - 1
         chosen = {ratio: step_points(*codes[ratio]) for ratio in codes}
         jobs = [step_job(ratio, chosen[ratio]) for ratio in chosen]
         values = run_jobs(f"{name}/tuning{attempt}", jobs + anchors)
@@ -422,25 +452,31 @@ def tuning(name, ratios=RATIOS, passes=2):
             points += [[*point, value] for point, value in zip(job[0], found_values)]
         anchors = []
 
+        found_steps = {ratio: steps_at(ratio * F_REF, chosen[ratio], found_values)
+                       for ratio, found_values in zip(chosen, values)}
+        inside = {ratio: {"band": entry["band"], "integ": int(round(entry["lock"])),
+                          "integ_lsb": entry["integ_lsb"], "prop_lsb": entry["prop_lsb"]}
+                  for ratio, entry in found_steps.items() if 0 <= entry["lock"] <= dco.INTEG_TOP}
+        searched = searched_bands(points, {**steps, **inside}, inside) if inside and not last else {}
+
         again = {}
-        for ratio, found_values in zip(chosen, values):
-            found_steps = steps_at(ratio * F_REF, chosen[ratio], found_values)
-            lock = found_steps["lock"]
-            (_, upper, _), (_, base, _) = chosen[ratio][:2]
-            measured = base - SPAN_MARGIN <= lock <= upper + SPAN_MARGIN
-            if 0 <= lock <= dco.INTEG_TOP and not measured and attempt < passes - 1:
-                again[ratio] = (found_steps["band"], int(min(max(round(lock), 64), dco.INTEG_TOP - 64)))
+        for ratio, entry in found_steps.items():
+            lock = entry["lock"]
+            if ratio in inside:
+                (_, upper, _), (_, base, _) = chosen[ratio][:2]
+                if not last and searched[ratio] != entry["band"]:
+                    again[ratio] = (searched[ratio], code_at(points, {**steps, **inside}, ratio, searched[ratio]))
+                elif not last and not base - SPAN_MARGIN <= lock <= upper + SPAN_MARGIN:
+                    again[ratio] = (entry["band"], int(min(max(round(lock), 64), dco.INTEG_TOP - 64)))
+                else:
+                    steps[ratio] = inside[ratio]
                 continue
-            if 0 <= lock <= dco.INTEG_TOP:
-                steps[ratio] = {"band": found_steps["band"], "integ": int(round(lock)),
-                                "integ_lsb": found_steps["integ_lsb"], "prop_lsb": found_steps["prop_lsb"]}
-                continue
-            per_band = band_period / found_steps["integ_period"]
+            per_band = band_period / entry["integ_period"]
             shift = round((lock - 512) / per_band)
-            band = int(min(max(found_steps["band"] + shift, 0), 2**dco.BAND_BITS - 1))
-            again[ratio] = (band, int(min(max(round(lock - (band - found_steps["band"]) * per_band), 64),
+            band = int(min(max(entry["band"] + shift, 0), 2**dco.BAND_BITS - 1))
+            again[ratio] = (band, int(min(max(round(lock - (band - entry["band"]) * per_band), 64),
                                           dco.INTEG_TOP - 64)))
-        if not again:
+        if not again or last:
             break
         codes = again
     missing = sorted(set(ratios) - set(steps))

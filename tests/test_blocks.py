@@ -270,23 +270,53 @@ def test_survey_reads_the_analog_top_at_the_oscillator_deck_s_frequencies(monkey
     assert periods == [dco.window_periods(frequency) for frequency in frequencies]
 
 
-def test_tuning_measures_again_about_a_lock_code_outside_its_span(monkeypatch):
+def fake_tuning(monkeypatch, fast=1.01):
+    """blocks.tuning on the linear ring, with a survey that reads the ring fast by the given factor."""
     decks = []
 
     def fake_run(points, name, periods, frequencies):
-        decks.append(name)
+        decks.append((name, points))
         return [1 / linear_period(*point) for point in points]
 
-    # the survey reads the ring 1% fast, so the first span lies about 180 codes from the lock
-    survey = [(0, 1.01 / linear_period(0, 512, 64)), (20, 1.01 / linear_period(20, 512, 64))]
+    survey = [(0, fast / linear_period(0, 512, 64)), (20, fast / linear_period(20, 512, 64))]
     monkeypatch.setattr(blocks, "survey", lambda name: survey)
     monkeypatch.setattr(blocks, "tuning_run", fake_run)
-    points, steps = blocks.tuning("test", ratios=[16])
-    lock = (1 / (16 * F_REF) - linear_period(steps[16]["band"], 0, 64)) / 14e-15
-    assert steps[16]["integ"] == round(lock)
-    assert [name for name in decks if name.startswith("test/tuning1")], decks
-    spans = sorted(abs(point[1] - lock) for point in points if point[0] == steps[16]["band"] and point[2] == 127)
-    assert spans[0] <= 65 and spans[-1] > 64 + blocks.SPAN_MARGIN
+    points, steps = blocks.tuning("test")
+    return decks, points, steps
+
+
+def test_tuning_measures_again_about_a_lock_code_outside_its_span(monkeypatch):
+    # the survey reads the ring 1% fast, so ratio 14's first span lies about 190 codes above its lock code
+    decks, points, steps = fake_tuning(monkeypatch)
+    lock = (1 / (14 * F_REF) - linear_period(steps[14]["band"], 0, 64)) / 14e-15
+    assert steps[14]["integ"] == round(lock)
+    first = [point for name, deck in decks if name.startswith("test/tuning0") for point in deck
+             if point[0] == steps[14]["band"] and point[2] == 127]
+    assert len(first) == 1 and abs(first[0][1] - lock) > 64 + blocks.SPAN_MARGIN
+    spans = sorted(abs(point[1] - lock) for point in points if point[0] == steps[14]["band"] and point[2] == 127)
+    assert spans[0] <= 65
+
+
+def test_tuning_measures_each_ratio_at_the_band_that_the_search_picks(monkeypatch):
+    # ratio 16 is predicted in band 16, at code 143 of it; at code 512 band 15 lies nearer
+    # N x f_ref, so the band search picks band 15, where the lock code is 714
+    decks, points, steps = fake_tuning(monkeypatch)
+    first = {point[0] for name, deck in decks if name.startswith("test/tuning0") for point in deck}
+    assert 16 in first
+    assert steps[16]["band"] == 15
+    assert steps[16]["integ"] == round((1 / (16 * F_REF) - linear_period(15, 0, 64)) / 14e-15)
+    bands = blocks.searched_bands(points, steps, steps)
+    assert bands == {ratio: entry["band"] for ratio, entry in steps.items()}
+
+
+def test_tuning_needs_points_that_determine_the_curve(monkeypatch):
+    # one ratio's four step points and the two end points leave the model's curve open,
+    # so the band search cannot be made and the run stops rather than skip it
+    monkeypatch.setattr(blocks, "survey", lambda name: [(0, 1 / linear_period(0, 512, 64)),
+                                                        (20, 1 / linear_period(20, 512, 64))])
+    monkeypatch.setattr(blocks, "tuning_run", lambda points, *args: [1 / linear_period(*p) for p in points])
+    with pytest.raises(ValueError, match="do not determine"):
+        blocks.tuning("test", ratios=[16])
 
 
 # restart
