@@ -38,23 +38,40 @@ OPEN_PERIODS = 20
 LOOP_DECK_OFFSET = 0.0065
 
 
+PRESET_TRIES = 12
+
+
 def presets():
     """Band and integral code for 4.0 GHz from the oscillator deck, and the band's two integral ends.
 
     Each try measures the two integral ends at one band and moves the band by
     the offset in coarse steps, taken as half the integral span, until the
-    target falls in the middle half.
+    target falls in the middle half. Once bands either side of the target
+    have been measured, a move is at most half the bands between them, because
+    the integral span against a coarse step changes with the wire load and a
+    full move then overshoots back and forth.
     """
     band = 32
-    for _ in range(6):
+    fast, slow = None, None
+    for _ in range(PRESET_TRIES):
         at_zero, at_full = (r.frequency for r in dco.measure([dco.Point(band, 0), dco.Point(band, dco.INTEG_TOP)],
                                                              "loop_presets"))
         code = dco.integ_code(F_TARGET, at_zero, at_full)
         if dco.INTEG_TOP / 4 <= code <= 3 * dco.INTEG_TOP / 4:
             return band, int(round(code)), at_zero, at_full
-        steps = round((code - dco.INTEG_TOP / 2) / (dco.INTEG_TOP / 2))
-        band = min(max(band + (steps or int(np.sign(code - dco.INTEG_TOP / 2))), 0), 2**dco.BAND_BITS - 1)
-    raise spice.SimulationError(f"no band puts {F_TARGET / 1e9:.3f} GHz in the middle half")
+        if code > dco.INTEG_TOP / 2:
+            fast = band if fast is None else max(fast, band)
+        else:
+            slow = band if slow is None else min(slow, band)
+        steps = round((code - dco.INTEG_TOP / 2) / (dco.INTEG_TOP / 2)) or int(np.sign(code - dco.INTEG_TOP / 2))
+        if fast is not None and slow is not None:
+            if slow - fast <= 1:
+                break
+            limit = max((slow - fast) // 2, 1)
+            steps = int(np.clip(steps, -limit, limit))
+        band = min(max(band + steps, 0), 2**dco.BAND_BITS - 1)
+    raise spice.SimulationError(f"no band puts {F_TARGET / 1e9:.3f} GHz in the middle half "
+                                f"(last band {band}, integral code {code:.0f} for it)")
 
 
 def open_pair(folder, name, analog, band, first, second, settings, vdd):

@@ -543,10 +543,11 @@ block files of two revisions. P5 to P7 go with the relock work.
        parameters is printed beside it (``step_error_loop_pct``). The model's
        ring at a ratio is placed on the period measured at that ratio's lock
        codes, and a ratio whose lock code falls outside the span measured about
-       it is measured again about that code.
-     - ``model_agreement`` at every corner; the loop bench's
-       ``model_ring_offset_lsb``, listed in ``signoff/pending`` while it misses
-       at ff_cold.
+       it, or that was measured in a band other than the one calibration
+       picks on the model, is measured again there.
+     - ``model_agreement`` at every corner; project rows ``model_ring_offset``
+       (0.10, 0.08 and 0.44 integral LSB at tt, ss_hot and ff_cold) and
+       ``model_band`` (0 at every corner), sign-off run at commit d9d046d.
    * - P2
      - The model bench timed the ring 0.1 to 0.8 ns after release or a code
        change while the bank plates settle for nanoseconds, so its ring sat

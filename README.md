@@ -31,7 +31,7 @@ The duty-cycle corrector, the clock gate and the logic's OpenROAD flow are not b
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit d480b8b in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 73 minutes of wall time (4389 s) on this project's 8-core machine: the unit tests passed (352, with 3 expected failures), the spec check took 4322 s with 25 of its 31 items met, and the faults check 42 s with its one item met. The six spec items that did not pass are listed in `signoff/pending`: power (the corrector is not built), relock (not met), duty and the three flow rows (not built). Every figure below is from that run. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit d9d046d in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 79 minutes of wall time (4725 s) on this project's 8-core machine: the unit tests passed (354, with 3 expected failures), the spec check took 4654 s with 27 of its 33 items met, and the faults check 48 s with its one item met. The six spec items that did not pass are listed in `signoff/pending`: power (the corrector is not built), relock (not met), duty and the three flow rows (not built). Every figure below is from that run. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -47,18 +47,19 @@ The last sign-off run (`.ci/run` at commit d480b8b in a clean clone beside a cop
 | wrong detector decisions, ≥ 2 ps, six mismatch seeds | 0 | 0 | 0 | 0 | `bbpd`, schematic |
 | slowest decision 50 fs or more from the flip point (project row) | ≤ 500 ps | 43.5 | 58.7 | 32.9 | `bbpd`, schematic |
 | buffer 20 to 80% edge at 20 fF, 4.5 GHz | ≤ 25 ps | 10.2 | 15.8 | 7.0 | `buffer`, schematic |
-| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.64 | 2.13 | 1.10 | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
-| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 7.17 | 32.6 | 17.0 | `model`; not met, listed in `signoff/pending` |
-| acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.7 | 9.7 | 15.9 | `model` |
-| tracking bandwidth, worst ratio | ≤ 4 MHz | 2.57 | 2.57 | 3.11 | `model` |
+| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.62 | 2.10 | 1.09 | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
+| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 7.50 | 36.3 | 19.7 | `model`; not met, listed in `signoff/pending` |
+| acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.6 | 9.6 | 16.3 | `model` |
+| tracking bandwidth, worst ratio | ≤ 4 MHz | 2.56 | 2.57 | 3.13 | `model` |
 | losses of lock in 1 ms of noisy tracking, every ratio (project figure) | 0 | 0 | 0 | 0 | `model` |
-| integral step in time, spread over the calibrated bands (project figure) | | 1.06% | 3.46% | 0.93% | `model` bench's block runs, schematic |
+| integral step in time, spread over the calibrated bands (project figure) | | 0.85% | 3.53% | 0.78% |
+| ratios whose steps were measured outside the band that calibration picks (project row) | 0 | 0 | 0 | 0 | `model` | `model` bench's block runs, schematic |
 | lock from 15 ps, settling run | locked | 1 | 1 | 1 | `loop`, settling run: transistor detector, ring and divider behavioural and fitted at the corner, logic in Verilator |
 | feedback edges a cycle, runs started in lock (project row, count of wrong cycles) | 0 | 0 | 0 | 0 | `loop`, schematic, step, twin and tracking runs |
 | step correction against the frozen twin, share of the decisions' prediction (project row) | 0.5 to 1.5 | 0.97 | 0.99 | 0.95 | `loop`, schematic, step run and twin |
-| model against transistors on the step's correction | ≤ 20% | 8.1 | 9.0 | 5.7 | `loop`, step run and twin against the model on the same edges, with the model bench's parameters |
+| model against transistors on the step's correction | ≤ 20% | 8.8 | 9.0 | 5.5 | `loop`, step run and twin against the model on the same edges, with the model bench's parameters |
 | the same with the loop's own measurement of the ring (project figure) | | 9.0 | 8.9 | 5.5 | `loop` |
-| model's ring against the loop deck's at the step's codes (project figure) | 0.5 LSB, not yet a row | 0.19 | 0.06 | 1.81 | `loop`; listed in `signoff/pending` (`model_ring_offset`) |
+| model's ring against the loop deck's at the step's codes (project row) | ≤ 0.5 LSB | 0.10 | 0.08 | 0.44 | `loop`, the model bench's tuning runs in the loop bench's folder against the twin |
 | reference spur, tracking gear | ≤ −35 dBc | −96.4 | −84.3 | −97.2 | `loop`, schematic, tracking run, 25 judged edges |
 | limit-cycle jitter, tracking gear | ≤ 6 ps | 0.37 | 0.71 | 0.19 | `loop`, schematic, tracking run, 25 judged edges |
 | failed checks of the logic bench, unreachable references included | 0 | 0 | | | `logic`, the RTL in Icarus under cocotb around the model with the typical parameters, run once; its listed misses are relock times over 2 µs, judged by the model's relock row |
@@ -66,13 +67,13 @@ The last sign-off run (`.ci/run` at commit d480b8b in a clean clone beside a cop
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 522, 491 and 525 CPU s, each run's own figure. The trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, and their windows drifted by 0.10, 0.27 and 0.09 ps, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
+Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 512, 483 and 533 CPU s, each run's own figure. The trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, and their windows drifted by 0.10, 0.27 and 0.09 ps, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
 
-The model row takes the model bench's tuning points and steps, measured again by the model bench's own code in the loop bench's folder, and places the model's ring on the period measured at the ratio's lock codes. At tt and ss_hot the model bench chose the step run's band for ratio 16 and its ring sat 11.5 and 7.5 ppm from the twin's. At ff_cold it chose band 39 (code 177) where the step runs at band 38 (code 859), so the ring there came from the fitted curve and sat 48 ppm (1.8 integral LSB) slow; the step's correction still agreed within 5.7%, because 48 ppm moves the phase by only about 2 ps over the ten cycles. Relock now ends at every corner, against 74.5 µs at tt and no relock at ss_hot and ff_cold in the sign-off run before the oscillator runs were timed on a settled ring, but it still misses the specification (the relock work follows).
+The model row takes the model bench's tuning points and steps, measured again by the model bench's own code in the loop bench's folder, and places the model's ring on the period measured at the ratio's lock codes. The tuning runs now measure each ratio in the band that calibration picks on the model (design note "Tuning steps in the calibrated band"); in the run before, at commit d480b8b, the model bench measured ratio 16 at ff_cold in band 39 where the step runs in band 38, and its ring there sat 48 ppm (1.81 integral LSB) slow of the twin's. In this run it sat −6.2, +9.9 and −11.6 ppm (0.10, 0.08 and 0.44 LSB) from the twin's at tt, ss_hot and ff_cold. Relock ends at every corner but still misses the specification (the relock work follows).
 
 The tracking run at tt at a 1.25 ps maximum step instead of 5 ps (`make step-check`, outside sign-off, 2443 CPU s) gave a limit cycle of 0.68 ps against 0.54 ps from the loop bench at 5 ps, both on the revision before the plate resistors moved to vss, so the 5 ps step reads the limit cycle 0.14 ps low, inside the 0.5 ps that the check allows.
 
-The lock transient of the settling run at tt is below (`scripts/plot_lock.py` on the `loop.json` of the sign-off run at commit d480b8b).
+The lock transient of the settling run at tt is below (`scripts/plot_lock.py` on the `loop.json` of the sign-off run at commit d480b8b; the loop bench's own runs gave the same figures at commit d9d046d).
 
 ![Lock transient of the settling run at tt](doc/img/lock_tt.png)
 
@@ -153,13 +154,13 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 3918 s | 3229 s | 5974 s | the last sign-off run, the bench's own figure (ngspice only), the settling runs 522, 491 and 525 s of it; 40, 33 and 65 minutes of wall time |
-| `model` | 1726 s | 1424 s | 3211 s | the last sign-off run, the bench's own figure (ngspice and the model); 47, 42 and 72 minutes of wall time |
-| `osc` | 1094 s | 981 s | 1350 s | the last sign-off run, the bench's own figure; 37, 35 and 23 minutes of wall time |
-| `divider` | 261 s | 221 s | 254 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
-| `bbpd` | 165 s | 160 s | 159 s | the last sign-off run, the bench's own figure |
-| `buffer` | 5 s | 5 s | 5 s | the last sign-off run, the bench's own figure |
-| `logic` | 137 s | | | the last sign-off run, the bench's own figure |
+| `loop`, two-run form | 4126 s | 3248 s | 6248 s | the last sign-off run, the bench's own figure (ngspice only), the settling runs 512, 483 and 533 s of it; 36, 28 and 62 minutes of wall time |
+| `model` | 1870 s | 1396 s | 3450 s | the last sign-off run, the bench's own figure (ngspice and the model); 51, 43 and 77 minutes of wall time |
+| `osc` | 1057 s | 965 s | 1358 s | the last sign-off run, the bench's own figure; 37, 36 and 23 minutes of wall time |
+| `divider` | 252 s | 224 s | 266 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
+| `bbpd` | 162 s | 165 s | 174 s | the last sign-off run, the bench's own figure |
+| `buffer` | 6 s | 6 s | 6 s | the last sign-off run, the bench's own figure |
+| `logic` | 147 s | | | the last sign-off run, the bench's own figure |
 | `make crossings`, each crossing | | | | buffer 5 s, bbpd 87 to 180 s, divider 214 to 285 s, oscillator 954 to 1260 s, restart runs 674 to 1145 s (see Corner crossings), four at a time |
 | `make logic-faults`, three copies | 101, 347 and 343 s | | | outside sign-off at commit cda8132, each copy's logic bench figure, the three side by side |
 | `reset` | under 1 s | | | the last sign-off run |
@@ -167,4 +168,4 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` took 73 minutes of wall time (4389 s), against 54 minutes at commit 5571726. The loop benches start first, each with up to four ngspice runs at niceness 0, so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. Three changes added CPU time: every oscillator window now opens only once the banks have settled and lasts at least 2 ns, the model bench reads its band survey on the analog top and measures a ratio again where its lock code falls outside the span measured about it (both passes ran at ff_cold), and the loop bench runs the model bench's survey and tuning runs again for the model row. The model bench at ff_cold is now the longest path at 72 minutes, 55% more CPU time than before, and the loop bench at ff_cold took 65. No bench reached its limit (loop 80, model 90 minutes), but the oscillator bench at tt took 37 of its 40 minutes, so its limit is now 50. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
+The last `.ci/run` took 79 minutes of wall time (4725 s), against 73 minutes at commit d480b8b and 54 at commit 5571726. The loop benches start first, each with up to five ngspice runs at niceness 0 (the step run, its twin, the tracking run, the settling run and the model bench's tuning runs, one deck at a time), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The model bench's tuning runs now measure each ratio again in the band that calibration picks, which took a third pass at ff_cold, so the model bench at ff_cold is the longest path at 77 minutes of its 90, and the loop bench at ff_cold, whose copy of those runs now starts with its other runs, took 62 of its 80. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).

@@ -165,7 +165,10 @@ The model bench wrote a metastable window of 1.88e-319 s at tt and 0 at ff_cold.
 The model needs instead the band in which the noiseless detector's decision is not set by the sign of its input. The bench takes it from the bisection after both presets and the sweep toward each flip point, from the last early decision below every other outcome to the first late decision above every other outcome, so it holds the flip point's dependence on the cycles before and the last bracket of the search (0.98 fs). The model receives the wider of that band and the unresolved band, formed from their logarithms. At tt no sample near the flip point followed its preset, and the window is half the last bracket, 0.49 fs, which is an upper bound rather than a measured width. At ff_cold the sweep samples 50, 20, 5 and 1 fs past the late side's flip point kept the early decision of their preset, and the window is 39.6 fs. The detector noise (76 fs at tt and 54 fs at ff_cold, estimates with the simulator's default device noise) is drawn separately in the model and is larger than both. The model's detector runs now bisect the flip point after both presets, as the bbpd bench does, in place of the bisection after early presets alone. The bbpd bench and the model's detector runs fail on a window below 1e-3 fs, the resolution to which the sources place the feedback edges, and on one wider than the time to capture. The figures are from `benches/bbpd.py` at tt (234 CPU s) and ff_cold (380 CPU s) and from `detector.for_model` at tt (window 0.49 fs, 125 CPU s), all on the schematic netlist on a busy machine.
 
 ### Tuning points
-The model bench's band survey reads bands 0 and 20 at integral code 512 on the analog top. It read them on the oscillator deck before, which runs about 0.65% fast of the analog top (50 to 250 integral codes over the corners), so at tt the first span of step points lay about 100 codes from the lock code at every ratio. The oscillator deck now only sets the windows' expected frequencies, and at tt the survey on the analog top predicted the band of every ratio and its code within 78 codes of the lock codes of a model bench run at tt before it (survey run at commit d63d9ab, outside sign-off). A ratio whose lock code falls more than 16 codes outside the 128-code span it was measured over is measured again about that code, because the integral step is not linear across the array's carries. At tt the ratio-16 lock code 646, 102 codes beyond its span, put the model's ring 30.4 ppm (0.51 integral LSB) fast of the loop deck at the step run's codes (loop bench, signoff sim at commit b68eae0), and measured about that code the same ring sat 12.5 ppm slow (0.21 LSB, tuning runs at commit cf69ad9 outside sign-off, against the same loop run). Proportional steps come from symmetric points (prop 0, 127, 0) that cancel a steady drift. The analog top without XSPICE stalled at the retiming flop's first clock edge at trtol 7 and runs at trtol 1, as the loop deck does. The divider stays in reset in these runs: with it running at ratio 16 the ring read 1.9 ppm slower at tt (band 15, code 645) and 0.8 ppm slower at ss_hot (band 4, code 438).
+The model bench's band survey reads bands 0 and 20 at integral code 512 on the analog top. It read them on the oscillator deck before, which runs about 0.65% fast of the analog top (50 to 250 integral codes over the corners), so at tt the first span of step points lay about 100 codes from the lock code at every ratio. The oscillator deck now only sets the windows' expected frequencies, and at tt the survey on the analog top predicted the band of every ratio and its code within 78 codes of the lock codes of a model bench run at tt before it (survey run at commit d63d9ab, outside sign-off). A ratio whose lock code falls more than 16 codes outside the 128-code span it was measured over is measured again about that code, because the integral step is not linear across the array's carries. At tt the ratio-16 lock code 646, 102 codes beyond its span, put the model's ring 30.4 ppm (0.51 integral LSB) fast of the loop deck at the step run's codes (loop bench, signoff sim at commit b68eae0), and measured about that code the same ring sat 12.5 ppm slow (0.21 LSB, tuning runs at commit cf69ad9 outside sign-off, against the same loop run). Proportional steps come from symmetric points (prop 0, 127, 0) that cancel a steady drift. The analog top without XSPICE stalled at the retiming flop's first clock edge at trtol 7 and runs at trtol 1, as the loop deck does. The divider leaves reset while the ring is held and counts through these runs at the ratio nearest each point's expected frequency, as in the running loop. Held in reset, it left the ring 1.9 ppm fast at tt (band 15, code 645), 0.8 ppm at ss_hot (band 4, code 438) and 0.5 ppm at ff_cold (band 38, code 859). A divider that was never reset, its flops started from the deck's zero state, put the ring 8.7 ppm fast at ff_cold at the same codes (tuning runs outside sign-off at commit eca4f63).
+
+### Tuning steps in the calibrated band
+The model places its ring at each ratio on the period measured at that ratio's lock codes, and the model's calibration runs the ratio in the band that its band search picks. Where the two bands differed, the model ran its ratio in a band that it knew only from the fitted curve. In the sign-off run at commit d480b8b that was so for ratio 17 at tt and for ratios 13, 14, 16 and 18 at ff_cold, whose first measurements put their lock codes low in a band (77 to 177) where the search picks the band below at a code near 800; at ff_cold the model's ring at ratio 16 sat 1.81 integral LSB (48 ppm) slow of the loop deck's at the step run's codes, band 38, code 859. The tuning runs now measure each ratio again in the band that the product's band search picks on the model's ring from the points so far, at the code where that ring runs at N x f_ref, as well as about a lock code that falls outside its span, for at most three passes. At ff_cold ratio 16 took all three: band 39 about code 389, band 39 about code 177, then band 38 about code 859. The model bench's `measured_band_misses` counts ratios still measured in another band than calibration picks. 
 
 ### Restart delay
 The first divided edge after a restart lands 266 ps late at tt (348 ps at ss_hot, 211 ps at ff_cold): 18 ps of reference buffer, 32 ps of flop, 71 to 78 ps to the first rise of p0, a first ring period 39 to 54 ps long, and 90 to 93 ps from p0 to the feedback. The plan holds it under 100 ps.
@@ -234,7 +237,7 @@ The model bench ran two ngspice processes at a time (the detector runs beside th
 Running in series does not lower the CPU time. At tt the bench took 1484 CPU s and 32 minutes of wall time (`SIGNOFF_CORNER=tt python3 benches/model.py`, on a machine with a load average of about 8 from other runs). The two tuning decks took 17.4 of those minutes, the restarts 5.6, the drift runs 2.0, the detector 2.3, the ring noise 3.7 (178 CPU s) and the model 0.75. A run of this length at ff_cold, with its ngspice runs yielding to the loop bench's, can come near the bench's 40-minute limit.
 
 ### Model bench's ring in the loop bench
-The loop bench compares the transistor step run with the model fed from the model bench's parameters, the ones that every other model row uses. Benches share no results, so the loop bench runs the model bench's survey and tuning runs again in its own folder and builds the model's ring at ratio 16 from them. The model places its fitted curve on the period measured at each ratio's lock codes (the model reference, "Oscillator"), because the cubic misses single points by up to about 200 ppm, and at tt the curve alone put the ring 39 ppm fast at the step run's codes. Both comparisons take the flip point from the transistor runs' decisions. At tt (signoff sim at commit b68eae0) the row read 7.58% with the model bench's parameters and 9.02% with the loop's own, and the model's ring sat 0.51 integral LSB fast of the twin's, before the tuning runs measured again about the lock code. In the sign-off run at commit d480b8b the row read 8.1, 9.0 and 5.7% at tt, ss_hot and ff_cold, and the ring sat 0.19, 0.06 and 1.81 integral LSB from the twin's. At ff_cold the model bench chose band 39 for ratio 16 and the step runs at band 38, so the ring there came from the fitted curve. The tuning runs run in the bench's main thread after the settling run, beside the tracking run, and the bench at ff_cold took 65 minutes of wall time.
+The loop bench compares the transistor step run with the model fed from the model bench's parameters, the ones that every other model row uses. Benches share no results, so the loop bench runs the model bench's survey and tuning runs again in its own folder and builds the model's ring at ratio 16 from them. The model places its fitted curve on the period measured at each ratio's lock codes (the model reference, "Oscillator"), because the cubic misses single points by up to about 200 ppm, and at tt the curve alone put the ring 39 ppm fast at the step run's codes. Both comparisons take the flip point from the transistor runs' decisions. At tt (signoff sim at commit b68eae0) the row read 7.58% with the model bench's parameters and 9.02% with the loop's own, and the model's ring sat 0.51 integral LSB fast of the twin's, before the tuning runs measured again about the lock code. In the sign-off run at commit d480b8b the row read 8.1, 9.0 and 5.7% at tt, ss_hot and ff_cold, and the ring sat 0.19, 0.06 and 1.81 integral LSB from the twin's. At ff_cold the model bench chose band 39 for ratio 16 and the step runs at band 38, so the ring there came from the fitted curve. With the tuning steps measured in the calibrated band ("Tuning steps in the calibrated band"), the sign-off run at commit d9d046d read 0.10, 0.08 and 0.44 integral LSB (-6.2, +9.9 and -11.6 ppm) at tt, ss_hot and ff_cold, and the row `model_ring_offset` holds it within half an LSB. The 11.6 ppm left at ff_cold is between two decks at the same codes, the analog top and the loop deck, with the divider counting in both; its cause has not been found. The tuning runs now start with the step, twin and tracking runs rather than after the settling run, because they are the longest chain of the bench at ff_cold, which took 65 minutes of wall time before.
 
 ### Limit cycle before the tracking gear settled
 With the block parameters of a sign-off run at ss_hot the model's random jitter read 7.11 ps, against 1.88 ps a run earlier, all of it at ratio 12. The fixed point of K_BB there took the noiseless limit cycle as 14.5 ps: it was the rms of the second half of a 2048-cycle run of the tracking gear from the table entry, and at ratio 12 the tracking gear was still taking up the entry's whole-code frequency error (47 ps peak to peak over the last 1024 cycles). Run for 8192 cycles, the tail is a 0.126 ps limit cycle and the random jitter at ss_hot is 2.06 ps. The measurement now runs 8192 cycles and refuses a tail whose two halves differ by more than half.
