@@ -189,6 +189,14 @@ The model bench's detector noise moved by about a third with whether the resolut
 ### Detector sign at the slow cold crossing
 At slow transistors, -40 °C and 0.665 V (`make crossings`), the bbpd bench gave one wrong decision. Mismatch seed 4 flips 2.49 ps late, past the 2 ps that `detector_sign` judges, on a mean offset of 1.11 ps and an offset sigma of 0.89 ps over the six seeds (1.19 and 0.86 ps in a second run, the same decision). At the three corners and the other three crossings every decision was right, with mean offsets of -0.59 to 0.15 ps. The detector is not mended yet, and the case stands in `signoff/pending`.
 
+### Integral span against the wire load
+With every wire load doubled (`make wire2` at commit d9d046d) the band overlap fell from 44.6, 52.9 and 33.9% to 4.6, 18.5 and -14.7% at tt, ss_hot and ff_cold, and at ff_cold 182 MHz of 3.0 to 4.5 GHz fell between bands. The bank's fine arrays take their step from the open switch: an open unit leaves its capacitor in series with its plate's wire and the switch's own capacitance, so it steps by ci^2/(ci+cp). The integral unit is 52 aF against about 160 aF on its plate, so doubling the wire cuts its step by about 40% (26.4 to 15.1 ppm per LSB at ff_cold, and the proportional step to 0.53 of itself at every corner), while the coarse unit, 7.8 fF against about 0.4 fF, moves by about 2%. The integral span then no longer covers a coarse step. The loop bench found no band with 4.0 GHz in the middle half of its span at tt and ss_hot, and at ff_cold its preset fell outside the array, so the doubled run measured no loop row, and the model's calibration failed at ff_cold. A span that holds its overlap would need a plate capacitance that the wire does not dominate, for example a drawn capacitor on each plate several times the wire's, with the unit raised to keep the step; this has not been designed yet, and the rows stand in `signoff/pending`.
+
+In the same run the settled-ring row read 43.3 ppm at ff_cold after release at the fastest code: the plates carry twice the wire capacitance through the same plate resistors, and the wait rule counts the capacitance switched, not the plates' time constant. At ss_hot the divider divided ratios 13, 15 and 17 wrongly at 5.0 GHz and its restart count spread by one cycle.
+
+### Preset search of the loop bench
+The loop bench finds the band for 4.0 GHz on the oscillator deck by moving the band by the target's offset in coarse steps, taking a coarse step as half the integral span. With doubled wire a coarse step is nearly the whole span, and the search moved back and forth between bands 32, 0, 27, 2, 25, 4, 23 and 5 at tt without ending (oscillator deck runs outside sign-off at commit d9d046d). Once bands either side of the target have been measured, a move is now at most half the bands between them. At nominal wire the paths are unchanged (32, 13, 15 at tt; 32, 4 at ss_hot; 32, 40, 37, 38 at ff_cold, the same runs), because no move there left half its bracket.
+
 ## Measurements
 
 ### Tone against the line fit
