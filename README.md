@@ -122,7 +122,7 @@ The lock transient of the settling run at tt is below (`scripts/plot_lock.py` on
 | tracking bandwidth | ≤ 4 MHz | 2.56, 2.17 | 2.57, 1.67 | 3.13, not measured |
 | logic bench and reset rows | 0 | 0, 0 | | |
 
-Bold figures miss. The model's figures with doubled wire at tt and ss_hot are the model bench's printed figures in that run's logs (`spec/model/tt` and `spec/model/ss_hot`); sign-off records none of them, because the model bench failed at ff_cold, where the model's calibration found no lock at ratio 12. No loop row was measured with doubled wire: the loop bench's preset search found no band with 4.0 GHz in the middle of its integral span, first because the search moved back and forth between bands (in that run), then, with the search mended at commit b7bf04f (`signoff sim ... loop -D wire=double`, outside sign-off), because no such band exists at tt and ss_hot (the last two bands tried put 4.0 GHz at integral codes 1233 and 52) and at ff_cold the preset fell outside the integral array. All of this follows from the bank: an open integral unit's step is ci²/(ci+cp), 52 aF against about 160 aF of plate wire and switch, so doubled wire cuts the integral step by about 40% (26.4 to 15.1 ppm per LSB at ff_cold) while the coarse step moves by about 2% (design note "Integral span against the wire load"). The bank is not resized yet. The doubled run's CPU time: `osc` 973, 827 and 1189 s; `model` 1892, 1655 and 2760 s; `divider` 242, 214 and 260 s; `bbpd` 156, 167 and 169 s; `buffer` 5 to 7 s; `logic` 143 s; `loop` 131 to 177 s, each stopping at its presets.
+Bold figures miss. The model's figures with doubled wire at tt and ss_hot are the model bench's printed figures in that run's logs (`spec/model/tt` and `spec/model/ss_hot`); sign-off records none of them, because the model bench failed at ff_cold, where the model's calibration found no lock at ratio 12. No loop row was measured with doubled wire: the loop bench's preset search found no band with 4.0 GHz in the middle of its integral span, first because the search moved back and forth between bands (in that run), then, with the search mended at commit b7bf04f (`signoff sim ... loop -D wire=double`, outside sign-off), because no such band exists at tt and ss_hot (the last two bands tried put 4.0 GHz at integral codes 1233 and 52) and at ff_cold the preset fell outside the integral array. All of this follows from the bank: an open integral unit's step is ci²/(ci+cp), 52 aF against about 160 aF of plate wire and switch, so doubled wire cuts the integral step to 0.57, 0.58 and 0.56 of itself at tt, ss_hot and ff_cold (58.5 to 33.6, 119.6 to 69.2 and 26.8 to 15.1 ppm per LSB, oscillator bench), while for the coarse unit the same formula, with an estimated 0.4 fF of plate wire and switch, gives about 2% (design note "Integral span against the wire load"). The bank is not resized yet. The coarse step's 2% is that estimate, not a measured figure. The doubled run's CPU time: `osc` 973, 827 and 1189 s; `model` 1892, 1655 and 2760 s; `divider` 242, 214 and 260 s; `bbpd` 156, 167 and 169 s; `buffer` 5 to 7 s; `logic` 143 s; `loop` 131 to 177 s, each stopping at its presets.
 
 ### Whole transistor loop
 
@@ -177,17 +177,17 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 
 ## Bench CPU time
 
-CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
+"The last sign-off run" in this table is `.ci/run` at commit a317f6d in a fresh clone with an empty HOME: 76 minutes of wall time (4585 s), spec check 4517 s, faults 45 s, rc 0, every row's figure equal to the run at commit d9d046d that the Results section quotes. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 4126 s | 3248 s | 6248 s | the last sign-off run, the bench's own figure (ngspice only), the settling runs 512, 483 and 533 s of it; 36, 28 and 62 minutes of wall time |
-| `model` | 1870 s | 1396 s | 3450 s | the last sign-off run, the bench's own figure (ngspice and the model); 51, 43 and 77 minutes of wall time |
-| `osc` | 1057 s | 965 s | 1358 s | the last sign-off run, the bench's own figure; 37, 36 and 23 minutes of wall time |
-| `divider` | 252 s | 224 s | 266 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
-| `bbpd` | 162 s | 165 s | 174 s | the last sign-off run, the bench's own figure |
-| `buffer` | 6 s | 6 s | 6 s | the last sign-off run, the bench's own figure |
-| `logic` | 147 s | | | the last sign-off run, the bench's own figure |
+| `loop`, two-run form | 3887 s | 3019 s | 6071 s | the last sign-off run, the bench's own figure (ngspice only); 35, 27 and 62 minutes of wall time |
+| `model` | 1826 s | 1386 s | 3416 s | the last sign-off run, the bench's own figure (ngspice and the model); 48, 41 and 75 minutes of wall time |
+| `osc` | 1044 s | 937 s | 1375 s | the last sign-off run, the bench's own figure; 35, 34 and 23 minutes of wall time |
+| `divider` | 254 s | 220 s | 278 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
+| `bbpd` | 173 s | 173 s | 170 s | the last sign-off run, the bench's own figure |
+| `buffer` | 6 s | 6 s | 5 s | the last sign-off run, the bench's own figure |
+| `logic` | 140 s | | | the last sign-off run, the bench's own figure |
 | `make crossings`, each crossing | | | | buffer 5 s, bbpd 87 to 180 s, divider 214 to 285 s, oscillator 954 to 1260 s, restart runs 674 to 1145 s (see Corner crossings), four at a time |
 | `make logic-faults`, three copies | 101, 347 and 343 s | | | outside sign-off at commit cda8132, each copy's logic bench figure, the three side by side |
 | `reset` | under 1 s | | | the last sign-off run |
@@ -195,4 +195,4 @@ CPU time of one run of each bench, ngspice included, on this project's machine (
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The last `.ci/run` took 79 minutes of wall time (4725 s), against 73 minutes at commit d480b8b and 54 at commit 5571726. The loop benches start first, each with up to five ngspice runs at niceness 0 (the step run, its twin, the tracking run, the settling run and the model bench's tuning runs, one deck at a time), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The model bench's tuning runs now measure each ratio again in the band that calibration picks, which took a third pass at ff_cold, so the model bench at ff_cold is the longest path at 77 minutes of its 90, and the loop bench at ff_cold, whose copy of those runs now starts with its other runs, took 62 of its 80. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
+The `.ci/run` at commit d9d046d took 79 minutes of wall time (4725 s) and the one at a317f6d 76 minutes (4585 s), against 73 minutes at commit d480b8b and 54 at commit 5571726. The loop benches start first, each with up to five ngspice runs at niceness 0 (the step run, its twin, the tracking run, the settling run and the model bench's tuning runs, one deck at a time), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The model bench's tuning runs now measure each ratio again in the band that calibration picks, which took a third pass at ff_cold, so the model bench at ff_cold is the longest path at 77 minutes of its 90 at d9d046d (75 at a317f6d), and the loop bench at ff_cold, whose copy of those runs now starts with its other runs, took 62 of its 80 in both runs. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).

@@ -168,7 +168,7 @@ The model needs instead the band in which the noiseless detector's decision is n
 The model bench's band survey reads bands 0 and 20 at integral code 512 on the analog top. It read them on the oscillator deck before, which runs about 0.65% fast of the analog top (50 to 250 integral codes over the corners), so at tt the first span of step points lay about 100 codes from the lock code at every ratio. The oscillator deck now only sets the windows' expected frequencies, and at tt the survey on the analog top predicted the band of every ratio and its code within 78 codes of the lock codes of a model bench run at tt before it (survey run at commit d63d9ab, outside sign-off). A ratio whose lock code falls more than 16 codes outside the 128-code span it was measured over is measured again about that code, because the integral step is not linear across the array's carries. At tt the ratio-16 lock code 646, 102 codes beyond its span, put the model's ring 30.4 ppm (0.51 integral LSB) fast of the loop deck at the step run's codes (loop bench, signoff sim at commit b68eae0), and measured about that code the same ring sat 12.5 ppm slow (0.21 LSB, tuning runs at commit cf69ad9 outside sign-off, against the same loop run). Proportional steps come from symmetric points (prop 0, 127, 0) that cancel a steady drift. The analog top without XSPICE stalled at the retiming flop's first clock edge at trtol 7 and runs at trtol 1, as the loop deck does. The divider leaves reset while the ring is held and counts through these runs at the ratio nearest each point's expected frequency, as in the running loop. Held in reset, it left the ring 1.9 ppm fast at tt (band 15, code 645), 0.8 ppm at ss_hot (band 4, code 438) and 0.5 ppm at ff_cold (band 38, code 859). A divider that was never reset, its flops started from the deck's zero state, put the ring 8.7 ppm fast at ff_cold at the same codes (tuning runs outside sign-off at commit eca4f63).
 
 ### Tuning steps in the calibrated band
-The model places its ring at each ratio on the period measured at that ratio's lock codes, and the model's calibration runs the ratio in the band that its band search picks. Where the two bands differed, the model ran its ratio in a band that it knew only from the fitted curve. In the sign-off run at commit d480b8b that was so for ratio 17 at tt and for ratios 13, 14, 16 and 18 at ff_cold, whose first measurements put their lock codes low in a band (77 to 177) where the search picks the band below at a code near 800; at ff_cold the model's ring at ratio 16 sat 1.81 integral LSB (48 ppm) slow of the loop deck's at the step run's codes, band 38, code 859. The tuning runs now measure each ratio again in the band that the product's band search picks on the model's ring from the points so far, at the code where that ring runs at N x f_ref, as well as about a lock code that falls outside its span, for at most three passes. At ff_cold ratio 16 took all three: band 39 about code 389, band 39 about code 177, then band 38 about code 859. The model bench's `measured_band_misses` counts ratios still measured in another band than calibration picks. 
+The model places its ring at each ratio on the period measured at that ratio's lock codes, and the model's calibration runs the ratio in the band that its band search picks. Where the two bands differed, the model ran its ratio in a band that it knew only from the fitted curve. In the sign-off run at commit d480b8b that was so for ratio 17 at tt and for ratios 13, 14, 16 and 18 at ff_cold, whose first measurements put their lock codes low in a band (77 to 177) where the search picks the band below at a code near 800; at ff_cold the model's ring at ratio 16 sat 1.81 integral LSB (48 ppm) slow of the loop deck's at the step run's codes, band 38, code 859. The tuning runs now measure each ratio again in the band that the product's band search picks on the model's ring from the points so far, at the code where that ring runs at N x f_ref, as well as about a lock code that falls outside its span, for at most three passes. At ff_cold ratio 16 took all three: band 39 about code 389, band 39 about code 177, then band 38 about code 859 (the loop bench's copy of the tuning runs in the sign-off run at commit d9d046d, read from its decks). The model bench's `measured_band_misses` counts ratios still measured in another band than calibration picks. 
 
 ### Restart delay
 The first divided edge after a restart lands 266 ps late at tt (348 ps at ss_hot, 211 ps at ff_cold): 18 ps of reference buffer, 32 ps of flop, 71 to 78 ps to the first rise of p0, a first ring period 39 to 54 ps long, and 90 to 93 ps from p0 to the feedback. The plan holds it under 100 ps.
@@ -190,9 +190,9 @@ The model bench's detector noise moved by about a third with whether the resolut
 At slow transistors, -40 °C and 0.665 V (`make crossings`), the bbpd bench gave one wrong decision. Mismatch seed 4 flips 2.49 ps late, past the 2 ps that `detector_sign` judges, on a mean offset of 1.11 ps and an offset sigma of 0.89 ps over the six seeds (1.19 and 0.86 ps in a second run, the same decision). At the three corners and the other three crossings every decision was right, with mean offsets of -0.59 to 0.15 ps. The detector is not mended yet, and the case stands in `signoff/pending`.
 
 ### Integral span against the wire load
-With every wire load doubled (`make wire2` at commit d9d046d) the band overlap fell from 44.6, 52.9 and 33.9% to 4.6, 18.5 and -14.7% at tt, ss_hot and ff_cold, and at ff_cold 182 MHz of 3.0 to 4.5 GHz fell between bands. The bank's fine arrays take their step from the open switch: an open unit leaves its capacitor in series with its plate's wire and the switch's own capacitance, so it steps by ci^2/(ci+cp). The integral unit is 52 aF against about 160 aF on its plate, so doubling the wire cuts its step by about 40% (26.4 to 15.1 ppm per LSB at ff_cold, and the proportional step to 0.53 of itself at every corner), while the coarse unit, 7.8 fF against about 0.4 fF, moves by about 2%. The integral span then no longer covers a coarse step. The loop bench found no band with 4.0 GHz in the middle half of its span at tt and ss_hot, and at ff_cold its preset fell outside the array, so the doubled run measured no loop row, and the model's calibration failed at ff_cold. A span that holds its overlap would need a plate capacitance that the wire does not dominate, for example a drawn capacitor on each plate several times the wire's, with the unit raised to keep the step; this has not been designed yet, and the rows stand in `signoff/pending`.
+With every wire load doubled (`make wire2` at commit d9d046d) the band overlap fell from 44.6, 52.9 and 33.9% to 4.6, 18.5 and -14.7% at tt, ss_hot and ff_cold, and at ff_cold 182 MHz of 3.0 to 4.5 GHz fell between bands. The bank's fine arrays take their step from the open switch: an open unit leaves its capacitor in series with its plate's wire and the switch's own capacitance, so it steps by ci^2/(ci+cp). The integral unit is 52 aF against about 160 aF on its plate, so doubling the wire cut its step to 0.57, 0.58 and 0.56 of itself at tt, ss_hot and ff_cold (oscillator bench, 26.8 to 15.1 ppm per LSB at ff_cold), and the proportional step to 0.53 of itself at every corner, while for the coarse unit, 7.8 fF, the same formula with an estimated 0.4 fF of plate wire and switch gives a change of about 2% (an estimate, not a run). The integral span then no longer covers a coarse step. The loop bench found no band with 4.0 GHz in the middle half of its span at tt and ss_hot, and at ff_cold its preset fell outside the array, so the doubled run measured no loop row, and the model's calibration failed at ff_cold. A span that holds its overlap would need a plate capacitance that the wire does not dominate, for example a drawn capacitor on each plate several times the wire's, with the unit raised to keep the step; this has not been designed yet, and the rows stand in `signoff/pending`.
 
-In the same run the settled-ring row read 43.3 ppm at ff_cold after release at the fastest code: the plates carry twice the wire capacitance through the same plate resistors, and the wait rule counts the capacitance switched, not the plates' time constant. At ss_hot the divider divided ratios 13, 15 and 17 wrongly at 5.0 GHz and its restart count spread by one cycle.
+In the same run the settled-ring row read 43.3 ppm at ff_cold after release at the fastest code: the plates carry twice the wire capacitance through the same plate resistors, and the wait rule counts the capacitance switched, not the plates' time constant. At ss_hot the divider divided ratios 13, 15 and 17 wrongly at 5.0 GHz and its restart count spread by one cycle; the divider's waveforms in that run have not been read, so which stage runs out of time is not known.
 
 ### Preset search of the loop bench
 The loop bench finds the band for 4.0 GHz on the oscillator deck by moving the band by the target's offset in coarse steps, taking a coarse step as half the integral span. With doubled wire a coarse step is nearly the whole span, and the search moved back and forth between bands 32, 0, 27, 2, 25, 4, 23 and 5 at tt without ending (oscillator deck runs outside sign-off at commit d9d046d). Once bands either side of the target have been measured, a move is now at most half the bands between them. At nominal wire the paths are unchanged (32, 13, 15 at tt; 32, 4 at ss_hot; 32, 40, 37, 38 at ff_cold, the same runs), because no move there left half its bracket.
