@@ -4,7 +4,7 @@ CONFIG := signoff/coptra.toml
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults osc divider bbpd buffer loop model logic reset wire2 crossings clean
+.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults osc divider bbpd buffer loop model logic reset flow wire2 crossings clean
 
 all: lock
 
@@ -42,6 +42,10 @@ osc divider bbpd buffer loop model: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset: deps
+	$(SIGNOFF) sim $(CONFIG) $@
+
+# the logic through the stock OpenROAD flow, one core
+flow: deps
 	$(SIGNOFF) sim $(CONFIG) $@
 
 # the logic bench in copies with a deliberate band-search bug each (not in sign-off)

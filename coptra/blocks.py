@@ -2,6 +2,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -212,20 +213,46 @@ def tuning_run(points, name, periods, frequencies, supply_offset=0.0, temperatur
     return [dco.timed(trains, start, count, stop).frequency for start, count, stop in zip(opens, periods, closes)]
 
 
-def predict(survey, ratio, per_band=512):
-    """Band and integral code for N x f_ref from two survey points at integ 512.
+def band_curve(survey):
+    """Period at integ 512 as a function of the band, and integral codes to a band, from the survey.
 
-    survey holds (band, frequency) pairs; the period is taken as linear in the
-    band between and beyond them, with per_band integral codes to a band.
+    The periods at integ 512 are interpolated by a polynomial of up to fourth
+    order, which the model's tuning fit follows within a code at every corner
+    (sign-off run at commit a317f6d); through two bands and the band's steps
+    alone, a line or a parabola left the first pass's codes 50 to 200 codes
+    off. A band measured at two integral codes gives the codes to a band there.
     """
-    (band_a, f_a), (band_b, f_b) = survey
-    if band_a == band_b or not (f_a > 0 and f_b > 0):
+    middle = sorted((point[0], 1 / frequency) for point, frequency in survey if point[1] == 512)
+    if len({band for band, _ in middle}) != len(middle) or len(middle) < 2 \
+            or not all(frequency > 0 for _, frequency in survey):
         raise ValueError(f"survey points {survey} do not give a slope")
-    slope = (1 / f_b - 1 / f_a) / (band_b - band_a)
-    if slope <= 0:
+    bands, periods = np.array(middle).T
+    curve = np.poly1d(np.polyfit(bands, periods, min(len(middle) - 1, 4)))
+    slope = curve.deriv()
+    if not all(slope(band) > 0 for band in (0, 2**dco.BAND_BITS - 1)):
         raise ValueError(f"survey points {survey}: the period does not rise with the band")
-    position = band_a + (1 / (ratio * F_REF) - 1 / f_a) / slope
-    band = int(min(max(round(position), 0), 2**dco.BAND_BITS - 1))
+    spans = [(first, second) for first in survey for second in survey
+             if first[0][0] == second[0][0] and first[0][1] < second[0][1]]
+    if len(spans) != 1:
+        raise ValueError(f"survey points {survey}: need one band at two integral codes")
+    (low, f_low), (high, f_high) = spans[0]
+    integ_period = (1 / f_high - 1 / f_low) / (high[1] - low[1])
+    if integ_period <= 0:
+        raise ValueError(f"survey points {survey}: the period does not rise with the integral code")
+    return curve, slope(low[0]) / integ_period
+
+
+def predict(survey, ratio):
+    """Band and integral code for N x f_ref from the survey.
+
+    The band is the one whose period at integ 512 lies nearest, as the
+    product's band search picks it.
+    """
+    curve, per_band = band_curve(survey)
+    top = 2**dco.BAND_BITS - 1
+    grid = np.linspace(-top, 2 * top, 24 * top + 1)
+    position = float(np.interp(1 / (ratio * F_REF), curve(grid), grid))
+    band = int(min(max(round(position), 0), top))
     integ = int(min(max(round(512 + (position - band) * per_band), 64), dco.INTEG_TOP - 64))
     return band, integ
 
@@ -345,16 +372,22 @@ def restart_run(name, start, target, codes):
     return restart_figures(pin, trains[0], fb, fbb, target, 1 / window.frequency)
 
 
-def survey(name, bands=(0, 20)):
-    """Two bands at integ 512 on the analog top, for the band prediction only.
+SURVEY = [(0, 512, dco.PROP_MID), (16, 512, dco.PROP_MID), (32, 512, dco.PROP_MID), (32, 1023, dco.PROP_MID),
+          (48, 512, dco.PROP_MID), (63, 512, dco.PROP_MID)]
 
-    The oscillator deck runs about 0.65% fast of the analog top, 50 to 250
-    integral codes, so it only sets the windows' expected frequencies.
+
+def survey(name, points=SURVEY):
+    """Frequencies at the survey's codes on the analog top, as (point, frequency) pairs.
+
+    They place the first pass's codes, and the two end bands anchor the
+    model's curve. The oscillator deck runs about 0.65% fast of the analog
+    top, 50 to 250 integral codes, so it only sets the windows' expected
+    frequencies.
     """
-    rough = [result.frequency for result in dco.measure([dco.Point(band, 512) for band in bands], f"{name}/rough")]
-    points = [(band, 512, dco.PROP_MID) for band in bands]
-    values = tuning_run(points, f"{name}/top", [dco.window_periods(value) for value in rough], rough)
-    return list(zip(bands, values))
+    rough = [result.frequency for result in dco.measure([dco.Point(*point) for point in points], f"{name}/rough")]
+    jobs = [([point], [dco.window_periods(value)], [value]) for point, value in zip(points, rough)]
+    values = [found[0] for found in run_jobs(f"{name}/top", jobs)]
+    return list(zip(points, values))
 
 
 def job_length(job):
@@ -378,15 +411,24 @@ def split(jobs):
 def run_jobs(name, jobs):
     """Frequencies of every job's points, each job's list in its own order.
 
-    The jobs go into two decks run one after the other rather than one long
-    deck, which keeps each raw file and each run's length to about half.
+    The jobs go into two decks run side by side. The tuning runs are the
+    longest part of the model bench, which is the sign-off's critical path
+    and is run again at every corner by the fault aimed at a model row.
     """
-    found = {}
-    for index, deck in enumerate(split(jobs)):
+    decks = split(jobs)
+
+    def run(index, deck):
         points = [point for job in deck for point in job[0]]
         periods = [value for job in deck for value in job[1]]
         frequencies = [value for job in deck for value in job[2]]
-        values = tuning_run(points, f"{name}_{index}", periods, frequencies)
+        return tuning_run(points, f"{name}_{index}", periods, frequencies)
+
+    with ThreadPoolExecutor(len(decks)) as pool:
+        runs = [pool.submit(run, index, deck) for index, deck in enumerate(decks)]
+        results = [run.result() for run in runs]
+
+    found = {}
+    for deck, values in zip(decks, results):
         start = 0
         for job in deck:
             found[id(job)] = values[start:start + len(job[0])]
@@ -436,21 +478,19 @@ def tuning(name, ratios=RATIOS, passes=3):
     shows in the model bench's band figures.
     """
     found = survey(f"{name}/survey")
-    (band_a, f_a), (band_b, f_b) = found
-    band_period = (1 / f_b - 1 / f_a) / (band_b - band_a)
+    curve, _ = band_curve(found)
     codes = {ratio: predict(found, ratio) for ratio in ratios}
-    ends = [(0, f_a), (63, 1 / (1 / f_a + 63 * band_period))]
-    anchors = [([(band, 512, dco.PROP_MID)], [dco.window_periods(expected)], [expected]) for band, expected in ends]
+    top = 2**dco.BAND_BITS - 1
 
-    points, steps = [], {}
+    points = [[*point, value] for point, value in found if point[1] == 512 and point[0] in (0, top)]
+    steps = {}
     for attempt in range(passes):
         last = attempt == passes - 1
         chosen = {ratio: step_points(*codes[ratio]) for ratio in codes}
         jobs = [step_job(ratio, chosen[ratio]) for ratio in chosen]
-        values = run_jobs(f"{name}/tuning{attempt}", jobs + anchors)
-        for job, found_values in zip(jobs + anchors, values):
+        values = run_jobs(f"{name}/tuning{attempt}", jobs)
+        for job, found_values in zip(jobs, values):
             points += [[*point, value] for point, value in zip(job[0], found_values)]
-        anchors = []
 
         found_steps = {ratio: steps_at(ratio * F_REF, chosen[ratio], found_values)
                        for ratio, found_values in zip(chosen, values)}
@@ -471,9 +511,9 @@ def tuning(name, ratios=RATIOS, passes=3):
                 else:
                     steps[ratio] = inside[ratio]
                 continue
-            per_band = band_period / entry["integ_period"]
+            per_band = curve.deriv()(entry["band"]) / entry["integ_period"]
             shift = round((lock - 512) / per_band)
-            band = int(min(max(entry["band"] + shift, 0), 2**dco.BAND_BITS - 1))
+            band = int(min(max(entry["band"] + shift, 0), top))
             again[ratio] = (band, int(min(max(round(lock - (band - entry["band"]) * per_band), 64),
                                           dco.INTEG_TOP - 64)))
         if not again or last:
@@ -506,15 +546,22 @@ def integ_step_spread(steps, f_ref=F_REF):
     return float(spread), against
 
 
-def sensitivities(name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0):
+def sensitivities(name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0, pool=None):
     """Fractional frequency change per volt of supply and per kelvin, from three runs alike but for the change.
 
-    Every run holds the same number of periods after the same wait.
+    Every run holds the same number of periods after the same wait. With a
+    pool, the three runs go to it.
     """
     cases = [{}, {"supply_offset": supply_step}, {"temperature_offset": temperature_step}]
     periods = [dco.window_periods(frequency_hz)]
-    runs = [tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{index}", periods, [frequency_hz], **case)[0]
-            for index, case in enumerate(cases)]
+
+    def run(index, case):
+        return tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{index}", periods, [frequency_hz], **case)[0]
+
+    if pool is None:
+        runs = [run(index, case) for index, case in enumerate(cases)]
+    else:
+        runs = [future.result() for future in [pool.submit(run, index, case) for index, case in enumerate(cases)]]
     nominal, supply, temperature = runs
     return {"supply_sensitivity": sensitivity(nominal, supply, supply_step),
             "temperature_sensitivity": sensitivity(nominal, temperature, temperature_step),

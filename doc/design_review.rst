@@ -94,8 +94,12 @@ First review
      - ``early`` and ``late`` are captured on the falling edge of ``clk_ref``,
        and the filter updates on that edge.
      - The transistor loop run (``loop``) uses falling-edge capture in the RTL
-       under d_cosim. The ``bbpd`` bench prints the clock-to-output that the
-       flow will take as its input delay (flow not built yet).
+       under d_cosim. The ``bbpd`` bench prints the clock-to-output, and the
+       flow's SDC takes its worst figures of the sign-off run at commit
+       a317f6d (97 ps at ss_hot as the maximum, 31 ps at ff_cold as the
+       minimum) as the input delay of ``early`` and ``late`` against the
+       rising edge, captured on the falling edge. The ``flow`` bench's rows
+       flow_setup and flow_hold time them at the slow and the fast corner.
    * - R9
      - The upward search stops at the first band above the target and leaves
        the integral up to 512 codes from its end, so a 0.1% drift saturates it.
@@ -114,7 +118,11 @@ First review
      - Each bit is built from parallel copies of one unit cell, wire load
        included (see C2), and the steps are measured, never taken as drawn.
      - ``osc`` bench prints the proportional and integral steps and the
-       integral's major carries at each corner it runs.
+       integral's major carries at each corner it runs. The planted fault
+       ``prop_unit_digits_swapped`` (18.3 aF for 13.8 aF) shows what the
+       calibration cannot absorb: the step measured on transistors grew 1.72
+       times at tt and the model's bandwidth rows failed (``model`` bench
+       in a patched copy, signoff sim at tt).
    * - R11
      - About 15 CPU-hours of benches against CI's 120 minutes.
      - high
@@ -123,7 +131,12 @@ First review
        faults on short benches.
      - Each bench's CPU time is recorded in the README. The whole transistor
        loop takes 86 to 155 CPU minutes a corner, so CI runs the two-run form;
-       that stands as an open item.
+       that stands as an open item. Two of the four faults run short benches
+       (``buffer``, ``flow``) and the logic's runs the logic bench; the fault
+       that must move a model row runs the ``model`` bench at every corner,
+       which now places its first tuning pass from a five-band survey and runs
+       up to three decks at once, so one pass serves at ff_cold (21 minutes
+       alone, against 31 with three passes).
    * - R12
      - Ratio 18 to 12 at ff_cold with fixed gains and a 100 ps restart error
        relocks in 1.7 to 2.05 µs, and a lost ring period makes it about 8 µs.

@@ -67,16 +67,25 @@ module code_table (
     logic [2:0] run_entry;
     assign run_entry = run_index < 3'(ENTRIES) ? run_index : 3'd0;
 
-    // capacitance change of the running entry since calibration
-    logic signed [19:0] delta;
-    logic [18:0]        delta_magnitude;
+    // Capacitance change of the running entry since calibration, within
+    // 1023 * 63 + 1023 either way, so its magnitude fits 16 bits. It is taken
+    // from the running entry as written at the refresh edge, a cycle later,
+    // because the loop's codes are launched on the falling edge, which leaves
+    // half a cycle for a path from run_band.
+    logic signed [6:0]  band_moved_run;
+    logic signed [17:0] delta;
+    logic [15:0]        delta_magnitude;
+    logic [2:0]         skip_index;
 
-    assign delta = signed'(20'(coarse_table[run_entry])) * (signed'(20'(run_band)) - signed'(20'(base_band_table[run_entry])))
-                 + signed'(20'(run_integ)) - signed'(20'(base_integ_table[run_entry]));
-    assign delta_magnitude = delta[19] ? 19'(-delta) : 19'(delta);
+    assign band_moved_run  = signed'(7'(band_table[skip_index])) - signed'(7'(base_band_table[skip_index]));
+    assign delta           = signed'({1'b0, coarse_table[skip_index]}) * band_moved_run
+                           + signed'(18'(integ_table[skip_index])) - signed'(18'(base_integ_table[skip_index]));
+    assign delta_magnitude = delta[17] ? 16'(-delta) : 16'(delta);
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
+        DELTA,
+        SCALE,
         SHIFT,
         DIVIDE,
         WRITE
@@ -84,43 +93,47 @@ module code_table (
 
     state_t      state;
     logic [2:0]  entry;
-    logic [2:0]  skip_index;
-    logic [23:0] scaled_magnitude;
+    logic [15:0] magnitude;
     logic        shift_down;
 
-    // base of one other entry shifted by delta N_run / N_entry
-    logic [36:0]        product;
-    logic [20:0]        shift;
-    logic signed [21:0] shifted;
+    // base of one other entry shifted by delta N_run / N_entry, with N_run and
+    // the reciprocal of N_entry taken as one factor below 18 * 5461
+    logic [16:0] factor;
+    logic [32:0] product;
+    logic [16:0] shift;
+    logic [16:0] shift_held;
+    logic signed [17:0] shifted;
 
-    assign product = 37'(scaled_magnitude) * 37'(reciprocal(entry));
-    assign shift   = 21'((product + 37'd32768) >> 16);
-    assign shifted = shift_down ? signed'(22'(base_integ_table[entry])) - signed'(22'(shift))
-                                : signed'(22'(base_integ_table[entry])) + signed'(22'(shift));
+    assign factor  = 17'(5'd12 + 5'(skip_index)) * 17'(reciprocal(entry));
+    assign product = magnitude * factor;
+    assign shift   = 17'((product + 33'd32768) >> 16);
+    assign shifted = shift_down ? signed'(18'(base_integ_table[entry])) - signed'({1'b0, shift_held})
+                                : signed'(18'(base_integ_table[entry])) + signed'({1'b0, shift_held});
 
     // fewest band steps of the entry's own coarse, ceil(excess / coarse)
-    logic signed [21:0] integ_held;
+    logic signed [17:0] integ_held;
     logic               raise;
-    logic [21:0]        excess;
-    logic [21:0]        remainder;
-    logic [21:0]        trial;
-    logic [22:0]        difference;
+    logic [16:0]        excess;
+    logic [16:0]        remainder;
+    logic [16:0]        trial;
+    logic [17:0]        difference;
     logic [QUOTIENT_BITS-1:0] steps;
     logic [2:0]         bit_index;
 
     always_comb begin
         excess = '0;
-        if (shifted > 22'sd1023)
-            excess = 22'(shifted - 22'sd1023);
-        else if (shifted < 22'sd0)
-            excess = 22'(-shifted);
+        if (shifted > 18'sd1023)
+            excess = 17'(shifted - 18'sd1023);
+        else if (shifted < 18'sd0)
+            excess = 17'(-shifted);
     end
 
     assign difference = {1'b0, remainder} - {1'b0, trial};
 
     logic signed [8:0]  band_moved;
     logic [5:0]         band_new;
-    logic signed [21:0] integ_rebased;
+    logic signed [6:0]  band_change;
+    logic signed [18:0] integ_rebased;
     logic [9:0]         integ_new;
 
     always_comb begin
@@ -133,11 +146,11 @@ module code_table (
         else
             band_new = 6'(band_moved);
 
-        integ_rebased = integ_held - signed'(22'(coarse_table[entry]))
-                                   * (signed'(22'(band_new)) - signed'(22'(base_band_table[entry])));
-        if (integ_rebased > 22'sd1023)
+        band_change   = signed'(7'(band_new)) - signed'(7'(base_band_table[entry]));
+        integ_rebased = signed'(19'(integ_held)) - signed'({1'b0, coarse_table[entry]}) * band_change;
+        if (integ_rebased > 19'sd1023)
             integ_new = 10'd1023;
-        else if (integ_rebased < 22'sd0)
+        else if (integ_rebased < 19'sd0)
             integ_new = 10'd0;
         else
             integ_new = 10'(integ_rebased);
@@ -159,8 +172,9 @@ module code_table (
             state            <= IDLE;
             entry            <= '0;
             skip_index       <= '0;
-            scaled_magnitude <= '0;
+            magnitude        <= '0;
             shift_down       <= 1'b0;
+            shift_held       <= '0;
             integ_held       <= '0;
             raise            <= 1'b0;
             remainder        <= '0;
@@ -188,14 +202,18 @@ module code_table (
                         // the running entry follows the loop, its base stays
                         band_table[run_entry]  <= run_band;
                         integ_table[run_entry] <= run_integ;
-                        scaled_magnitude       <= 24'(delta_magnitude) * 24'(5'd12 + 5'(run_entry));
-                        shift_down             <= delta[19];
                         skip_index             <= run_entry;
                         entry                  <= '0;
-                        state                  <= SHIFT;
+                        state                  <= DELTA;
                     end
 
-                SHIFT:
+                DELTA: begin
+                    magnitude  <= delta_magnitude;
+                    shift_down <= delta[17];
+                    state      <= SCALE;
+                end
+
+                SCALE:
                     if (entry == skip_index) begin
                         entry <= entry + 3'd1;
                         if (entry == 3'(ENTRIES - 1)) begin
@@ -203,19 +221,24 @@ module code_table (
                             state <= IDLE;
                         end
                     end else begin
-                        integ_held <= shifted;
-                        raise      <= shifted > 22'sd1023;
-                        remainder  <= excess + 22'(coarse_table[entry]) - 22'd1;
-                        trial      <= 22'(coarse_table[entry]) << (QUOTIENT_BITS - 1);
-                        steps      <= '0;
-                        bit_index  <= 3'(QUOTIENT_BITS - 1);
-                        state      <= DIVIDE;
+                        shift_held <= shift;
+                        state      <= SHIFT;
                     end
+
+                SHIFT: begin
+                    integ_held <= shifted;
+                    raise      <= shifted > 18'sd1023;
+                    remainder  <= excess + 17'(coarse_table[entry]) - 17'd1;
+                    trial      <= 17'(coarse_table[entry]) << (QUOTIENT_BITS - 1);
+                    steps      <= '0;
+                    bit_index  <= 3'(QUOTIENT_BITS - 1);
+                    state      <= DIVIDE;
+                end
 
                 // an overflow of the quotient saturates, and the band clamp follows
                 DIVIDE: begin
-                    if (!difference[22]) begin
-                        remainder        <= difference[21:0];
+                    if (!difference[17]) begin
+                        remainder        <= difference[16:0];
                         steps[bit_index] <= 1'b1;
                     end
                     trial     <= trial >> 1;
@@ -228,7 +251,7 @@ module code_table (
                     band_table[entry]  <= band_new;
                     integ_table[entry] <= integ_new;
                     entry              <= entry + 3'd1;
-                    state              <= SHIFT;
+                    state              <= SCALE;
                     if (entry == 3'(ENTRIES - 1)) begin
                         entry <= '0;
                         state <= IDLE;

@@ -29,12 +29,19 @@ module gain_calc (
 
     // every quotient n / d is rounded as floor((2n + d) / 2d), with enough
     // quotient bits that an overflow saturates above the clamp
-    localparam int WIDTH = 64;
     localparam logic [9:0] COARSE_LOW = 10'd256;
     localparam logic [9:0] INTEG_MID  = 10'd512;
 
-    typedef enum logic [1:0] {
+    // the beta gains are the widest item, 2n + d < 2^55 and d << 7 < 2^59
+    localparam int REMAINDER_WIDTH = 55;
+    localparam int TRIAL_WIDTH     = 59;
+
+    // each item forms its denominator, then its numerator, then loads the division
+    typedef enum logic [2:0] {
         IDLE,
+        DENOMINATOR,
+        NUMERATOR,
+        LOAD,
         DIVIDE,
         STORE,
         WAIT
@@ -50,13 +57,15 @@ module gain_calc (
         OFFSET
     } item_t;
 
-    state_t           state;
-    item_t            item;
-    logic [3:0]       bit_index;
-    logic [WIDTH-1:0] remainder;
-    logic [WIDTH-1:0] trial;
-    logic [10:0]      quotient;
-    logic             finished;
+    state_t                     state;
+    item_t                      item;
+    logic [3:0]                 bit_index;
+    logic [REMAINDER_WIDTH-1:0] remainder;
+    logic [TRIAL_WIDTH-1:0]     trial;
+    logic [39:0]                numerator_product;
+    logic [1:0]                 digit_index;
+    logic [10:0]                quotient;
+    logic                       finished;
 
     // counts as signed differences
     logic signed [20:0] span;
@@ -104,12 +113,7 @@ module gain_calc (
             integ_clamped = quotient > 11'd511 ? 10'd1 : INTEG_MID - 10'(quotient);
     end
 
-    // operands of the item loaded next
-    item_t            load_item;
-    logic [15:0]      target;
-    logic [WIDTH-1:0] numerator;
-    logic [WIDTH-1:0] denominator;
-    logic [3:0]       quotient_bits;
+    item_t load_item;
 
     always_comb begin
         if (start)
@@ -124,8 +128,10 @@ module gain_calc (
             endcase
     end
 
+    logic [15:0] target;
+
     always_comb begin
-        case (load_item)
+        case (item)
             BETA_ACQ:   target = beta_acq_target;
             ALPHA_ACQ:  target = alpha_acq_target;
             BETA_TRACK: target = beta_track_target;
@@ -133,59 +139,120 @@ module gain_calc (
         endcase
     end
 
+    // One multiplier forms the denominator's product, then the numerator's,
+    // five multiplier bits a cycle from the top. With a full 20 x 20 array,
+    // Yosys's generic ABC pass had not ended after 150 s in a synthesis of
+    // this module alone, and with the 20 x 5 array it takes 2 s.
+    logic [19:0] multiplicand;
+    logic [19:0] multiplier;
+
     always_comb begin
-        case (load_item)
-            // the period, not the frequency, is linear in capacitance, so
-            // the band step and the integral span are compared as reciprocals
+        if (state == DENOMINATOR)
+            case (item)
+                // the period, not the frequency, is linear in capacitance, so
+                // the band step and the integral span are compared as reciprocals
+                COARSE: begin
+                    multiplicand = span_magnitude;
+                    multiplier   = 20'(count_neighbour);
+                end
+                BETA_ACQ, BETA_TRACK: begin
+                    multiplicand = span_magnitude;
+                    multiplier   = 20'(prop_ratio);
+                end
+                ALPHA_ACQ, ALPHA_TRACK: begin
+                    multiplicand = span_magnitude;
+                    multiplier   = 20'd1000000;
+                end
+                default: begin
+                    multiplicand = 20'(search_step);
+                    multiplier   = 20'd1;
+                end
+            endcase
+        else
+            case (item)
+                COARSE: begin
+                    multiplicand = step_magnitude;
+                    multiplier   = 20'(count_high);
+                end
+                // the band step was stored just before, so the register holds
+                // the clamped value this item takes
+                OFFSET: begin
+                    multiplicand = offset_magnitude;
+                    multiplier   = 20'(coarse);
+                end
+                default: begin
+                    multiplicand = count_sum;
+                    multiplier   = 20'(target);
+                end
+            endcase
+    end
+
+    logic [4:0]  digit;
+    logic [24:0] partial;
+
+    assign digit   = digit_index == 2'd3 ? multiplier[19:15]
+                   : digit_index == 2'd2 ? multiplier[14:10]
+                   : digit_index == 2'd1 ? multiplier[9:5] : multiplier[4:0];
+    assign partial = multiplicand * digit;
+
+    // the beta denominator takes 1000000 = 2^20 - 2^16 + 2^14 + 2^9 + 2^6 after the product
+    logic [51:0] denominator;
+    logic [51:0] denominator_product;
+    logic [3:0]  quotient_bits;
+    logic [52:0] numerator;
+    logic [49:0] numerator_1023;
+
+    assign denominator_product = 52'(remainder);
+    assign numerator_1023      = (50'(numerator_product) << 10) - 50'(numerator_product);
+
+    always_comb begin
+        case (item)
             COARSE: begin
-                numerator     = WIDTH'(step_magnitude) * WIDTH'(count_high) * WIDTH'(1023);
-                denominator   = WIDTH'(span_magnitude) * WIDTH'(count_neighbour);
+                denominator   = denominator_product;
+                numerator     = 53'(numerator_1023);
                 quotient_bits = 4'd11;
             end
             BETA_ACQ, BETA_TRACK: begin
-                numerator     = (WIDTH'(target) * WIDTH'(count_sum) * WIDTH'(1023)) << 7;
-                denominator   = WIDTH'(span_magnitude) * WIDTH'(prop_ratio) * WIDTH'(1000000);
+                denominator   = (denominator_product << 20) - (denominator_product << 16)
+                              + (denominator_product << 14) + (denominator_product << 9)
+                              + (denominator_product << 6);
+                numerator     = 53'(numerator_1023) << 7;
                 quotient_bits = 4'd7;
             end
             ALPHA_ACQ, ALPHA_TRACK: begin
-                numerator     = (WIDTH'(target) * WIDTH'(count_sum) * WIDTH'(1023)) << 1;
-                denominator   = WIDTH'(span_magnitude) * WIDTH'(1000000);
+                denominator   = denominator_product;
+                numerator     = 53'(numerator_1023) << 1;
                 quotient_bits = 4'd9;
             end
-            // the integral start is loaded at the edge that stores the band
-            // step, so it takes the step just measured, not the stored one
             default: begin
-                numerator     = WIDTH'(coarse_clamped) * WIDTH'(offset_magnitude);
-                denominator   = WIDTH'(search_step);
+                denominator   = denominator_product;
+                numerator     = 53'(numerator_product);
                 quotient_bits = 4'd10;
             end
         endcase
     end
 
-    logic [WIDTH-1:0] remainder_load;
-    logic [WIDTH-1:0] trial_load;
-    assign remainder_load = (numerator << 1) + denominator;
-    assign trial_load     = (denominator << 1) << (quotient_bits - 4'd1);
-
-    logic [WIDTH:0] difference;
-    assign difference = {1'b0, remainder} - {1'b0, trial};
+    logic [TRIAL_WIDTH:0] difference;
+    assign difference = {1'b0, TRIAL_WIDTH'(remainder)} - {1'b0, trial};
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= IDLE;
-            item        <= BETA_ACQ;
-            finished    <= 1'b0;
-            bit_index   <= '0;
-            remainder   <= '0;
-            trial       <= '0;
-            quotient    <= '0;
-            done        <= 1'b0;
-            coarse      <= 10'd512;
-            beta_acq    <= '0;
-            alpha_acq   <= '0;
-            beta_track  <= '0;
-            alpha_track <= '0;
-            integ_start <= INTEG_MID;
+            state             <= IDLE;
+            item              <= BETA_ACQ;
+            finished          <= 1'b0;
+            bit_index         <= '0;
+            remainder         <= '0;
+            trial             <= '0;
+            numerator_product <= '0;
+            digit_index       <= '0;
+            quotient          <= '0;
+            done              <= 1'b0;
+            coarse            <= 10'd512;
+            beta_acq          <= '0;
+            alpha_acq         <= '0;
+            beta_track        <= '0;
+            alpha_track       <= '0;
+            integ_start       <= INTEG_MID;
         end else begin
             done <= 1'b0;
 
@@ -196,18 +263,43 @@ module gain_calc (
 
             // a new span restarts the items, also after a cancelled search
             if (start) begin
-                item      <= load_item;
-                remainder <= remainder_load;
-                trial     <= trial_load;
-                quotient  <= '0;
-                bit_index <= quotient_bits - 4'd1;
-                state     <= DIVIDE;
+                item        <= load_item;
+                remainder   <= '0;
+                digit_index <= 2'd3;
+                state       <= DENOMINATOR;
             end else case (state)
                 IDLE: ;
 
+                // the remainder holds the denominator until the division loads
+                DENOMINATOR: begin
+                    remainder   <= REMAINDER_WIDTH'({remainder[34:0], 5'd0} + 40'(partial));
+                    digit_index <= digit_index - 2'd1;
+                    if (digit_index == 2'd0) begin
+                        numerator_product <= '0;
+                        state             <= NUMERATOR;
+                    end
+                end
+
+                NUMERATOR: begin
+                    numerator_product <= {numerator_product[34:0], 5'd0} + 40'(partial);
+                    digit_index       <= digit_index - 2'd1;
+                    if (digit_index == 2'd0) begin
+                        remainder <= REMAINDER_WIDTH'(denominator);
+                        trial     <= TRIAL_WIDTH'(denominator) << quotient_bits;
+                        state     <= LOAD;
+                    end
+                end
+
+                LOAD: begin
+                    remainder <= remainder + (REMAINDER_WIDTH'(numerator) << 1);
+                    quotient  <= '0;
+                    bit_index <= quotient_bits - 4'd1;
+                    state     <= DIVIDE;
+                end
+
                 DIVIDE: begin
-                    if (!difference[WIDTH]) begin
-                        remainder           <= difference[WIDTH-1:0];
+                    if (!difference[TRIAL_WIDTH]) begin
+                        remainder           <= REMAINDER_WIDTH'(difference);
                         quotient[bit_index] <= 1'b1;
                     end
                     trial     <= trial >> 1;
@@ -216,7 +308,7 @@ module gain_calc (
                         state <= STORE;
                 end
 
-                // the next item loads at the edge that stores this one
+                // the next item starts at the edge that stores this one
                 STORE: begin
                     case (item)
                         BETA_ACQ:    beta_acq    <= beta_clamped;
@@ -233,24 +325,20 @@ module gain_calc (
                     end else if (item == ALPHA_TRACK && !(finished || finish)) begin
                         state <= WAIT;
                     end else begin
-                        item      <= load_item;
-                        remainder <= remainder_load;
-                        trial     <= trial_load;
-                        quotient  <= '0;
-                        bit_index <= quotient_bits - 4'd1;
-                        state     <= DIVIDE;
+                        item        <= load_item;
+                        remainder   <= '0;
+                        digit_index <= 2'd3;
+                        state       <= DENOMINATOR;
                     end
                 end
 
                 // hold until the third count is in
                 WAIT:
                     if (finished || finish) begin
-                        item      <= load_item;
-                        remainder <= remainder_load;
-                        trial     <= trial_load;
-                        quotient  <= '0;
-                        bit_index <= quotient_bits - 4'd1;
-                        state     <= DIVIDE;
+                        item        <= load_item;
+                        remainder   <= '0;
+                        digit_index <= 2'd3;
+                        state       <= DENOMINATOR;
                     end
 
                 default: state <= IDLE;

@@ -61,19 +61,35 @@ def test_sensitivity_sign_and_scale():
 
 # band prediction and steps
 
+def linear_survey(fast=1.0, period=linear_period):
+    return [(point, fast / period(*point)) for point in blocks.SURVEY]
+
+
 def test_predict_finds_the_band_of_a_linear_curve():
-    survey = [(0, 1 / linear_period(0, 512, 64)), (20, 1 / linear_period(20, 512, 64))]
-    band, integ = blocks.predict(survey, 16)
+    band, integ = blocks.predict(linear_survey(), 16)
     position = (1 / (16 * F_REF) - linear_period(0, 512, 64)) / 8e-12
     assert band == round(position)
-    assert integ == round(512 + (position - band) * 512)
+    assert integ == round(512 + (position - band) * 8e-12 / 14e-15)
+
+
+def test_band_curve_follows_a_bending_curve():
+    def bending(band, integ, prop):
+        return linear_period(band, integ, prop) + 2e-15 * band**2
+
+    curve, per_band = blocks.band_curve(linear_survey(period=bending))
+    assert curve(40) == pytest.approx(bending(40, 512, 64), rel=1e-9)
+    assert per_band == pytest.approx((8e-12 + 2 * 2e-15 * 32) / 14e-15, rel=1e-6)
 
 
 def test_predict_refuses_a_curve_that_does_not_rise():
+    falling = [(point, 1 / linear_period(63 - point[0], point[1], point[2])) for point in blocks.SURVEY]
     with pytest.raises(ValueError):
-        blocks.predict([(0, 3e9), (20, 4e9)], 16)
+        blocks.predict(falling, 16)
     with pytest.raises(ValueError):
-        blocks.predict([(5, 3e9), (5, 4e9)], 16)
+        blocks.predict([((5, 512, 64), 3e9), ((5, 512, 64), 4e9), ((5, 1023, 64), 2.9e9)], 16)
+    # no band at two integral codes
+    with pytest.raises(ValueError):
+        blocks.predict([(point, f) for point, f in linear_survey() if point[1] == 512], 16)
 
 
 def test_step_points_stay_inside_the_array():
@@ -263,11 +279,14 @@ def test_survey_reads_the_analog_top_at_the_oscillator_deck_s_frequencies(monkey
     monkeypatch.setattr(blocks.dco, "measure", lambda points, name: [Rough(point) for point in points])
     monkeypatch.setattr(blocks, "tuning_run", fake_run)
     found = blocks.survey("test")
-    assert found == [(0, pytest.approx(1 / linear_period(0, 512, 64))), (20, pytest.approx(1 / linear_period(20, 512, 64)))]
-    (points, periods, frequencies), = runs
-    assert points == [(0, 512, 64), (20, 512, 64)]
-    assert frequencies == [pytest.approx(1.0065 / linear_period(band, 512, 64)) for band in (0, 20)]
-    assert periods == [dco.window_periods(frequency) for frequency in frequencies]
+    assert found == [(point, pytest.approx(1 / linear_period(*point))) for point in blocks.SURVEY]
+    # two decks side by side, every point once
+    assert len(runs) == 2
+    points = [point for run in runs for point in run[0]]
+    assert sorted(points) == sorted(blocks.SURVEY)
+    for run_points, periods, frequencies in runs:
+        assert frequencies == [pytest.approx(1.0065 / linear_period(*point)) for point in run_points]
+        assert periods == [dco.window_periods(frequency) for frequency in frequencies]
 
 
 def fake_tuning(monkeypatch, fast=1.01):
@@ -278,7 +297,7 @@ def fake_tuning(monkeypatch, fast=1.01):
         decks.append((name, points))
         return [1 / linear_period(*point) for point in points]
 
-    survey = [(0, fast / linear_period(0, 512, 64)), (20, fast / linear_period(20, 512, 64))]
+    survey = linear_survey(fast)
     monkeypatch.setattr(blocks, "survey", lambda name: survey)
     monkeypatch.setattr(blocks, "tuning_run", fake_run)
     points, steps = blocks.tuning("test")
@@ -312,8 +331,7 @@ def test_tuning_measures_each_ratio_at_the_band_that_the_search_picks(monkeypatc
 def test_tuning_needs_points_that_determine_the_curve(monkeypatch):
     # one ratio's four step points and the two end points leave the model's curve open,
     # so the band search cannot be made and the run stops rather than skip it
-    monkeypatch.setattr(blocks, "survey", lambda name: [(0, 1 / linear_period(0, 512, 64)),
-                                                        (20, 1 / linear_period(20, 512, 64))])
+    monkeypatch.setattr(blocks, "survey", lambda name: linear_survey())
     monkeypatch.setattr(blocks, "tuning_run", lambda points, *args: [1 / linear_period(*p) for p in points])
     with pytest.raises(ValueError, match="do not determine"):
         blocks.tuning("test", ratios=[16])

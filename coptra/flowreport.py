@@ -1,0 +1,146 @@
+"""Figures of a routed design, read from the OpenROAD flow's own reports."""
+import json
+import os
+import re
+
+DESIGN = "coptra_ctrl"
+PLATFORM = "asap7"
+PHYSICAL = ("fill", "tap", "endcap")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def folders(work_home, variant="base"):
+    """Logs and reports folders of one flow run under work_home."""
+    tail = os.path.join(PLATFORM, DESIGN, variant)
+    return os.path.join(work_home, "logs", tail), os.path.join(work_home, "reports", tail)
+
+
+def metrics(path):
+    """A stage's metrics file as a dict; a missing or unreadable file is an error."""
+    if not os.path.isfile(path):
+        raise ReportError(f"no metrics file {path}")
+    try:
+        with open(path) as handle:
+            table = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise ReportError(f"unreadable metrics file {path}: {error}") from error
+    if not isinstance(table, dict):
+        raise ReportError(f"metrics file {path} holds no table")
+    return table
+
+
+def number(table, key, source):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ReportError(f"{source} has no number for {key}")
+    return float(value)
+
+
+def sections(text, stage):
+    """Sections of one stage's report_metrics file, by title without the stage's name."""
+    parts = re.split(r"^=+\n(.*)\n-+\n", text, flags=re.MULTILINE)
+    found = {}
+    for title, body in zip(parts[1::2], parts[2::2]):
+        if title.startswith(stage + " "):
+            found[title[len(stage) + 1:]] = body
+    return found
+
+
+def path_slacks(body, title):
+    """Corner and slack (ps) of each path that report_checks printed, one a path group."""
+    paths = re.split(r"^Startpoint: ", body, flags=re.MULTILINE)[1:]
+    found = []
+    for path in paths:
+        corner = re.findall(r"^Corner: (\S+)", path, flags=re.MULTILINE)
+        slack = re.findall(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)", path, flags=re.MULTILINE)
+        if len(corner) != 1 or len(slack) != 1:
+            raise ReportError(f"a path in section '{title}' has no single corner and slack")
+        found.append((corner[0], float(slack[0])))
+    if not found:
+        raise ReportError(f"section '{title}' holds no path")
+    return found
+
+
+def power_total(body, corner):
+    """Total power (W) of one corner in the report_power section."""
+    blocks = re.split(r"^Corner: (\S+)\s*$", body, flags=re.MULTILINE)
+    for name, block in zip(blocks[1::2], blocks[2::2]):
+        if name != corner:
+            continue
+        match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", block, flags=re.MULTILINE)
+        if not match:
+            break
+        try:
+            return float(match.group(1))
+        except ValueError:
+            break
+    raise ReportError(f"no total power for corner {corner} in the report_power section")
+
+
+def drc_count(path):
+    """Violations listed in detailed routing's DRC report (an empty file is a clean route)."""
+    if not os.path.isfile(path):
+        raise ReportError(f"no detailed routing DRC report {path}")
+    with open(path) as handle:
+        text = handle.read()
+    return len(re.findall(r"^\s*violation type:", text, flags=re.MULTILINE))
+
+
+def summary(work_home, power_corner="fast"):
+    """Figures of the routed design: slack in ns, area in um2, power in mW."""
+    logs, reports = folders(work_home)
+    final = metrics(os.path.join(logs, "6_report.json"))
+    route = metrics(os.path.join(logs, "5_2_route.json"))
+
+    report_path = os.path.join(reports, "6_finish.rpt")
+    if not os.path.isfile(report_path):
+        raise ReportError(f"no final report {report_path}")
+    with open(report_path) as handle:
+        found = sections(handle.read(), "finish")
+    for title in ("report_checks -path_delay max", "report_checks -path_delay min", "report_power"):
+        if title not in found:
+            raise ReportError(f"final report has no section '{title}'")
+
+    if final.get("run__flow__platform__time_units") != "1ps":
+        raise ReportError("the final metrics are not in ps")
+    setup_ps = number(final, "finish__timing__setup__ws", "final metrics")
+    hold_ps = number(final, "finish__timing__hold__ws", "final metrics")
+
+    # the metrics give the worst over both corners, and the paths name the corner
+    worst = {}
+    for name, metric, title in (("setup", setup_ps, "report_checks -path_delay max"),
+                                ("hold", hold_ps, "report_checks -path_delay min")):
+        corner, slack = min(path_slacks(found[title], title), key=lambda path: path[1])
+        if abs(metric - slack) > 0.5:
+            raise ReportError(f"{name} slack {metric} ps in the metrics against {slack} ps in the report")
+        worst[name] = corner
+
+    drc = drc_count(os.path.join(reports, "5_route_drc.rpt"))
+    drc_metric = number(route, "detailedroute__route__drc_errors", "route metrics")
+    if drc != int(drc_metric):
+        raise ReportError(f"{drc} violations in the DRC report against {drc_metric:g} in the route metrics")
+    antennas = int(number(route, "detailedroute__antenna__violating__nets", "route metrics"))
+
+    # fill and tap cells are physical only
+    prefix = "finish__design__instance__count__class:"
+    classes = {key[len(prefix):]: number(final, key, "final metrics") for key in final if key.startswith(prefix)}
+    if not any("fill" in name for name in classes):
+        raise ReportError("the final metrics give no count of fill cells")
+    cells = number(final, "finish__design__instance__count__stdcell", "final metrics")
+    cells -= sum(count for name, count in classes.items() if any(kind in name for kind in PHYSICAL))
+
+    return {
+        "setup_slack_ns": setup_ps / 1000,
+        "setup_corner": worst["setup"],
+        "hold_corner": worst["hold"],
+        "hold_slack_ns": hold_ps / 1000,
+        "drc_violations": drc,
+        "antenna_violations": antennas,
+        "violations": drc + antennas,
+        "cells": int(cells),
+        "area_um2": number(final, "finish__design__instance__area__stdcell", "final metrics"),
+        "power_mw": power_total(found["report_power"], power_corner) * 1e3,
+    }

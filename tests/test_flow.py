@@ -1,0 +1,84 @@
+import json
+import os
+import shutil
+
+import pytest
+
+from coptra import flowreport
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "flow_run")
+TAIL = os.path.join("asap7", "coptra_ctrl", "base")
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    return folder
+
+
+def test_known_run(run):
+    figures = flowreport.summary(str(run))
+    assert figures["setup_slack_ns"] == pytest.approx(-0.0375214)
+    assert figures["hold_slack_ns"] == pytest.approx(0.0126408)
+    assert (figures["setup_corner"], figures["hold_corner"]) == ("slow", "fast")
+    assert (figures["drc_violations"], figures["antenna_violations"], figures["violations"]) == (2, 1, 3)
+    assert figures["cells"] == 46120 - 13790 - 582
+    assert figures["area_um2"] == pytest.approx(3412.77)
+    assert figures["power_mw"] == pytest.approx(17.3)
+
+
+def test_missing_final_report(run):
+    os.remove(run / "reports" / TAIL / "6_finish.rpt")
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_missing_drc_report(run):
+    os.remove(run / "reports" / TAIL / "5_route_drc.rpt")
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_garbled_metrics(run):
+    path = run / "logs" / TAIL / "6_report.json"
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_slack_missing_from_metrics(run):
+    path = run / "logs" / TAIL / "6_report.json"
+    table = json.loads(path.read_text())
+    del table["finish__timing__hold__ws"]
+    path.write_text(json.dumps(table))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_path_without_slack(run):
+    path = run / "reports" / TAIL / "6_finish.rpt"
+    path.write_text(path.read_text().replace("-37.52   slack (VIOLATED)", "slack (VIOLATED)"))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_report_against_metrics(run):
+    path = run / "reports" / TAIL / "6_finish.rpt"
+    path.write_text(path.read_text().replace("-37.52   slack (VIOLATED)", "37.52   slack (MET)"))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_drc_count_against_metrics(run):
+    path = run / "reports" / TAIL / "5_route_drc.rpt"
+    path.write_text("")
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_power_corner_missing(run):
+    path = run / "reports" / TAIL / "6_finish.rpt"
+    path.write_text(path.read_text().replace("Corner: fast\nGroup", "Group"))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))

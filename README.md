@@ -27,7 +27,7 @@ The tracking run forces the tracking gear from its first decision through the co
 
 Every oscillator deck that gives a figure, in the oscillator, model and loop benches, waits after release or a code change by one rule that grows with the capacitance switched, and is read by one edge reader over a set number of ring periods (`coptra/dco.py`, design note "Bank settling rule"). Every wire load is the corner's `cwire` times `wire_factor`, which `signoff/wire_nominal.sp` sets to 1 and `signoff/wire_double.sp` to 2, chosen by the configuration's `wire` variable.
 
-The duty-cycle corrector, the clock gate and the logic's OpenROAD flow are not built yet, the relock time misses the specification, and with every wire load doubled the capacitor bank's band overlap falls below the specification's (see Doubled wire loads). `signoff/pending` lists every part and row that is still open.
+The duty-cycle corrector and the clock gate are not built yet, the relock time misses the specification, and with every wire load doubled the capacitor bank's band overlap falls below the specification's (see Doubled wire loads). `signoff/pending` lists every part and row that is still open.
 
 ## Results
 
@@ -139,6 +139,23 @@ Bold figures miss. The model's figures with doubled wire at tt and ss_hot are th
 | core power, tracking gear | 3.81 mW | 2.35 mW | 6.22 mW |
 | CPU time | 5991 s | 5181 s | 9282 s |
 
+## Logic flow
+
+`make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on one core, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it.
+
+FLOW_FIGURES
+
+## Planted faults
+
+The sign-off's faults check applies each patch in `tests/faults/` named in `signoff/coptra.toml` to a copy of the project and requires the named row to fail there for the slip's own reason.
+
+| fault | slip | caught by |
+|---|---|---|
+| `band_search_reversed` | the band search's comparison with the target reversed | `logic_bench` (calibration and unreachable-reference cases) |
+| `clkbuf_output_pmos` | the clock buffer's output PMOS drawn with the 20 fins of the stage before it, not 40 | `buffer_edge` at ss_hot (30.1 ps against 25 in a patched copy, signoff sim) |
+| `prop_unit_digits_swapped` | the proportional unit capacitor typed 18.3 aF for 13.8 aF; calibration takes the proportional step from the design's fixed ratio to the integral step, so it cannot absorb it | `bandwidth_track`, a model row (4.46 MHz against 4 at tt in a patched copy, signoff sim; the proportional step 1.72 times) |
+| `flow_codes_rising_budget` | the code outputs' output delay budgeted as if they left on the rising edge | `flow_setup` |
+
 ## Set-up
 
 On a fresh machine of this project's kind, from the repository root:
@@ -148,7 +165,7 @@ make lock    # the whole transistor loop at typical from the 15 ps start (severa
 make test    # unit tests, then the whole sign-off run, then the open items
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, which runs the sign-off on the nominal wire loads. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic` and `make reset` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step. `make wire2` runs the whole sign-off again with every wire load doubled (`signoff run signoff/coptra.toml -D wire=double`, about an hour on 8 cores, left out of CI) and prints each row's figure with nominal and doubled wire beside the change and whether the row is still met, from a nominal run's folder (`NOMINAL=`, `build/signoff/coptra-nominal` by default); before the table it prints the proportional step with both settings, which the wire load sets, as a check that the doubling reached every deck. `make crossings` runs the buffer, detector, divider and oscillator benches and the model bench's restart runs at the four crossings of the specification's ranges that the corners leave out, outside CI, and prints one table (`build/crossings.md`). `make logic-faults` runs the logic bench in three copies of the project, each with one deliberate band-search bug (`tests/faults/`), and fails unless each bug is caught by the cases that must catch it: the reversed comparison and the deleted failure rules by both unreachable-reference cases, the inverted middle-half rule by the calibration case.
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, which runs the sign-off on the nominal wire loads. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic`, `make reset` and `make flow` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step. `make wire2` runs the whole sign-off again with every wire load doubled (`signoff run signoff/coptra.toml -D wire=double`, about an hour on 8 cores, left out of CI) and prints each row's figure with nominal and doubled wire beside the change and whether the row is still met, from a nominal run's folder (`NOMINAL=`, `build/signoff/coptra-nominal` by default); before the table it prints the proportional step with both settings, which the wire load sets, as a check that the doubling reached every deck. `make crossings` runs the buffer, detector, divider and oscillator benches and the model bench's restart runs at the four crossings of the specification's ranges that the corners leave out, outside CI, and prints one table (`build/crossings.md`). `make logic-faults` runs the logic bench in three copies of the project, each with one deliberate band-search bug (`tests/faults/`), and fails unless each bug is caught by the cases that must catch it: the reversed comparison and the deleted failure rules by both unreachable-reference cases, the inverted middle-half rule by the calibration case.
 
 ## Tools
 
@@ -157,7 +174,8 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` runs `ma
 | `signoff` | the project's sign-off: `signoff run signoff/coptra.toml` runs every bench at the tt, ss_hot and ff_cold corners and holds each figure to the locked limits. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | every analog bench, with the kit's BSIM-CMG models through OSDI |
 | Verilator and ngspice's `vlnggen` | the loop logic as a d_cosim library (`scripts/build_cosim.sh`) |
-| Icarus Verilog 13 | the logic bench under cocotb and the reset test |
+| Icarus Verilog 13 | the logic bench under cocotb, the reset test and the logic's unit benches |
+| OpenROAD-flow-scripts with Yosys and OpenROAD | the logic's stock flow for asap7, from `$FLOW_HOME` (`/opt/orfs/flow`) |
 | Python 3.11 with numpy, scipy, numba, matplotlib, pytest, cocotb | benches, model, measurements and tests |
 
 The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice copy of the few kit standard cells that drive the switch gates and retime the ring's hold into the run folder of every deck that includes them, at run time, so no bench reads a file that another wrote.
@@ -168,9 +186,10 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 |---|---|
 | `spice/` | one hand-written subcircuit per block: `ring`, `cap_bank`, `divider`, `bbpd`, `clkbuf`; `dco.sp` and `coptra_analog.sp` are the levels above |
 | `rtl/` | control logic; `rtl/cosim/` holds the d_cosim wrapper |
-| `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`, `model`, `logic`, `reset`); `benches/models/` holds the settling run's fitted ring and divider |
+| `flow/` | the logic's design configuration, SDC and post-clock-tree script for the stock OpenROAD flow |
+| `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`, `model`, `logic`, `reset`, `flow`); `benches/models/` holds the settling run's fitted ring and divider |
 | `coptra/` | ngspice runner and kit-cell copy, oscillator runs, block measurements for the model, ring noise, detector runs, the loop model, the d_cosim library, the loop deck, the settling run and the loop measurements |
-| `tests/` | unit tests; `tests/cases/` holds the model parameters and a recorded step run written by the project (`scripts/blocks_nominal.py`, `scripts/step_case.py`), `tests/cocotb/` the logic bench's cases, `tests/rtl/` a unit bench of the gain divider, `tests/faults/` the planted logic fault of sign-off and the deliberate bugs of `make logic-faults` |
+| `tests/` | unit tests; `tests/cases/` holds the model parameters and a recorded step run written by the project (`scripts/blocks_nominal.py`, `scripts/step_case.py`), `tests/cocotb/` the logic bench's cases, `tests/rtl/` unit benches of the gain divider and the equivalence benches of the gain divider and the code table against references from an earlier revision (`tests/rtl/reference/`, generated by `scripts/rtl_reference.py`), `tests/faults/` the four planted faults of sign-off and the deliberate bugs of `make logic-faults` |
 | `tables/` | sizing tables from `scripts/sizing_tables.py` (generated, see `doc/sizing_tables.md`) |
 | `doc/` | design review, design notes, logic, model and ring-noise references, plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |

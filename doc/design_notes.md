@@ -273,3 +273,9 @@ The band sweep released the ring afresh at each of the 34 to 58 band ends, each 
 
 ### Longer step in the settling run
 The settling run's fitted ring drives nothing at the ring's own rate, so its steps sit at the 5 ps maximum between edges, and a longer maximum step was tried to shorten it (the first 400 ns of the sign-off run's settling decks at commit 7181684, run alone). At tt a 10 ps step took 71 CPU s against 119 s, moved the buffered reference edges by up to 0.28 ps and the feedback edges by up to 0.15 ps, and changed no decision in 104 cycles. At ff_cold the same step aborted 72 ps into the run with the timestep too small, after singular-matrix warnings at the retiming flop's internal node, and `rshunt` at 1e12 did not help; at 20 ps tt aborted the same way. At 7 ps ff_cold ran through in 120 against 143 CPU s, but its feedback edges drifted away from the 5 ps run's by up to 2 ps over the first 100 cycles while every decision still had the same sign, so the phase integration itself depends on the step at the ppm level. The settling run keeps the 5 ps step.
+
+### First tuning pass one band off
+The model bench's first tuning pass placed each ratio from two survey bands at integ 512, 0 and 20, on a straight line in period, with 512 integral codes to a band. At ff_cold every ratio but one landed one band above the one that the band search picks, with the lock code 200 to 300 codes into the band, and a ratio's span missed its lock code by more than the margin at the other corners, so the bench took three tuning passes at ff_cold and two at tt (sign-off run at commit a317f6d). The period over 0 to 63 bends away from a line, and the codes to a band run from 497 to 684 over the corners. The survey now reads bands 0, 16, 32, 48 and 63 at integ 512 and band 32 at full scale, on the analog top in two decks side by side, and a quartic through the five periods gives the band and the codes to a band. Checked against the model's tuning fit of that run, the quartic placed every lock code within 13 codes of the fit's, where a parabola through three bands left 50 to 207 codes. The survey's end bands are now the points that anchor the fit, in place of the two anchor points the first pass used to carry. At ff_cold the bench then needed one pass, and took 21 minutes of wall time and 1960 CPU s with up to three runs at once (signoff sim, outside sign-off), against 31 minutes and 3284 CPU s with three passes on the same machine.
+
+### Model bench as a fault's target
+The planted fault on the proportional unit capacitor runs the model bench again at every corner after the spec rows, so the bench's longest chain adds directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.

@@ -180,7 +180,7 @@ The integral LSB of the ratio is 2 (c0 − c1) / (1023 (c0 + c1)) in fractional 
 | α, each gear | round(α_target · 1023 (c0 + c1) · 2 / (10⁶ · (c0 − c1))) | 255 |
 | integral start | 512 + round(coarse · (C − W) / S), rounded on the magnitude of C − W | 1 to 1023 |
 
-W is the window, and coarse is the band step measured in the same search, which the divider computes just before the integral start, so the first search after reset does not use the reset value of 512. Each quotient n / d is rounded as floor((2n + d) / 2d) exactly in integers, which gives the same result for any common factor of n and d. A restoring divider computes the four gains while c2 is counted, and the band step and the integral start after it. For example, c0 = 8305, c1 = 7832, c2 = 8031, C = 1008 and S = 34 with the reset targets give a band step of 578, β 4 and α 21 in acquisition, β 1 and α 2 in tracking, and an integral start of 512 − round(578 · 16 / 34) = 240. A unit test runs this example through `gain_calc` from reset and through the model.
+W is the window, and coarse is the band step measured in the same search, which the divider computes just before the integral start, so the first search after reset does not use the reset value of 512. Each quotient n / d is rounded as floor((2n + d) / 2d) exactly in integers, which gives the same result for any common factor of n and d. A restoring divider computes the four gains while c2 is counted, and the band step and the integral start after it. Each item's products are formed on one shared 20 by 5 multiplier over four cycles, and the constant factors by shifts and adds, so `done` follows the end of c2 by 41 cycles, within the 60 of the table below. For example, c0 = 8305, c1 = 7832, c2 = 8031, C = 1008 and S = 34 with the reset targets give a band step of 578, β 4 and α 21 in acquisition, β 1 and α 2 in tracking, and an integral start of 512 − round(578 · 16 / 34) = 240. A unit test runs this example through `gain_calc` from reset and through the model.
 
 The reset targets are 20 ppm and 4.7 ppm a cycle (300/64) in acquisition and 6 ppm and 0.45 ppm a cycle (29/64) in tracking. The model chose them so that both gears stay inside the specification's bandwidths, 20 MHz and 4 MHz, at every corner with the measured detector and ring noise (see the model's reference). Both gains are at least one code, so a target that rounds below one LSB still leaves its path working. The targets are read while c2 is counted, so they must be written before calibration is started or before a band search after loss of lock.
 
@@ -222,7 +222,7 @@ Every other entry e, of ratio N_e, is then set from its own base, shifted by the
 
 integ = base integ_e + sign(delta) · ((|delta| · N_run · RECIP[N_e] + 32768) >> 16),
 
-with RECIP = 5461, 5041, 4681, 4369, 4096, 3855 and 3641 for N = 12 to 18 (round(65536 / N)). When integ lies above 1023, the band rises from the entry's base band by ceil((integ − 1023) / coarse_e), and when it lies below 0 the band falls by ceil(−integ / coarse_e), where coarse_e is the entry's own band step. The band is clamped to 0 and 63, and integ less coarse_e for each band moved is clamped to 0 and 1023. For example, base band 20, integ 1000 and coarse 575 shifted by +100 give band 21 and integ 525. The bases never change after calibration, so a slow drift does not collect the rounding of each refresh. Each other entry takes 9 cycles, and a refresh about 55 cycles.
+with RECIP = 5461, 5041, 4681, 4369, 4096, 3855 and 3641 for N = 12 to 18 (round(65536 / N)). When integ lies above 1023, the band rises from the entry's base band by ceil((integ − 1023) / coarse_e), and when it lies below 0 the band falls by ceil(−integ / coarse_e), where coarse_e is the entry's own band step. The band is clamped to 0 and 63, and integ less coarse_e for each band moved is clamped to 0 and 1023. For example, base band 20, integ 1000 and coarse 575 shifted by +100 give band 21 and integ 525. The bases never change after calibration, so a slow drift does not collect the rounding of each refresh. The refresh edge writes the running entry, and delta is formed from its stored values on the cycle after. Each other entry then takes 10 cycles, and a refresh 62 cycles, well inside the 256 cycles between refreshes.
 
 ### Loss of lock
 
