@@ -10,9 +10,8 @@ from coptra import flowreport, spice  # noqa: E402
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
-# Synthesis to global routing took 16 CPU minutes on one core in a run at
-# commit f361c6d, six of them in pin access, which detailed routing repeats.
-TIMEOUT_S = 90 * 60
+# the whole route of make flow-full takes hours
+TIMEOUT_S = 6 * 60 * 60
 
 
 def main():
@@ -42,6 +41,8 @@ def main():
     except flowreport.ReportError as error:
         raise SystemExit(f"flow reports: {error}")
 
+    passes = os.environ.get("DETAILED_ROUTE_END_ITERATION", "1, from flow/config.mk")
+    print(f"detailed routing ended after at most {passes} passes")
     # worst over the slow and the fast corner, at the corner named
     print(f"worst setup path at corner {figures['setup_corner']}, worst hold path at corner {figures['hold_corner']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")

@@ -104,8 +104,10 @@ def summary(work_home, power_corner="fast"):
         if title not in found:
             raise ReportError(f"final report has no section '{title}'")
 
-    if final.get("run__flow__platform__time_units") != "1ps":
-        raise ReportError("the final metrics are not in ps")
+    # the flow writes the platform's units with the floorplan's metrics
+    units = metrics(os.path.join(logs, "2_1_floorplan.json"))
+    if units.get("run__flow__platform__time_units") != "1ps":
+        raise ReportError("the flow's time unit is not 1ps")
     setup_ps = number(final, "finish__timing__setup__ws", "final metrics")
     hold_ps = number(final, "finish__timing__hold__ws", "final metrics")
 
@@ -124,13 +126,15 @@ def summary(work_home, power_corner="fast"):
         raise ReportError(f"{drc} violations in the DRC report against {drc_metric:g} in the route metrics")
     antennas = int(number(route, "detailedroute__antenna__violating__nets", "route metrics"))
 
-    # fill and tap cells are physical only
+    # the standard-cell count holds every class but fill; tap cells are physical only
     prefix = "finish__design__instance__count__class:"
     classes = {key[len(prefix):]: number(final, key, "final metrics") for key in final if key.startswith(prefix)}
     if not any("fill" in name for name in classes):
         raise ReportError("the final metrics give no count of fill cells")
-    cells = number(final, "finish__design__instance__count__stdcell", "final metrics")
-    cells -= sum(count for name, count in classes.items() if any(kind in name for kind in PHYSICAL))
+    stdcell = number(final, "finish__design__instance__count__stdcell", "final metrics")
+    if sum(count for name, count in classes.items() if "fill" not in name) != stdcell:
+        raise ReportError("the cell classes other than fill do not add up to the standard-cell count")
+    cells = sum(count for name, count in classes.items() if not any(kind in name for kind in PHYSICAL))
 
     return {
         "setup_slack_ns": setup_ps / 1000,

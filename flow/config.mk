@@ -21,7 +21,16 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-export NUM_CORES = 1
+# Four threads: the flow is on the sign-off's critical path, and the fault
+# planted in its constraints runs it again after the spec rows.
+export NUM_CORES = 4
+
+# Detailed routing stops after its first pass. That pass took 18 to 19 CPU
+# minutes and left about 4000 violations at 30 and 50% utilisation alike
+# (commit 3dade25), and each later pass costs about as much, so the whole
+# route does not fit CI's time. make flow-full routes to the stock flow's
+# default of 64 passes.
+export DETAILED_ROUTE_END_ITERATION ?= 1
 
 # LVT cells beside RVT for repair: on RVT alone the half-cycle paths from the
 # rising-edge lock and gain registers into the filter's falling-edge integral

@@ -23,7 +23,7 @@ def test_known_run(run):
     assert figures["hold_slack_ns"] == pytest.approx(0.0126408)
     assert (figures["setup_corner"], figures["hold_corner"]) == ("slow", "fast")
     assert (figures["drc_violations"], figures["antenna_violations"], figures["violations"]) == (2, 1, 3)
-    assert figures["cells"] == 46120 - 13790 - 582
+    assert figures["cells"] == 32330 - 582
     assert figures["area_um2"] == pytest.approx(3412.77)
     assert figures["power_mw"] == pytest.approx(17.3)
 
@@ -80,5 +80,21 @@ def test_drc_count_against_metrics(run):
 def test_power_corner_missing(run):
     path = run / "reports" / TAIL / "6_finish.rpt"
     path.write_text(path.read_text().replace("Corner: fast\nGroup", "Group"))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_time_unit_other_than_ps(run):
+    path = run / "logs" / TAIL / "2_1_floorplan.json"
+    path.write_text(json.dumps({"run__flow__platform__time_units": "1ns"}))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.summary(str(run))
+
+
+def test_classes_that_do_not_add_up(run):
+    path = run / "logs" / TAIL / "6_report.json"
+    table = json.loads(path.read_text())
+    table["finish__design__instance__count__class:tap_cell"] += 1
+    path.write_text(json.dumps(table))
     with pytest.raises(flowreport.ReportError):
         flowreport.summary(str(run))

@@ -141,9 +141,20 @@ Bold figures miss. The model's figures with doubled wire at tt and ss_hot are th
 
 ## Logic flow
 
-`make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on one core, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it.
+`make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on four threads, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it.
 
-FLOW_FIGURES
+Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. In sign-off detailed routing stops after its first pass, the smallest setting that still routes every net, because that pass alone took 18 to 19 CPU minutes; `make flow-full` routes to the stock flow's 64 passes and has not been run to its end. A run of the flow bench outside sign-off, on commit 3dade25 with the flow settings and report reader of the commit after it, took 20 minutes of wall time and 51 CPU minutes (4 threads) and gave:
+
+| figure | value |
+|---|---|
+| worst setup slack, slow corner, 5% derate | +0.048 ns |
+| worst hold slack, fast corner, 5% derate | +0.019 ns |
+| violations after detailed routing (first pass) | 592 |
+| cells (tap and fill cells left out) | 18,872 |
+| standard-cell area | 2,169 µm² |
+| power, fast corner, the flow's default switching activity | 8.0 mW |
+
+The logic's power is the flow's estimate at its default activity, apart from the analog power of the loop bench's rows, and well above what the logic switches in lock. With the constraint fault applied (below) the same run gave a setup slack of −1.83 ns.
 
 ## Planted faults
 

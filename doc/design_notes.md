@@ -279,3 +279,6 @@ The model bench's first tuning pass placed each ratio from two survey bands at i
 
 ### Model bench as a fault's target
 The planted fault on the proportional unit capacitor runs the model bench again at every corner after the spec rows, so the bench's longest chain adds directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.
+
+### Logic arithmetic in the stock flow
+The first pass of the logic through the stock flow (commit f361c6d) stalled in Yosys's ABC pass for over 12 CPU minutes, and without ABC it gave 29,292 cells and missed setup at the slow corner by 0.76 ns. The gain divider formed its products of three operands at 64 bits in one cycle, and the code table formed a coarse times band-difference product, a multiply by 12 + N and a negation in the half cycle after the filter's falling-edge band register. The divider now forms each item's two products on one shared 20 by 5 multiplier over four cycles each, with the constant factors as shifts and adds, and ends 41 cycles after the third count, inside the sequencer's 60. The code table forms delta from the running entry's stored values a cycle after the refresh edge and folds its two multiplies into one registered 16 by 17 product, so a refresh takes 62 cycles of the 256 between refreshes. Both are bit-exact with the earlier revision in equivalence benches (4000 cases of the divider and 6000 refreshes of the table, fixed seeds, `tests/test_logic_units.py`), and the logic bench and reset test gave the same figures. Synthesis with ABC then took 40 CPU s and gave 17,634 cells and 2,050 µm². On RVT cells alone the half-cycle paths from the rising-edge lock and gain registers into the filter's falling-edge integral flops still missed by 170 ps after global routing, and with LVT cells allowed for repair the flow met setup after global routing.
