@@ -27,7 +27,11 @@ def main():
     env = dict(os.environ, TMPDIR=scratch, FLOW_HOME=FLOW_HOME)
 
     log_path = os.path.join(work_home, "flow.log")
-    command = ["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work_home}", "finish"]
+    # Unbuffered output for every tool of the flow. In the sign-off run at
+    # commit c2d421c Yosys waited on yosys-abc's output while yosys-abc waited
+    # on its input, a stall put down to ABC not flushing its prompts into the
+    # pipe; it was seen once in nine runs, and that this prevents it is not shown.
+    command = ["stdbuf", "-o0", "-e0", "make", "-C", FLOW_HOME, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work_home}", "finish"]
     with open(log_path, "w") as log:
         try:
             done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=TIMEOUT_S)
