@@ -46,7 +46,7 @@ def _measure(figures, pool):
                                                codes)
                   for first, second in CHANGES}
     noise_run = pool.submit(ringnoise.estimate, band, integ, name="model/ringnoise")
-    drift = blocks.sensitivities("model", band, integ, NOISE_RATIO * blocks.F_REF, pool=pool)
+    drift = blocks.sensitivities("model", band, integ, NOISE_RATIO * blocks.F_REF, pool)
     restarts = {pair: future.result() for pair, future in restarting.items()}
     for (first, second), result in restarts.items():
         figures[f"restart_delay_{first}_{second}_ps"] = result["restart_delay"] * 1e12

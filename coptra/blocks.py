@@ -217,10 +217,9 @@ def band_curve(survey):
     """Period at integ 512 as a function of the band, and integral codes to a band, from the survey.
 
     The periods at integ 512 are interpolated by a polynomial of up to fourth
-    order, which the model's tuning fit follows within a code at every corner
-    (sign-off run at commit a317f6d); through two bands and the band's steps
-    alone, a line or a parabola left the first pass's codes 50 to 200 codes
-    off. A band measured at two integral codes gives the codes to a band there.
+    order. Against the model's tuning fit of the sign-off run at commit a317f6d
+    it placed the lock codes within 13 codes at every corner, where a parabola
+    through three bands left them 50 to 207 codes off. A band measured at two integral codes gives the codes to a band there.
     """
     middle = sorted((point[0], 1 / frequency) for point, frequency in survey if point[1] == 512)
     if len({band for band, _ in middle}) != len(middle) or len(middle) < 2 \
@@ -546,11 +545,11 @@ def integ_step_spread(steps, f_ref=F_REF):
     return float(spread), against
 
 
-def sensitivities(name, band, integ, frequency_hz, supply_step=5e-3, temperature_step=10.0, pool=None):
+def sensitivities(name, band, integ, frequency_hz, pool, supply_step=5e-3, temperature_step=10.0):
     """Fractional frequency change per volt of supply and per kelvin, from three runs alike but for the change.
 
-    Every run holds the same number of periods after the same wait. With a
-    pool, the three runs go to it.
+    Every run holds the same number of periods after the same wait. The three
+    runs go to the pool side by side.
     """
     cases = [{}, {"supply_offset": supply_step}, {"temperature_offset": temperature_step}]
     periods = [dco.window_periods(frequency_hz)]
@@ -558,10 +557,7 @@ def sensitivities(name, band, integ, frequency_hz, supply_step=5e-3, temperature
     def run(index, case):
         return tuning_run([(band, integ, dco.PROP_MID)], f"{name}/drift{index}", periods, [frequency_hz], **case)[0]
 
-    if pool is None:
-        runs = [run(index, case) for index, case in enumerate(cases)]
-    else:
-        runs = [future.result() for future in [pool.submit(run, index, case) for index, case in enumerate(cases)]]
+    runs = [future.result() for future in [pool.submit(run, index, case) for index, case in enumerate(cases)]]
     nominal, supply, temperature = runs
     return {"supply_sensitivity": sensitivity(nominal, supply, supply_step),
             "temperature_sensitivity": sensitivity(nominal, temperature, temperature_step),

@@ -19,6 +19,7 @@ set data_inputs [get_ports {rst_n early late reg_addr* reg_wdata* reg_we}]
 set code_outputs [get_ports {band* integ* prop*}]
 set other_outputs [get_ports {reg_rdata* ratio* div_rst ring_hold lock lock_lost gear cal_done cal_fail}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $data_inputs
+# each output drives one kit cell's input and its wire, a few fF (estimate)
 set_load 4 [all_outputs]
 
 # Detector decisions leave on the rising edge of clk_ref and are captured on
@@ -27,7 +28,8 @@ set_load 4 [all_outputs]
 set_input_delay -clock clk_ref -max 97 [get_ports {early late}]
 set_input_delay -clock clk_ref -min 31 [get_ports {early late}]
 
-# register bus
+# register bus, written from the clk_ref domain with a quarter of the cycle
+# left for its wires (estimate)
 set_input_delay -clock clk_ref -max 1000 [get_ports {reg_addr* reg_wdata* reg_we}]
 set_input_delay -clock clk_ref -min 0 [get_ports {reg_addr* reg_wdata* reg_we}]
 
@@ -51,7 +53,8 @@ set_max_delay $fb_period -ignore_clock_latency \
   -from [get_clocks fb_clk] -to [get_pins {detector.gray_meta*/D}]
 
 # The synchronised reset is released into the feedback counter with no
-# relation to fb_clk. A first count that is off does no harm because the
-# detector uses only differences of counts taken after the loop starts.
+# relation to fb_clk. A first count that is off should do no harm, because
+# the detector uses only differences of counts taken after the loop starts;
+# no bench has shown it.
 set_max_delay $fb_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb_clk]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb_clk]

@@ -163,8 +163,8 @@ The sign-off's faults check applies each patch in `tests/faults/` named in `sign
 | fault | slip | caught by |
 |---|---|---|
 | `band_search_reversed` | the band search's comparison with the target reversed | `logic_bench` (calibration and unreachable-reference cases) |
-| `clkbuf_output_pmos` | the clock buffer's output PMOS drawn with the 20 fins of the stage before it, not 40 | `buffer_edge` at ss_hot (30.1 ps against 25 in a patched copy, signoff sim) |
-| `prop_unit_digits_swapped` | the proportional unit capacitor typed 18.3 aF for 13.8 aF; calibration takes the proportional step from the design's fixed ratio to the integral step, so it cannot absorb it | `bandwidth_track`, a model row (4.46 MHz against 4 at tt in a patched copy, signoff sim; the proportional step 1.72 times) |
+| `clkbuf_output_pmos` | the clock buffer's output PMOS drawn with the 20 fins of the stage before it, not 40 | `buffer_edge` at ss_hot (30.1 ps against 25, signoff sim in a patched copy of the tree committed as 3dade25) |
+| `prop_unit_digits_swapped` | the proportional unit capacitor typed 18.3 aF for 13.8 aF; calibration takes the proportional step from the design's fixed ratio to the integral step, so it cannot absorb it | `bandwidth_track`, a model row (4.46 MHz against 4 at tt, signoff sim in a patched copy of the tree committed as 3dade25; the proportional step 1.72 times) |
 | `flow_codes_rising_budget` | the code outputs' output delay budgeted as if they left on the rising edge | `flow_setup` |
 
 ## Set-up

@@ -275,10 +275,10 @@ The band sweep released the ring afresh at each of the 34 to 58 band ends, each 
 The settling run's fitted ring drives nothing at the ring's own rate, so its steps sit at the 5 ps maximum between edges, and a longer maximum step was tried to shorten it (the first 400 ns of the sign-off run's settling decks at commit 7181684, run alone). At tt a 10 ps step took 71 CPU s against 119 s, moved the buffered reference edges by up to 0.28 ps and the feedback edges by up to 0.15 ps, and changed no decision in 104 cycles. At ff_cold the same step aborted 72 ps into the run with the timestep too small, after singular-matrix warnings at the retiming flop's internal node, and `rshunt` at 1e12 did not help; at 20 ps tt aborted the same way. At 7 ps ff_cold ran through in 120 against 143 CPU s, but its feedback edges drifted away from the 5 ps run's by up to 2 ps over the first 100 cycles while every decision still had the same sign, so the phase integration itself depends on the step at the ppm level. The settling run keeps the 5 ps step.
 
 ### First tuning pass one band off
-The model bench's first tuning pass placed each ratio from two survey bands at integ 512, 0 and 20, on a straight line in period, with 512 integral codes to a band. At ff_cold every ratio but one landed one band above the one that the band search picks, with the lock code 200 to 300 codes into the band, and a ratio's span missed its lock code by more than the margin at the other corners, so the bench took three tuning passes at ff_cold and two at tt (sign-off run at commit a317f6d). The period over 0 to 63 bends away from a line, and the codes to a band run from 497 to 684 over the corners. The survey now reads bands 0, 16, 32, 48 and 63 at integ 512 and band 32 at full scale, on the analog top in two decks side by side, and a quartic through the five periods gives the band and the codes to a band. Checked against the model's tuning fit of that run, the quartic placed every lock code within 13 codes of the fit's, where a parabola through three bands left 50 to 207 codes. The survey's end bands are now the points that anchor the fit, in place of the two anchor points the first pass used to carry. At ff_cold the bench then needed one pass, and took 21 minutes of wall time and 1960 CPU s with up to three runs at once (signoff sim, outside sign-off), against 31 minutes and 3284 CPU s with three passes on the same machine.
+The model bench's first tuning pass placed each ratio from two survey bands at integ 512, 0 and 20, on a straight line in period, with 512 integral codes to a band. At ff_cold every ratio but one landed one band above the one that the band search picks, with the lock code 200 to 300 codes into the band, and a ratio's span missed its lock code by more than the margin at the other corners, so the bench took three tuning passes at ff_cold and two at tt (sign-off run at commit a317f6d). The period over 0 to 63 bends away from a line, and the codes to a band run from 497 to 684 over the corners. The survey now reads bands 0, 16, 32, 48 and 63 at integ 512 and band 32 at full scale, on the analog top in two decks side by side, and a quartic through the five periods gives the band and the codes to a band. Checked against the model's tuning fit of that run, the quartic placed every lock code within 13 codes of the fit's, where a parabola through three bands left 50 to 207 codes. The survey's end bands are now the points that anchor the fit, in place of the two anchor points the first pass used to carry. At ff_cold the bench then needed one pass, and took 21 minutes of wall time and 1960 CPU s with up to three runs at once (signoff sim outside sign-off, on the tree committed as 3dade25 before the survey's two decks ran side by side), against 31 minutes and 3284 CPU s with three passes on the same machine.
 
 ### Model bench as a fault's target
-The planted fault on the proportional unit capacitor runs the model bench again at every corner after the spec rows, so the bench's longest chain adds directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.
+The planted fault on the proportional unit capacitor runs the model bench again at every corner after the spec rows, so the bench's longest chain adds directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy of the tree committed as 3dade25) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.
 
 ### Logic arithmetic in the stock flow
 The first pass of the logic through the stock flow (commit f361c6d) stalled in Yosys's ABC pass for over 12 CPU minutes, and without ABC it gave 29,292 cells and missed setup at the slow corner by 0.76 ns. The gain divider formed its products of three operands at 64 bits in one cycle, and the code table formed a coarse times band-difference product, a multiply by 12 + N and a negation in the half cycle after the filter's falling-edge band register. The divider now forms each item's two products on one shared 20 by 5 multiplier over four cycles each, with the constant factors as shifts and adds, and ends 41 cycles after the third count, inside the sequencer's 60. The code table forms delta from the running entry's stored values a cycle after the refresh edge and folds its two multiplies into one registered 16 by 17 product, so a refresh takes 62 cycles of the 256 between refreshes. Both are bit-exact with the earlier revision in equivalence benches (4000 cases of the divider and 6000 refreshes of the table, fixed seeds, `tests/test_logic_units.py`), and the logic bench and reset test gave the same figures. Synthesis with ABC then took 40 CPU s and gave 17,634 cells and 2,050 µm². On RVT cells alone the half-cycle paths from the rising-edge lock and gain registers into the filter's falling-edge integral flops still missed by 170 ps after global routing, and with LVT cells allowed for repair the flow met setup after global routing.
