@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import os
+import signal
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -12,6 +14,15 @@ FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 # the whole route of make flow-full takes hours
 TIMEOUT_S = 6 * 60 * 60
+# Yosys and yosys-abc have been seen to wait on each other through their pipe
+# with no CPU time used (design notes, "Synthesis stall in ABC"). A
+# healthy step of the flow never goes this long without using CPU time, so a
+# synthesis that does is stopped and run again from its start, at most
+# SYNTH_TRIES times in all; a stall in any later step fails the bench. The
+# processes of a stalled tree go into the flow's log before it is stopped.
+STALL_S = 120
+SYNTH_TRIES = 5
+POLL_S = 10
 
 
 def main():
@@ -27,18 +38,28 @@ def main():
     env = dict(os.environ, TMPDIR=scratch, FLOW_HOME=FLOW_HOME)
 
     log_path = os.path.join(work_home, "flow.log")
-    # Unbuffered output for every tool of the flow. In the sign-off run at
-    # commit c2d421c Yosys waited on yosys-abc's output while yosys-abc waited
-    # on its input, a stall put down to ABC not flushing its prompts into the
-    # pipe; it was seen once in nine runs, and that this prevents it is not shown.
-    command = ["stdbuf", "-o0", "-e0", "make", "-C", FLOW_HOME, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work_home}", "finish"]
+    make = ["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work_home}"]
+    stalls = 0
     with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"the flow did not end within {TIMEOUT_S} s (see {log_path})")
-    if done.returncode != 0:
-        raise SystemExit(f"the flow failed with exit code {done.returncode} (see {log_path})")
+        for attempt in range(SYNTH_TRIES):
+            outcome = run_guarded(make + ["synth"], log, env)
+            if outcome != "stalled":
+                break
+            stalls += 1
+            log.write(f"\n*** synthesis used no CPU time for {STALL_S} s: stopped, run again from its start\n")
+            log.flush()
+            subprocess.run(make + ["clean_synth"], stdout=log, stderr=subprocess.STDOUT, env=env, check=True)
+        if outcome == "stalled":
+            raise SystemExit(f"synthesis stalled in all {SYNTH_TRIES} tries (see {log_path})")
+        if outcome == 0:
+            outcome = run_guarded(make + ["finish"], log, env)
+    if outcome == "stalled":
+        raise SystemExit(f"the flow used no CPU time for {STALL_S} s after synthesis (see {log_path})")
+    if outcome == "timeout":
+        raise SystemExit(f"the flow did not end within {TIMEOUT_S} s (see {log_path})")
+    if outcome != 0:
+        raise SystemExit(f"the flow failed with exit code {outcome} (see {log_path})")
+    print(f"synthesis_stalls = {stalls}")
 
     try:
         figures = flowreport.summary(work_home)
@@ -61,6 +82,56 @@ def main():
     # fast corner, the flow's default activity
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+def tree_cpu_ticks(pid):
+    """CPU ticks used so far by a process and every descendant, reaped ones included."""
+    children = {}
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            with open(f"/proc/{entry}/stat") as stat:
+                fields = stat.read().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        children.setdefault(int(fields[1]), []).append((int(entry), fields))
+    total, pending = 0, [pid]
+    try:
+        with open(f"/proc/{pid}/stat") as stat:
+            fields = stat.read().rsplit(")", 1)[1].split()
+        total += sum(int(f) for f in fields[11:15])
+    except OSError:
+        return None
+    while pending:
+        for child, fields in children.get(pending.pop(), []):
+            total += sum(int(f) for f in fields[11:15])
+            pending.append(child)
+    return total
+
+
+def run_guarded(command, log, env):
+    """Run one make target of the flow: its exit code, "stalled" or "timeout"."""
+    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=env, start_new_session=True)
+    started = time.monotonic()
+    last_ticks, last_change = tree_cpu_ticks(process.pid), started
+    while True:
+        try:
+            return process.wait(timeout=POLL_S)
+        except subprocess.TimeoutExpired:
+            pass
+        now = time.monotonic()
+        ticks = tree_cpu_ticks(process.pid)
+        if ticks != last_ticks:
+            last_ticks, last_change = ticks, now
+        if now - last_change > STALL_S or now - started > TIMEOUT_S:
+            log.flush()
+            subprocess.run(["ps", "-o", "pid,ppid,stat,wchan:24,etimes,time,args", "-g", str(process.pid)],
+                           stdout=log, stderr=subprocess.STDOUT)
+            log.flush()
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            return "stalled" if now - last_change > STALL_S else "timeout"
 
 
 if __name__ == "__main__":

@@ -98,3 +98,43 @@ def test_classes_that_do_not_add_up(run):
     path.write_text(json.dumps(table))
     with pytest.raises(flowreport.ReportError):
         flowreport.summary(str(run))
+
+
+def _flow_bench():
+    import importlib.util
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spec = importlib.util.spec_from_file_location("flow_bench", os.path.join(root, "benches", "flow.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.fixture
+def guarded(monkeypatch, tmp_path):
+    bench = _flow_bench()
+    monkeypatch.setattr(bench, "STALL_S", 1.5)
+    monkeypatch.setattr(bench, "POLL_S", 0.2)
+    log = open(tmp_path / "log", "w")
+    yield lambda command, timeout=60: (monkeypatch.setattr(bench, "TIMEOUT_S", timeout),
+                                       bench.run_guarded(command, log, dict(os.environ)))[1]
+    log.close()
+
+
+def test_guard_returns_exit_code(guarded):
+    assert guarded(["sh", "-c", "exit 3"]) == 3
+    assert guarded(["true"]) == 0
+
+
+def test_guard_stops_an_idle_tree(guarded):
+    # a child that waits on a pipe nobody writes, as yosys-abc and Yosys did
+    assert guarded(["sh", "-c", "sleep 30 | cat"]) == "stalled"
+
+
+def test_guard_keeps_a_busy_tree(guarded):
+    # a child using CPU time all along is not stalled; it ends at the time limit
+    assert guarded(["python3", "-c", "while True: pass"], timeout=4) == "timeout"
+
+
+def test_guard_counts_grandchildren(guarded):
+    # CPU time used two levels down keeps the tree alive past the stall limit
+    assert guarded(["sh", "-c", "python3 -c 'import time\nt=time.time()\nwhile time.time()-t<3: pass'; exit 5"]) == 5
