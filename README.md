@@ -143,7 +143,7 @@ Bold figures miss. The model's figures with doubled wire at tt and ss_hot are th
 
 `make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on four threads, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it.
 
-The bench watches the CPU time of the flow's whole process tree, because in sign-off runs Yosys and yosys-abc have waited on each other through their pipe with no CPU time used (design notes, "Synthesis stall in ABC"). A synthesis that uses no CPU time for 120 s is stopped, cleaned and run again, five tries in all, and the bench prints how many it stopped as `synthesis_stalls`; a stall after synthesis fails the bench.
+The bench watches the CPU time of the flow's whole process tree, because in sign-off runs Yosys and yosys-abc have waited on each other through their pipe with no CPU time used (design notes, "Synthesis stall in ABC"). Synthesis runs on one CPU, because Yosys misses ABC's end marker when it reads it in one piece with the empty line before it. A synthesis that uses no CPU time for 120 s is stopped, cleaned and run again, five tries in all, and the bench prints how many it stopped as `synthesis_stalls`; a stall after synthesis fails the bench.
 
 Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. In sign-off detailed routing stops after its first pass, the smallest setting that still routes every net, because that pass alone took 18 to 19 CPU minutes; `make flow-full` routes to the stock flow's 64 passes and has not been run to its end. A run of the flow bench outside sign-off, on commit 3dade25 with the flow settings and report reader of the commit after it, took 20 minutes of wall time and 51 CPU minutes (4 threads) and gave:
 
