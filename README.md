@@ -209,17 +209,22 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 
 ## Bench CPU time
 
-"The last sign-off run" in this table is `.ci/run` at commit a317f6d in a fresh clone with an empty HOME: 76 minutes of wall time (4585 s), spec check 4517 s, faults 45 s, rc 0, every row's figure equal to the run at commit d9d046d that the Results section quotes. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
+"The last sign-off run" in this table is `.ci/run` at commit b44aebb in a fresh clone with an empty HOME: 82 minutes of wall time, SIGNOFF FAIL because the flow bench's synthesis stalled in all five tries (see Logic flow and `signoff/pending`, `flow_abc_hang`); every other row gave the figures of the Results section's run within its limits or as listed in `signoff/pending`. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 3887 s | 3019 s | 6071 s | the last sign-off run, the bench's own figure (ngspice only); 35, 27 and 62 minutes of wall time |
-| `model` | 1826 s | 1386 s | 3416 s | the last sign-off run, the bench's own figure (ngspice and the model); 48, 41 and 75 minutes of wall time |
-| `osc` | 1044 s | 937 s | 1375 s | the last sign-off run, the bench's own figure; 35, 34 and 23 minutes of wall time |
-| `divider` | 254 s | 220 s | 278 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
-| `bbpd` | 173 s | 173 s | 170 s | the last sign-off run, the bench's own figure |
-| `buffer` | 6 s | 6 s | 5 s | the last sign-off run, the bench's own figure |
-| `logic` | 140 s | | | the last sign-off run, the bench's own figure |
+| `loop`, two-run form | 3410 s | 2686 s | 4498 s | the last sign-off run, the bench's own figure (ngspice only) |
+| `model` | 1911 s | 1461 s | 2481 s | the last sign-off run, the bench's own figure (ngspice and the model) |
+| `osc` | 1029 s | 937 s | 1384 s | the last sign-off run, the bench's own figure |
+| `divider` | 263 s | 246 s | 288 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
+| `bbpd` | 172 s | 161 s | 167 s | the last sign-off run, the bench's own figure |
+| `buffer` | 5 s | 6 s | 6 s | the last sign-off run, the bench's own figure |
+| `logic` | 144 s | | | the last sign-off run, the bench's own figure |
+| `flow` | no figure | | | the last sign-off run stopped at synthesis; 51 CPU minutes (20 of wall time, four threads) outside sign-off on commit 3dade25 with the next commit's settings |
+| fault `prop_unit_digits_swapped`, `model` bench | 1632 s | 1361 s | 1934 s | the last sign-off run's faults check |
+| fault `clkbuf_output_pmos`, `buffer` bench | 6 s | 6 s | 6 s | the last sign-off run's faults check |
+| fault `band_search_reversed`, `logic` bench | 51 s | | | the last sign-off run's faults check |
+| fault `flow_codes_rising_budget`, `flow` bench | no figure | | | the last sign-off run's faults check; its synthesis stalled as well |
 | `make crossings`, each crossing | | | | buffer 5 s, bbpd 87 to 180 s, divider 214 to 285 s, oscillator 954 to 1260 s, restart runs 674 to 1145 s (see Corner crossings), four at a time |
 | `make logic-faults`, three copies | 101, 347 and 343 s | | | outside sign-off at commit cda8132, each copy's logic bench figure, the three side by side |
 | `reset` | under 1 s | | | the last sign-off run |
