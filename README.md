@@ -209,7 +209,7 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 
 ## Bench CPU time
 
-"The last sign-off run" in this table is `.ci/run` at commit b44aebb in a fresh clone with an empty HOME: 82 minutes of wall time, SIGNOFF FAIL because the flow bench's synthesis stalled in all five tries (see Logic flow and `signoff/pending`, `flow_abc_hang`); every other row gave the figures of the Results section's run within its limits or as listed in `signoff/pending`. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
+"The last sign-off run" in this table is `.ci/run` at commit b44aebb in a fresh clone with an empty HOME: 82 minutes of wall time, SIGNOFF FAIL because the flow bench's synthesis stalled in all five tries (see Logic flow and `signoff/pending`, `flow_abc_hang`); every other spec row was met or is listed in `signoff/pending`, and the other three faults were caught. The Results section still quotes the run at commit d9d046d. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
