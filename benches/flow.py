@@ -23,11 +23,12 @@ TIMEOUT_S = 6 * 60 * 60
 STALL_S = 120
 SYNTH_TRIES = 5
 POLL_S = 10
-# Yosys takes ABC's end marker only at the start of a read, after the empty
-# line that ABC echoes before it; when both writes reach the pipe before Yosys
-# reads, the marker is missed. Synthesis runs on one CPU, so that the empty
+# In the stalled runs Yosys had read ABC's end marker in one piece with the
+# empty line that ABC echoes before it, and in a traced healthy run the two
+# came in separate reads, so a marker that does not begin a read is missed. Synthesis runs on one CPU, so that the empty
 # line's write wakes Yosys on the CPU that ABC is using and Yosys reads it
-# before ABC writes the marker. The two take turns, so one CPU costs no time.
+# before ABC writes the marker (not yet shown in a sign-off run). The two take
+# turns, and a pinned synthesis took the same 45 s outside sign-off.
 SYNTH_CPU = max(os.sched_getaffinity(0))
 
 
@@ -47,7 +48,7 @@ def main():
     make = ["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work_home}"]
     stalls = 0
     with open(log_path, "w") as log:
-        for attempt in range(SYNTH_TRIES):
+        for _ in range(SYNTH_TRIES):
             outcome = run_guarded(["taskset", "-c", str(SYNTH_CPU)] + make + ["synth"], log, env)
             if outcome != "stalled":
                 break
