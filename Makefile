@@ -4,7 +4,7 @@ CONFIG := signoff/coptra.toml
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults osc divider bbpd buffer loop model logic reset flow flow-full wire2 crossings clean
+.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults track-bandwidth osc divider bbpd buffer loop model logic reset flow flow-full wire2 crossings clean
 
 all: lock
 
@@ -55,6 +55,11 @@ flow-full: deps
 # the logic bench in copies with a deliberate band-search bug each (not in sign-off)
 logic-faults: deps
 	$(PYTHON) scripts/logic_faults.py
+
+# the model's tracking bandwidth at tt on the worst ratio's steps measured
+# afresh, the command of the proportional unit's fault
+track-bandwidth: deps
+	$(PYTHON) benches/track_bandwidth.py
 
 tables: deps
 	$(PYTHON) scripts/sizing_tables.py

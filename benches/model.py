@@ -14,8 +14,7 @@ NOISE_RATIO = 16
 COMMAND = "python3 benches/model.py"
 
 # Three ngspice runs at most at once: the tuning's two decks with the detector's runs, then the
-# restart, drift and ring-noise runs. This bench is the sign-off's critical path at ff_cold, and
-# the fault aimed at a model row runs it again at every corner.
+# restart, drift and ring-noise runs. This bench is the sign-off's critical path at ff_cold.
 WORKERS = 3
 
 

@@ -411,8 +411,7 @@ def run_jobs(name, jobs):
     """Frequencies of every job's points, each job's list in its own order.
 
     The jobs go into two decks run side by side. The tuning runs are the
-    longest part of the model bench, which is the sign-off's critical path
-    and is run again at every corner by the fault aimed at a model row.
+    longest part of the model bench, which is the sign-off's critical path.
     """
     decks = split(jobs)
 
