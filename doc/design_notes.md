@@ -278,7 +278,21 @@ The settling run's fitted ring drives nothing at the ring's own rate, so its ste
 The model bench's first tuning pass placed each ratio from two survey bands at integ 512, 0 and 20, on a straight line in period, with 512 integral codes to a band. At ff_cold every ratio but one landed one band above the one that the band search picks, with the lock code 200 to 300 codes into the band, and a ratio's span missed its lock code by more than the margin at the other corners, so the bench took three tuning passes at ff_cold and two at tt (sign-off run at commit a317f6d). The period over 0 to 63 bends away from a line, and the codes to a band run from 497 to 684 over the corners. The survey now reads bands 0, 16, 32, 48 and 63 at integ 512 and band 32 at full scale, on the analog top in two decks side by side, and a quartic through the five periods gives the band and the codes to a band. Checked against the model's tuning fit of that run, the quartic placed every lock code within 13 codes of the fit's, where a parabola through three bands left 50 to 207 codes. The survey's end bands are now the points that anchor the fit, in place of the two anchor points the first pass used to carry. At ff_cold the bench then needed one pass, and took 21 minutes of wall time and 1960 CPU s with up to three runs at once (signoff sim outside sign-off, on the tree committed as 3dade25 before the survey's two decks ran side by side), against 31 minutes and 3284 CPU s with three passes on the same machine.
 
 ### Model bench as a fault's target
-The planted fault on the proportional unit capacitor runs the model bench again at every corner after the spec rows, so the bench's longest chain adds directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy of the tree committed as 3dade25) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.
+The planted fault on the proportional unit capacitor was first caught by the tracking bandwidth row, which ran the model bench again at every corner after the spec rows, so the bench's longest chain added directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy of the tree committed as 3dade25) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.
+
+### Tracking bandwidth check of the proportional unit
+In the `.ci/run` at commit b44aebb the fault's rerun of the model bench took 1632, 1361 and 1934 CPU s at tt, ss_hot and ff_cold, by far the largest part of the faults check. The fault now names its own command, `benches/track_bandwidth.py` (`make track-bandwidth`), which computes the model's tracking bandwidth at tt from one deck. It reads the model parameters from the committed typical set that the logic bench uses, calibrates the model on them and takes the ratio with the highest tracking bandwidth. That is ratio 12 (2.57 MHz), the only ratio whose tracking β rounds to 2 rather than 1. The ratio's four step points are measured at its calibrated codes on the analog top by the model bench's tuning code, and they replace the ratio's steps and its band's tuning points. The model is then calibrated again, and the bandwidth is taken at calibration's gains with the committed detector noise, ring noise and offsets. A bandwidth over the row's limit prints `tracking bandwidth over its limit` and exits 1. A missing or unreadable parameter file or limit, a failed run or an unread frequency exits 2 without that line.
+
+One ratio is enough and a second would add no catch. With every committed proportional step scaled by 1.72 the model gives 4.43 MHz at ratio 12 and at most 3.28 MHz at the other ratios, because their β stays at 1.
+
+The check was run at commit 7dfbca2, tt, outside sign-off (`python3 benches/track_bandwidth.py` in the tree and in a copy with the fault's patch applied, the two side by side with four other ngspice runs on the machine). The steps are from the schematic netlists and the bandwidth is the model's.
+
+| run | integral step | proportional step | lock code | tracking β, α | tracking bandwidth | exit | CPU time |
+|---|---|---|---|---|---|---|---|
+| clean | 44.22 ppm | 3.80 ppm | band 25, 513 | 2, 3 | 2.61 MHz | 0 | 210 s |
+| fault applied | 44.26 ppm | 6.38 ppm | band 25, 471 | 2, 3 | 4.42 MHz | 1 | 211 s |
+
+The proportional step grew 1.68 times. The committed set gives 3.72 ppm at ratio 12, measured over integral codes 496 to 624 where the check measures over 449 to 577. The larger open-unit capacitance moved the lock code down by 42 codes, about 0.19% of the period, which calibration absorbs. The deck simulates 22 ns and takes about 200 of the CPU seconds; the model's calibrations and bandwidths take the rest.
 
 ### Logic arithmetic in the stock flow
 The first pass of the logic through the stock flow (commit f361c6d) stalled in Yosys's ABC pass for over 12 CPU minutes, and without ABC it gave 29,292 cells and missed setup at the slow corner by 0.76 ns. The gain divider formed its products of three operands at 64 bits in one cycle, and the code table formed a coarse times band-difference product, a multiply by 12 + N and a negation in the half cycle after the filter's falling-edge band register. The divider now forms each item's two products on one shared 20 by 5 multiplier over four cycles each, with the constant factors as shifts and adds, and ends 41 cycles after the third count, inside the sequencer's 60. The code table forms delta from the running entry's stored values a cycle after the refresh edge and folds its two multiplies into one registered 16 by 17 product, so a refresh takes 62 cycles of the 256 between refreshes. Both are bit-exact with the earlier revision in equivalence benches (4000 cases of the divider and 6000 refreshes of the table, fixed seeds, `tests/test_logic_units.py`), and the logic bench and reset test gave the same figures. Synthesis with ABC then took 40 CPU s and gave 17,634 cells and 2,050 µm². On RVT cells alone the half-cycle paths from the rising-edge lock and gain registers into the filter's falling-edge integral flops still missed by 170 ps after global routing, and with LVT cells allowed for repair the flow met setup after global routing.
