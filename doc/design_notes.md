@@ -281,7 +281,7 @@ The model bench's first tuning pass placed each ratio from two survey bands at i
 The planted fault on the proportional unit capacitor was first caught by the tracking bandwidth row, which ran the model bench again at every corner after the spec rows, so the bench's longest chain added directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy of the tree committed as 3dade25) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.
 
 ### Tracking bandwidth check of the proportional unit
-In the `.ci/run` at commit b44aebb the fault's rerun of the model bench took 1632, 1361 and 1934 CPU s at tt, ss_hot and ff_cold, by far the largest part of the faults check. The fault now names its own command, `benches/track_bandwidth.py` (`make track-bandwidth`), which computes the model's tracking bandwidth at tt from one deck. It reads the model parameters from the committed typical set that the logic bench uses, calibrates the model on them and takes the ratio with the highest tracking bandwidth. That is ratio 12 (2.57 MHz), the only ratio whose tracking β rounds to 2 rather than 1. The ratio's four step points are measured at its calibrated codes on the analog top by the model bench's tuning code, and they replace the ratio's steps and its band's tuning points. The model is then calibrated again, and the bandwidth is taken at calibration's gains with the committed detector noise, ring noise and offsets. A bandwidth over the row's limit prints `tracking bandwidth over its limit` and exits 1. A missing or unreadable parameter file or limit, a failed run or an unread frequency exits 2 without that line.
+In the `.ci/run` at commit b44aebb the fault's rerun of the model bench took 1632, 1361 and 1934 CPU s at tt, ss_hot and ff_cold. The fault now names its own command, `benches/track_bandwidth.py` (`make track-bandwidth`), which computes the model's tracking bandwidth at tt from one deck. It reads the model parameters from the committed typical set that the logic bench uses, calibrates the model on them and takes the ratio with the highest tracking bandwidth. That is ratio 12 (2.57 MHz), the only ratio whose tracking β rounds to 2 rather than 1. The ratio's four step points are measured at its calibrated codes on the analog top by the model bench's tuning code, and they replace the ratio's steps and its band's tuning points. The model is then calibrated again, and the bandwidth is taken at calibration's gains with the committed detector noise, ring noise and offsets. A bandwidth over the row's limit prints `tracking bandwidth over its limit` and exits 1. A missing or unreadable parameter file or limit, a failed run or an unread frequency exits 2 without that line.
 
 One ratio is enough and a second would add no catch. With every committed proportional step scaled by 1.72 the model gives 4.43 MHz at ratio 12 and at most 3.28 MHz at the other ratios, because their β stays at 1.
 
