@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import signal
 import subprocess
@@ -33,8 +34,15 @@ SYNTH_CPU = max(os.sched_getaffinity(0))
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    # A short run stops after the stage named and judges its setup slack at the
+    # slow corner only, so that a budget typed wrong is caught in minutes.
+    parser.add_argument("--until", choices=sorted(flowreport.STAGES))
+    args = parser.parse_args()
+
+    name = f"flow_{args.until}" if args.until else "flow"
     base = os.environ.get("SIGNOFF_DIR")
-    work_home = os.path.join(base, "flow") if base else spice.run_folder("flow")
+    work_home = os.path.join(base, name) if base else spice.run_folder(name)
     os.makedirs(work_home, exist_ok=True)
     for stale in ("logs", "reports", "results", "objects"):
         subprocess.run(["rm", "-rf", os.path.join(work_home, stale)], check=True)
@@ -59,7 +67,12 @@ def main():
         if outcome == "stalled":
             raise SystemExit(f"synthesis stalled in all {SYNTH_TRIES} tries (see {log_path})")
         if outcome == 0:
-            outcome = run_guarded(make + ["finish"], log, env)
+            target = "finish"
+            if args.until:
+                # the stage's own result, so that the steps after its timing report are skipped
+                results, = flowreport.folders(work_home, kinds=("results",))
+                target = os.path.join(results, flowreport.STAGES[args.until][0])
+            outcome = run_guarded(make + [target], log, env)
     if outcome == "stalled":
         raise SystemExit(f"the flow used no CPU time for {STALL_S} s after synthesis (see {log_path})")
     if outcome == "timeout":
@@ -67,6 +80,9 @@ def main():
     if outcome != 0:
         raise SystemExit(f"the flow failed with exit code {outcome} (see {log_path})")
     print(f"synthesis_stalls = {stalls}")
+    if args.until:
+        judge_stage(work_home, args.until)
+        return
 
     try:
         figures = flowreport.summary(work_home)
@@ -89,6 +105,19 @@ def main():
     # fast corner, the flow's default activity
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+def judge_stage(work_home, stage):
+    try:
+        slack_ns = flowreport.stage_setup(work_home, stage)
+    except flowreport.ReportError as error:
+        raise SystemExit(f"flow reports: {error}")
+    print(f"setup_slack_ns = {slack_ns:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    if slack_ns < 0:
+        print(f"setup slack {slack_ns:.3f} ns at the slow corner after {stage} is below zero")
+        sys.exit(1)
+    print(f"setup slack {slack_ns:.3f} ns at the slow corner after {stage} is met")
 
 
 def tree_cpu_ticks(pid):

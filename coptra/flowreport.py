@@ -1,4 +1,4 @@
-"""Figures of a routed design, read from the OpenROAD flow's own reports."""
+"""Figures of the OpenROAD flow's runs, read from the flow's own reports and metrics."""
 import json
 import os
 import re
@@ -12,10 +12,10 @@ class ReportError(RuntimeError):
     pass
 
 
-def folders(work_home, variant="base"):
+def folders(work_home, variant="base", kinds=("logs", "reports")):
     """Logs and reports folders of one flow run under work_home."""
     tail = os.path.join(PLATFORM, DESIGN, variant)
-    return os.path.join(work_home, "logs", tail), os.path.join(work_home, "reports", tail)
+    return tuple(os.path.join(work_home, kind, tail) for kind in kinds)
 
 
 def metrics(path):
@@ -89,6 +89,47 @@ def drc_count(path):
     return len(re.findall(r"^\s*violation type:", text, flags=re.MULTILINE))
 
 
+# last result, metrics file, metrics stage and report of each stage that a
+# short run can end at
+STAGES = {
+    "floorplan": ("2_1_floorplan.odb", "2_1_floorplan.json", "floorplan", "2_floorplan_final.rpt", "floorplan final"),
+    "place": ("3_5_place_dp.odb", "3_5_place_dp.json", "detailedplace", "3_detailed_place.rpt", "detailed place"),
+}
+
+
+def time_unit(logs):
+    # the flow writes the platform's units with the floorplan's metrics
+    units = metrics(os.path.join(logs, "2_1_floorplan.json"))
+    if units.get("run__flow__platform__time_units") != "1ps":
+        raise ReportError("the flow's time unit is not 1ps")
+
+
+def stage_setup(work_home, stage, corner="slow"):
+    """Worst setup slack (ns) at one corner after a stage before routing."""
+    _, metrics_name, metrics_stage, report_name, title_stage = STAGES[stage]
+    logs, reports = folders(work_home)
+    time_unit(logs)
+    table = metrics(os.path.join(logs, metrics_name))
+    setup_ps = number(table, f"{metrics_stage}__timing__setup__ws", f"{stage} metrics")
+
+    report_path = os.path.join(reports, report_name)
+    if not os.path.isfile(report_path):
+        raise ReportError(f"no {stage} report {report_path}")
+    with open(report_path) as handle:
+        found = sections(handle.read(), title_stage)
+    title = "report_checks -path_delay max"
+    if title not in found:
+        raise ReportError(f"{stage} report has no section '{title}'")
+
+    # the metric is the worst over every corner, and its path must be the named corner's
+    worst_corner, slack = min(path_slacks(found[title], title), key=lambda path: path[1])
+    if abs(setup_ps - slack) > 0.5:
+        raise ReportError(f"setup slack {setup_ps} ps in the {stage} metrics against {slack} ps in the report")
+    if worst_corner != corner:
+        raise ReportError(f"the worst setup path after {stage} is at corner {worst_corner}, not {corner}")
+    return setup_ps / 1000
+
+
 def summary(work_home, power_corner="fast"):
     """Figures of the routed design: slack in ns, area in um2, power in mW."""
     logs, reports = folders(work_home)
@@ -104,10 +145,7 @@ def summary(work_home, power_corner="fast"):
         if title not in found:
             raise ReportError(f"final report has no section '{title}'")
 
-    # the flow writes the platform's units with the floorplan's metrics
-    units = metrics(os.path.join(logs, "2_1_floorplan.json"))
-    if units.get("run__flow__platform__time_units") != "1ps":
-        raise ReportError("the flow's time unit is not 1ps")
+    time_unit(logs)
     setup_ps = number(final, "finish__timing__setup__ws", "final metrics")
     hold_ps = number(final, "finish__timing__hold__ws", "final metrics")
 

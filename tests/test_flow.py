@@ -100,6 +100,68 @@ def test_classes_that_do_not_add_up(run):
         flowreport.summary(str(run))
 
 
+# floorplan of a copy with the constraint fault applied
+FLOORPLAN = os.path.join(os.path.dirname(__file__), "cases", "flow_floorplan")
+
+
+@pytest.fixture
+def floorplan(tmp_path):
+    folder = tmp_path / "floorplan"
+    shutil.copytree(FLOORPLAN, folder)
+    return folder
+
+
+def floorplan_report(folder):
+    return folder / "reports" / TAIL / "2_floorplan_final.rpt"
+
+
+def test_known_floorplan(floorplan):
+    assert flowreport.stage_setup(str(floorplan), "floorplan") == pytest.approx(-1.68922)
+
+
+def test_floorplan_report_missing(floorplan):
+    os.remove(floorplan_report(floorplan))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.stage_setup(str(floorplan), "floorplan")
+
+
+def test_floorplan_metrics_garbled(floorplan):
+    path = floorplan / "logs" / TAIL / "2_1_floorplan.json"
+    path.write_text(path.read_text()[:300])
+    with pytest.raises(flowreport.ReportError):
+        flowreport.stage_setup(str(floorplan), "floorplan")
+
+
+def test_floorplan_section_missing(floorplan):
+    path = floorplan_report(floorplan)
+    path.write_text(path.read_text().replace("final report_checks -path_delay max", "final report_checks"))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.stage_setup(str(floorplan), "floorplan")
+
+
+def test_floorplan_slack_unparsed(floorplan):
+    path = floorplan_report(floorplan)
+    path.write_text(path.read_text().replace("-1689.22   slack (VIOLATED)", "-1689.22   slack"))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.stage_setup(str(floorplan), "floorplan")
+
+
+def test_floorplan_sign_against_metrics(floorplan):
+    path = floorplan_report(floorplan)
+    path.write_text(path.read_text().replace("-1689.22   slack (VIOLATED)", "1689.22   slack (MET)"))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.stage_setup(str(floorplan), "floorplan")
+
+
+def test_floorplan_worst_at_other_corner(floorplan):
+    path = floorplan_report(floorplan)
+    text = path.read_text()
+    head, tail = text.split("Endpoint: band[1]", 1)
+    path.write_text(head + "Endpoint: band[1]" + tail.replace("Corner: slow", "Corner: fast", 1))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.stage_setup(str(floorplan), "floorplan")
+
+
 def _flow_bench():
     import importlib.util
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -138,3 +200,24 @@ def test_guard_keeps_a_busy_tree(guarded):
 def test_guard_counts_grandchildren(guarded):
     # CPU time used two levels down keeps the tree alive past the stall limit
     assert guarded(["sh", "-c", "python3 -c 'import time\nt=time.time()\nwhile time.time()-t<3: pass'; exit 5"]) == 5
+
+
+def test_stage_verdicts(monkeypatch, capsys):
+    bench = _flow_bench()
+    monkeypatch.setattr(bench.flowreport, "stage_setup", lambda work_home, stage: 0.119)
+    bench.judge_stage("run", "floorplan")
+    assert "below zero" not in capsys.readouterr().out
+
+    monkeypatch.setattr(bench.flowreport, "stage_setup", lambda work_home, stage: -1.689)
+    with pytest.raises(SystemExit) as stop:
+        bench.judge_stage("run", "floorplan")
+    assert stop.value.code == 1
+    assert "setup slack -1.689 ns at the slow corner after floorplan is below zero" in capsys.readouterr().out
+
+
+def test_stage_without_reports_is_no_verdict(tmp_path, capsys):
+    bench = _flow_bench()
+    with pytest.raises(SystemExit) as stop:
+        bench.judge_stage(str(tmp_path), "floorplan")
+    assert stop.value.code not in (0, None)
+    assert "below zero" not in capsys.readouterr().out + str(stop.value.code)
