@@ -296,4 +296,4 @@ At floorplan the clock is ideal, the nets carry no wire load and the reset net's
 | clean | +0.119 ns | `detector.lock` to `filter.integ[7]`, half cycle | 119 s | 1 min 55 s |
 | code outputs' budget fault applied | −1.689 ns | `filter.band[1]` to the `band[1]` output | 115 s | 1 min 51 s |
 
-The routed run with the fault gave −1.83 ns.
+The routed run with the fault gave −1.83 ns. A run of the whole flow bench on the same tree (`signoff sim signoff/coptra.toml flow`, 4119 CPU s and 25 minutes of wall time beside the same load) wrote synthesis and floorplan databases with the same SHA-1 as the clean short run's, so the short run is exactly the whole flow's first steps. After routing that run gave +0.048 ns of setup slack at the slow corner, against +0.119 ns after floorplan, and no synthesis stall.
