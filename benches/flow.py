@@ -115,9 +115,9 @@ def judge_stage(work_home, stage):
     print(f"setup_slack_ns = {slack_ns:.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if slack_ns < 0:
-        print(f"setup slack {slack_ns:.3f} ns at the slow corner after {stage} is below zero")
+        print(f"setup slack at the slow corner after {stage} is below zero: {slack_ns:.3f} ns")
         sys.exit(1)
-    print(f"setup slack {slack_ns:.3f} ns at the slow corner after {stage} is met")
+    print(f"setup slack at the slow corner after {stage} is met: {slack_ns:.3f} ns")
 
 
 def tree_cpu_ticks(pid):

@@ -212,7 +212,7 @@ def test_stage_verdicts(monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         bench.judge_stage("run", "floorplan")
     assert stop.value.code == 1
-    assert "setup slack -1.689 ns at the slow corner after floorplan is below zero" in capsys.readouterr().out
+    assert "setup slack at the slow corner after floorplan is below zero: -1.689 ns" in capsys.readouterr().out
 
 
 def test_stage_without_reports_is_no_verdict(tmp_path, capsys):
