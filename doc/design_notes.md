@@ -289,11 +289,11 @@ Three sign-off runs of the flow stopped in synthesis, at the first technology ma
 ### Constraint fault caught after floorplan
 The planted fault in the flow's constraints (the code outputs' maximum output delay typed 3500 for 1500 ps) was caught by the flow's setup row, so the faults check ran the whole flow a second time after the spec rows, 2812 CPU s and about 20 minutes. The fault now names its own test, `python3 benches/flow.py --until floorplan`. It runs the same flow configuration through synthesis, pinned to one CPU and watched for a stall as in the whole flow, and through the floorplan's first step, and stops there, before macro placement, tap cells and the power grid. The worst setup slack is read from the floorplan's metrics and from the worst path in the floorplan's timing report. The two must agree within 0.5 ps and the path must be at the slow corner, where the SDC's 5% late derate applies as in the whole flow. A slack below zero fails the test, which then prints "setup slack at the slow corner after floorplan is below zero" and the figure. A missing or unreadable report, a path without a corner or a slack, or a worst path at the fast corner stops the test with an error and no verdict.
 
-At floorplan the clock is ideal, the nets carry no wire load and the reset net's fanout of 1481 is not yet buffered. The figure is therefore a check of the constraints' budgets against the mapped and resized logic, and is not the routed design's slack. Placement was not needed, because the floorplan met on the clean tree and the fault's slip shows there at nearly its routed size. Runs outside sign-off on the tree committed as cccd833, with about five of the eight cores busy with other benches:
+At floorplan the clock is ideal, the nets carry no wire load and the reset net's fanout of 1481 is not yet buffered. The figure is therefore a check of the constraints' budgets against the mapped and resized logic, and is not the routed design's slack. Placement was not needed, because the floorplan met on the clean tree and the fault's slip shows there at nearly its routed size. Runs outside sign-off on the tree committed as 48b317e, the fault applied with `patch -p1` to a copy, with three to five of the eight cores busy with other benches:
 
 | tree | setup slack, slow corner, after floorplan | worst path | CPU | wall |
 |---|---|---|---|---|
-| clean | +0.119 ns | `detector.lock` to `filter.integ[7]`, half cycle | 119 s | 1 min 55 s |
-| code outputs' budget fault applied | −1.689 ns | `filter.band[1]` to the `band[1]` output | 115 s | 1 min 51 s |
+| clean | +0.119 ns | `detector.lock` to `filter.integ[7]`, half cycle | 105 s | 1 min 39 s |
+| code outputs' budget fault applied | −1.689 ns | `filter.band[1]` to the `band[1]` output | 113 s | 1 min 48 s |
 
-The routed run with the fault gave −1.83 ns. A run of the whole flow bench on the same tree (`signoff sim signoff/coptra.toml flow`, 4119 CPU s and 25 minutes of wall time beside the same load) wrote synthesis and floorplan databases with the same SHA-1 as the clean short run's, so the short run is exactly the whole flow's first steps. After routing that run gave +0.048 ns of setup slack at the slow corner, against +0.119 ns after floorplan, and no synthesis stall.
+Earlier runs at commit cccd833 gave the same slacks in 119 and 115 CPU s. The whole flow with the fault, on commit 3dade25 with the next commit's settings, gave −1.83 ns after routing (Coptra, "Logic flow"). A run of the whole flow bench at commit cccd833 (`signoff sim signoff/coptra.toml flow`, 4119 CPU s and 25 minutes of wall time with about five cores busy) wrote synthesis and floorplan databases with the same SHA-1 as the clean short run's, so the short run is exactly the whole flow's first steps. After routing that run gave +0.048 ns of setup slack at the slow corner, against +0.119 ns after floorplan, and no synthesis stall.
