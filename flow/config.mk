@@ -21,8 +21,7 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-# Four threads: the flow is on the sign-off's critical path, and the fault
-# planted in its constraints runs it again after the spec rows.
+# four threads, because the flow is on the sign-off's critical path
 export NUM_CORES = 4
 
 # Detailed routing stops after its first pass. That pass took 18 to 19 CPU
