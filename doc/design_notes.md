@@ -296,4 +296,4 @@ At floorplan the clock is ideal, the nets carry no wire load and the reset net's
 | clean | +0.119 ns | `detector.lock` to `filter.integ[7]`, half cycle | 105 s | 1 min 39 s |
 | code outputs' budget fault applied | −1.689 ns | `filter.band[1]` to the `band[1]` output | 113 s | 1 min 48 s |
 
-Earlier runs at commit cccd833 gave the same slacks in 119 and 115 CPU s. The whole flow with the fault, on commit 3dade25 with the next commit's settings, gave −1.83 ns after routing (Coptra, "Logic flow"). A run of the whole flow bench at commit cccd833 (`signoff sim signoff/coptra.toml flow`, 4119 CPU s and 25 minutes of wall time with about five cores busy) wrote synthesis and floorplan databases with the same SHA-1 as the clean short run's, so the short run is exactly the whole flow's first steps. After routing that run gave +0.048 ns of setup slack at the slow corner, against +0.119 ns after floorplan, and no synthesis stall.
+Earlier runs at commit cccd833 gave the same slacks in 119 and 115 CPU s. The option also takes `place`, which stops after detailed placement. On the clean tree at commit 48b317e it gave +0.069 ns in 574 CPU s and 7 minutes of wall time, five times the floorplan run's cost, so the fault uses the floorplan. The whole flow with the fault, on commit 3dade25 with the next commit's settings, gave −1.83 ns after routing (Coptra, "Logic flow"). A run of the whole flow bench at commit cccd833 (`signoff sim signoff/coptra.toml flow`, 4119 CPU s and 25 minutes of wall time with about five cores busy) wrote synthesis and floorplan databases with the same SHA-1 as the clean short run's, so the short run is exactly the whole flow's first steps. After routing that run gave +0.048 ns of setup slack at the slow corner, against +0.119 ns after floorplan, and no synthesis stall.
