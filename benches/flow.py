@@ -89,8 +89,8 @@ def main():
     except flowreport.ReportError as error:
         raise SystemExit(f"flow reports: {error}")
 
-    passes = os.environ.get("DETAILED_ROUTE_END_ITERATION", "1, from flow/config.mk")
-    print(f"detailed routing ended after at most {passes} passes")
+    passes = os.environ.get("DETAILED_ROUTE_END_ITERATION")
+    print(f"detailed routing ended after at most {passes or '1 (flow/config.mk)'} passes")
     # worst over the slow and the fast corner, at the corner named
     print(f"worst setup path at corner {figures['setup_corner']}, worst hold path at corner {figures['hold_corner']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
