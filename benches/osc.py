@@ -27,7 +27,9 @@ SLOWEST = Point(BANDS - 1, INTEG_TOP, PROP_TOP)
 # full scale. No frequency is known before it, so it leaves each window the
 # time of one at dco.LOWEST, and each window holds the periods of the
 # frequency read at its start.
-LATER = 100e-9
+# LATER is about 15 plate time constants at ss_hot. Read at 10 to 100 ns on
+# one trace, no case moved beyond the reading's own wander after 4 ns.
+LATER = 20e-9
 SETTLED_POINTS = [FASTEST, SLOWEST, Point(BANDS // 2 - 1, INTEG_TOP), Point(BANDS // 2, INTEG_TOP),
                   Point(BANDS // 2, 0)]
 SETTLED_CASES = {"fastest": 0, "slowest": 1, "band": 3, "integ": 4}
