@@ -180,6 +180,29 @@ The rule came from one stepped oscillator run a corner at commit 531db20, outsid
 
 The oscillator bench's extremes, band sweep, steps, ripple run and settling row, the model bench's survey, tuning, restart and drift runs and the loop bench's open-loop trim all follow the rule. The restart runs keep the first divided edge, which times the restart itself, and take the ring period that the restart delay is measured against from a settled window after it, because the model runs its ring at the settled period; at ss_hot ratio 18 that period is 222.25 ps against 222.48 ps from the edges before the first divided edge, and the restart delays moved by 1 to 4 ps. The drift runs hold the same number of periods, and the supply sensitivity at tt reads 250.6 %/V, where the former runs, with four edges against three, read 256.5 (model bench runs at tt and ss_hot during the work of commit b68eae0).
 
+### Reference distance of the settled check
+The settled check (`osc_settled_ppm`) reads each case's window against the same number of periods 20 ns later, and its run is 136 ns long. It held each of its four codes for 100 ns before commit 99660e1, and that 456 ns run took about half of the bench's CPU. The distance was chosen from the 100 ns run of the check at ss_hot and ff_cold at commit af39abe, outside sign-off (the bench's `settled` deck with `SIGNOFF_CORNER` set), with each case's window read against windows 2 to 100 ns later on the same trace, every 2 ns. At 100 ns the two runs gave 1.01 and 1.37 ppm, the figures of the sign-off run at commit d9d046d. The table gives each case in ppm at five of those distances.
+
+| corner | case | 10 ns | 20 ns | 30 ns | 50 ns | 100 ns |
+|---|---|---|---|---|---|---|
+| ss_hot | fastest | -0.10 | -0.09 | -0.16 | -0.14 | -0.06 |
+| ss_hot | slowest | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ss_hot | band | 0.03 | 0.04 | 0.05 | 0.09 | 0.07 |
+| ss_hot | integ | 1.02 | 1.02 | 1.02 | 1.02 | 1.01 |
+| ff_cold | fastest | -0.36 | 0.00 | -0.39 | 0.05 | -0.02 |
+| ff_cold | slowest | 0.06 | 0.04 | -0.05 | 0.06 | 0.00 |
+| ff_cold | band | 0.40 | 0.01 | 0.17 | 0.40 | 0.04 |
+| ff_cold | integ | -1.05 | -1.32 | 0.59 | 3.49 | 1.37 |
+| ff_cold, doubled wire | fastest | -28.3 | -71.7 | 10.7 | 37.4 | 43.3 |
+
+No case shows a trend after the first 4 ns. At ss_hot the integral case reads 1.00 to 1.03 ppm at every distance from 4 to 100 ns, so the ring moves only in the first few nanoseconds after its window, as plate time constants of about 1.3 ns predict, and 20 ns is about 15 of them. At ff_cold the readings wander from window to window without a trend. The integral case reads -1.9 to 3.5 ppm over 10 to 100 ns (1.6 ppm rms), with a mean of 0.53 ppm over 10 to 30 ns and 0.77 ppm over 70 to 100 ns. The ff_cold figure is therefore one sample of that wander at any distance and is good to about 2.5 ppm either way.
+
+The bench with the 20 ns distance gave 1.16 ppm at ss_hot against 1.01 ppm with 100 ns. On its own trace the integral case reads 1.15 to 1.17 ppm from 4 to 20 ns, and its first window reads 0.13 ppm above the same window of the 100 ns run. The change to integral code 0 now comes 240 ns earlier, so the 0.15 ppm comes from the run's history and not from the distance. Every other figure of the bench was the same in both runs.
+
+The same 100 ns deck at ff_cold with every wire load doubled (`COPTRA_WIRE=double`) gave the 43.3 ppm of the fastest case that the doubled-wire sign-off run reports. Its readings run from -135 to 97 ppm over 4 to 100 ns with no trend, and its single periods spread by 189 ppm rms against 23 ppm with nominal wire, so that miss is not a plate that settles late. A single later window finds such a spread only by chance, at 100 ns as at 20 ns (it read 10.7 ppm at 30 ns and 3.1 ppm at 62 ns). The cause of the spread has not been analysed.
+
+Run side by side at ss_hot at commit 99660e1 (outside sign-off, `SIGNOFF_CORNER=ss_hot`, the 100 ns form with `LATER` set back), the bench took 640 CPU s against 1087 s, and the settled deck 157 s against 555 s. The other four decks took 482 s against 529 s.
+
 ### Integral step across the bands
 Timed on the settled ring, the integral step in time (the fractional step times the period at each ratio's lock codes) spreads 0.74% over the seven calibrated bands at tt, 14.68 to 14.79 fs, with every ratio within 0.28% of its neighbours. The 6.9% spread and the low band 15 that the third review found came from the early timing. At ss_hot the spread is 3.55%, with no single band out of line: the step falls smoothly from 30.37 fs at band 9 (ratio 12) to 29.31 fs at band 2 (ratio 18), faster toward the top, so ratio 18 reads 2.0% below ratio 17. The cause of that trend has not been analysed. (Model bench runs at tt and ss_hot during the work of commit b68eae0, `integ_step_spread_pct`.) In the sign-off run at commit d480b8b the spread read 1.06, 3.46 and 0.93% at tt, ss_hot and ff_cold.
 
@@ -269,7 +292,7 @@ At ff_cold the model bench took 973 CPU s (`SIGNOFF_CORNER=ff_cold python3 bench
 Two weaknesses of the bench were seen on the way and have since been mended: the detector's noise figure moved by about a third with whether the resolution deck's 2 ps attempt stalled and was repeated at 1 ps (see Detector deck step), and the drift runs were timed 0.4 to 1.2 ns after release with different edge counts in the runs compared (see Bank settling rule).
 
 ### Oscillator bench cost
-The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled probe run at tt outside sign-off, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck outside sign-off, before the longer wait after the integral's full scale, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold. In the sign-off run at commit 91117f5 it took 452, 424 and 537 CPU s. The waits and windows are now those of the bank settling rule, and the bench took 851 CPU s at ss_hot alone (signoff sim at commit b68eae0), about half of it in the settled check's 474 ns run.
+The band sweep released the ring afresh at each of the 34 to 58 band ends, each after a 2 ns hold, and took 42% of the bench's CPU at tt and 57% at ff_cold. It now releases the ring once and steps it through the codes, with the integral ends alternating so that a band change switches coarse bits only. The wait after a band change grows with the coarse weight switched, because from band 31 to 32 at ff_cold the ring was still 260 ppm off 0.5 ns after the change and within 5 ppm after 1.5 ns. The first form waited 0.5 ns after the integral's full scale closed, and at ss_hot the ring moved by 367 ppm across the following window of band 0, so that change now waits as long as two coarse steps. A window whose frequency moves by more than 100 ppm fails the run. The step points are still released one by one, because a common history makes the solver's error cancel in single-LSB differences, and their windows are 0.6 ns from 1 ns after release. Frequencies come from all sixteen edge trains of the ring's eight phases with cubic crossing times, which cut the spread of 1 ns readings in settled stretches from 2.9 to 0.7 ppm rms. The band ends now read the settled ring, within 9 ppm of a long-settled probe run at tt outside sign-off, where the former 2.5 ns windows sat in the release transient and read 40 to 160 ppm low. The integral step now agrees with the band's mean LSB within 0.2%, where the former figure was 2.7% high. Rerun deck by deck outside sign-off, before the longer wait after the integral's full scale, the bench took 339 against 611 CPU s at tt and 392 against 831 at ff_cold. In the sign-off run at commit 91117f5 it took 452, 424 and 537 CPU s. The waits and windows are now those of the bank settling rule, and the bench took 851 CPU s at ss_hot alone (signoff sim at commit b68eae0), about half of it in the settled check's 474 ns run. With the settled check's reference 20 ns on, that run is 136 ns long, and the bench took 640 CPU s at ss_hot beside another bench run (see Reference distance of the settled check).
 
 ### Longer step in the settling run
 The settling run's fitted ring drives nothing at the ring's own rate, so its steps sit at the 5 ps maximum between edges, and a longer maximum step was tried to shorten it (the first 400 ns of the sign-off run's settling decks at commit 7181684, run alone). At tt a 10 ps step took 71 CPU s against 119 s, moved the buffered reference edges by up to 0.28 ps and the feedback edges by up to 0.15 ps, and changed no decision in 104 cycles. At ff_cold the same step aborted 72 ps into the run with the timestep too small, after singular-matrix warnings at the retiming flop's internal node, and `rshunt` at 1e12 did not help; at 20 ps tt aborted the same way. At 7 ps ff_cold ran through in 120 against 143 CPU s, but its feedback edges drifted away from the 5 ps run's by up to 2 ps over the first 100 cycles while every decision still had the same sign, so the phase integration itself depends on the step at the ppm level. The settling run keeps the 5 ps step.
