@@ -181,27 +181,31 @@ The rule came from one stepped oscillator run a corner at commit 531db20, outsid
 The oscillator bench's extremes, band sweep, steps, ripple run and settling row, the model bench's survey, tuning, restart and drift runs and the loop bench's open-loop trim all follow the rule. The restart runs keep the first divided edge, which times the restart itself, and take the ring period that the restart delay is measured against from a settled window after it, because the model runs its ring at the settled period; at ss_hot ratio 18 that period is 222.25 ps against 222.48 ps from the edges before the first divided edge, and the restart delays moved by 1 to 4 ps. The drift runs hold the same number of periods, and the supply sensitivity at tt reads 250.6 %/V, where the former runs, with four edges against three, read 256.5 (model bench runs at tt and ss_hot during the work of commit b68eae0).
 
 ### Reference distance of the settled check
-The settled check (`osc_settled_ppm`) reads each case's window against the same number of periods 20 ns later, and its run is 136 ns long. It held each of its four codes for 100 ns before commit 99660e1, and that 456 ns run took about half of the bench's CPU. The distance was chosen from the 100 ns run of the check at ss_hot and ff_cold at commit af39abe, outside sign-off (the bench's `settled` deck with `SIGNOFF_CORNER` set), with each case's window read against windows 2 to 100 ns later on the same trace, every 2 ns. At 100 ns the two runs gave 1.01 and 1.37 ppm, the figures of the sign-off run at commit d9d046d. The table gives each case in ppm at five of those distances.
+The settled check (`osc_settled_ppm`) reads each case's window against the same number of periods 20 ns later, and its run is 136 ns long. It held each of its four codes for 100 ns before commit 99660e1, and that 456 ns run took about half of the bench's CPU. The distance was chosen from the 100 ns run of the check at each corner, outside sign-off (the bench's `settled` deck with `SIGNOFF_CORNER` set, at commit af39abe for ss_hot and ff_cold and with `LATER` set back to 100 ns at commit 3ce4fe7 for tt), with each case's window read against windows 2 to 100 ns later on the same trace, every 2 ns. At 100 ns the three runs gave 0.32, 1.01 and 1.37 ppm, the figures of the sign-off run at commit d9d046d. The table gives each case in ppm at five of those distances.
 
-| corner | case | 10 ns | 20 ns | 30 ns | 50 ns | 100 ns |
-|---|---|---|---|---|---|---|
-| ss_hot | fastest | -0.10 | -0.09 | -0.16 | -0.14 | -0.06 |
-| ss_hot | slowest | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ss_hot | band | 0.03 | 0.04 | 0.05 | 0.09 | 0.07 |
-| ss_hot | integ | 1.02 | 1.02 | 1.02 | 1.02 | 1.01 |
-| ff_cold | fastest | -0.36 | 0.00 | -0.39 | 0.05 | -0.02 |
-| ff_cold | slowest | 0.06 | 0.04 | -0.05 | 0.06 | 0.00 |
-| ff_cold | band | 0.40 | 0.01 | 0.17 | 0.40 | 0.04 |
-| ff_cold | integ | -1.05 | -1.32 | 0.59 | 3.49 | 1.37 |
-| ff_cold, doubled wire | fastest | -28.3 | -71.7 | 10.7 | 37.4 | 43.3 |
+| corner | case | 10 ns | 20 ns | 30 ns | 50 ns | 100 ns | 10 to 100 ns |
+|---|---|---|---|---|---|---|---|
+| tt | fastest | 2.27 | 7.56 | 0.46 | -0.19 | -0.09 | -0.19 to 9.21 |
+| tt | slowest | 0.00 | 0.00 | 0.01 | 0.01 | 0.00 | 0.00 to 0.01 |
+| tt | band | 0.08 | -0.05 | -0.12 | -0.15 | 0.20 | -0.21 to 0.20 |
+| tt | integ | 0.37 | 0.47 | 0.27 | 0.48 | 0.32 | 0.19 to 0.52 |
+| ss_hot | fastest | -0.10 | -0.09 | -0.16 | -0.14 | -0.06 | -0.16 to 0.01 |
+| ss_hot | slowest | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | -0.01 to 0.00 |
+| ss_hot | band | 0.03 | 0.04 | 0.05 | 0.09 | 0.07 | 0.03 to 0.09 |
+| ss_hot | integ | 1.02 | 1.02 | 1.02 | 1.02 | 1.01 | 1.01 to 1.03 |
+| ff_cold | fastest | -0.36 | 0.00 | -0.39 | 0.05 | -0.02 | -0.40 to 0.05 |
+| ff_cold | slowest | 0.06 | 0.04 | -0.05 | 0.06 | 0.00 | -0.05 to 0.10 |
+| ff_cold | band | 0.40 | 0.01 | 0.17 | 0.40 | 0.04 | -0.65 to 1.43 |
+| ff_cold | integ | -1.05 | -1.32 | 0.59 | 3.49 | 1.37 | -1.88 to 3.49 |
+| ff_cold, doubled wire | fastest | -28.3 | -71.7 | 10.7 | 37.4 | 43.3 | -135 to 97 |
 
-No case shows a trend after the first 4 ns. At ss_hot the integral case reads 1.00 to 1.03 ppm at every distance from 4 to 100 ns, so the ring moves only in the first few nanoseconds after its window, as plate time constants of about 1.3 ns predict, and 20 ns is about 15 of them. At ff_cold the readings wander from window to window without a trend. The integral case reads -1.9 to 3.5 ppm over 10 to 100 ns (1.6 ppm rms), with a mean of 0.53 ppm over 10 to 30 ns and 0.77 ppm over 70 to 100 ns. The ff_cold figure is therefore one sample of that wander at any distance and is good to about 2.5 ppm either way.
+No case shows a trend after the first 4 ns: the mean over 10 to 30 ns and over 70 to 100 ns differ by less than 0.3 ppm in every case with nominal wire. At ss_hot the integral case reads 1.00 to 1.03 ppm at every distance from 4 to 100 ns, so the ring moves only in the first few nanoseconds after its window, as plate time constants of about 1.3 ns predict, and 20 ns is about 15 of them. Elsewhere the readings wander from window to window. At tt the fastest case swings between 0 and 9.2 ppm with a period of about 16 ns, its mean 4.5 ppm over 10 to 30 ns and 4.6 ppm over 70 to 100 ns. Every time step in that stretch is the 5 ps maximum, and single periods spread by 247 ppm rms, so the swing is most likely the edges' slow walk over the simulator's time grid, which has not been shown by a run at another step. The integral case at ff_cold wanders by 1.6 ppm rms. A figure at any one distance is a sample of that wander, so at tt it can read anywhere from 0 to 9.2 ppm against the row's 10 ppm, at 20 ns as at 100 ns.
 
-The bench with the 20 ns distance gave 1.16 ppm at ss_hot against 1.01 ppm with 100 ns. On its own trace the integral case reads 1.15 to 1.17 ppm from 4 to 20 ns, and its first window reads 0.13 ppm above the same window of the 100 ns run. The change to integral code 0 now comes 240 ns earlier, so the 0.15 ppm comes from the run's history and not from the distance. Every other figure of the bench was the same in both runs.
+The bench with the 20 ns distance gave 7.56, 1.16 and 3.28 ppm at tt, ss_hot and ff_cold (outside sign-off at commit 99660e1, tt stopped after the settled check), from the fastest case at tt and the integral case elsewhere. The fastest case's run is the same in both forms up to its later window, so the tt figure is the 20 ns sample of the swing above. At ss_hot the integral case reads 1.15 to 1.17 ppm from 4 to 20 ns on the new trace, and its first window reads 0.13 ppm above the same window of the 100 ns run. The change to integral code 0 now comes 240 ns earlier, so that 0.15 ppm comes from the run's history and not from the distance. At ff_cold the integral case reads -4.09 to 1.00 ppm from 1 to 20 ns on the new trace, the same wander about another history. Every figure of the bench at ss_hot outside the settled check was the same in both forms.
 
 The same 100 ns deck at ff_cold with every wire load doubled (`COPTRA_WIRE=double`) gave the 43.3 ppm of the fastest case that the doubled-wire sign-off run reports. Its readings run from -135 to 97 ppm over 4 to 100 ns with no trend, and its single periods spread by 189 ppm rms against 23 ppm with nominal wire, so that miss is not a plate that settles late. A single later window finds such a spread only by chance, at 100 ns as at 20 ns (it read 10.7 ppm at 30 ns and 3.1 ppm at 62 ns). The cause of the spread has not been analysed.
 
-Run side by side at ss_hot at commit 99660e1 (outside sign-off, `SIGNOFF_CORNER=ss_hot`, the 100 ns form with `LATER` set back), the bench took 640 CPU s against 1087 s, and the settled deck 157 s against 555 s. The other four decks took 482 s against 529 s.
+Run side by side at ss_hot at commit 99660e1 (outside sign-off, `SIGNOFF_CORNER=ss_hot`, the 100 ns form with `LATER` set back), the bench took 640 CPU s against 1087 s, and the settled deck 157 s against 555 s. The other four decks took 482 s against 529 s. At ff_cold the 20 ns form took 1236 CPU s, 338 s of it in the settled deck, where the 100 ns deck alone had taken 1056 s beside another corner's.
 
 ### Integral step across the bands
 Timed on the settled ring, the integral step in time (the fractional step times the period at each ratio's lock codes) spreads 0.74% over the seven calibrated bands at tt, 14.68 to 14.79 fs, with every ratio within 0.28% of its neighbours. The 6.9% spread and the low band 15 that the third review found came from the early timing. At ss_hot the spread is 3.55%, with no single band out of line: the step falls smoothly from 30.37 fs at band 9 (ratio 12) to 29.31 fs at band 2 (ratio 18), faster toward the top, so ratio 18 reads 2.0% below ratio 17. The cause of that trend has not been analysed. (Model bench runs at tt and ss_hot during the work of commit b68eae0, `integ_step_spread_pct`.) In the sign-off run at commit d480b8b the spread read 1.06, 3.46 and 0.93% at tt, ss_hot and ff_cold.
