@@ -199,7 +199,7 @@ The settled check (`osc_settled_ppm`) reads each case's window against the same 
 | ff_cold | integ | -1.05 | -1.32 | 0.59 | 3.49 | 1.37 | -1.88 to 3.49 |
 | ff_cold, doubled wire | fastest | -28.3 | -71.7 | 10.7 | 37.4 | 43.3 | -135 to 97 |
 
-No case shows a trend after the first 4 ns: the mean over 10 to 30 ns and over 70 to 100 ns differ by less than 0.3 ppm in every case with nominal wire. At ss_hot the integral case reads 1.00 to 1.03 ppm at every distance from 4 to 100 ns, so the ring moves only in the first few nanoseconds after its window, as plate time constants of about 1.3 ns predict, and 20 ns is about 15 of them. Elsewhere the readings wander from window to window. At tt the fastest case swings between 0 and 9.2 ppm with a period of about 16 ns, its mean 4.5 ppm over 10 to 30 ns and 4.6 ppm over 70 to 100 ns. Every time step in that stretch is the 5 ps maximum, and single periods spread by 247 ppm rms, so the swing is most likely the edges' slow walk over the simulator's time grid, which has not been shown by a run at another step. The integral case at ff_cold wanders by 1.6 ppm rms. A figure at any one distance is a sample of that wander, so at tt it can read anywhere from 0 to 9.2 ppm against the row's 10 ppm, at 20 ns as at 100 ns.
+No case shows a trend after the first 4 ns: the mean over 10 to 30 ns and over 70 to 100 ns differ by less than 0.3 ppm in every case with nominal wire. At ss_hot the integral case reads 1.00 to 1.03 ppm at every distance from 4 to 100 ns, so the ring moves only in the first few nanoseconds after its window, as plate time constants of about 1.3 ns predict, and 20 ns is about 15 of them. Elsewhere the readings wander from window to window. At tt the fastest case swings between 0 and 9.2 ppm with a period of about 16 ns, its mean 4.5 ppm over 10 to 30 ns and 4.6 ppm over 70 to 100 ns. Every time step in that stretch is the 5 ps maximum, and single periods spread by 247 ppm rms, so the edges walk slowly over the simulator's time grid. The fastest code alone, released and held 40 ns at tt at a 4 ps and a 2.5 ps maximum step (outside sign-off at commit 5070e77), read within 0.11 and 0.06 ppm of its window at every distance from 1 to 40 ns, so the swing belongs to the 5 ps step. The same runs put the fastest code at 8.4878 and 8.5855 GHz against 8.4192 GHz at 5 ps, so the step also moves that frequency by up to 2%. The integral case at ff_cold wanders by 1.6 ppm rms. A figure at any one distance is a sample of that wander, so at tt it can read anywhere from 0 to 9.2 ppm against the row's 10 ppm, at 20 ns as at 100 ns.
 
 The bench with the 20 ns distance gave 7.56, 1.16 and 3.28 ppm at tt, ss_hot and ff_cold (outside sign-off at commit 99660e1, tt stopped after the settled check), from the fastest case at tt and the integral case elsewhere. The fastest case's run is the same in both forms up to its later window, so the tt figure is the 20 ns sample of the swing above. At ss_hot the integral case reads 1.15 to 1.17 ppm from 4 to 20 ns on the new trace, and its first window reads 0.13 ppm above the same window of the 100 ns run. The change to integral code 0 now comes 240 ns earlier, so that 0.15 ppm comes from the run's history and not from the distance. At ff_cold the integral case reads -4.09 to 1.00 ppm from 1 to 20 ns on the new trace, the same wander about another history. Every figure of the bench at ss_hot outside the settled check was the same in both forms.
 
