@@ -132,23 +132,16 @@ def test_floorplan_metrics_garbled(floorplan):
         flowreport.stage_setup(str(floorplan), "floorplan")
 
 
-def test_floorplan_section_missing(floorplan):
+@pytest.mark.parametrize("old, new", [
+    ("final report_checks -path_delay max", "final report_checks"),
+    ("-1689.22   slack (VIOLATED)", "-1689.22   slack"),
+    ("-1689.22   slack (VIOLATED)", "1689.22   slack (MET)"),
+], ids=["section_missing", "slack_unparsed", "sign_against_metrics"])
+def test_floorplan_report_garbled(floorplan, old, new):
     path = floorplan_report(floorplan)
-    path.write_text(path.read_text().replace("final report_checks -path_delay max", "final report_checks"))
-    with pytest.raises(flowreport.ReportError):
-        flowreport.stage_setup(str(floorplan), "floorplan")
-
-
-def test_floorplan_slack_unparsed(floorplan):
-    path = floorplan_report(floorplan)
-    path.write_text(path.read_text().replace("-1689.22   slack (VIOLATED)", "-1689.22   slack"))
-    with pytest.raises(flowreport.ReportError):
-        flowreport.stage_setup(str(floorplan), "floorplan")
-
-
-def test_floorplan_sign_against_metrics(floorplan):
-    path = floorplan_report(floorplan)
-    path.write_text(path.read_text().replace("-1689.22   slack (VIOLATED)", "1689.22   slack (MET)"))
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
     with pytest.raises(flowreport.ReportError):
         flowreport.stage_setup(str(floorplan), "floorplan")
 
