@@ -438,6 +438,11 @@ def run_jobs(name, jobs):
 # lock codes this far outside the measured span are measured again about the lock
 SPAN_MARGIN = 16
 
+# The band search floors its counts, so its pick between two bands whose counts at integ 512 lie
+# within two counts of equally far from the window can go either way; the margin adds one count
+# for the model's own change as points are added.
+SEARCH_MARGIN = 3
+
 
 def step_job(ratio, points):
     """The step points of one ratio, every window of the same number of periods at N x f_ref."""
@@ -458,6 +463,35 @@ def code_at(points, steps, ratio, band):
     return int(min(max(round(code), 64), dco.INTEG_TOP - 64))
 
 
+def rival_bands(points, steps, ratio, band):
+    """The band, and the neighbour on the lock code's side when the band search's pick between them is close.
+
+    The search keeps the band whose count of feedback edges at integ 512 lies
+    nearest the window. Where the two counts on the model's ring lie within
+    SEARCH_MARGIN of equally far, both bands are measured.
+    """
+    ring = model.oscillator(model.Tuning("tuning", points, steps), ratio)
+    target = 1 / (ratio * F_REF)
+    neighbour = band - 1 if ring.period(band, 512) > target else band + 1
+    if not 0 <= neighbour <= model.BAND_TOP:
+        return [band]
+    distances = [abs(model.WINDOW * (target / ring.period(each, 512) - 1)) for each in (band, neighbour)]
+    return [band, neighbour] if abs(distances[0] - distances[1]) < SEARCH_MARGIN else [band]
+
+
+def pick_band(points, steps, ratio, candidates):
+    """Of a ratio's steps measured in several bands, as {band: steps}, the band kept and the search's pick from it.
+
+    The first band that the search picks on the ring placed in it is kept,
+    and failing that the first band.
+    """
+    picks = {band: searched_bands(points, {**steps, ratio: entry}, [ratio])[ratio]
+             for band, entry in candidates.items()}
+    agreeing = [band for band, pick in picks.items() if pick == band]
+    band = agreeing[0] if agreeing else next(iter(candidates))
+    return band, picks[band]
+
+
 def tuning(name, ratios=RATIOS, passes=3):
     """Tuning points and the steps at each ratio, on the analog top.
 
@@ -473,54 +507,98 @@ def tuning(name, ratios=RATIOS, passes=3):
     - a lock code more than SPAN_MARGIN codes outside the span it was
       measured over, about that code, because the step is not linear across
       the integral array's carries.
-    The last pass keeps what it measures; a ratio left off the searched band
-    shows in the model bench's band figures.
+    A ratio measured again whose lock code lies near the middle between two
+    bands is measured in both (rival_bands), because a lock code
+    extrapolated from a span elsewhere in the band, or a point added to the
+    curve, can move the search's pick between them; a band already
+    measured there within its span is not run again. Of the bands measured
+    at a ratio within their spans, this pass's first, the pass keeps one
+    that the search agrees with (pick_band) and measures no band again that
+    is already among them. The last pass keeps what it measures. With every
+    point in, a ratio whose searched band is another band measured within
+    its span takes that band's steps where the search agrees with them; a
+    ratio still left off the searched band shows in the model bench's band
+    figures.
     """
     found = survey(f"{name}/survey")
     curve, _ = band_curve(found)
-    codes = {ratio: predict(found, ratio) for ratio in ratios}
+    places = {ratio: [predict(found, ratio)] for ratio in ratios}
     top = 2**dco.BAND_BITS - 1
 
     points = [[*point, value] for point, value in found if point[1] == 512 and point[0] in (0, top)]
     steps = {}
+    # steps of every band measured at a ratio, and whether the lock code fell within the span
+    measured = {ratio: {} for ratio in ratios}
     for attempt in range(passes):
         last = attempt == passes - 1
-        chosen = {ratio: step_points(*codes[ratio]) for ratio in codes}
-        jobs = [step_job(ratio, chosen[ratio]) for ratio in chosen]
+        chosen = {(ratio, band): step_points(band, integ) for ratio, codes in places.items() for band, integ in codes}
+        jobs = [step_job(key[0], chosen[key]) for key in chosen]
         values = run_jobs(f"{name}/tuning{attempt}", jobs)
         for job, found_values in zip(jobs, values):
             points += [[*point, value] for point, value in zip(job[0], found_values)]
 
-        found_steps = {ratio: steps_at(ratio * F_REF, chosen[ratio], found_values)
-                       for ratio, found_values in zip(chosen, values)}
-        inside = {ratio: {"band": entry["band"], "integ": int(round(entry["lock"])),
-                          "integ_lsb": entry["integ_lsb"], "prop_lsb": entry["prop_lsb"]}
-                  for ratio, entry in found_steps.items() if 0 <= entry["lock"] <= dco.INTEG_TOP}
-        searched = searched_bands(points, {**steps, **inside}, inside) if inside and not last else {}
+        found_steps = {key: steps_at(key[0] * F_REF, chosen[key], found_values)
+                       for key, found_values in zip(chosen, values)}
+        inside = {}
+        for (ratio, band), entry in found_steps.items():
+            if 0 <= entry["lock"] <= dco.INTEG_TOP:
+                (_, upper, _), (_, base, _) = chosen[ratio, band][:2]
+                inside.setdefault(ratio, {})[band] = {"band": band, "integ": int(round(entry["lock"])),
+                                                      "integ_lsb": entry["integ_lsb"], "prop_lsb": entry["prop_lsb"]}
+                measured[ratio][band] = (inside[ratio][band],
+                                         base - SPAN_MARGIN <= entry["lock"] <= upper + SPAN_MARGIN)
+        candidates = {ratio: {**bands, **{band: entry for band, (entry, within) in measured[ratio].items()
+                                          if within and band not in bands}}
+                      for ratio, bands in inside.items()}
+
+        # one band a ratio, then the search's pick on the ring placed there
+        kept = {ratio: next(iter(bands.values())) for ratio, bands in inside.items()}
+        searched = {}
+        for ratio, bands in candidates.items():
+            if len(bands) > 1:
+                band, searched[ratio] = pick_band(points, {**steps, **kept}, ratio, bands)
+                kept[ratio] = bands[band]
+        if kept and not last:
+            searched.update(searched_bands(points, {**steps, **kept}, set(kept) - set(searched)))
 
         again = {}
-        for ratio, entry in found_steps.items():
-            lock = entry["lock"]
-            if ratio in inside:
-                (_, upper, _), (_, base, _) = chosen[ratio][:2]
-                if not last and searched[ratio] != entry["band"]:
-                    again[ratio] = (searched[ratio], code_at(points, {**steps, **inside}, ratio, searched[ratio]))
-                elif not last and not base - SPAN_MARGIN <= lock <= upper + SPAN_MARGIN:
-                    again[ratio] = (entry["band"], int(min(max(round(lock), 64), dco.INTEG_TOP - 64)))
+        for ratio in places:
+            if ratio in kept:
+                entry = kept[ratio]
+                band = entry["band"]
+                if not last and searched[ratio] not in candidates[ratio]:
+                    target, code = searched[ratio], code_at(points, {**steps, **kept}, ratio, searched[ratio])
+                elif not last and not measured[ratio][band][1]:
+                    target, code = band, int(min(max(round(found_steps[ratio, band]["lock"]), 64),
+                                                 dco.INTEG_TOP - 64))
                 else:
-                    steps[ratio] = inside[ratio]
+                    steps[ratio] = entry
+                    continue
+                # a rival already measured within its span stays a candidate without a new run
+                again[ratio] = [(each, code if each == target else code_at(points, {**steps, **kept}, ratio, each))
+                                for each in rival_bands(points, {**steps, **kept}, ratio, target)
+                                if each == target or not measured[ratio].get(each, (None, False))[1]]
                 continue
+            entry = found_steps[ratio, places[ratio][0][0]]
+            lock = entry["lock"]
             per_band = curve.deriv()(entry["band"]) / entry["integ_period"]
             shift = round((lock - 512) / per_band)
             band = int(min(max(entry["band"] + shift, 0), top))
-            again[ratio] = (band, int(min(max(round(lock - (band - entry["band"]) * per_band), 64),
-                                          dco.INTEG_TOP - 64)))
+            again[ratio] = [(band, int(min(max(round(lock - (band - entry["band"]) * per_band), 64),
+                                           dco.INTEG_TOP - 64)))]
         if not again or last:
             break
-        codes = again
+        places = again
     missing = sorted(set(ratios) - set(steps))
     if missing:
         raise spice.SimulationError(f"no lock code inside the integral range at ratios {missing}")
+
+    # the searched band on the final curve, where it was measured within its span
+    for ratio, band in searched_bands(points, steps, steps).items():
+        entry, within = measured[ratio].get(band, (None, False))
+        if band != steps[ratio]["band"] and within \
+                and searched_bands(points, {**steps, ratio: entry}, [ratio])[ratio] == band:
+            steps[ratio] = entry
     return sorted(points), steps
 
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from coptra import blocks, dco, spice
+from coptra import blocks, dco, model, spice
 
 F_REF = 250e6
 
@@ -327,6 +328,77 @@ def test_tuning_measures_each_ratio_at_the_band_that_the_search_picks(monkeypatc
     bands = blocks.searched_bands(points, steps, steps)
     assert bands == {ratio: entry["band"] for ratio, entry in steps.items()}
 
+
+def carry_period(band, integ, prop):
+    """The linear ring with the integral array 10 codes slow from its carry into bit 8 on."""
+    return linear_period(band, integ, prop) + 10 * 14e-15 * (integ >= 256)
+
+
+def test_tuning_measures_both_bands_of_a_lock_code_between_them(monkeypatch):
+    # With the survey 1% slow, ratio 17's first span lies low in band 13 and its lock code
+    # near 790, about halfway to band 14 at code 224. Measured again about 790 alone, the
+    # search then picked band 14 and a third pass was needed; both bands go into the second.
+    decks = []
+
+    def fake_run(points, name, periods, frequencies):
+        decks.append((name, points))
+        return [1 / carry_period(*point) for point in points]
+
+    survey = linear_survey(0.99, period=carry_period)
+    monkeypatch.setattr(blocks, "survey", lambda name: survey)
+    monkeypatch.setattr(blocks, "tuning_run", fake_run)
+    points, steps = blocks.tuning("test")
+
+    passes = {name.split("/")[1].split("_")[0] for name, _ in decks}
+    assert passes == {"tuning0", "tuning1"}
+    second = {point[0] for name, deck in decks if name.startswith("test/tuning1") for point in deck
+              if abs(point[1] - 790) < 100 or abs(point[1] - 224) < 100}
+    assert {13, 14} <= second
+    assert steps[17]["band"] == 13
+    assert steps[17]["integ"] == round((1 / (17 * F_REF) - carry_period(13, 512, 64)) / 14e-15 + 512)
+    assert blocks.searched_bands(points, steps, steps) == {ratio: entry["band"] for ratio, entry in steps.items()}
+
+
+def ring_points(base):
+    return [[band, integ, prop, 1 / linear_period(band, integ, prop, base=base)]
+            for band in (0, 8, 14, 15, 16, 24, 63) for integ in (0, 512, 1023) for prop in (0, 127)]
+
+
+def ring_steps(base, ratio, band):
+    target = 1 / (ratio * F_REF)
+    lock = (target - linear_period(band, 0, 64, base=base)) / 14e-15
+    return {ratio: {"band": band, "integ": int(round(lock)), "integ_lsb": 14e-15 / target,
+                    "prop_lsb": 1.25e-15 / target}}
+
+
+def count_gap(base, ratio, band, neighbour):
+    """How much nearer the window the band's count at integ 512 lies than the neighbour's."""
+    target = 1 / (ratio * F_REF)
+    return [abs(model.WINDOW * (target / linear_period(each, 512, 64, base=base) - 1))
+            for each in (neighbour, band)] @ np.array([1, -1])
+
+
+@pytest.mark.parametrize("gap, bands", [(2.5, [15, 14]), (-2.5, [15, 14]), (3.5, [15]), (-6.0, [15]),
+                                        (1.0, [15, 14])])
+def test_rival_bands_adds_the_neighbour_within_the_search_margin(gap, bands):
+    # ratio 16 locks low in band 15, so band 14 at a high code is the rival
+    base = brentq(lambda base: count_gap(base, 16, 15, 14) - gap, 124e-12, 128.5e-12)
+    steps = ring_steps(base, 16, 15)
+    assert 100 < steps[16]["integ"] < 400
+    assert blocks.rival_bands(ring_points(base), steps, 16, 15) == bands
+
+
+def test_rival_bands_look_above_a_lock_code_high_in_its_band():
+    base = brentq(lambda base: count_gap(base, 16, 14, 15) - 1.0, 124e-12, 128.5e-12)
+    steps = ring_steps(base, 16, 14)
+    assert steps[16]["integ"] > 600
+    assert blocks.rival_bands(ring_points(base), steps, 16, 14) == [14, 15]
+
+
+def test_rival_bands_need_the_ratio_s_steps():
+    steps = ring_steps(126e-12, 16, 15)
+    with pytest.raises(KeyError):
+        blocks.rival_bands(ring_points(126e-12), steps, 17, 15)
 
 def test_tuning_needs_points_that_determine_the_curve(monkeypatch):
     # one ratio's four step points and the two end points leave the model's curve open,
