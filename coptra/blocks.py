@@ -256,6 +256,55 @@ def predict(survey, ratio):
     return band, integ
 
 
+# The band search floors its counts, so its pick between two bands whose counts at integ 512 lie
+# within two counts of equally far from the window can go either way; the margin adds one count
+# for the model's own change as points are added.
+SEARCH_MARGIN = 3
+
+
+def survey_rival(survey, ratio):
+    """The neighbouring band on the lock code's side of the predicted band, its code and how close the search's pick is.
+
+    Returns (gap, (band, integ)), gap being how far apart, in counts, the
+    two bands' counts at integ 512 lie from equally far from the window on
+    the survey's curve, or None where the gap is SEARCH_MARGIN or more.
+    """
+    curve, per_band = band_curve(survey)
+    band, integ = predict(survey, ratio)
+    target = 1 / (ratio * F_REF)
+    neighbour = band - 1 if curve(band) > target else band + 1
+    if not 0 <= neighbour < 2**dco.BAND_BITS:
+        return None
+    distances = [abs(model.WINDOW * (target / curve(each) - 1)) for each in (band, neighbour)]
+    gap = abs(distances[0] - distances[1])
+    if gap >= SEARCH_MARGIN:
+        return None
+    return gap, (neighbour, int(min(max(round(integ + (band - neighbour) * per_band), 64), dco.INTEG_TOP - 64)))
+
+
+def first_places(survey, ratios):
+    """Codes of the first pass: the predicted ones, and the rivals that fit beside them.
+
+    A pass takes as long as its longer deck, and seven ratios leave one deck
+    a job short, so rivals are added, closest pick first, while the longer
+    deck keeps its number of jobs. A rival left out is measured in a later
+    pass if the search picks it.
+    """
+    places = {ratio: [predict(survey, ratio)] for ratio in ratios}
+
+    def longest(places):
+        jobs = [step_job(ratio, step_points(*place)) for ratio, codes in places.items() for place in codes]
+        return max(len(deck) for deck in split(jobs))
+
+    jobs = longest(places)
+    for _, ratio, place in sorted((found[0], ratio, found[1]) for ratio in ratios
+                                  for found in [survey_rival(survey, ratio)] if found):
+        trial = {**places, ratio: places[ratio] + [place]}
+        if longest(trial) <= jobs:
+            places = trial
+    return places
+
+
 def step_points(band, integ, span=128):
     """The integral code span above the base, then the base with the proportional array low, high and low.
 
@@ -438,11 +487,6 @@ def run_jobs(name, jobs):
 # lock codes this far outside the measured span are measured again about the lock
 SPAN_MARGIN = 16
 
-# The band search floors its counts, so its pick between two bands whose counts at integ 512 lie
-# within two counts of equally far from the window can go either way; the margin adds one count
-# for the model's own change as points are added.
-SEARCH_MARGIN = 3
-
 
 def step_job(ratio, points):
     """The step points of one ratio, every window of the same number of periods at N x f_ref."""
@@ -495,7 +539,9 @@ def pick_band(points, steps, ratio, candidates):
 def tuning(name, ratios=RATIOS, passes=3):
     """Tuning points and the steps at each ratio, on the analog top.
 
-    The first pass measures at the predicted codes. A later pass measures
+    The first pass measures at the predicted codes, and in both bands where
+    the band search's pick is close on the survey's curve and the rival fits
+    beside the other jobs (first_places). A later pass measures
     again, at most passes - 1 times, each ratio whose steps do not yet stand
     where the loop runs:
     - a lock code outside the integral range, at the band that the measured
@@ -522,7 +568,7 @@ def tuning(name, ratios=RATIOS, passes=3):
     """
     found = survey(f"{name}/survey")
     curve, _ = band_curve(found)
-    places = {ratio: [predict(found, ratio)] for ratio in ratios}
+    places = first_places(found, ratios)
     top = 2**dco.BAND_BITS - 1
 
     points = [[*point, value] for point, value in found if point[1] == 512 and point[0] in (0, top)]

@@ -400,6 +400,25 @@ def test_rival_bands_need_the_ratio_s_steps():
     with pytest.raises(KeyError):
         blocks.rival_bands(ring_points(126e-12), steps, 17, 15)
 
+def test_first_pass_takes_a_close_rival_where_it_fits():
+    # ratio 17 locks at code 230 of band 14, about halfway to code 801 of band 13
+    survey = linear_survey()
+    gap, rival = blocks.survey_rival(survey, 17)
+    assert gap < 1.5 and rival == (13, round((1 / (17 * F_REF) - linear_period(13, 0, 64)) / 14e-15))
+    assert blocks.survey_rival(survey, 16) is None
+    places = blocks.first_places(survey, blocks.RATIOS)
+    assert places[17] == [blocks.predict(survey, 17), rival]
+    assert all(len(codes) == 1 for ratio, codes in places.items() if ratio != 17)
+    # six ratios fill both decks, so a rival would lengthen the pass
+    assert blocks.first_places(survey, range(12, 18))[17] == [blocks.predict(survey, 17)]
+
+
+def test_tuning_ends_after_one_pass_with_the_rival_measured(monkeypatch):
+    decks, points, steps = fake_tuning(monkeypatch, fast=1.0)
+    assert {name.split("/")[1].split("_")[0] for name, _ in decks} == {"tuning0"}
+    assert {point[0] for name, deck in decks for point in deck if abs(point[1] - 770) < 100} >= {13}
+    assert blocks.searched_bands(points, steps, steps) == {ratio: entry["band"] for ratio, entry in steps.items()}
+
 def test_tuning_needs_points_that_determine_the_curve(monkeypatch):
     # one ratio's four step points and the two end points leave the model's curve open,
     # so the band search cannot be made and the run stops rather than skip it
