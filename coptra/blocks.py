@@ -526,13 +526,15 @@ def rival_bands(points, steps, ratio, band):
 def pick_band(points, steps, ratio, candidates):
     """Of a ratio's steps measured in several bands, as {band: steps}, the band kept and the search's pick from it.
 
-    The first band that the search picks on the ring placed in it is kept,
-    and failing that the first band.
+    A band that the search picks on the ring placed in it is kept. Where two
+    are, the pick is a tie, and the lower band is kept, as the search keeps
+    the faster band when two counts lie equally far from the window. Where
+    none is, the first band is kept.
     """
     picks = {band: searched_bands(points, {**steps, ratio: entry}, [ratio])[ratio]
              for band, entry in candidates.items()}
     agreeing = [band for band, pick in picks.items() if pick == band]
-    band = agreeing[0] if agreeing else next(iter(candidates))
+    band = min(agreeing) if agreeing else next(iter(candidates))
     return band, picks[band]
 
 
