@@ -277,6 +277,15 @@ The settling run's fitted ring drives nothing at the ring's own rate, so its ste
 ### First tuning pass one band off
 The model bench's first tuning pass placed each ratio from two survey bands at integ 512, 0 and 20, on a straight line in period, with 512 integral codes to a band. At ff_cold every ratio but one landed one band above the one that the band search picks, with the lock code 200 to 300 codes into the band, and a ratio's span missed its lock code by more than the margin at the other corners, so the bench took three tuning passes at ff_cold and two at tt (sign-off run at commit a317f6d). The period over 0 to 63 bends away from a line, and the codes to a band run from 497 to 684 over the corners. The survey now reads bands 0, 16, 32, 48 and 63 at integ 512 and band 32 at full scale, on the analog top in two decks side by side, and a quartic through the five periods gives the band and the codes to a band. Checked against the model's tuning fit of that run, the quartic placed every lock code within 13 codes of the fit's, where a parabola through three bands left 50 to 207 codes. The survey's end bands are now the points that anchor the fit, in place of the two anchor points the first pass used to carry. At ff_cold the bench then needed one pass, and took 21 minutes of wall time and 1960 CPU s with up to three runs at once (signoff sim outside sign-off, on the tree committed as 3dade25 before the survey's two decks ran side by side), against 31 minutes and 3284 CPU s with three passes on the same machine.
 
+### Tuning passes at a band tie
+Ratio 16 at ff_cold locks about halfway between two bands, at code 177 of band 39 or code 859 of band 38, where the band search's counts at integ 512 lie 9.0 and 9.5 counts either side of the window on the survey's curve. The search floors each count, so within about two counts of a tie its pick follows the phase at which each window opens and moves with small changes of the model's ring. In the sign-off run at commit d9d046d the pick moved after the second pass had measured band 39 about a lock code extrapolated from the first, and a third pass measured band 38. On the tree of commit af39abe the survey placed the first pass at band 39, code 177, the search on the model's ring from that pass picked band 38, and a second pass ran band 38 alone in one deck, 4.5 of the bench's 32 minutes at ff_cold.
+
+A ratio whose two bands' counts lie within three counts of a tie (two for the floors and one for the change of the model's ring as points are added) is now measured in both bands. The first pass takes the rival where the survey's curve shows the tie and the rival fits beside the other jobs, because seven ratios leave one of the two decks a job short, so the pass is no longer than before. A later pass takes it wherever a ratio measured again shows the tie. Of the bands measured at a ratio within their spans, the tuning keeps one that the search picks on the ring placed in it, the lower one where both are, as the search keeps the faster band on a tie, and no band already among them is measured again. Once every point is in, a ratio whose searched band is another band measured within its span takes that band's steps where the search agrees with them.
+
+At ff_cold the bench now takes one pass, with ratio 16 measured in bands 39 and 38 in the first and kept in band 38 at code 859, as before (`SIGNOFF_CORNER=ff_cold python3 benches/model.py` at commit def053a, outside sign-off, with up to three runs of other worktrees on the machine). It took 26.6 minutes of wall time and 3143 CPU s, against 32.3 minutes and 3336 CPU s for two passes at commit af39abe on the same machine. Every band and code is the same, and so are every step but ratio 16's and the figures that do not depend on them. Ratio 16's integral step moved by 0.004% and its proportional step by 0.37%, because its span in band 38 now starts at code 794 rather than 795 and runs in a deck with other ratios. The bandwidths, the random jitter and the detector gains moved by less than 0.1%, the simulated acquisition and tracking sigmas by 1.0 and 3.6%. The model's worst relock moved from 18.4 to 13.8 µs, and it moved the same way with only the four tuning points of that span exchanged in the baseline's parameters (the model run again outside the bench), so the relock figure follows single tuning points at the ppm level; it does not meet the specification either way. A first form kept the first band where the search agreed with both and ended at band 39, code 177, also with no ratio off the calibrated band, so the two bands are a tie on the model; the loop bench's step run at ff_cold ran in band 38 in the sign-off run at commit d9d046d.
+
+On a linear ring with a 10-code carry at integral code 256 and a survey 1% slow, the former passes took three and left ratio 17 off the searched band, and the new ones take two (`tests/test_blocks.py`). Over 102 such synthetic cases outside the tests (carries of -20 to 40 codes, surveys 2% slow to 2% fast) the passes fell from 223 to 196 and the three-pass cases from 26 to 3, for 11% more step points. A ratio was still left off the searched band in 19 cases against 21, 17 of them the same ratio of the 20-code carry, which the former passes also left off.
+
 ### Model bench as a fault's target
 The planted fault on the proportional unit capacitor runs the model bench again at every corner after the spec rows, so the bench's longest chain adds directly to CI's time. The tuning decks of a pass, the survey's two decks, the detector's runs and the restart, drift and ring-noise runs now run side by side, at most three at a time, and the first pass is placed well enough that one pass serves (see "First tuning pass one band off"). With the fault applied at tt (signoff sim in a patched copy of the tree committed as 3dade25) the proportional step at ratio 16 read 8.64 ppm against 5.03 ppm in the sign-off run at commit d9d046d, 1.72 times, as cq²/(cq+cp) predicts for 18.3 against 13.8 aF beside about 160 aF of plate wire and switch. The tracking bandwidth read 4.46 MHz against its 4 MHz limit and the acquisition bandwidth 24.5 MHz against 20, where the same corner gives 2.56 and 13.6 MHz without the fault. The random jitter fell to 1.22 ps and the worst relock to 2.88 µs, against 2.62 ps and 7.50 µs, so a proportional step above the calibration targets helps both; the targets are held by the two bandwidth rows.
 
