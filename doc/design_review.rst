@@ -99,7 +99,8 @@ First review
        a317f6d (97 ps at ss_hot as the maximum, 31 ps at ff_cold as the
        minimum) as the input delay of ``early`` and ``late`` against the
        rising edge, captured on the falling edge. The ``flow`` bench's rows
-       flow_setup and flow_hold time them at the slow and the fast corner.
+       flow_setup and flow_hold time them at the slow and the fast corner
+       (+0.048 and +0.019 ns in the sign-off run at commit 987b64a).
    * - R9
      - The upward search stops at the first band above the target and leaves
        the integral up to 512 codes from its end, so a 0.1% drift saturates it.
@@ -122,7 +123,11 @@ First review
        ``prop_unit_digits_swapped`` (18.3 aF for 13.8 aF) shows what the
        calibration cannot absorb: the step measured on transistors grew 1.72
        times at tt and the model's bandwidth rows failed (``model`` bench
-       in a patched copy, signoff sim at tt).
+       in a patched copy, signoff sim at tt). The fault is now caught by its
+       own check, the model's tracking bandwidth on the worst ratio's steps
+       measured at tt (4.42 MHz with the fault, 2.61 MHz without, outside
+       sign-off at commit 7dfbca2, and in the faults check of the sign-off
+       run named under R11).
    * - R11
      - About 15 CPU-hours of benches against CI's 120 minutes.
      - high
@@ -131,12 +136,17 @@ First review
        faults on short benches.
      - Each bench's CPU time is recorded in the README. The whole transistor
        loop takes 86 to 155 CPU minutes a corner, so CI runs the two-run form;
-       that stands as an open item. Two of the four faults run short benches
-       (``buffer``, ``flow``) and the logic's runs the logic bench; the fault
-       that must move a model row runs the ``model`` bench at every corner,
-       which now places its first tuning pass from a five-band survey and runs
-       up to three decks at once, so one pass serves at ff_cold (21 minutes
-       alone, against 31 with three passes).
+       that stands as an open item. The buffer fault runs the ``buffer``
+       bench and the logic's the logic bench. The fault that must move a
+       model row and the flow's constraint fault each name a short check of
+       their own: the model's tracking bandwidth from one deck at tt (about
+       210 CPU s) in place of the ``model`` bench at every corner, and the
+       flow through floorplan (about 110 CPU s) in place of a second whole
+       flow. The model bench measures a ratio whose lock code lies between
+       two bands in both at once, so one tuning pass serves at ff_cold.
+       ``.ci/run`` at commit 987b64a caught all four faults in a
+       faults check of 5.6 minutes and took 95 minutes in all, over the
+       80 that this revision aims at (``ci_time`` in ``signoff/pending``).
    * - R12
      - Ratio 18 to 12 at ff_cold with fixed gains and a 100 ps restart error
        relocks in 1.7 to 2.05 µs, and a lost ring period makes it about 8 µs.
@@ -479,7 +489,9 @@ model was run with its own tt parameters.
        from one stepped run; the step run and its twin go side by side;
        unused runs dropped.
      - ``.ci/run`` at commit 91117f5 took 48 minutes, each bench's CPU in the
-       README (``ci_time`` in ``signoff/pending`` while over the aim).
+       README (``ci_time`` in ``signoff/pending`` while over the aim). The
+       run at commit 987b64a took 95 minutes with the faults check on short
+       checks, and its spec check ended with the flow, which started last.
    * - M15
      - Two threads of the divider bench raced on a kit-cell copy under /tmp,
        and CI failed on a machine that had no copy yet.
@@ -573,7 +585,7 @@ block files of two revisions. P5 to P7 go with the relock work.
        with the capacitance switched, and each window holds a set number of
        periods and at least 2 ns.
      - Project row ``osc_settled`` (the window that the rule opens against the
-       same window 100 ns later) at every corner; the model bench's
+       same window 20 ns later) at every corner; the model bench's
        ``integ_step_spread_pct``.
    * - P3
      - The refresh scales every other entry by N_run / N_e, exact only if an

@@ -100,7 +100,8 @@ def test_classes_that_do_not_add_up(run):
         flowreport.summary(str(run))
 
 
-# floorplan of a copy with the constraint fault applied
+# Reports of benches/flow.py --until floorplan in a copy with the constraint
+# fault applied (commit 48b317e), trimmed to the files that the reader opens.
 FLOORPLAN = os.path.join(os.path.dirname(__file__), "cases", "flow_floorplan")
 
 

@@ -31,7 +31,7 @@ The duty-cycle corrector and the clock gate are not built yet, the relock time m
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit d9d046d in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 79 minutes of wall time (4725 s) on this project's 8-core machine: the unit tests passed (354, with 3 expected failures), the spec check took 4654 s with 27 of its 33 items met, and the faults check 48 s with its one item met. The six spec items that did not pass are listed in `signoff/pending`: power (the corrector is not built), relock (not met), duty and the three flow rows (not built). Every figure below is from that run. Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 987b64a in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 95 minutes of wall time (5710 s) on this project's 8-core machine: the unit tests passed (412, with 3 expected failures), the spec check took 5312 s with 29 of its 33 items met, and the faults check 338 s with its four items met. The four spec items that did not pass are listed in `signoff/pending`: power and duty (the corrector is not built), relock (not met) and the flow's violations after its one routing pass. Every figure below is from that run, and every figure of the rows that the run at commit d9d046d also gave is equal to it within its last digit but for those that take the model bench's tuning runs (the model rows, the model's agreement and the model's ring), whose decks changed (design note "Tuning passes at a band tie"), and the settled-ring row, whose reference window moved from 100 to 20 ns (design note "Reference distance of the settled check"). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -40,26 +40,26 @@ The last sign-off run (`.ci/run` at commit d9d046d in a clean clone beside a cop
 | 3.0 to 4.5 GHz not covered | 0 MHz | 0 | 0 | 0 | `osc`, schematic |
 | least band overlap in 3.0 to 4.5 GHz | ≥ 25% | 44.6 | 52.9 | 33.9 | `osc`, schematic |
 | frequency 5 ns after release or a bit change, from its final value (project row) | ≤ 10 ppm | 0.05 | 0.94 | 1.49 | `osc`, schematic |
-| frequency in the window that the settling rule opens, from the same window 100 ns later (project row) | ≤ 10 ppm | 0.32 | 1.01 | 1.37 | `osc`, schematic |
+| frequency in the window that the settling rule opens, from the same window 20 ns later (project row) | ≤ 10 ppm | 7.56 | 1.16 | 3.28 | `osc`, schematic |
 | supply-induced jitter, 10 mV at 50 MHz (stretch) | ≤ 60 ps | 174 | 179 | 152 | `osc`, schematic, free-running oscillator; not met |
 | wrong divide ratios, 0.9 to 5.0 GHz | 0 | 0 | 0 | 0 | `divider`, schematic |
 | restart count less the ratio, spread over ratios and inputs (project row) | 0 | 0 | 0 | 0 | `divider`, schematic |
 | wrong detector decisions, ≥ 2 ps, six mismatch seeds | 0 | 0 | 0 | 0 | `bbpd`, schematic |
 | slowest decision 50 fs or more from the flip point (project row) | ≤ 500 ps | 43.5 | 58.7 | 32.9 | `bbpd`, schematic |
 | buffer 20 to 80% edge at 20 fF, 4.5 GHz | ≤ 25 ps | 10.2 | 15.8 | 7.0 | `buffer`, schematic |
-| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.62 | 2.10 | 1.09 | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
-| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 7.50 | 36.3 | 19.7 | `model`; not met, listed in `signoff/pending` |
-| acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.6 | 9.6 | 16.3 | `model` |
-| tracking bandwidth, worst ratio | ≤ 4 MHz | 2.56 | 2.57 | 3.13 | `model` |
+| random jitter, 10 kHz to 100 MHz | ≤ 5 ps | 2.60 | 2.05 | 1.09 | `model`, estimate from `.noise` and the ring's impulse sensitivity, default device noise |
+| relock, worst of 42 ratio pairs with 5 mV and 10 °C of drift | ≤ 2 µs | 8.22 | 30.5 | 13.8 | `model`; not met, listed in `signoff/pending` |
+| acquisition bandwidth, worst ratio | ≤ 20 MHz | 13.5 | 9.9 | 16.1 | `model` |
+| tracking bandwidth, worst ratio | ≤ 4 MHz | 2.58 | 2.56 | 3.24 | `model` |
 | losses of lock in 1 ms of noisy tracking, every ratio (project figure) | 0 | 0 | 0 | 0 | `model` |
-| integral step in time, spread over the calibrated bands (project figure) | | 0.85% | 3.53% | 0.78% |
-| ratios whose steps were measured outside the band that calibration picks (project row) | 0 | 0 | 0 | 0 | `model` | `model` bench's block runs, schematic |
+| integral step in time, spread over the calibrated bands (project figure) | | 0.64% | 3.32% | 0.54% | `model` bench's block runs, schematic |
+| ratios whose steps were measured outside the band that calibration picks (project row) | 0 | 0 | 0 | 0 | `model` |
 | lock from 15 ps, settling run | locked | 1 | 1 | 1 | `loop`, settling run: transistor detector, ring and divider behavioural and fitted at the corner, logic in Verilator |
 | feedback edges a cycle, runs started in lock (project row, count of wrong cycles) | 0 | 0 | 0 | 0 | `loop`, schematic, step, twin and tracking runs |
 | step correction against the frozen twin, share of the decisions' prediction (project row) | 0.5 to 1.5 | 0.97 | 0.99 | 0.95 | `loop`, schematic, step run and twin |
-| model against transistors on the step's correction | ≤ 20% | 8.8 | 9.0 | 5.5 | `loop`, step run and twin against the model on the same edges, with the model bench's parameters |
+| model against transistors on the step's correction | ≤ 20% | 9.5 | 8.9 | 5.3 | `loop`, step run and twin against the model on the same edges, with the model bench's parameters |
 | the same with the loop's own measurement of the ring (project figure) | | 9.0 | 8.9 | 5.5 | `loop` |
-| model's ring against the loop deck's at the step's codes (project row) | ≤ 0.5 LSB | 0.10 | 0.08 | 0.44 | `loop`, the model bench's tuning runs in the loop bench's folder against the twin |
+| model's ring against the loop deck's at the step's codes (project row) | ≤ 0.5 LSB | 0.27 | 0.19 | 0.48 | `loop`, the model bench's tuning runs in the loop bench's folder against the twin |
 | reference spur, tracking gear | ≤ −35 dBc | −96.4 | −84.3 | −97.2 | `loop`, schematic, tracking run, 25 judged edges |
 | limit-cycle jitter, tracking gear | ≤ 6 ps | 0.37 | 0.71 | 0.19 | `loop`, schematic, tracking run, 25 judged edges |
 | failed checks of the logic bench, unreachable references included | 0 | 0 | | | `logic`, the RTL in Icarus under cocotb around the model with the typical parameters, run once; its listed misses are relock times over 2 µs, judged by the model's relock row |
@@ -67,7 +67,7 @@ The last sign-off run (`.ci/run` at commit d9d046d in a clean clone beside a cop
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 512, 483 and 533 CPU s, each run's own figure. The trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, and their windows drifted by 0.10, 0.27 and 0.09 ps, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
+Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 672, 579 and 770 CPU s, each run's own figure. The trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, and their windows drifted by 0.10, 0.27 and 0.09 ps, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
 
 The model row takes the model bench's tuning points and steps, measured again by the model bench's own code in the loop bench's folder, and places the model's ring on the period measured at the ratio's lock codes. The tuning runs now measure each ratio in the band that calibration picks on the model (design note "Tuning steps in the calibrated band"); in the run before, at commit d480b8b, the model bench measured ratio 16 at ff_cold in band 39 where the step runs in band 38, and its ring there sat 48 ppm (1.81 integral LSB) slow of the twin's. In this run it sat −6.2, +9.9 and −11.6 ppm (0.10, 0.08 and 0.44 LSB) from the twin's at tt, ss_hot and ff_cold. Relock ends at every corner but still misses the specification (the relock work follows).
 
@@ -99,7 +99,7 @@ The lock transient of the settling run at tt is below (`scripts/plot_lock.py` on
 
 ### Doubled wire loads
 
-`make wire2` ran at commit d9d046d in the clean clone of the last sign-off run, against that run's nominal folder, on the schematic netlists: the whole sign-off with every wire load doubled (`signoff run signoff/coptra.toml -D wire=double`) took 48 minutes of wall time and ended SIGNOFF FAIL, and `make wire2` exited with status 1. Its whole table, generated by `scripts/wire2.py`, is in `doc/wire2.md`. Every run header included `wire_double.sp`, and the proportional step per LSB fell to 0.530, 0.526 and 0.539 of its nominal value at tt, ss_hot and ff_cold, so the doubling reached the decks. The rows that moved out of their limits are listed in `signoff/pending` (`wire_double_bank`, `wire_double_settled`, `wire_double_divider`).
+`make wire2` ran at commit d9d046d in the clean clone of the sign-off run at that commit, against that run's nominal folder, on the schematic netlists: the whole sign-off with every wire load doubled (`signoff run signoff/coptra.toml -D wire=double`) took 48 minutes of wall time and ended SIGNOFF FAIL, and `make wire2` exited with status 1. Its whole table, generated by `scripts/wire2.py`, is in `doc/wire2.md`. Every run header included `wire_double.sp`, and the proportional step per LSB fell to 0.530, 0.526 and 0.539 of its nominal value at tt, ss_hot and ff_cold, so the doubling reached the decks. The rows that moved out of their limits are listed in `signoff/pending` (`wire_double_bank`, `wire_double_settled`, `wire_double_divider`).
 
 | row | limit | tt nominal, doubled | ss_hot nominal, doubled | ff_cold nominal, doubled |
 |---|---|---|---|---|
@@ -141,11 +141,11 @@ Bold figures miss. The model's figures with doubled wire at tt and ss_hot are th
 
 ## Logic flow
 
-`make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on four threads, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it.
+`make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on four threads, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it. `benches/flow.py --until floorplan` runs the same configuration, with the same guarded synthesis, only through floorplan and judges the worst setup slack at the slow corner there, from the floorplan's metrics and its worst path, which must agree. With an ideal clock and no wire load at that stage the figure checks the constraints' budgets, not the routed design, and the constraint fault is caught by it.
 
-The bench watches the CPU time of the flow's whole process tree, because in sign-off runs Yosys and yosys-abc have waited on each other through their pipe with no CPU time used (design notes, "Synthesis stall in ABC"). Synthesis runs on one CPU, because Yosys misses ABC's end marker when it reads it in one piece with the empty line before it. A synthesis that uses no CPU time for 120 s is stopped, cleaned and run again, five tries in all, and the bench prints how many it stopped as `synthesis_stalls`; a stall after synthesis fails the bench.
+The bench watches the CPU time of the flow's whole process tree, because in sign-off runs Yosys and yosys-abc have waited on each other through their pipe with no CPU time used (design notes, "Synthesis stall in ABC"). Synthesis runs on one CPU, because Yosys misses ABC's end marker when it reads it in one piece with the empty line before it. A synthesis that uses no CPU time for 120 s is stopped, cleaned and run again, five tries in all, and the bench prints how many it stopped as `synthesis_stalls`; a stall after synthesis fails the bench. Since synthesis was pinned, no stall has been seen: none in the flow bench of the last sign-off run or in its two short flow runs of the faults check, and none in seven flow runs outside sign-off at the commits of the short run.
 
-Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. In sign-off detailed routing stops after its first pass, the smallest setting that still routes every net, because that pass alone took 18 to 19 CPU minutes; `make flow-full` routes to the stock flow's 64 passes and has not been run to its end. A run of the flow bench outside sign-off, on commit 3dade25 with the flow settings and report reader of the commit after it, took 20 minutes of wall time and 51 CPU minutes (4 threads) and gave:
+Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. In sign-off detailed routing stops after its first pass, the smallest setting that still routes every net, because that pass alone took 18 to 19 CPU minutes; `make flow-full` routes to the stock flow's 64 passes and has not been run to its end. The flow bench in the last sign-off run (commit 987b64a) took 24 minutes of wall time and 4049 CPU s on four threads, with no synthesis stall, and gave the figures below, the same as a run outside sign-off at commit 3dade25 with the next commit's settings.
 
 | figure | value |
 |---|---|
@@ -156,18 +156,18 @@ Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths i
 | standard-cell area | 2,169 µm² |
 | power, fast corner, the flow's default switching activity | 8.0 mW |
 
-The logic's power is the flow's estimate at its default activity, apart from the analog power of the loop bench's rows, and well above what the logic switches in lock. With the constraint fault applied (below) the same run gave a setup slack of −1.83 ns.
+The logic's power is the flow's estimate at its default activity, apart from the analog power of the loop bench's rows, and well above what the logic switches in lock. With the constraint fault applied (below) the whole flow gave a setup slack of −1.83 ns at commit 3dade25.
 
 ## Planted faults
 
-The sign-off's faults check applies each patch in `tests/faults/` named in `signoff/coptra.toml` to a copy of the project and requires the named row to fail there for the slip's own reason.
+The sign-off's faults check applies each patch in `tests/faults/` named in `signoff/coptra.toml` to a copy of the project and requires the named row, or the fault's own short check, to fail there for the slip's own reason. The two faults whose rows come from long benches name their own check, so that the faults check does not run the model bench at every corner or the whole flow a second time.
 
 | fault | slip | caught by |
 |---|---|---|
 | `band_search_reversed` | the band search's comparison with the target reversed | `logic_bench` (calibration and unreachable-reference cases) |
 | `clkbuf_output_pmos` | the clock buffer's output PMOS drawn with the 20 fins of the stage before it, not 40 | `buffer_edge` at ss_hot (30.1 ps against 25, signoff sim in a patched copy of the tree committed as 3dade25) |
-| `prop_unit_digits_swapped` | the proportional unit capacitor typed 18.3 aF for 13.8 aF; calibration takes the proportional step from the design's fixed ratio to the integral step, so it cannot absorb it | `bandwidth_track`, a model row (4.46 MHz against 4 at tt, signoff sim in a patched copy of the tree committed as 3dade25; the proportional step 1.72 times) |
-| `flow_codes_rising_budget` | the code outputs' output delay budgeted as if they left on the rising edge | `flow_setup` |
+| `prop_unit_digits_swapped` | the proportional unit capacitor typed 18.3 aF for 13.8 aF; calibration takes the proportional step from the design's fixed ratio to the integral step, so it cannot absorb it | the model's tracking bandwidth (`bandwidth_track`, a model row) in its own check, `benches/track_bandwidth.py`: the worst ratio of the typical parameters (12), its steps measured on the analog top at tt and the model calibrated on them; 4.42 MHz against 4 with the fault and 2.61 MHz without (proportional step 6.38 against 3.80 ppm), outside sign-off at commit 7dfbca2 |
+| `flow_codes_rising_budget` | the code outputs' output delay budgeted as if they left on the rising edge | the flow's setup slack at the slow corner after floorplan in its own check, `benches/flow.py --until floorplan`: -1.689 ns with the fault and +0.119 ns without, outside sign-off at commit 48b317e (the whole flow gave -1.83 ns after routing) |
 
 ## Set-up
 
@@ -178,7 +178,7 @@ make lock    # the whole transistor loop at typical from the 15 ps start (severa
 make test    # unit tests, then the whole sign-off run, then the open items
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, which runs the sign-off on the nominal wire loads. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic`, `make reset` and `make flow` run one bench. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step. `make wire2` runs the whole sign-off again with every wire load doubled (`signoff run signoff/coptra.toml -D wire=double`, about an hour on 8 cores, left out of CI) and prints each row's figure with nominal and doubled wire beside the change and whether the row is still met, from a nominal run's folder (`NOMINAL=`, `build/signoff/coptra-nominal` by default); before the table it prints the proportional step with both settings, which the wire load sets, as a check that the doubling reached every deck. `make crossings` runs the buffer, detector, divider and oscillator benches and the model bench's restart runs at the four crossings of the specification's ranges that the corners leave out, outside CI, and prints one table (`build/crossings.md`). `make logic-faults` runs the logic bench in three copies of the project, each with one deliberate band-search bug (`tests/faults/`), and fails unless each bug is caught by the cases that must catch it: the reversed comparison and the deleted failure rules by both unreachable-reference cases, the inverted middle-half rule by the calibration case.
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, which runs the sign-off on the nominal wire loads. `make lock CORNER=ff_cold` runs another corner, and `make model`, `make logic`, `make reset` and `make flow` run one bench. `make track-bandwidth` runs the proportional unit's short check on the clean tree. `make step-check` runs the tracking run alone at a 1.25 ps maximum step, a test setting that shows how far the limit cycle depends on the loop deck's 5 ps step. `make wire2` runs the whole sign-off again with every wire load doubled (`signoff run signoff/coptra.toml -D wire=double`, about an hour on 8 cores, left out of CI) and prints each row's figure with nominal and doubled wire beside the change and whether the row is still met, from a nominal run's folder (`NOMINAL=`, `build/signoff/coptra-nominal` by default); before the table it prints the proportional step with both settings, which the wire load sets, as a check that the doubling reached every deck. `make crossings` runs the buffer, detector, divider and oscillator benches and the model bench's restart runs at the four crossings of the specification's ranges that the corners leave out, outside CI, and prints one table (`build/crossings.md`). `make logic-faults` runs the logic bench in three copies of the project, each with one deliberate band-search bug (`tests/faults/`), and fails unless each bug is caught by the cases that must catch it: the reversed comparison and the deleted failure rules by both unreachable-reference cases, the inverted middle-half rule by the calibration case.
 
 ## Tools
 
@@ -200,36 +200,36 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 | `spice/` | one hand-written subcircuit per block: `ring`, `cap_bank`, `divider`, `bbpd`, `clkbuf`; `dco.sp` and `coptra_analog.sp` are the levels above |
 | `rtl/` | control logic; `rtl/cosim/` holds the d_cosim wrapper |
 | `flow/` | the logic's design configuration, SDC and post-clock-tree script for the stock OpenROAD flow |
-| `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`, `model`, `logic`, `reset`, `flow`); `benches/models/` holds the settling run's fitted ring and divider |
+| `benches/` | the sign-off benches (`osc`, `divider`, `bbpd`, `buffer`, `loop`, `model`, `logic`, `reset`, `flow`) and the proportional unit fault's check (`track_bandwidth`); `benches/models/` holds the settling run's fitted ring and divider |
 | `coptra/` | ngspice runner and kit-cell copy, oscillator runs, block measurements for the model, ring noise, detector runs, the loop model, the d_cosim library, the loop deck, the settling run and the loop measurements |
-| `tests/` | unit tests; `tests/cases/` holds the model parameters and a recorded step run written by the project (`scripts/blocks_nominal.py`, `scripts/step_case.py`), `tests/cocotb/` the logic bench's cases, `tests/rtl/` unit benches of the gain divider and the equivalence benches of the gain divider and the code table against references from an earlier revision (`tests/rtl/reference/`, generated by `scripts/rtl_reference.py`), `tests/faults/` the four planted faults of sign-off and the deliberate bugs of `make logic-faults` |
+| `tests/` | unit tests; `tests/cases/` holds the model parameters and a recorded step run written by the project (`scripts/blocks_nominal.py`, `scripts/step_case.py`) and the reports of two flow runs (`benches/flow.py`, the whole flow and the run to floorplan with the constraint fault), `tests/cocotb/` the logic bench's cases, `tests/rtl/` unit benches of the gain divider and the equivalence benches of the gain divider and the code table against references from an earlier revision (`tests/rtl/reference/`, generated by `scripts/rtl_reference.py`), `tests/faults/` the four planted faults of sign-off and the deliberate bugs of `make logic-faults` |
 | `tables/` | sizing tables from `scripts/sizing_tables.py` (generated, see `doc/sizing_tables.md`) |
 | `doc/` | design review, design notes, logic, model and ring-noise references, plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 
 ## Bench CPU time
 
-"The last sign-off run" in this table is `.ci/run` at commit b44aebb in a fresh clone with an empty HOME: 82 minutes of wall time, SIGNOFF FAIL because the flow bench's synthesis stalled in all five tries (see Logic flow and `signoff/pending`, `flow_abc_hang`); every other spec row was met or is listed in `signoff/pending`, and the other three faults were caught. The Results section still quotes the run at commit d9d046d. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host). CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
+"The last sign-off run" in this table is `.ci/run` at commit 987b64a in a fresh clone with an empty HOME (see Results): 95 minutes of wall time, of which the unit tests took about 1, the spec check 88.5 and the faults check 5.6. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host), and the minutes after the spec check's start at which the run started and ended. CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 3410 s | 2686 s | 4498 s | the last sign-off run, the bench's own figure (ngspice only) |
-| `model` | 1911 s | 1461 s | 2481 s | the last sign-off run, the bench's own figure (ngspice and the model) |
-| `osc` | 1029 s | 937 s | 1384 s | the last sign-off run, the bench's own figure |
-| `divider` | 263 s | 246 s | 288 s | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
-| `bbpd` | 172 s | 161 s | 167 s | the last sign-off run, the bench's own figure |
-| `buffer` | 5 s | 6 s | 6 s | the last sign-off run, the bench's own figure |
-| `logic` | 144 s | | | the last sign-off run, the bench's own figure |
-| `flow` | no figure | | | the last sign-off run stopped at synthesis; 51 CPU minutes (20 of wall time, four threads) outside sign-off on commit 3dade25 with the next commit's settings |
-| fault `prop_unit_digits_swapped`, `model` bench | 1632 s | 1361 s | 1934 s | the last sign-off run's faults check |
+| `loop`, two-run form | 5998 s (0 to 45 min) | 4461 s (0 to 38) | 8312 s (0 to 56) | the last sign-off run, the bench's own figure |
+| `model` | 3068 s (0 to 68 min) | 2390 s (0 to 63) | 3915 s (0 to 76) | the last sign-off run, the bench's own figure (ngspice and the model), one tuning pass at every corner |
+| `osc` | 1101 s (0 to 60 min) | 963 s (0 to 56) | 1361 s (38 to 74) | the last sign-off run, the bench's own figure |
+| `divider` | 442 s (45 to 58 min) | 352 s (56 to 64) | 420 s (56 to 66) | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
+| `bbpd` | 247 s | 249 s | 223 s | the last sign-off run, the bench's own figure, between 58 and 68 min |
+| `buffer` | 9 s | 8 s | 8 s | the last sign-off run, the bench's own figure |
+| `logic` | 214 s | | | the last sign-off run, the bench's own figure |
+| `reset` | under 1 s | | | the last sign-off run |
+| `flow` | 4049 s (64 to 88 min) | | | the last sign-off run, the bench's own figure, four threads; no synthesis stall |
+| fault `prop_unit_digits_swapped`, `benches/track_bandwidth.py` | 177 s patched, 160 s clean | | | the last sign-off run's faults check, which runs the check on the patched and the clean copy |
+| fault `flow_codes_rising_budget`, `benches/flow.py --until floorplan` | 107 s patched, 91 s clean | | | the last sign-off run's faults check |
 | fault `clkbuf_output_pmos`, `buffer` bench | 6 s | 6 s | 6 s | the last sign-off run's faults check |
-| fault `band_search_reversed`, `logic` bench | 51 s | | | the last sign-off run's faults check |
-| fault `flow_codes_rising_budget`, `flow` bench | no figure | | | the last sign-off run's faults check; its synthesis stalled as well |
+| fault `band_search_reversed`, `logic` bench | 54 s | | | the last sign-off run's faults check |
 | `make crossings`, each crossing | | | | buffer 5 s, bbpd 87 to 180 s, divider 214 to 285 s, oscillator 954 to 1260 s, restart runs 674 to 1145 s (see Corner crossings), four at a time |
 | `make logic-faults`, three copies | 101, 347 and 343 s | | | outside sign-off at commit cda8132, each copy's logic bench figure, the three side by side |
-| `reset` | under 1 s | | | the last sign-off run |
 | tracking run at a 1.25 ps step, `make step-check` | 2443 s | | | outside sign-off, the revision before the plate resistors moved to vss |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The `.ci/run` at commit d9d046d took 79 minutes of wall time (4725 s) and the one at a317f6d 76 minutes (4585 s), against 73 minutes at commit d480b8b and 54 at commit 5571726. The loop benches start first, each with up to five ngspice runs at niceness 0 (the step run, its twin, the tracking run, the settling run and the model bench's tuning runs, one deck at a time), so for their first 30 minutes the other benches' runs, at niceness 5, share what is left of the machine. The model bench's tuning runs now measure each ratio again in the band that calibration picks, which took a third pass at ff_cold, so the model bench at ff_cold is the longest path at 77 minutes of its 90 at d9d046d (75 at a317f6d), and the loop bench at ff_cold, whose copy of those runs now starts with its other runs, took 62 of its 80 in both runs. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
+The `.ci/run` at commit 987b64a took 95 minutes, against 109 for commit af39abe in a fresh clone on the same kind of machine and 79 at commit d9d046d. Its faults check took 5.6 minutes, against 33 at af39abe, because the proportional unit's fault and the constraint fault now name short checks of their own in place of the model bench at every corner and the whole flow. The spec check is now the whole of the time. The loop benches start first, each with up to five ngspice runs at niceness 0, and the model and oscillator benches beside them, so 27 ngspice were seen sharing the eight cores 20 minutes in, and the loop benches, whose work did not change, used 15 to 27% more CPU than at af39abe (4996, 3874 and 6536 s there). Bench runs start in the order of the specification's rows, so the flow, whose rows come last, could start only after 64 minutes, when the divider, detector and logic runs had taken the freed places, and its 24 minutes on four threads ended the spec check at 88 minutes, where the model bench at ff_cold had ended at 76. The oscillator bench's settled check now reads its windows 20 ns apart, not 100 ns, and the model bench needed one tuning pass at every corner. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).

@@ -334,7 +334,7 @@ The proportional step grew 1.68 times. The committed set gives 3.72 ppm at ratio
 The first pass of the logic through the stock flow (commit f361c6d) stalled in Yosys's ABC pass for over 12 CPU minutes, and without ABC it gave 29,292 cells and missed setup at the slow corner by 0.76 ns. The gain divider formed its products of three operands at 64 bits in one cycle, and the code table formed a coarse times band-difference product, a multiply by 12 + N and a negation in the half cycle after the filter's falling-edge band register. The divider now forms each item's two products on one shared 20 by 5 multiplier over four cycles each, with the constant factors as shifts and adds, and ends 41 cycles after the third count, inside the sequencer's 60. The code table forms delta from the running entry's stored values a cycle after the refresh edge and folds its two multiplies into one registered 16 by 17 product, so a refresh takes 62 cycles of the 256 between refreshes. Both are bit-exact with the earlier revision in equivalence benches (4000 cases of the divider and 6000 refreshes of the table, fixed seeds, `tests/test_logic_units.py`), and the logic bench and reset test gave the same figures. Synthesis with ABC then took 40 CPU s and gave 17,634 cells and 2,050 µm². On RVT cells alone the half-cycle paths from the rising-edge lock and gain registers into the filter's falling-edge integral flops still missed by 170 ps after global routing, and with LVT cells allowed for repair the flow met setup after global routing.
 
 ### Synthesis stall in ABC
-Three sign-off runs of the flow stopped in synthesis, at the first technology mapping of the flattened logic: the spec run in the `.ci/run` at commit c2d421c, and both the spec run and the constraint fault's run in the `.ci/run` at commit 4bae652, where the flow ran with unbuffered output. Each time Yosys sat in a read of its pipe from yosys-abc while yosys-abc waited in a poll on its input, both at no CPU time. In both runs at commit 4bae652 ABC had written its output netlist, so it had finished its script; in the fault's run the last chunk that Yosys had read, taken from the process's memory, began with ABC's end marker, `YOSYS_ABC_DONE`, and ended with ABC's next prompt. So the marker reached Yosys and was not recognised where it began a read. Outside the sign-off run the same synthesis was run 57 times with the stock buffering (in parallel with a sign-off run, with the sign-off environment and ignored signals copied, at a lower priority under ten busy processes) and stalled in none; 78 times with unbuffered output, with one stall at the sign-off run's path length and none at lengths one either side; and 8 times through `signoff sim` of the flow bench, 4 with each, with no stall. During a synthesis at most one yosys-abc ran at a time. A trace of a healthy run outside sign-off (strace) shows the protocol: ABC writes the empty line of its script's `echo;` and the marker line as two writes, Yosys reads the empty line alone, the marker line at the start of its next read, and then ABC's prompt. In the stalled runs the empty line and the marker came in one read (`\nYOSYS_ABC_DONE \n`, read from the stalled process's memory), and a marker that does not begin a read is not taken. Whether the two writes are read apart depends on how soon Yosys is woken after the first, which is why the stall comes and goes with the machine's state; why the sign-off runs hit it so much more often has not been found. In the `.ci/run` at commit b44aebb (82 minutes, every other row as before) all five tries of the watch below stalled, so the bench failed. Synthesis now runs on one CPU (`taskset`), so that the empty line's write wakes Yosys on the CPU that ABC is running on and Yosys, which has slept through ABC's work, reads it before ABC writes the marker; Yosys and ABC take turns, and a pinned synthesis took the same 45 s outside sign-off. That this ends the stall in sign-off runs has not been shown by a sign-off run. The bench no longer sets unbuffered output, and it watches the CPU time of the flow's whole process tree: a synthesis that uses none for 120 s is stopped, cleaned and run again, five tries in all, with the stalled processes written to the flow's log, and the bench prints how many it stopped (`synthesis_stalls`). A later step that stops the same way fails the bench. The watch is tested on a tree that waits on a pipe, a busy tree and a tree whose CPU time is used by a grandchild (`tests/test_flow.py`).
+Three sign-off runs of the flow stopped in synthesis, at the first technology mapping of the flattened logic: the spec run in the `.ci/run` at commit c2d421c, and both the spec run and the constraint fault's run in the `.ci/run` at commit 4bae652, where the flow ran with unbuffered output. Each time Yosys sat in a read of its pipe from yosys-abc while yosys-abc waited in a poll on its input, both at no CPU time. In both runs at commit 4bae652 ABC had written its output netlist, so it had finished its script; in the fault's run the last chunk that Yosys had read, taken from the process's memory, began with ABC's end marker, `YOSYS_ABC_DONE`, and ended with ABC's next prompt. So the marker reached Yosys and was not recognised where it began a read. Outside the sign-off run the same synthesis was run 57 times with the stock buffering (in parallel with a sign-off run, with the sign-off environment and ignored signals copied, at a lower priority under ten busy processes) and stalled in none; 78 times with unbuffered output, with one stall at the sign-off run's path length and none at lengths one either side; and 8 times through `signoff sim` of the flow bench, 4 with each, with no stall. During a synthesis at most one yosys-abc ran at a time. A trace of a healthy run outside sign-off (strace) shows the protocol: ABC writes the empty line of its script's `echo;` and the marker line as two writes, Yosys reads the empty line alone, the marker line at the start of its next read, and then ABC's prompt. In the stalled runs the empty line and the marker came in one read (`\nYOSYS_ABC_DONE \n`, read from the stalled process's memory), and a marker that does not begin a read is not taken. Whether the two writes are read apart depends on how soon Yosys is woken after the first, which is why the stall comes and goes with the machine's state; why the sign-off runs hit it so much more often has not been found. In the `.ci/run` at commit b44aebb (82 minutes, every other row as before) all five tries of the watch below stalled, so the bench failed. Synthesis now runs on one CPU (`taskset`), so that the empty line's write wakes Yosys on the CPU that ABC is running on and Yosys, which has slept through ABC's work, reads it before ABC writes the marker; Yosys and ABC take turns, and a pinned synthesis took the same 45 s outside sign-off. In the `.ci/run` at commit 987b64a, the first sign-off run read for it, the pinned synthesis did not stall in the flow bench or in the two short flow runs of the faults check (`synthesis_stalls` 0), so one sign-off run has shown it; the watch is kept. The bench no longer sets unbuffered output, and it watches the CPU time of the flow's whole process tree: a synthesis that uses none for 120 s is stopped, cleaned and run again, five tries in all, with the stalled processes written to the flow's log, and the bench prints how many it stopped (`synthesis_stalls`). A later step that stops the same way fails the bench. The watch is tested on a tree that waits on a pipe, a busy tree and a tree whose CPU time is used by a grandchild (`tests/test_flow.py`).
 
 ### Constraint fault caught after floorplan
 The planted fault in the flow's constraints (the code outputs' maximum output delay typed 3500 for 1500 ps) was caught by the flow's setup row, so the faults check ran the whole flow a second time after the spec rows, 2812 CPU s and about 20 minutes. The fault now names its own test, `python3 benches/flow.py --until floorplan`. It runs the same flow configuration through synthesis, pinned to one CPU and watched for a stall as in the whole flow, and through the floorplan's first step, and stops there, before macro placement, tap cells and the power grid. The worst setup slack is read from the floorplan's metrics and from the worst path in the floorplan's timing report. The two must agree within 0.5 ps and the path must be at the slow corner, where the SDC's 5% late derate applies as in the whole flow. A slack below zero fails the test, which then prints "setup slack at the slow corner after floorplan is below zero" and the figure. A missing or unreadable report, a path without a corner or a slack, or a worst path at the fast corner stops the test with an error and no verdict.
