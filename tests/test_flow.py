@@ -10,11 +10,15 @@ CASE = os.path.join(os.path.dirname(__file__), "cases", "flow_run")
 TAIL = os.path.join("asap7", "coptra_ctrl", "base")
 
 
+def copied(tmp_path, case):
+    folder = tmp_path / os.path.basename(case)
+    shutil.copytree(case, folder)
+    return folder
+
+
 @pytest.fixture
 def run(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    return folder
+    return copied(tmp_path, CASE)
 
 
 def test_known_run(run):
@@ -107,9 +111,7 @@ FLOORPLAN = os.path.join(os.path.dirname(__file__), "cases", "flow_floorplan")
 
 @pytest.fixture
 def floorplan(tmp_path):
-    folder = tmp_path / "floorplan"
-    shutil.copytree(FLOORPLAN, folder)
-    return folder
+    return copied(tmp_path, FLOORPLAN)
 
 
 def floorplan_report(folder):
