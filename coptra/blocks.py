@@ -262,23 +262,30 @@ def predict(survey, ratio):
 SEARCH_MARGIN = 3
 
 
-def survey_rival(survey, ratio):
-    """The neighbouring band on the lock code's side of the predicted band, its code and how close the search's pick is.
+def close_rival(period, band, target):
+    """The neighbouring band on the target's side where the band search's pick between the two is close.
 
-    Returns (gap, (band, integ)), gap being how far apart, in counts, the
-    two bands' counts at integ 512 lie from equally far from the window on
-    the survey's curve, or None where the gap is SEARCH_MARGIN or more.
+    period gives a band's period at integ 512. Returns (gap, neighbour),
+    gap being how far apart, in counts, the two bands' counts lie from
+    equally far from the window, or None where the gap is SEARCH_MARGIN or
+    more.
     """
+    neighbour = band - 1 if period(band) > target else band + 1
+    if not 0 <= neighbour <= model.BAND_TOP:
+        return None
+    distances = [abs(model.WINDOW * (target / period(each) - 1)) for each in (band, neighbour)]
+    gap = abs(distances[0] - distances[1])
+    return (gap, neighbour) if gap < SEARCH_MARGIN else None
+
+
+def survey_rival(survey, ratio):
+    """The close rival of the predicted band on the survey's curve, as (gap, (band, integ)), or None."""
     curve, per_band = band_curve(survey)
     band, integ = predict(survey, ratio)
-    target = 1 / (ratio * F_REF)
-    neighbour = band - 1 if curve(band) > target else band + 1
-    if not 0 <= neighbour < 2**dco.BAND_BITS:
+    found = close_rival(curve, band, 1 / (ratio * F_REF))
+    if found is None:
         return None
-    distances = [abs(model.WINDOW * (target / curve(each) - 1)) for each in (band, neighbour)]
-    gap = abs(distances[0] - distances[1])
-    if gap >= SEARCH_MARGIN:
-        return None
+    gap, neighbour = found
     return gap, (neighbour, int(min(max(round(integ + (band - neighbour) * per_band), 64), dco.INTEG_TOP - 64)))
 
 
@@ -507,19 +514,10 @@ def code_at(points, steps, ratio, band):
 
 
 def rival_bands(points, steps, ratio, band):
-    """The band, and the neighbour on the lock code's side when the band search's pick between them is close.
-
-    The search keeps the band whose count of feedback edges at integ 512 lies
-    nearest the window. Where the two counts on the model's ring lie within
-    SEARCH_MARGIN of equally far, both bands are measured.
-    """
+    """The band, and its close rival on the model's ring from these points (close_rival)."""
     ring = model.oscillator(model.Tuning("tuning", points, steps), ratio)
-    target = 1 / (ratio * F_REF)
-    neighbour = band - 1 if ring.period(band, 512) > target else band + 1
-    if not 0 <= neighbour <= model.BAND_TOP:
-        return [band]
-    distances = [abs(model.WINDOW * (target / ring.period(each, 512) - 1)) for each in (band, neighbour)]
-    return [band, neighbour] if abs(distances[0] - distances[1]) < SEARCH_MARGIN else [band]
+    found = close_rival(lambda each: ring.period(each, 512), band, 1 / (ratio * F_REF))
+    return [band] if found is None else [band, found[1]]
 
 
 def pick_band(points, steps, ratio, candidates):

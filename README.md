@@ -31,7 +31,7 @@ The duty-cycle corrector and the clock gate are not built yet, the relock time m
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit 987b64a in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 95 minutes of wall time (5710 s) on this project's 8-core machine: the unit tests passed (412, with 3 expected failures), the spec check took 5312 s with 29 of its 33 items met, and the faults check 338 s with its four items met. The four spec items that did not pass are listed in `signoff/pending`: power and duty (the corrector is not built), relock (not met) and the flow's violations after its one routing pass. Every figure below is from that run, and every figure of the rows that the run at commit d9d046d also gave is equal to it within its last digit but for those that take the model bench's tuning runs (the model rows, the model's agreement and the model's ring), whose decks changed (design note "Tuning passes at a band tie"), and the settled-ring row, whose reference window moved from 100 to 20 ns (design note "Reference distance of the settled check"). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 987b64a in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 95 minutes of wall time (5710 s) on this project's 8-core machine: the unit tests passed (412, with 3 expected failures), the spec check took 5312 s with 29 of its 33 items met, and the faults check 338 s with its four items met. The four spec items that did not pass are listed in `signoff/pending`: power and duty (the corrector is not built), relock (not met) and the flow's violations after its one routing pass. Every figure in the table below is from that run, and every one that the run at commit d9d046d also gave is equal to it within its last digit but for those that take the model bench's tuning runs (the model rows, the model's agreement and the model's ring), whose decks changed (design note "Tuning passes at a band tie"), and the settled-ring row, whose reference window moved from 100 to 20 ns (design note "Reference distance of the settled check"). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -67,9 +67,9 @@ The last sign-off run (`.ci/run` at commit 987b64a in a clean clone beside a cop
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 672, 579 and 770 CPU s, each run's own figure. The trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, and their windows drifted by 0.10, 0.27 and 0.09 ps, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
+Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 672, 579 and 770 CPU s, each run's own figure. Their windows drifted by 0.10, 0.27 and 0.09 ps. In the run at commit d9d046d the trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off; those two figures of the last sign-off run were not read. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
 
-The model row takes the model bench's tuning points and steps, measured again by the model bench's own code in the loop bench's folder, and places the model's ring on the period measured at the ratio's lock codes. The tuning runs now measure each ratio in the band that calibration picks on the model (design note "Tuning steps in the calibrated band"); in the run before, at commit d480b8b, the model bench measured ratio 16 at ff_cold in band 39 where the step runs in band 38, and its ring there sat 48 ppm (1.81 integral LSB) slow of the twin's. In this run it sat −6.2, +9.9 and −11.6 ppm (0.10, 0.08 and 0.44 LSB) from the twin's at tt, ss_hot and ff_cold. Relock ends at every corner but still misses the specification (the relock work follows).
+The model row takes the model bench's tuning points and steps, measured again by the model bench's own code in the loop bench's folder, and places the model's ring on the period measured at the ratio's lock codes. The tuning runs now measure each ratio in the band that calibration picks on the model (design note "Tuning steps in the calibrated band"); in the run before, at commit d480b8b, the model bench measured ratio 16 at ff_cold in band 39 where the step runs in band 38, and its ring there sat 48 ppm (1.81 integral LSB) slow of the twin's. In the run at commit d9d046d it sat −6.2, +9.9 and −11.6 ppm (0.10, 0.08 and 0.44 LSB) from the twin's at tt, ss_hot and ff_cold, and in the last sign-off run 0.27, 0.19 and 0.48 LSB. Relock ends at every corner but still misses the specification (the relock work follows).
 
 The tracking run at tt at a 1.25 ps maximum step instead of 5 ps (`make step-check`, outside sign-off, 2443 CPU s) gave a limit cycle of 0.68 ps against 0.54 ps from the loop bench at 5 ps, both on the revision before the plate resistors moved to vss, so the 5 ps step reads the limit cycle 0.14 ps low, inside the 0.5 ps that the check allows.
 
@@ -232,4 +232,4 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The `.ci/run` at commit 987b64a took 95 minutes, against 109 for commit af39abe in a fresh clone on the same kind of machine and 79 at commit d9d046d. Its faults check took 5.6 minutes, against 33 at af39abe, because the proportional unit's fault and the constraint fault now name short checks of their own in place of the model bench at every corner and the whole flow. The spec check is now the whole of the time. The loop benches start first, each with up to five ngspice runs at niceness 0, and the model and oscillator benches beside them, so 27 ngspice were seen sharing the eight cores 20 minutes in, and the loop benches, whose work did not change, used 15 to 27% more CPU than at af39abe (4996, 3874 and 6536 s there). Bench runs start in the order of the specification's rows, so the flow, whose rows come last, could start only after 64 minutes, when the divider, detector and logic runs had taken the freed places, and its 24 minutes on four threads ended the spec check at 88 minutes, where the model bench at ff_cold had ended at 76. The oscillator bench's settled check now reads its windows 20 ns apart, not 100 ns, and the model bench needed one tuning pass at every corner. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
+The `.ci/run` at commit 987b64a took 95 minutes, against 109 for commit af39abe in a fresh clone on the same kind of machine and 79 at commit d9d046d. Its faults check took 5.6 minutes, against 33 at af39abe, because the proportional unit's fault and the constraint fault now name short checks of their own in place of the model bench at every corner and the whole flow. The spec check is now the whole of the time. The loop benches start first, each with up to five ngspice runs at niceness 0, and the model and oscillator benches beside them, so 26 ngspice were seen sharing the eight cores 19 minutes in, and the loop benches, whose work did not change, used 15 to 27% more CPU than at af39abe (4996, 3874 and 6536 s there). Bench runs start in the order of the specification's rows, so the flow, whose rows come last, could start only after 64 minutes, when the divider, detector and logic runs had taken the freed places, and its 24 minutes on four threads ended the spec check at 88 minutes, where the model bench at ff_cold had ended at 76. The oscillator bench's settled check now reads its windows 20 ns apart, not 100 ns, and the model bench needed one tuning pass at every corner. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
