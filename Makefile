@@ -4,7 +4,7 @@ CONFIG := signoff/coptra.toml
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults track-bandwidth osc divider bbpd buffer loop model logic reset flow flow-full wire2 crossings clean
+.PHONY: all deps cosim lock step-check test pytest signoff pending tables plots logic-faults track-bandwidth osc divider bbpd buffer loop model logic reset flow wire2 crossings clean
 
 all: lock
 
@@ -44,13 +44,9 @@ osc divider bbpd buffer loop model: deps cosim
 logic reset: deps
 	$(SIGNOFF) sim $(CONFIG) $@
 
-# the logic through the stock OpenROAD flow, detailed routing cut to one pass
+# the logic through the stock OpenROAD flow
 flow: deps
 	$(SIGNOFF) sim $(CONFIG) $@
-
-# the same flow routed to the stock default of 64 passes (not in sign-off)
-flow-full: deps
-	DETAILED_ROUTE_END_ITERATION=64 SIGNOFF_CORNER=tt $(PYTHON) benches/flow.py
 
 # the logic bench in copies with a deliberate band-search bug each (not in sign-off)
 logic-faults: deps

@@ -13,7 +13,7 @@ from coptra import flowreport, spice  # noqa: E402
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
-# the whole route of make flow-full takes hours
+# a stall watch stops a hung step long before this
 TIMEOUT_S = 6 * 60 * 60
 # Yosys and yosys-abc have been seen to wait on each other through their pipe
 # with no CPU time used (design notes, "Synthesis stall in ABC"). A
@@ -89,8 +89,13 @@ def main():
     except flowreport.ReportError as error:
         raise SystemExit(f"flow reports: {error}")
 
-    passes = os.environ.get("DETAILED_ROUTE_END_ITERATION")
-    print(f"detailed routing ended after at most {passes or '1 (flow/config.mk)'} passes")
+    logs, = flowreport.folders(work_home, kinds=("logs",))
+    try:
+        passes = flowreport.route_passes(os.path.join(logs, "5_2_route.log"))
+    except flowreport.ReportError as error:
+        raise SystemExit(f"flow reports: {error}")
+    print(f"route_passes = {len(passes)}")
+    print("violations after each detailed routing pass: " + " ".join(str(count) for count in passes))
     # worst over the slow and the fast corner, at the corner named
     print(f"worst setup path at corner {figures['setup_corner']}, worst hold path at corner {figures['hold_corner']}")
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")

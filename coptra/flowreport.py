@@ -89,6 +89,21 @@ def drc_count(path):
     return len(re.findall(r"^\s*violation type:", text, flags=re.MULTILINE))
 
 
+def route_passes(path):
+    """Violations after each pass of detailed routing, in order, from the route step's log."""
+    if not os.path.isfile(path):
+        raise ReportError(f"no detailed routing log {path}")
+    with open(path) as handle:
+        text = handle.read()
+    starts = re.findall(r"^\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) .*iteration\.$", text, flags=re.MULTILINE)
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", text, flags=re.MULTILINE)
+    if not starts or len(starts) != len(counts):
+        raise ReportError(f"{len(starts)} detailed routing passes started and {len(counts)} ended in {path}")
+    if [int(index) for index in starts] != list(range(len(starts))):
+        raise ReportError(f"detailed routing passes out of order in {path}")
+    return [int(count) for count in counts]
+
+
 # last result, metrics file, metrics stage and report of each stage that a
 # short run can end at
 STAGES = {

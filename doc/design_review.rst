@@ -601,3 +601,34 @@ block files of two revisions. P5 to P7 go with the relock work.
      - low
      - Every generated case file is written again by its generator after P2.
      - The model tests on the regenerated files.
+
+Fourth review: the settled ring, doubled wire, faults and flow
+--------------------------------------------------------------
+
+The landed oscillator, model, doubled-wire, crossing, fault and flow work was
+read as netlists, code and the logs of a fresh-clone sign-off run. The other
+findings of this review go with the carry, layout-margin and logic work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S6
+     - The logic is 17,360 cells after synthesis, 1,483 of them set-reset
+       flops; the flow puts it at 8.0 mW at its default activity against the
+       plan's 1 mW; detailed routing stopped after two passes with 592
+       violations, on the unmeasured claim that each later pass costs as much
+       as the first.
+     - medium
+     - The stock route was run to its end once and each pass timed (design
+       note "Detailed routing to a clean route"): five passes, the last three
+       17 of 56 CPU minutes, so sign-off now routes to the stock limit, on
+       every core. The cut of the logic and its power from its own switching
+       go with the logic work.
+     - ``flow_violations`` in the sign-off run; the logic's size and power in
+       ``signoff/pending`` until the cut.

@@ -21,15 +21,10 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-# four threads, because the flow is on the sign-off's critical path
-export NUM_CORES = 4
-
-# Detailed routing stops after its first pass. That pass took 18 to 19 CPU
-# minutes and left about 4000 violations at 30 and 50% utilisation alike
-# (commit 3dade25), and each later pass costs about as much, so the whole
-# route does not fit CI's time. make flow-full routes to the stock flow's
-# default of 64 passes.
-export DETAILED_ROUTE_END_ITERATION ?= 1
+# Every core of the machine, because the flow starts last in sign-off and its
+# routing is the run's tail. nproc would give 1 there, as it follows the
+# OMP_NUM_THREADS that sign-off sets for each bench.
+export NUM_CORES = $(shell getconf _NPROCESSORS_ONLN)
 
 # LVT cells beside RVT for repair: on RVT alone the half-cycle paths from the
 # rising-edge lock and gain registers into the filter's falling-edge integral

@@ -217,3 +217,32 @@ def test_stage_without_reports_is_no_verdict(tmp_path, capsys):
         bench.judge_stage(str(tmp_path), "floorplan")
     assert stop.value.code not in (0, None)
     assert "below zero" not in capsys.readouterr().out + str(stop.value.code)
+
+
+def route_log(run):
+    return os.path.join(str(run), "logs", TAIL, "5_2_route.log")
+
+
+def test_known_route_passes(run):
+    assert flowreport.route_passes(route_log(run)) == [4130, 592, 452, 7, 0]
+
+
+def test_route_log_missing(run):
+    os.remove(route_log(run))
+    with pytest.raises(flowreport.ReportError, match="no detailed routing log"):
+        flowreport.route_passes(route_log(run))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("[INFO DRT-0199]   Number of violations = 7.", "[INFO DRT-0199]   Number of violations = seven."),
+    ("[INFO DRT-0195] Start 2nd optimization iteration.", "[INFO DRT-0195] Start 5th optimization iteration."),
+])
+def test_route_log_garbled(run, old, new):
+    path = route_log(run)
+    with open(path) as handle:
+        text = handle.read()
+    assert old in text
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new))
+    with pytest.raises(flowreport.ReportError):
+        flowreport.route_passes(path)

@@ -141,17 +141,17 @@ Bold figures miss. The model's figures with doubled wire at tt and ss_hot are th
 
 ## Logic flow
 
-`make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on four threads, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it. `benches/flow.py --until floorplan` runs the same configuration, with the same guarded synthesis, only through floorplan and judges the worst setup slack at the slow corner there, from the floorplan's metrics and its worst path, which must agree. With an ideal clock and no wire load at that stage the figure checks the constraints' budgets, not the routed design, and the constraint fault is caught by it.
+`make flow` takes `rtl/` through the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/coptra_ctrl.sdc`, `flow/post_cts.tcl`) on every core of the machine, as the `flow` bench of the sign-off, and prints the worst setup and hold slack over the slow and the fast corner and the violations after detailed routing from the flow's own reports (`coptra/flowreport.py`). Synthesis is at the slow corner (`CORNER = WC`), and repair at both (`CORNERS = slow fast`). The SDC is in ps and fF: `clk_ref` at 4000 ps, a 5% derate early and late at both corners, `early` and `late` with the detector's measured clock-to-output as their input delay against the rising edge and captured on the falling edge, `fb_clk` at its fastest, 375 MHz, and the Gray count's crossing into `clk_ref` held to one `fb_clk` period by a maximum delay, with hold timed. The flow's `make lvs` fails as installed, so the bench does not call it. `benches/flow.py --until floorplan` runs the same configuration, with the same guarded synthesis, only through floorplan and judges the worst setup slack at the slow corner there, from the floorplan's metrics and its worst path, which must agree. With an ideal clock and no wire load at that stage the figure checks the constraints' budgets, not the routed design, and the constraint fault is caught by it.
 
 The bench watches the CPU time of the flow's whole process tree, because in sign-off runs Yosys and yosys-abc have waited on each other through their pipe with no CPU time used (design notes, "Synthesis stall in ABC"). Synthesis runs on one CPU, because Yosys misses ABC's end marker when it reads it in one piece with the empty line before it. A synthesis that uses no CPU time for 120 s is stopped, cleaned and run again, five tries in all, and the bench prints how many it stopped as `synthesis_stalls`; a stall after synthesis fails the bench. Since synthesis was pinned, no stall has been seen: none in the flow bench of the last sign-off run or in its two short flow runs of the faults check, and none in seven flow runs outside sign-off at the commits of the short run.
 
-Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. In sign-off detailed routing stops after its first pass, the smallest setting that still routes every net, because that pass alone took 18 to 19 CPU minutes; `make flow-full` routes to the stock flow's 64 passes and has not been run to its end. The flow bench in the last sign-off run (commit 987b64a) took 24 minutes of wall time and 4049 CPU s on four threads, with no synthesis stall, and gave the figures below, the same as a run outside sign-off at commit 3dade25 with the next commit's settings.
+Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. Detailed routing runs to the stock flow's limit of 64 passes and stops itself when no violation is left, which took five passes (4130, 592, 452, 7 and 0 violations after each) and 56 CPU minutes of detailed routing at commit 2cc39b4, outside sign-off; the bench prints the passes and each pass's violations from the route step's log (design note "Detailed routing to a clean route"). The flow runs on every core, because it starts last in sign-off and its routing is the run's tail. On eight threads, outside sign-off beside two other benches, the bench took 24 minutes of wall time and 5703 CPU s on the tree of the commit that set these two settings, with no synthesis stall, and gave the figures below; the slacks equal those of the two-pass route within 0.6 ps.
 
 | figure | value |
 |---|---|
-| worst setup slack, slow corner, 5% derate | +0.048 ns |
-| worst hold slack, fast corner, 5% derate | +0.019 ns |
-| violations after detailed routing (first pass) | 592 |
+| worst setup slack, slow corner, 5% derate | +0.047 ns |
+| worst hold slack, fast corner, 5% derate | +0.020 ns |
+| violations after detailed routing | 0 |
 | cells (tap and fill cells left out) | 18,872 |
 | standard-cell area | 2,169 µm² |
 | power, fast corner, the flow's default switching activity | 8.0 mW |

@@ -347,3 +347,21 @@ At floorplan the clock is ideal, the nets carry no wire load and the reset net's
 | code outputs' budget fault applied | −1.689 ns | `filter.band[1]` to the `band[1]` output | 113 s | 1 min 48 s |
 
 Earlier runs at commit cccd833 gave the same slacks in 119 and 115 CPU s. The option also takes `place`, which stops after detailed placement. On the clean tree at commit 48b317e it gave +0.069 ns in 574 CPU s and 7 minutes of wall time, five times the floorplan run's cost, so the fault uses the floorplan. The whole flow with the fault, on commit 3dade25 with the next commit's settings, gave −1.83 ns after routing (Coptra, "Logic flow"). A run of the whole flow bench at commit cccd833 (`signoff sim signoff/coptra.toml flow`, 4119 CPU s and 25 minutes of wall time with about five cores busy) wrote synthesis and floorplan databases with the same SHA-1 as the clean short run's, so the short run is exactly the whole flow's first steps. After routing that run gave +0.048 ns of setup slack at the slow corner, against +0.119 ns after floorplan, and no synthesis stall.
+
+### Detailed routing to a clean route
+The flow bench used to end detailed routing at `DETAILED_ROUTE_END_ITERATION = 1`, which runs two passes (iterations 0 and 1), on the claim that each later pass costs as much as the first. Routed to the stock limit once (commit 2cc39b4, `benches/flow.py` at tt with the limit at 64, outside sign-off, four threads), the route converged after five passes and stopped itself with no violation left.
+
+| pass | violations after it | CPU | wall |
+|---|---|---|---|
+| 0 | 4130 | 18 min 23 s | 4 min 48 s |
+| 1 | 592 | 20 min 44 s | 5 min 23 s |
+| 2 | 452 | 11 min 58 s | 3 min 9 s |
+| 3 | 7 | 4 min 55 s | 1 min 21 s |
+| 4 | 0 | 8 s | 4 s |
+
+Pin access and track assignment before the passes took about 5 CPU minutes. The three passes after the old limit cost 17 CPU minutes, a third of detailed routing's 56. The slack did not move: +0.0474 ns of setup at the slow corner and +0.0197 ns of hold at the fast corner, against +0.0476 and +0.0191 ns after two passes. The whole flow took 4809 CPU s against 3340 s for the two-pass run of the same tree (`signoff sim signoff/coptra.toml flow`, 20 minutes of wall time). The flow now routes to the stock limit in sign-off, and `route_passes` and the violations after each pass are printed from the route step's log.
+
+The flow bench also runs on every core of the machine rather than four, because it starts last in sign-off and its routing is the run's tail. Sign-off sets `OMP_NUM_THREADS` to 1 for each bench and `nproc` follows it, so the stock flow's own default would run every step on one thread; the configuration takes the count of online processors instead. On eight threads, beside two other benches' ngspice runs, the same tree (with the change above) routed clean in the same five passes with the same slacks, in 5703 CPU s and 24 minutes of wall time; detailed routing took 59 CPU minutes and 10 minutes of wall time.
+
+### CPU time of a shared machine
+A 4 ns deck of the analog top (the model bench's survey deck at ff_cold) was run in copies side by side on the idle 8-core machine: 19.3 CPU s a copy with 4 copies, 19.6 and 20.6 s with 8 (two tries), and 21.0 and 22.4 s with 16. Running twice as many ngspice as there are cores cost 7 to 9% more CPU a run. Earlier in the same session, with other benches running, one copy alone took 23.5 s and eight copies 31.5 s, so the host's own state moved the cost by up to half, more than the number of runs did. The loop bench at ff_cold took 6401 CPU s run alone beside the model bench (`signoff sim`, commit 2cc39b4), against 8312 s in the sign-off run at commit 987b64a with 26 ngspice on the machine, and the model bench 3076 s against 3915 s.
