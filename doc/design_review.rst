@@ -100,7 +100,7 @@ First review
        minimum) as the input delay of ``early`` and ``late`` against the
        rising edge, captured on the falling edge. The ``flow`` bench's rows
        flow_setup and flow_hold time them at the slow and the fast corner
-       (+0.048 and +0.019 ns in the sign-off run at commit 987b64a).
+       (+0.047 and +0.020 ns in the sign-off run at commit 2b4c87a).
    * - R9
      - The upward search stops at the first band above the target and leaves
        the integral up to 512 codes from its end, so a 0.1% drift saturates it.
@@ -144,9 +144,8 @@ First review
        flow through floorplan (about 110 CPU s) in place of a second whole
        flow. The model bench measures a ratio whose lock code lies between
        two bands in both at once, so one tuning pass serves at ff_cold.
-       ``.ci/run`` at commit 987b64a caught all four faults in a
-       faults check of 5.6 minutes and took 95 minutes in all, over the
-       80 that this revision aims at (``ci_time`` in ``signoff/pending``).
+       ``.ci/run`` at commit 2b4c87a caught all four faults in a
+       faults check of 5.1 minutes and took 76 minutes in all.
    * - R12
      - Ratio 18 to 12 at ff_cold with fixed gains and a 100 ps restart error
        relocks in 1.7 to 2.05 µs, and a lost ring period makes it about 8 µs.
@@ -491,7 +490,9 @@ model was run with its own tt parameters.
      - ``.ci/run`` at commit 91117f5 took 48 minutes, each bench's CPU in the
        README (``ci_time`` in ``signoff/pending`` while over the aim). The
        run at commit 987b64a took 95 minutes with the faults check on short
-       checks, and its spec check ended with the flow, which started last.
+       checks, and its spec check ended with the flow, which started last;
+       the run at commit 2b4c87a took 76 minutes with the flow on every
+       core.
    * - M15
      - Two threads of the divider bench raced on a kit-cell copy under /tmp,
        and CI failed on a machine that had no copy yet.
@@ -630,5 +631,5 @@ findings of this review go with the carry, layout-margin and logic work.
        17 of 56 CPU minutes, so sign-off now routes to the stock limit, on
        every core. The cut of the logic and its power from its own switching
        go with the logic work.
-     - ``flow_violations`` in the sign-off run; the logic's size and power in
-       ``signoff/pending`` until the cut.
+     - ``flow_violations`` (0) in the sign-off run at commit 2b4c87a; the
+       logic's size and power in ``signoff/pending`` until the cut.

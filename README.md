@@ -31,7 +31,7 @@ The duty-cycle corrector and the clock gate are not built yet, the relock time m
 
 ## Results
 
-The last sign-off run (`.ci/run` at commit 987b64a in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 95 minutes of wall time (5710 s) on this project's 8-core machine: the unit tests passed (412, with 3 expected failures), the spec check took 5312 s with 29 of its 33 items met, and the faults check 338 s with its four items met. The four spec items that did not pass are listed in `signoff/pending`: power and duty (the corrector is not built), relock (not met) and the flow's violations after its one routing pass. Every figure in the table below is from that run, and every one that the run at commit d9d046d also gave is equal to it within its last digit but for those that take the model bench's tuning runs (the model rows, the model's agreement and the model's ring), whose decks changed (design note "Tuning passes at a band tie"), and the settled-ring row, whose reference window moved from 100 to 20 ns (design note "Reference distance of the settled check"). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
+The last sign-off run (`.ci/run` at commit 2b4c87a in a clean clone beside a copy of the shared documents, with an empty HOME) ended SIGNOFF OPEN after 76 minutes of wall time (4534 s) on this project's 8-core machine: the unit tests passed (416, with 3 expected failures), the spec check took 4163 s with 30 of its 33 items met, and the faults check 308 s with its four items met. The three spec items that did not pass are listed in `signoff/pending`: power and duty (the corrector is not built) and relock (not met). Every figure in the table below is from that run. Its transistor and model figures equal those of the run at commit 987b64a, whose benches ran the same code, and the flow's are those of the route to the stock pass limit (Logic flow). Limits are the specification's; "model" marks a figure of the edge-by-edge model with parameters measured at that corner, and every other figure is from the schematic netlists.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The last sign-off run (`.ci/run` at commit 987b64a in a clean clone beside a cop
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 672, 579 and 770 CPU s, each run's own figure. Their windows drifted by 0.10, 0.27 and 0.09 ps. In the run at commit d9d046d the trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off; those two figures of the last sign-off run were not read. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
+Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 566, 514 and 593 CPU s, each run's own figure. Their windows drifted by 0.10, 0.27 and 0.09 ps. In the run at commit d9d046d the trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off; those two figures of the last sign-off run were not read. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
 
 The model row takes the model bench's tuning points and steps, measured again by the model bench's own code in the loop bench's folder, and places the model's ring on the period measured at the ratio's lock codes. The tuning runs now measure each ratio in the band that calibration picks on the model (design note "Tuning steps in the calibrated band"); in the run before, at commit d480b8b, the model bench measured ratio 16 at ff_cold in band 39 where the step runs in band 38, and its ring there sat 48 ppm (1.81 integral LSB) slow of the twin's. In the run at commit d9d046d it sat −6.2, +9.9 and −11.6 ppm (0.10, 0.08 and 0.44 LSB) from the twin's at tt, ss_hot and ff_cold, and in the last sign-off run 0.27, 0.19 and 0.48 LSB. Relock ends at every corner but still misses the specification (the relock work follows).
 
@@ -145,7 +145,7 @@ Bold figures miss. The model's figures with doubled wire at tt and ss_hot are th
 
 The bench watches the CPU time of the flow's whole process tree, because in sign-off runs Yosys and yosys-abc have waited on each other through their pipe with no CPU time used (design notes, "Synthesis stall in ABC"). Synthesis runs on one CPU, because Yosys misses ABC's end marker when it reads it in one piece with the empty line before it. A synthesis that uses no CPU time for 120 s is stopped, cleaned and run again, five tries in all, and the bench prints how many it stopped as `synthesis_stalls`; a stall after synthesis fails the bench. Since synthesis was pinned, no stall has been seen: none in the flow bench of the last sign-off run or in its two short flow runs of the faults check, and none in seven flow runs outside sign-off at the commits of the short run.
 
-Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. Detailed routing runs to the stock flow's limit of 64 passes and stops itself when no violation is left, which took five passes (4130, 592, 452, 7 and 0 violations after each) and 56 CPU minutes of detailed routing at commit 2cc39b4, outside sign-off; the bench prints the passes and each pass's violations from the route step's log (design note "Detailed routing to a clean route"). The flow runs on every core, because it starts last in sign-off and its routing is the run's tail. On eight threads, outside sign-off beside two other benches, the bench took 24 minutes of wall time and 5703 CPU s on the tree of the commit that set these two settings, with no synthesis stall, and gave the figures below; the slacks equal those of the two-pass route within 0.6 ps.
+Repair may use LVT cells beside RVT, because on RVT alone the half-cycle paths into the filter's falling-edge integral flops missed setup by 170 ps after global routing. Detailed routing runs to the stock flow's limit of 64 passes and stops itself when no violation is left, which took five passes (4130, 592, 452, 7 and 0 violations after each) and 56 CPU minutes of detailed routing at commit 2cc39b4, outside sign-off; the bench prints the passes and each pass's violations from the route step's log (design note "Detailed routing to a clean route"). The flow runs on every core, because it starts last in sign-off and its routing is the run's tail. In the last sign-off run the bench started 47 minutes into the spec check and took 22 minutes of wall time and 5594 CPU s on eight threads, with no synthesis stall, and gave the figures below, the same as a run outside sign-off on the same tree; the slacks equal those of the two-pass route within 0.6 ps.
 
 | figure | value |
 |---|---|
@@ -209,27 +209,27 @@ The kit is read from `$PDK_ROOT/asap7`. `coptra/kitcells.py` writes an ngspice c
 
 ## Bench CPU time
 
-"The last sign-off run" in this table is `.ci/run` at commit 987b64a in a fresh clone with an empty HOME (see Results): 95 minutes of wall time, of which the unit tests took about 1, the spec check 88.5 and the faults check 5.6. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host), and the minutes after the spec check's start at which the run started and ended. CPU time per simulated nanosecond rises two to three times when every core is busy (the loop deck at tt took about 6 s of CPU a simulated ns alone and about 20 s in a full machine), so each figure says on what kind of run it was taken.
+"The last sign-off run" in this table is `.ci/run` at commit 2b4c87a in a fresh clone with an empty HOME (see Results): 76 minutes of wall time, of which the unit tests took about 1, the spec check 69.4 and the faults check 5.1. CPU time of one run of each bench, ngspice included, on this project's machine (8 virtual cores, AMD EPYC, on a shared host), and the minutes after the spec check's start at which the run started and ended. CPU time per simulated nanosecond moves with the host's own load by up to a half and with the number of runs sharing the cores by a few percent (design note "CPU time of a shared machine"), so each figure says on what kind of run it was taken.
 
 | bench | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| `loop`, two-run form | 5998 s (0 to 45 min) | 4461 s (0 to 38) | 8312 s (0 to 56) | the last sign-off run, the bench's own figure |
-| `model` | 3068 s (0 to 68 min) | 2390 s (0 to 63) | 3915 s (0 to 76) | the last sign-off run, the bench's own figure (ngspice and the model), one tuning pass at every corner |
-| `osc` | 1101 s (0 to 60 min) | 963 s (0 to 56) | 1361 s (38 to 74) | the last sign-off run, the bench's own figure |
-| `divider` | 442 s (45 to 58 min) | 352 s (56 to 64) | 420 s (56 to 66) | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
-| `bbpd` | 247 s | 249 s | 223 s | the last sign-off run, the bench's own figure, between 58 and 68 min |
-| `buffer` | 9 s | 8 s | 8 s | the last sign-off run, the bench's own figure |
-| `logic` | 214 s | | | the last sign-off run, the bench's own figure |
+| `loop`, two-run form | 4717 s (0 to 35 min) | 3717 s (0 to 30) | 5906 s (0 to 41) | the last sign-off run, the bench's own figure |
+| `model` | 2243 s (0 to 51 min) | 1685 s (0 to 46) | 2932 s (0 to 57) | the last sign-off run, the bench's own figure (ngspice and the model), one tuning pass at every corner |
+| `osc` | 778 s (0 to 44 min) | 697 s (0 to 42) | 1009 s (30 to 56) | the last sign-off run, the bench's own figure |
+| `divider` | 280 s (35 to 43 min) | 239 s (41 to 46) | 297 s (42 to 49) | the last sign-off run, the bench's own figure, one divider a deck in the quick form |
+| `bbpd` | 176 s | 180 s | 188 s | the last sign-off run, the bench's own figure, between 43 and 51 min |
+| `buffer` | 6 s | 7 s | 6 s | the last sign-off run, the bench's own figure |
+| `logic` | 175 s | | | the last sign-off run, the bench's own figure |
 | `reset` | under 1 s | | | the last sign-off run |
-| `flow` | 4049 s (64 to 88 min) | | | the last sign-off run, the bench's own figure, four threads; no synthesis stall |
-| fault `prop_unit_digits_swapped`, `benches/track_bandwidth.py` | 177 s patched, 160 s clean | | | the last sign-off run's faults check, which runs the check on the patched and the clean copy |
-| fault `flow_codes_rising_budget`, `benches/flow.py --until floorplan` | 107 s patched, 91 s clean | | | the last sign-off run's faults check |
-| fault `clkbuf_output_pmos`, `buffer` bench | 6 s | 6 s | 6 s | the last sign-off run's faults check |
-| fault `band_search_reversed`, `logic` bench | 54 s | | | the last sign-off run's faults check |
+| `flow` | 5594 s (47 to 69 min) | | | the last sign-off run, the bench's own figure, eight threads, routed to the stock pass limit (five passes); no synthesis stall |
+| fault `prop_unit_digits_swapped`, `benches/track_bandwidth.py` | 152 s patched, 154 s clean | | | the last sign-off run's faults check, which runs the check on the patched and the clean copy |
+| fault `flow_codes_rising_budget`, `benches/flow.py --until floorplan` | 94 s patched, 104 s clean | | | the last sign-off run's faults check |
+| fault `clkbuf_output_pmos`, `buffer` bench | 8 s | 7 s | 8 s | the last sign-off run's faults check |
+| fault `band_search_reversed`, `logic` bench | 63 s | | | the last sign-off run's faults check |
 | `make crossings`, each crossing | | | | buffer 5 s, bbpd 87 to 180 s, divider 214 to 285 s, oscillator 954 to 1260 s, restart runs 674 to 1145 s (see Corner crossings), four at a time |
 | `make logic-faults`, three copies | 101, 347 and 343 s | | | outside sign-off at commit cda8132, each copy's logic bench figure, the three side by side |
 | tracking run at a 1.25 ps step, `make step-check` | 2443 s | | | outside sign-off, the revision before the plate resistors moved to vss |
 | whole transistor loop, `make lock` | 5991 s | 5181 s | 9282 s | `benches/loop.py --form whole` on earlier revisions in a test setting (see above); not run at calibration's gains |
 | sizing tables | 64 s | | | `python3 scripts/sizing_tables.py`, an earlier revision (not rerun) |
 
-The `.ci/run` at commit 987b64a took 95 minutes, against 109 for commit af39abe in a fresh clone on the same kind of machine and 79 at commit d9d046d. Its faults check took 5.6 minutes, against 33 at af39abe, because the proportional unit's fault and the constraint fault now name short checks of their own in place of the model bench at every corner and the whole flow. The spec check is now the whole of the time. The loop benches start first, each with up to five ngspice runs at niceness 0, and the model and oscillator benches beside them, so 26 ngspice were seen sharing the eight cores 19 minutes in, and the loop benches, whose work did not change, used 15 to 27% more CPU than at af39abe (4996, 3874 and 6536 s there). Bench runs start in the order of the specification's rows, so the flow, whose rows come last, could start only after 64 minutes, when the divider, detector and logic runs had taken the freed places, and its 24 minutes on four threads ended the spec check at 88 minutes, where the model bench at ff_cold had ended at 76. The oscillator bench's settled check now reads its windows 20 ns apart, not 100 ns, and the model bench needed one tuning pass at every corner. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
+The `.ci/run` at commit 2b4c87a took 76 minutes, against 95 at commit 987b64a and 79 at commit d9d046d on the same kind of machine. Its benches ran the code of 987b64a but for the flow, which now routes to the stock pass limit and runs on every core. The flow started 47 minutes into the spec check, against 64 at 987b64a, because the ngspice benches used 17 to 37% less CPU than in that run for the same work and freed its place sooner; the host's own load moves that figure (design note "CPU time of a shared machine"). The flow then ended the spec check at 69 minutes, 12 minutes after the last ngspice bench, the model bench at ff_cold. `make logic-faults` at commits c26a0e5 and cda8132, outside sign-off, caught each of its three deliberate bugs where it must: the band search's comparison reversed (the planted fault of sign-off) and its failure rules deleted failed both unreachable-reference cases, and the inverted middle-half rule failed the calibration case (see the design notes).
