@@ -262,7 +262,8 @@ The first transistor loop was read as a netlist and run at tt.
        ``make lock``. In the two-run form the registers are written at a 1 ns
        reference period, and the step and the forced tracking are two
        transistor runs side by side; the loop bench at ff_cold still takes
-       50 minutes, and the whole ``.ci/run`` 70 (open item ``ci_time``).
+       50 minutes, and the whole ``.ci/run`` 70 at that revision (76 at
+       commit 2b4c87a).
      - ``loop`` bench CPU time at every corner in the README; ``make lock``
        record.
    * - L2
@@ -488,7 +489,7 @@ model was run with its own tt parameters.
        from one stepped run; the step run and its twin go side by side;
        unused runs dropped.
      - ``.ci/run`` at commit 91117f5 took 48 minutes, each bench's CPU in the
-       README (``ci_time`` in ``signoff/pending`` while over the aim). The
+       README (``ci_time`` in ``signoff/pending`` while it was over the aim). The
        run at commit 987b64a took 95 minutes with the faults check on short
        checks, and its spec check ended with the flow, which started last;
        the run at commit 2b4c87a took 76 minutes with the flow on every
@@ -621,7 +622,7 @@ findings of this review go with the carry, layout-margin and logic work.
      - Covered by
    * - S6
      - The logic is 17,360 cells after synthesis, 1,483 of them set-reset
-       flops; the flow puts it at 8.0 mW at its default activity against the
+       flops (flow bench, sign-off run at commit af39abe); the flow puts it at 8.0 mW at its default activity against the
        plan's 1 mW; detailed routing stopped after two passes with 592
        violations, on the unmeasured claim that each later pass costs as much
        as the first.

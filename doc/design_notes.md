@@ -361,7 +361,7 @@ The flow bench used to end detailed routing at `DETAILED_ROUTE_END_ITERATION = 1
 
 Pin access and track assignment before the passes took about 5 CPU minutes. The three passes after the old limit cost 17 CPU minutes, a third of detailed routing's 56. The slack did not move: +0.0474 ns of setup at the slow corner and +0.0197 ns of hold at the fast corner, against +0.0476 and +0.0191 ns after two passes. The whole flow took 4809 CPU s against 3340 s for the two-pass run of the same tree (`signoff sim signoff/coptra.toml flow`, 20 minutes of wall time). The flow now routes to the stock limit in sign-off, and `route_passes` and the violations after each pass are printed from the route step's log.
 
-The flow bench also runs on every core of the machine rather than four, because it starts last in sign-off and its routing is the run's tail. Sign-off sets `OMP_NUM_THREADS` to 1 for each bench and `nproc` follows it, so the stock flow's own default would run every step on one thread; the configuration takes the count of online processors instead. On eight threads, beside two other benches' ngspice runs, the same tree (with the change above) routed clean in the same five passes with the same slacks, in 5703 CPU s and 24 minutes of wall time; detailed routing took 59 CPU minutes and 10 minutes of wall time. In the sign-off run at commit 2b4c87a the flow bench routed clean in the same five passes, with the same slacks, in 5594 CPU s and 22 minutes of wall time, starting 47 minutes into the spec check.
+The flow bench also runs on every core of the machine rather than four, because it starts last in sign-off and its routing is the run's tail. Sign-off sets `OMP_NUM_THREADS` to 1 for each bench and `nproc` follows it, so the stock flow's own default would run every step on one thread; the configuration takes the count of online processors instead. On eight threads, beside two other benches' ngspice runs, the configuration of commit 2b4c87a routed clean in the same five passes with the same slacks, in 5703 CPU s and 24 minutes of wall time; detailed routing took 59 CPU minutes and 10 minutes of wall time. In the sign-off run at commit 2b4c87a the flow bench routed clean in the same five passes, with the same slacks, in 5594 CPU s and 22 minutes of wall time, starting 47 minutes into the spec check.
 
 ### CPU time of a shared machine
 A 4 ns deck of the analog top (the model bench's survey deck at ff_cold) was run in copies side by side on the idle 8-core machine: 19.3 CPU s a copy with 4 copies, 19.6 and 20.6 s with 8 (two tries), and 21.0 and 22.4 s with 16. Running twice as many ngspice as there are cores cost 7 to 9% more CPU a run. Earlier in the same session, with other benches running, one copy alone took 23.5 s and eight copies 31.5 s, so the host's own state moved the cost by up to half, more than the number of runs did. The loop bench at ff_cold took 6401 CPU s run alone beside the model bench (`signoff sim`, commit 2cc39b4), against 8312 s in the sign-off run at commit 987b64a with 26 ngspice on the machine, and the model bench 3076 s against 3915 s.
