@@ -634,3 +634,10 @@ findings of this review go with the carry, layout-margin and logic work.
        go with the logic work.
      - ``flow_violations`` (0) in the sign-off run at commit 2b4c87a; the
        logic's size and power in ``signoff/pending`` until the cut.
+   * - S7
+     - On the 511/512 carry the limit cycle reads 52.2 ps at tt (carry
+       tracking run): one INVx4 drives bit 9's 4096 fins. The README stated
+       no such condition.
+     - high
+     - README rows qualified; drivers not yet resized.
+     - ``carry_kick`` in ``signoff/pending``.

@@ -61,13 +61,13 @@ The last sign-off run (`.ci/run` at commit 2b4c87a in a clean clone beside a cop
 | the same with the loop's own measurement of the ring (project figure) | | 9.0 | 8.9 | 5.5 | `loop` |
 | model's ring against the loop deck's at the step's codes (project row) | ≤ 0.5 LSB | 0.27 | 0.19 | 0.48 | `loop`, the model bench's tuning runs in the loop bench's folder against the twin |
 | reference spur, tracking gear | ≤ −35 dBc | −96.4 | −84.3 | −97.2 | `loop`, schematic, tracking run, 25 judged edges, at the trimmed lock code, away from the integral array's major carries (note below the table) |
-| limit-cycle jitter, tracking gear | ≤ 6 ps | 0.37 | 0.71 | 0.19 | `loop`, schematic, tracking run, 25 judged edges, at the trimmed lock code, away from the integral array's major carries; with the lock code on the 511/512 carry not met, 52.2 ps at tt (note below the table) |
+| limit-cycle jitter, tracking gear | ≤ 6 ps | 0.37 | 0.71 | 0.19 | `loop`, schematic, tracking run, 25 judged edges, at the trimmed lock code, away from the integral array's major carries; not met with the lock code on the 511/512 carry (note below the table) |
 | failed checks of the logic bench, unreachable references included | 0 | 0 | | | `logic`, the RTL in Icarus under cocotb around the model with the typical parameters, run once; its listed misses are relock times over 2 µs, judged by the model's relock row |
 | unknown output bits during and after reset | 0 | 0 | | | `reset`, the RTL in Icarus, run once |
 | power at tt, 4.0 GHz | ≤ 32 mW | open | | | corrector not built; the loop's core is 4.03 mW at tt (2.57 at ss_hot, 6.37 at ff_cold), `loop`, tracking run |
 | duty cycle at the corrector output | 50 ±1% | open | open | open | corrector not built |
 
-The two tracking-gear rows hold at the tracking run's trimmed lock code, where the delta-sigma dither flips only the lowest bits of the integral code. The lock code moves across a band with supply and temperature, so in use it also sits on a major carry of the integral array, and there the limit-cycle row fails: the project's carry tracking run, with its lock code at 511.5 so that the dither steps the integral code between 511 and 512, gave a 52.2 ps limit cycle at tt against the specification's 6 ps (schematic netlists, a run outside sign-off on work not yet merged), because bit 9's gate line lands after the low bits' at the carry. The miss is listed in `signoff/pending` as `carry_kick`.
+The two tracking-gear rows hold at the tracking run's trimmed lock code, where the delta-sigma dither flips only the lowest bits of the integral code. The lock code moves across a band with supply and temperature, so in use it also sits on a major carry of the integral array, and there the limit-cycle row fails: the carry tracking run (`make carry-track` at tt on the schematic netlists, outside sign-off, on a branch not merged, 1316 CPU s), with its preset at 511.5 so that the dither steps the integral code between 511 and 512, gave 52.2 ps peak to peak, with 54.6 ps of drift over its window, against the specification's 6 ps, because bit 9's gate line lands after the low bits' at the carry; its spur read −40.9 dBc, which meets −35 dBc. The miss is listed in `signoff/pending` as `carry_kick`.
 
 Every loop figure of that run was taken at calibration's gains: β 4, α 20 and β 1, α 2 at tt; β 2, α 10 and β 1, α 1 at ss_hot; β 9, α 46 and β 3, α 4 at ff_cold (acquisition, then tracking; α in 1/256 of an integral LSB), from integral LSBs of 58.6, 118.3 and 26.2 ppm (calibration's arithmetic on the band's two ends) and proportional LSBs of 5.03, 10.6 and 2.17 ppm. The settling runs set the lock flag 1908, 1876 and 1952 ns after the 15 ps start (about 500 running cycles), with the worst of the 32 judged cycles at 2.55, 3.00 and 1.83 ps, and took 566, 514 and 593 CPU s, each run's own figure. Their windows drifted by 0.10, 0.27 and 0.09 ps. In the run at commit d9d046d the trim put the tracking runs' start −0.5, 4.1 and 0.2 ppm from 4.0 GHz, with mean feedback periods 0.05, 0.01 and 0.04 integral LSB off; those two figures of the last sign-off run were not read. The detector's flip point, from the decisions of the three runs started in lock, sat 2.24, 2.85 and 1.76 ps late on `fb`. The step runs corrected 1.24, 1.19 and 1.33 ps against their twins, where the filter's own codes predicted 1.28, 1.21 and 1.41 ps.
 
